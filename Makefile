@@ -1,0 +1,73 @@
+# baselinedrift: characterise ASAP7 cells with ngspice and write Liberty.
+#   make library   the whole fresh library (config/default.toml)
+#   make test      unit tests, the CI sample from scratch, our checks, Yosys mapping and signoff
+
+PYTHON ?= python3
+SOURCES := $(wildcard baselinedrift/*.py baselinedrift/decks/*.sp)
+
+LIBRARY_CONFIG := config/default.toml
+LIBRARY_BUILD := build
+LIBRARY_CORNERS := tt ff ss
+LIBRARY_FLAVOURS := R L SL
+
+SAMPLE_CONFIG := config/sample.toml
+SAMPLE_BUILD := build/sample
+SAMPLE_CORNERS := tt ff ss
+SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/lib/$(corner)/baselinedrift_R_$(corner).lib)
+
+.PHONY: all setup library sample unit sample-tests checks map signoff test clean
+
+all: library
+
+setup:
+	bash scripts/setup
+
+# one merged library per flavour and corner, from the per-cell files that passed
+define merge_rule
+$(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(1)/characterised
+	$$(PYTHON) -m baselinedrift.cli merge --name baselinedrift_$(3)_$(2) --out $$@ $$(sort $$(wildcard $(1)/cells/$(2)/$(3)/*.lib))
+endef
+
+$(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
+  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour)))))
+$(foreach corner,$(SAMPLE_CORNERS),$(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R)))
+
+$(LIBRARY_BUILD)/characterised: $(LIBRARY_CONFIG) $(SOURCES)
+	$(PYTHON) -m baselinedrift.cli characterise --config $(LIBRARY_CONFIG)
+	touch $@
+
+$(SAMPLE_BUILD)/characterised: $(SAMPLE_CONFIG) $(SOURCES)
+	$(PYTHON) -m baselinedrift.cli characterise --config $(SAMPLE_CONFIG)
+	touch $@
+
+library: setup $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
+  $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib))
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+sample: setup $(SAMPLE_LIBS)
+
+checks: sample
+	$(PYTHON) -m baselinedrift.cli check-points --config $(SAMPLE_CONFIG)
+
+map: sample
+	$(foreach lib,$(SAMPLE_LIBS),$(PYTHON) -m baselinedrift.cli map --lib $(lib) --work $(SAMPLE_BUILD)/map &&) true
+
+sample-tests: sample
+	$(PYTHON) -m pytest -q sample_tests
+
+signoff: sample
+	signoff run signoff/baselinedrift.toml
+
+test: setup
+	rm -rf $(SAMPLE_BUILD)
+	$(MAKE) unit
+	$(MAKE) checks
+	$(MAKE) map
+	$(MAKE) sample-tests
+	$(MAKE) signoff
+	$(PYTHON) -m baselinedrift.cli pending-guard
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""ASAP7 library characterisation and NBTI drift QA."""

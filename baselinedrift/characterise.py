@@ -1,0 +1,297 @@
+"""Characterisation of the configured cells, flavours and corners."""
+
+import json
+import math
+import resource
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import arcs, kit as kits, liberty, logic, measure, netlist, spice, tables
+from .config import Config
+
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+QUANTITY = {"cell_rise": 0, "cell_fall": 0, "rise_transition": 1, "fall_transition": 1}
+ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
+             "rise_transition": "transition rise", "fall_transition": "transition fall"}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class CellPlan:
+    cell: str
+    setting: arcs.Setting
+    header: liberty.Header
+    shipped: liberty.Cell
+    netlist: Path
+    ports: netlist.Ports
+    area: float
+    index_1: list[float]
+    index_2: list[float]
+    table: dict = field(default_factory=dict)
+    states: list = field(default_factory=list)
+    arcs: list = field(default_factory=list)
+    references: dict = field(default_factory=dict)
+    differences: list = field(default_factory=list)
+    function: str = ""
+
+    @property
+    def key(self) -> str:
+        return f"{self.setting.corner}/{self.setting.flavour}/{self.cell}"
+
+
+def shipped_grid(cell: liberty.Cell) -> tuple[list[float], list[float]]:
+    """The cell's own shipped index grid; every shipped table of the cell must use it."""
+    grids = {(tuple(table.index_1), tuple(table.index_2))
+             for arc in cell.arcs for table in arc.tables.values()}
+    if len(grids) != 1:
+        raise CharacteriseError(f"{cell.name}: shipped tables use {len(grids)} index grids, expected one")
+    index_1, index_2 = grids.pop()
+    return list(index_1), list(index_2)
+
+
+def thresholds(header: liberty.Header) -> measure.Thresholds:
+    return measure.Thresholds.from_percent(header.thresholds, header.slew_derate)
+
+
+def check_units(header: liberty.Header) -> None:
+    if header.time_unit != "1ps" or tuple(header.capacitive_load_unit) != (1.0, "ff"):
+        raise CharacteriseError(f"{header.library}: expected time in 1ps and load in (1, ff), found "
+                                f"{header.time_unit} and {header.capacitive_load_unit}")
+
+
+def plan(config: Config, kit: kits.Kit) -> list[CellPlan]:
+    plans = []
+    for flavour in config.flavours:
+        kits.netlist_cells(kit, flavour, config.cells)
+        areas = kits.areas(kit, flavour, config.cells)
+        source = kit.netlist(flavour)
+        text = kits.read_text(source)
+        for corner in config.corners:
+            shipped = kits.shipped(kit, flavour, corner, config.cells)
+            header = shipped.header
+            check_units(header)
+            setting = arcs.Setting(
+                corner=corner, flavour=flavour, vdd=header.nom_voltage, temperature=header.nom_temperature,
+                model_card=kit.model_card(corner), osdi=kit.osdi(), shape=arcs.shape(header),
+                thresholds=thresholds(header), settle_tolerance=config.settle_tolerance,
+                window_steps=config.window_steps)
+            for base in config.cells:
+                cell = kits.full_name(base, flavour)
+                path = config.netlist_dir / corner / f"{cell}.sp"
+                netlist.write(path, netlist.cell_netlist(text, cell, source.name), cell, source)
+                index_1, index_2 = shipped_grid(shipped.cells[cell])
+                plans.append(CellPlan(cell, setting, header, shipped.cells[cell], path, netlist.ports(text, cell),
+                                      areas[cell], index_1, index_2))
+    return plans
+
+
+def digest(config: Config, plans: list[CellPlan]) -> str:
+    definition = {
+        "thresholds": {f"{item.setting.corner}/{item.setting.flavour}": vars(item.setting.thresholds)
+                       for item in plans},
+        "settle_tolerance": config.settle_tolerance,
+        "window_steps": config.window_steps,
+        "fractions": config.fractions,
+    }
+    sources = [Path(measure.__file__), Path(arcs.__file__), Path(logic.__file__)]
+    return spice.definition_digest(definition, sources)
+
+
+def run_logic(plans, config, key, report):
+    jobs = {item.key: logic.LogicJob(f"{item.key}/logic", item.setting, item.cell, item.netlist, item.ports)
+            for item in plans}
+    results = spice.run_jobs(list(jobs.values()), workers=config.worker_count(), cache_dir=config.cache_dir,
+                             digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
+                             report=report)
+    for item in plans:
+        job = jobs[item.key]
+        levels = {job.vector(index): value for index, value in results[job.name].items()}
+        item.table = logic.truth_table(item.ports.inputs, item.ports.outputs, levels, item.cell)
+        if len(item.ports.outputs) != 1:
+            raise CharacteriseError(f"{item.cell}: only single-output cells are characterised")
+        output = item.ports.outputs[0]
+        item.function = logic.function(item.ports.inputs, output, item.table)
+        item.states = logic.sensitising_states(item.ports.inputs, output, item.table)
+        item.arcs = logic.arcs(item.ports.inputs, item.states)
+        item.differences = logic.compare(item.cell, item.ports.inputs, item.ports.outputs, item.table,
+                                         item.arcs, item.shipped)
+        item.references = {state: logic.state_reference(state, item.shipped) for state in item.states}
+
+
+def run_arcs(plans, config, key, report, tally=None):
+    jobs = {}
+    for item in plans:
+        grid = [(slew, load) for slew in item.index_1 for load in item.index_2]
+        checks = tables.check_points(item.index_1, item.index_2)
+        middle = item.index_1[len(item.index_1) // 2]
+        capacitance = [(middle, item.index_2[0])]
+        for kind, points in (("arc-grid", grid), ("arc-check", checks), ("capacitance", capacitance)):
+            jobs[(item.key, kind)] = arcs.grid_job(f"{item.key}/{kind}", item.setting, item.cell, item.netlist,
+                                                   item.ports, kind, item.states, item.references, points)
+    results = spice.run_jobs(list(jobs.values()), workers=config.worker_count(), cache_dir=config.cache_dir,
+                             digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
+                             report=report, tally=tally)
+    measured = {}
+    for (item_key, kind), job in jobs.items():
+        by_sweep = {}
+        for index, value in results[job.name].items():
+            sweep = job.sweeps[index]
+            by_sweep[(sweep.state, sweep.slew, sweep.load)] = value
+        measured[(item_key, kind)] = by_sweep
+    return measured
+
+
+def state_table(item, measured, state, kind) -> list[list[float]]:
+    edge, quantity = EDGE[kind], QUANTITY[kind]
+    return [[measured[(state, slew, load)][edge][quantity] / arcs.PICO for load in item.index_2]
+            for slew in item.index_1]
+
+
+def arc_tables(item, measured, arc) -> dict[str, list[list[float]]]:
+    """An arc's four tables; each table of a default arc is the pointwise maximum over its states."""
+    return {kind: tables.pointwise_max([state_table(item, measured, state, kind) for state in arc.states])
+            for kind in TABLE_KINDS}
+
+
+def arc_checks(item, grid_measured, check_measured, arc, percent, floor):
+    """Every check point of every table of the arc against its direct simulation."""
+    grid = arc_tables(item, grid_measured, arc)
+    results = {}
+    for x, y in tables.check_points(item.index_1, item.index_2):
+        for kind in TABLE_KINDS:
+            simulated = max(check_measured[(state, x, y)][EDGE[kind]][QUANTITY[kind]] / arcs.PICO
+                            for state in arc.states)
+            result = tables.check(item.index_1, item.index_2, grid[kind], x, y, simulated, percent, floor)
+            results.setdefault(kind, []).append(result)
+    return grid, results
+
+
+def capacitances(item, measured) -> dict[str, tuple[float, float]]:
+    """Rise and fall input capacitance (fF) per pin, the largest over the pin's sensitising states."""
+    result = {}
+    slew = item.index_1[len(item.index_1) // 2]
+    for pin in item.ports.inputs:
+        values = [measured[(state, slew, item.index_2[0])] for state in item.states if state.pin == pin]
+        if not values:
+            raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
+        rise = max(value["rise"] for value in values) / arcs.FEMTO
+        fall = max(value["fall"] for value in values) / arcs.FEMTO
+        result[pin] = (rise, fall)
+    return result
+
+
+def cell_model(item, grids, caps) -> liberty.CellModel:
+    pins = []
+    for pin in item.ports.inputs:
+        rise, fall = caps[pin]
+        pins.append(liberty.PinModel(pin, "input", capacitance=max(rise, fall), rise_capacitance=rise,
+                                     fall_capacitance=fall, max_transition=item.index_1[-1]))
+    output = item.ports.outputs[0]
+    pins.append(liberty.PinModel(output, "output", function=item.function, max_capacitance=item.index_2[-1]))
+    models = []
+    for arc in item.arcs:
+        models.append(liberty.ArcModel(
+            output=arc.output, related_pin=arc.related_pin, timing_sense=arc.timing_sense, when=arc.when,
+            tables={kind: liberty.Table(item.index_1, item.index_2, grids[arc.label()][kind])
+                    for kind in TABLE_KINDS}))
+    return liberty.CellModel(item.cell, item.area, pins, models, f"delay_{item.cell}",
+                             item.index_1, item.index_2)
+
+
+def summarise(item, checks) -> dict:
+    arcs_out = []
+    classes = {}
+    for label, by_kind in checks.items():
+        for kind, results in by_kind.items():
+            worst = tables.worst(results)
+            entry = {"arc": label, "table": kind, "class": ARC_CLASS[kind], "points": len(results),
+                     "failed": sum(not result.passed for result in results), **result_fields(worst),
+                     "results": [[result.x, result.y, result.table, result.simulated] for result in results]}
+            arcs_out.append(entry)
+            current = classes.get(ARC_CLASS[kind])
+            if current is None or ratio(entry) > ratio(current):
+                classes[ARC_CLASS[kind]] = entry
+    return {"cell": item.cell, "corner": item.setting.corner, "flavour": item.setting.flavour,
+            "passed": all(entry["failed"] == 0 for entry in arcs_out), "tables": arcs_out, "classes": classes}
+
+
+def result_fields(result: tables.CheckResult) -> dict:
+    return {"slew": result.x, "load": result.y, "table_ps": result.table, "ngspice_ps": result.simulated,
+            "error_ps": result.error, "error_pct": result.error_pct if math.isfinite(result.error_pct) else None,
+            "allowed_ps": result.allowed, "passed": result.passed}
+
+
+def ratio(entry: dict) -> float:
+    return abs(entry["error_ps"]) / entry["allowed_ps"]
+
+
+def logic_report(item) -> str:
+    lines = [f"cell {item.cell} at {item.setting.corner}, flavour {item.setting.flavour}",
+             f"inputs {' '.join(item.ports.inputs)}, output {' '.join(item.ports.outputs)}",
+             f"derived function {item.function}",
+             f"shipped function {item.shipped.outputs.get(item.ports.outputs[0])}",
+             f"sensitising states {len(item.states)}, timing groups {len(item.arcs)}", ""]
+    for arc in item.arcs:
+        reference = (logic.reference(arc, item.shipped)).description
+        lines.append(f"arc {arc.label()}: reference {reference}")
+    lines.append("")
+    lines.extend(f"difference {line}" for line in item.differences)
+    if not item.differences:
+        lines.append("no difference in function or arcs")
+    return "\n".join(lines) + "\n"
+
+
+def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
+    plans = plan(config, kit)
+    key = digest(config, plans)
+    run_logic(plans, config, key, report)
+    tally = {}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.monotonic()
+    measured = run_arcs(plans, config, key, report, tally)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
+              "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
+              "arc_wall_seconds": round(time.monotonic() - started, 2), "workers": config.worker_count()}
+    config.build_dir.mkdir(parents=True, exist_ok=True)
+    (config.build_dir / "run.json").write_text(json.dumps(timing, indent=1) + "\n")
+    report(f"arc points: {timing['arc_points_ran']} ran, {timing['arc_points_cached']} cached, "
+           f"ngspice CPU {timing['arc_cpu_seconds']} s, wall {timing['arc_wall_seconds']} s, "
+           f"{timing['workers']} workers")
+
+    summaries = []
+    for item in plans:
+        corner, flavour = item.setting.corner, item.setting.flavour
+        logic_path = config.build_dir / "logic" / corner / flavour / f"{item.cell}.txt"
+        logic_path.parent.mkdir(parents=True, exist_ok=True)
+        logic_path.write_text(logic_report(item))
+
+        grid_measured = measured[(item.key, "arc-grid")]
+        check_measured = measured[(item.key, "arc-check")]
+        grids, checks = {}, {}
+        for arc in item.arcs:
+            grids[arc.label()], checks[arc.label()] = arc_checks(
+                item, grid_measured, check_measured, arc, config.check_percent, config.check_floor_ps)
+        summary = summarise(item, checks)
+        caps = capacitances(item, measured[(item.key, "capacitance")])
+        summary["capacitance"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in caps.items()}
+        summaries.append(summary)
+
+        check_path = config.build_dir / "checks" / corner / flavour / f"{item.cell}.json"
+        check_path.parent.mkdir(parents=True, exist_ok=True)
+        check_path.write_text(json.dumps(summary, indent=1) + "\n")
+
+        lib_path = config.build_dir / "cells" / corner / flavour / f"{item.cell}.lib"
+        lib_path.parent.mkdir(parents=True, exist_ok=True)
+        if summary["passed"]:
+            model = cell_model(item, grids, caps)
+            liberty.write_library(lib_path, f"baselinedrift_{flavour}_{corner}", item.header,
+                                  [model], comments=["generated by baselinedrift from the kit netlists with ngspice"])
+        elif lib_path.exists():
+            lib_path.unlink()
+    return summaries

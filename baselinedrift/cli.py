@@ -1,0 +1,87 @@
+"""Command line: characterise, merge, and our own checks."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import (arcs, characterise as flow, checks, config as configs, kit as kits, liberty, logic, mapping,
+               measure, netlist, spice, tables)
+
+ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.CheckError, mapping.MappingError,
+          flow.CharacteriseError, spice.SpiceError, logic.LogicError, netlist.NetlistError,
+          measure.MeasureError, tables.TableError, arcs.WaveformError)
+
+
+def characterise(arguments) -> int:
+    config = configs.load(arguments.config)
+    kit = kits.Kit.from_environment()
+    summaries = flow.run(config, kit)
+    for summary in summaries:
+        state = "written" if summary["passed"] else "left out, its tables miss the check-point bound"
+        print(f"{summary['corner']}/{summary['flavour']}/{summary['cell']}: {state}")
+    return 0
+
+
+def merge(arguments) -> int:
+    paths = [Path(path) for path in arguments.inputs]
+    if not paths:
+        print("merge: no per-cell library to merge", file=sys.stderr)
+        return 1
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    liberty.merge(paths, out, arguments.name)
+    print(f"merged {len(paths)} cells into {out}")
+    return 0
+
+
+def check_points(arguments) -> int:
+    config = configs.load(arguments.config)
+    return checks.check_points(config, Path(arguments.pending))
+
+
+def pending_guard(arguments) -> int:
+    return checks.pending_guard(Path(arguments.pending))
+
+
+def map_adder(arguments) -> int:
+    return mapping.main(Path(arguments.lib), Path(arguments.work))
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="baselinedrift")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="characterise the configured cells")
+    command.add_argument("--config", default="config/default.toml")
+    command.set_defaults(run=characterise)
+
+    command = commands.add_parser("merge", help="merge per-cell libraries")
+    command.add_argument("--name", required=True)
+    command.add_argument("--out", required=True)
+    command.add_argument("inputs", nargs="*")
+    command.set_defaults(run=merge)
+
+    command = commands.add_parser("check-points", help="table check points against direct simulation")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=check_points)
+
+    command = commands.add_parser("pending-guard", help="fail when an accuracy check stands on the list")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=pending_guard)
+
+    command = commands.add_parser("map", help="map a 4-bit adder with one library")
+    command.add_argument("--lib", required=True)
+    command.add_argument("--work", default="build/map")
+    command.set_defaults(run=map_adder)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except ERRORS as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

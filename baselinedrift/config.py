@@ -1,0 +1,124 @@
+"""Project configuration read from config/*.toml."""
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FLAVOURS = ("R", "L", "SL")
+CORNERS = ("tt", "ff", "ss")
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Config:
+    source: str
+    cells: list[str]
+    flavours: list[str]
+    corners: list[str]
+    workers: int = 0
+    build_dir: Path = Path("build")
+    netlist_dir: Path = Path("build/netlist")
+    cache_dir: Path = Path("build/cache")
+    keep_raw: bool = False
+    check_percent: float = 5.0
+    check_floor_ps: float = 2.0
+    settle_tolerance: float = 0.01
+    settle_retries: int = 3
+    window_steps: int = 500
+    fractions: list[float] = field(default_factory=lambda: [
+        0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98])
+
+    def worker_count(self) -> int:
+        return self.workers or os.cpu_count() or 1
+
+
+SECTIONS = {
+    "library": {"cells": list, "flavours": list, "corners": list},
+    "run": {"workers": int, "build_dir": str, "netlist_dir": str, "cache_dir": str, "keep_raw": bool},
+    "measure": {"check_percent": (int, float), "check_floor_ps": (int, float),
+                "settle_tolerance": (int, float), "settle_retries": int,
+                "window_steps": int, "fractions": list},
+}
+
+
+def load(path) -> Config:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot read the configuration ({error.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+    return parse(data, str(path))
+
+
+def parse(data: dict, source: str) -> Config:
+    values = {}
+    for section, content in data.items():
+        if section not in SECTIONS:
+            raise ConfigError(f"{source}: unknown section [{section}]")
+        if not isinstance(content, dict):
+            raise ConfigError(f"{source}: [{section}] must be a table")
+        for key, value in content.items():
+            kinds = SECTIONS[section].get(key)
+            if kinds is None:
+                raise ConfigError(f"{source}: unknown key {section}.{key}")
+            if isinstance(value, bool) and kinds is not bool:
+                raise ConfigError(f"{source}: {section}.{key} has the wrong type")
+            if not isinstance(value, kinds):
+                raise ConfigError(f"{source}: {section}.{key} has the wrong type")
+            values[key] = value
+
+    for key in ("cells", "flavours", "corners"):
+        if key not in values:
+            raise ConfigError(f"{source}: library.{key} is missing")
+        if not values[key] or not all(isinstance(item, str) and item for item in values[key]):
+            raise ConfigError(f"{source}: library.{key} must be a list of names")
+        if len(set(values[key])) != len(values[key]):
+            raise ConfigError(f"{source}: library.{key} names an entry twice")
+
+    for flavour in values["flavours"]:
+        if flavour not in FLAVOURS:
+            raise ConfigError(f"{source}: library.flavours: unknown flavour {flavour!r} (known: {', '.join(FLAVOURS)})")
+    for corner in values["corners"]:
+        if corner not in CORNERS:
+            raise ConfigError(f"{source}: library.corners: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+
+    config = Config(source=source, cells=values.pop("cells"), flavours=values.pop("flavours"),
+                    corners=values.pop("corners"))
+    for key in ("build_dir", "netlist_dir", "cache_dir"):
+        if key in values:
+            values[key] = Path(values[key])
+    for key, value in values.items():
+        setattr(config, key, value)
+    if "cache_dir" not in values and "build_dir" in values:
+        config.cache_dir = config.build_dir / "cache"
+    check(config)
+    return config
+
+
+def check(config: Config) -> None:
+    source = config.source
+    if config.workers < 0:
+        raise ConfigError(f"{source}: run.workers must be 0 (one per core) or more")
+    if not 0 < config.check_percent < 100:
+        raise ConfigError(f"{source}: measure.check_percent must lie in (0, 100)")
+    if config.check_floor_ps < 0:
+        raise ConfigError(f"{source}: measure.check_floor_ps must not be negative")
+    if not 0 < config.settle_tolerance < 0.1:
+        raise ConfigError(f"{source}: measure.settle_tolerance must lie in (0, 0.1)")
+    if not 0 <= config.settle_retries <= 10:
+        raise ConfigError(f"{source}: measure.settle_retries must lie in 0 to 10")
+    if config.window_steps < 50:
+        raise ConfigError(f"{source}: measure.window_steps must be at least 50")
+    fractions = config.fractions
+    if not fractions or any(not isinstance(value, (int, float)) or not 0 < value < 1 for value in fractions):
+        raise ConfigError(f"{source}: measure.fractions must be numbers in (0, 1)")
+    if any(b <= a for a, b in zip(fractions, fractions[1:])):
+        raise ConfigError(f"{source}: measure.fractions must rise")

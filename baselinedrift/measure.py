@@ -1,0 +1,251 @@
+"""Delay, transition, settling and charge from ngspice transient vectors."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+DIRECTIONS = ("rise", "fall")
+
+# field name, Liberty attribute
+THRESHOLD_KEYS = (
+    ("input_rise", "input_threshold_pct_rise"),
+    ("input_fall", "input_threshold_pct_fall"),
+    ("output_rise", "output_threshold_pct_rise"),
+    ("output_fall", "output_threshold_pct_fall"),
+    ("slew_lower_rise", "slew_lower_threshold_pct_rise"),
+    ("slew_upper_rise", "slew_upper_threshold_pct_rise"),
+    ("slew_lower_fall", "slew_lower_threshold_pct_fall"),
+    ("slew_upper_fall", "slew_upper_threshold_pct_fall"),
+)
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    derate: float
+
+    def __post_init__(self):
+        for field, key in THRESHOLD_KEYS:
+            value = getattr(self, field)
+            if not 0.0 < value < 1.0:
+                raise MeasureError(f"{key} is {100.0 * value:g} %, outside (0, 100)")
+
+        for edge_name in DIRECTIONS:
+            lower = getattr(self, f"slew_lower_{edge_name}")
+            upper = getattr(self, f"slew_upper_{edge_name}")
+            if lower >= upper:
+                raise MeasureError(
+                    f"slew_lower_threshold_pct_{edge_name} ({100.0 * lower:g} %) is not below "
+                    f"slew_upper_threshold_pct_{edge_name} ({100.0 * upper:g} %)"
+                )
+
+        if not (math.isfinite(self.derate) and self.derate > 0.0):
+            raise MeasureError(f"slew_derate_from_library is {self.derate}, must be above 0")
+
+    @classmethod
+    def from_percent(cls, values, derate):
+        fractions = {}
+        for field, key in THRESHOLD_KEYS:
+            if key not in values:
+                raise MeasureError(f"{key} is missing")
+            fractions[field] = _number(values[key], key) / 100.0
+        return cls(**fractions, derate=_number(derate, "slew_derate_from_library"))
+
+    def input_level(self, direction):
+        return self.input_rise if _direction(direction) == "rise" else self.input_fall
+
+    def output_level(self, direction):
+        return self.output_rise if _direction(direction) == "rise" else self.output_fall
+
+    def slew_levels(self, direction):
+        if _direction(direction) == "rise":
+            return self.slew_lower_rise, self.slew_upper_rise
+        return self.slew_lower_fall, self.slew_upper_fall
+
+
+@dataclass
+class Edge:
+    delay: float
+    transition: float
+    input_time: float
+    output_time: float
+
+
+def crossing(time, values, level, direction, start):
+    time, values = _vectors(time, values)
+    direction = _direction(direction)
+    level = _number(level, "level")
+    start = _number(start, "start")
+
+    # The last sample before start may serve as the left bracket only.
+    first = int(np.searchsorted(time, start, side="left"))
+    if first == len(time):
+        raise MeasureError(f"start {start:.6g} s is after the last sample at {time[-1]:.6g} s")
+    left = max(first - 1, 0)
+    t0, t1 = time[left:-1], time[left + 1:]
+    v0, v1 = values[left:-1], values[left + 1:]
+
+    if direction == "rise":
+        bracket = (v0 < level) & (level <= v1)
+    else:
+        bracket = (v0 > level) & (level >= v1)
+
+    for index in np.flatnonzero(bracket):
+        fraction = (level - v0[index]) / (v1[index] - v0[index])
+        at = (1.0 - fraction) * t0[index] + fraction * t1[index]
+        if at >= start:
+            return float(at)
+
+    raise MeasureError(f"no {direction} crossing of {level:.6g} V at or after {start:.6g} s")
+
+
+def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thresholds):
+    vdd = _supply(vdd)
+
+    # Both searches start where the input leaves its rail, because delays at large slews can be
+    # negative.
+    input_level = thresholds.input_level(input_direction) * vdd
+    output_level = thresholds.output_level(output_direction) * vdd
+    input_time = crossing(time, vin, input_level, input_direction, start)
+    output_time = crossing(time, vout, output_level, output_direction, start)
+
+    lower, upper = thresholds.slew_levels(output_direction)
+    if _direction(output_direction) == "rise":
+        first_level, second_level = lower, upper
+    else:
+        first_level, second_level = upper, lower
+    first_time = crossing(time, vout, first_level * vdd, output_direction, start)
+    second_time = crossing(time, vout, second_level * vdd, output_direction, first_time)
+
+    return Edge(
+        delay=output_time - input_time,
+        transition=(second_time - first_time) / thresholds.derate,
+        input_time=input_time,
+        output_time=output_time,
+    )
+
+
+def settled(time, values, at, rail, vdd, tolerance):
+    time, values = _vectors(time, values)
+    at = _number(at, "at")
+    rail = _number(rail, "rail")
+    vdd = _supply(vdd)
+    tolerance = _number(tolerance, "tolerance")
+    if tolerance < 0.0:
+        raise MeasureError(f"tolerance {tolerance} is negative")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(
+            f"time {at:.6g} s is outside the run ({time[0]:.6g} to {time[-1]:.6g} s)"
+        )
+
+    value = float(np.interp(at, time, values))
+    return abs(value - rail) <= tolerance * vdd
+
+
+def charge(time, current, start, stop):
+    time, current = _vectors(time, current)
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if not start < stop:
+        raise MeasureError(f"charge window {start:.6g} to {stop:.6g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"charge window {start:.6g} to {stop:.6g} s is outside the run "
+            f"({time[0]:.6g} to {time[-1]:.6g} s)"
+        )
+
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(
+        ([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)])
+    )
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(window)))
+
+
+def input_capacitance(time, source_current, start, stop, vdd, direction):
+    vdd = _supply(vdd)
+    delivered = charge(time, source_current, start, stop)
+
+    # ngspice counts source current from the + node through the source, so a rising edge reads
+    # negative.
+    if _direction(direction) == "rise":
+        delivered = -delivered
+
+    capacitance = delivered / vdd
+    if capacitance <= 0.0:
+        raise MeasureError(
+            f"{direction} edge from {start:.6g} to {stop:.6g} s gives {capacitance:.6g} F, "
+            "not a positive capacitance"
+        )
+    return capacitance
+
+
+def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference):
+    vdd = _supply(vdd)
+    direction = _direction(output_direction)
+    reference = _number(reference, "reference")
+
+    times = []
+    for fraction in fractions:
+        fraction = _number(fraction, "fraction")
+        if not 0.0 < fraction < 1.0:
+            raise MeasureError(f"voltage fraction {fraction} is outside (0, 1)")
+
+        # A falling output counts its fractions down from vdd.
+        level = fraction * vdd if direction == "rise" else (1.0 - fraction) * vdd
+        times.append(crossing(time, vout, level, direction, start) - reference)
+    return times
+
+
+# Input checks
+
+def _vectors(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.ndim != 1:
+        raise MeasureError("time and values must be one-dimensional")
+    if len(time) == 0 or len(values) == 0:
+        raise MeasureError("empty vector")
+    if len(time) != len(values):
+        raise MeasureError(f"time has {len(time)} samples, values {len(values)}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("vector holds a value that is not finite")
+    if len(time) > 1 and np.any(np.diff(time) <= 0.0):
+        where = int(np.flatnonzero(np.diff(time) <= 0.0)[0]) + 1
+        raise MeasureError(f"time does not increase at sample {where}")
+    return time, values
+
+
+def _direction(direction):
+    if direction not in DIRECTIONS:
+        raise MeasureError(f"direction {direction!r} is neither 'rise' nor 'fall'")
+    return direction
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is {number}, not a finite number")
+    return number
+
+
+def _supply(vdd):
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0.0:
+        raise MeasureError(f"vdd is {vdd} V, must be above 0")
+    return vdd

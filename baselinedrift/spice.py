@@ -1,0 +1,640 @@
+"""ngspice runner, run cache and binary raw reader."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait, FIRST_COMPLETED
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
+FAILURE = re.compile(r"aborted|Error|ERROR|too small")
+TAIL_LINES = 20
+STOP_ABSOLUTE = 1e-15
+STOP_RELATIVE = 1e-9
+RAW_KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "Option", "No. Variables", "No. Points")
+
+
+class SpiceError(Exception):
+    pass
+
+
+class Unsettled(Exception):
+    def __init__(self, reason: str):
+        super().__init__(reason)
+        self.reason = reason
+
+
+@dataclass
+class Point:
+    index: int
+    params: dict[str, float]
+    analysis: list[str]
+    vectors: list[str]
+    stop: float | None
+    attempt: int = 0
+
+
+class Job:
+    """A deck's circuit and sweep points; callers subclass it."""
+
+    name: str
+    includes: list[Path]
+    init: list[str]
+    points: list[Point]
+
+    def circuit(self) -> str:
+        raise NotImplementedError
+
+    def retry(self, point: Point) -> Point:
+        raise NotImplementedError
+
+    def measure(self, point: Point, vectors: dict[str, np.ndarray]) -> dict:
+        raise NotImplementedError
+
+
+@dataclass
+class Plot:
+    title: str
+    name: str
+    vectors: dict[str, np.ndarray]
+
+
+# Deck text
+
+def number(value: float) -> str:
+    text = f"{value:.12g}"
+    if float(text) != value:
+        text = repr(float(value))
+    return text
+
+
+def deck_text(job: Job, points: list[Point], raw_name: str = "out.raw") -> str:
+    circuit = job.circuit().rstrip("\n")
+    lines = circuit.splitlines()
+    if not lines:
+        raise SpiceError(f"{job.name}: empty circuit")
+
+    # Refuse a title that matches the failure pattern, because ngspice echoes
+    # the title into every point's log section.
+    if FAILURE.search(lines[0]):
+        raise SpiceError(f"{job.name}: title line {lines[0]!r} matches the log failure pattern")
+    for line in lines:
+        word = line.strip().lower().split(maxsplit=1)
+        if word and word[0] in (".control", ".endc", ".end"):
+            raise SpiceError(f"{job.name}: circuit text holds its own {word[0]} line")
+
+    if not points:
+        raise SpiceError(f"{job.name}: no points")
+    indices = [point.index for point in points]
+    if any(later <= earlier for earlier, later in zip(indices, indices[1:])):
+        raise SpiceError(f"{job.name}: point indices are not unique and ascending")
+
+    # Every point of a deck must set the same parameters, because alterparam
+    # values persist from one point to the next.
+    names = set(points[0].params)
+    for point in points:
+        if set(point.params) != names:
+            raise SpiceError(f"{job.name}: point {point.index} sets other parameters than point "
+                             f"{points[0].index}")
+        if not point.analysis or not point.vectors:
+            raise SpiceError(f"{job.name}: point {point.index} has no analysis or no vectors")
+        for name, value in point.params.items():
+            if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+                raise SpiceError(f"{job.name}: point {point.index} parameter name {name!r}")
+            if not math.isfinite(value):
+                raise SpiceError(f"{job.name}: point {point.index} parameter {name} = {value}")
+
+    control = [".control", "set filetype=binary", "set appendwrite", "set num_threads=1"]
+    # Turn off the progress value that batch ngspice prints to stderr every
+    # quarter second of a long transient, to keep the log small.
+    control.append("set norefvalue")
+    for point in points:
+        control.append(f"echo baselinedrift point {point.index}")
+        control.extend(f"alterparam {name}={number(value)}" for name, value in point.params.items())
+        control.append("reset")
+        control.extend(point.analysis)
+        if point.stop is None:
+            control.append(f"let point_index = {point.index}")
+        else:
+            control.append(f"let point_index = time*0 + {point.index}")
+        control.append(f"write {raw_name} {' '.join(point.vectors)} point_index")
+        control.append("destroy all")
+    control.extend([".endc", ".end"])
+    return circuit + "\n" + "\n".join(control) + "\n"
+
+
+# Raw files
+
+def read_raw(path) -> list[Plot]:
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read raw file ({error})") from None
+
+    plots = []
+    offset = 0
+    while offset < len(data):
+        plot, offset = read_plot(path, data, offset)
+        plots.append(plot)
+    return plots
+
+
+def read_plot(path: Path, data: bytes, offset: int) -> tuple[Plot, int]:
+    start = offset
+    header = {}
+
+    def line() -> str:
+        nonlocal offset
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise SpiceError(f"{path}: header at byte {start} ends early")
+        text = data[offset:end].decode("latin-1")
+        offset = end + 1
+        return text
+
+    while True:
+        text = line()
+        key, colon, value = text.partition(":")
+        if not colon:
+            raise SpiceError(f"{path}: unparsed header line {text!r} at byte {start}")
+        if key == "Variables":
+            break
+        if key not in RAW_KEYS or key in header:
+            raise SpiceError(f"{path}: unexpected header line {text!r} at byte {start}")
+        header[key] = value.strip()
+
+    for key in ("Title", "Plotname", "Flags", "No. Variables", "No. Points"):
+        if key not in header:
+            raise SpiceError(f"{path}: plot at byte {start} has no {key} line")
+    flags = header["Flags"].split()
+    if "real" not in flags or "complex" in flags:
+        raise SpiceError(f"{path}: plot at byte {start} has flags {header['Flags']!r}, "
+                         f"only real plots are read")
+    try:
+        count = int(header["No. Variables"])
+        rows = int(header["No. Points"])
+    except ValueError:
+        raise SpiceError(f"{path}: plot at byte {start} has a garbled size") from None
+    if count < 1 or rows < 0:
+        raise SpiceError(f"{path}: plot at byte {start} has {count} variables and {rows} points")
+
+    names = []
+    for position in range(count):
+        text = line()
+        fields = text.split()
+        if len(fields) < 3 or not text.startswith("\t") or fields[0] != str(position):
+            raise SpiceError(f"{path}: variable line {text!r} of the plot at byte {start}")
+        names.append(fields[1].lower())
+    text = line()
+    if text != "Binary:":
+        raise SpiceError(f"{path}: expected 'Binary:' in the plot at byte {start}, found {text!r}")
+
+    size = 8 * count * rows
+    if offset + size > len(data):
+        raise SpiceError(f"{path}: plot at byte {start} is truncated "
+                         f"({len(data) - offset} of {size} data bytes)")
+    table = np.frombuffer(data, dtype="<f8", count=count * rows, offset=offset).reshape(rows, count)
+    offset += size
+
+    vectors = {}
+    for position, name in enumerate(names):
+        column = table[:, position].copy()
+        if name in vectors and not np.array_equal(vectors[name], column):
+            raise SpiceError(f"{path}: plot at byte {start} has two different vectors named {name}")
+        vectors[name] = column
+    return Plot(title=header["Title"], name=header["Plotname"], vectors=vectors), offset
+
+
+# Log and plot checks
+
+def scan_log(text: str) -> tuple[list[str], dict[int, list[str]]]:
+    setup = []
+    sections = {}
+    current = setup
+    for line in text.splitlines():
+        match = MARKER.match(line)
+        if match:
+            index = int(match.group(1))
+            if index in sections:
+                raise SpiceError(f"log holds the marker of point {index} twice")
+            current = sections[index] = []
+        else:
+            current.append(line)
+    return setup, sections
+
+
+def first_failure(lines: list[str]) -> str | None:
+    for line in lines:
+        if FAILURE.search(line):
+            return line.strip()
+    return None
+
+
+def collect(plots, log_text, points) -> tuple[dict[int, dict[str, np.ndarray]], tuple[int, str] | None]:
+    setup, sections = scan_log(log_text)
+    good = {}
+    if not points:
+        return good, None
+    if len(plots) > len(points):
+        reason = f"{len(plots)} plots for {len(points)} points, stale plots in the raw file"
+        return good, (points[0].index, reason)
+
+    bad = first_failure(setup)
+    if bad:
+        return good, (points[0].index, f"log before the first point: {bad}")
+
+    for position, point in enumerate(points):
+        reason = check_point(point, plots[position] if position < len(plots) else None,
+                             sections.get(point.index))
+        if reason:
+            return good, (point.index, reason)
+        good[point.index] = plots[position].vectors
+    return good, None
+
+
+def check_point(point: Point, plot: Plot | None, lines: list[str] | None) -> str | None:
+    if lines is None:
+        return "never reached in the log"
+    bad = first_failure(lines)
+    if bad:
+        return f"log: {bad}"
+    if plot is None:
+        return "no plot"
+
+    marks = plot.vectors.get("point_index")
+    if marks is None or len(marks) == 0:
+        return f"plot {plot.name!r} carries no point index"
+    if not np.all(marks == point.index):
+        found = sorted({float(value) for value in marks})[:3]
+        return f"plot carries point index {found}"
+    for name in point.vectors:
+        if name.lower() not in plot.vectors:
+            return f"plot lacks {name}"
+
+    if point.stop is not None:
+        time = plot.vectors.get("time")
+        if time is None:
+            return f"plot {plot.name!r} has no time vector"
+        if abs(time[-1] - point.stop) > STOP_ABSOLUTE + STOP_RELATIVE * abs(point.stop):
+            return f"plot ends at {time[-1]:.9g} s, not at its stop {point.stop:.9g} s ({len(time)} rows)"
+    return None
+
+
+# Cache key
+
+def ngspice_version() -> str:
+    try:
+        run = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"ngspice --version failed: {error}") from None
+    for line in run.stdout.splitlines():
+        if "ngspice" in line:
+            return line.strip("* \t")
+    raise SpiceError(f"ngspice --version names no ngspice (exit {run.returncode})")
+
+
+def file_digest(path: Path) -> str:
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise SpiceError(f"cannot hash {path}: {error}") from None
+
+
+def canonical(value) -> str:
+    try:
+        return json.dumps(value, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    except (TypeError, ValueError) as error:
+        raise SpiceError(f"not a JSON value: {error}") from None
+
+
+def definition_digest(definition: dict, sources: list[Path]) -> str:
+    document = {
+        "definition": definition,
+        "sources": [[Path(source).name, file_digest(source)] for source in sources],
+    }
+    return hashlib.sha256(canonical(document).encode()).hexdigest()
+
+
+def cache_key(deck: str, includes: list[Path], version: str, digest: str) -> str:
+    document = {
+        "deck": hashlib.sha256(deck.encode()).hexdigest(),
+        "includes": [[Path(path).name, file_digest(path)] for path in includes],
+        "version": version,
+        "definition": digest,
+    }
+    return hashlib.sha256(canonical(document).encode()).hexdigest()
+
+
+# Cache entries
+
+def entry_path(cache_dir: Path, key: str) -> Path:
+    return cache_dir / key[:2] / f"{key}.json"
+
+
+def read_entry(path: Path, job: Job, key: str) -> dict[int, dict]:
+    try:
+        entry = json.loads(path.read_text())
+        results = {int(index): value for index, value in entry["results"].items()}
+        matches = entry["job"] == job.name and entry["key"] == key
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SpiceError(f"{job.name}: garbled cache entry {path} ({error}); remove it to rerun") from None
+    if not matches or set(results) != {point.index for point in job.points}:
+        raise SpiceError(f"{job.name}: cache entry {path} belongs to another job or misses points; "
+                         f"remove it to rerun")
+    return results
+
+
+def write_entry(path: Path, job: Job, key: str, results: dict[int, dict], log_tail: list[str]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    entry = {
+        "job": job.name,
+        "key": key,
+        "results": {str(index): results[index] for index in sorted(results)},
+        "log_tail": log_tail,
+    }
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{key}.", suffix=".part")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(entry, stream, indent=1)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+# Runner
+
+@dataclass
+class Context:
+    cache_dir: Path
+    digest: str
+    version: str
+    keep_raw: bool
+    settle_retries: int
+    watchdog: float | None
+    stopping: threading.Event = field(default_factory=threading.Event)
+    processes: set = field(default_factory=set)
+    lock: threading.Lock = field(default_factory=threading.Lock)
+
+    def kill_all(self) -> None:
+        self.stopping.set()
+        with self.lock:
+            for process in self.processes:
+                process.kill()
+
+
+@dataclass
+class Deck:
+    folder: Path
+    log: str
+    tail: list[str]
+
+
+def tail(text: str) -> list[str]:
+    return text.splitlines()[-TAIL_LINES:]
+
+
+def point_tail(text: str, index: int) -> list[str]:
+    """The last log lines up to the end of one point's section."""
+    lines = text.splitlines()
+    end = len(lines)
+    inside = False
+    for position, line in enumerate(lines):
+        match = MARKER.match(line)
+        if match and inside:
+            end = position
+            break
+        if match and int(match.group(1)) == index:
+            inside = True
+    return lines[:end][-TAIL_LINES:]
+
+
+def last_marker(text: str) -> str:
+    markers = [line for line in text.splitlines() if MARKER.match(line)]
+    return f"point {MARKER.match(markers[-1]).group(1)}" if markers else "no point marker"
+
+
+def run_deck(job: Job, points: list[Point], folder: Path, context: Context) -> Deck:
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in job.init))
+    (folder / "deck.sp").write_text(deck_text(job, points))
+    log_path = folder / "deck.log"
+    limit = context.watchdog if context.watchdog is not None else 120 + 20 * len(points)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Run ngspice under stdbuf so that its stdout is line-buffered like stderr.
+    # Otherwise error lines land in the log ahead of the point markers.
+    command = ["stdbuf", "-oL", "ngspice", "-b", "deck.sp"]
+    with open(log_path, "wb") as log:
+        try:
+            process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+        except OSError as error:
+            raise SpiceError(f"{job.name}: cannot start {command[0]}: {error}") from None
+        with context.lock:
+            context.processes.add(process)
+        try:
+            if context.stopping.is_set():
+                process.kill()
+            process.wait(timeout=limit)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            text = log_path.read_text(errors="replace")
+            raise SpiceError(f"{job.name}: ngspice timed out after {limit:g} s at {last_marker(text)}\n"
+                             + indent(tail(text))) from None
+        finally:
+            with context.lock:
+                context.processes.discard(process)
+
+    text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"{job.name}: ngspice exited with {process.returncode} at {last_marker(text)}\n"
+                         + indent(tail(text)))
+    return Deck(folder, text, tail(text))
+
+
+def indent(lines: list[str]) -> str:
+    return "\n".join("    " + line for line in lines)
+
+
+def as_json(value):
+    return json.loads(json.dumps(value, allow_nan=False))
+
+
+def measure_point(job: Job, point: Point, vectors) -> tuple[str, object]:
+    try:
+        result = job.measure(point, vectors)
+    except Unsettled as unsettled:
+        return "unsettled", unsettled.reason
+    except Exception as error:
+        return "failed", f"measure: {type(error).__name__}: {error}"
+    try:
+        return "done", as_json(result)
+    except (TypeError, ValueError) as error:
+        return "failed", f"result is not plain JSON: {error}"
+
+
+def run_job(job: Job, key: str, context: Context) -> None:
+    root = context.cache_dir / "tmp"
+    root.mkdir(parents=True, exist_ok=True)
+    run_folder = Path(tempfile.mkdtemp(dir=root, prefix=key[:12] + "."))
+    decks = []
+    kept = False
+    try:
+        results, failures = run_points(job, run_folder, decks, context)
+        if failures:
+            lines = [f"{job.name}: {len(failures)} of {len(job.points)} points failed"]
+            for index in sorted(failures):
+                reason, log_tail = failures[index]
+                lines.append(f"  point {index}: {reason}")
+                lines.append(indent(log_tail))
+            raise SpiceError("\n".join(lines))
+
+        write_entry(entry_path(context.cache_dir, key), job, key, results, decks[-1].tail)
+        if context.keep_raw:
+            keep_raw_files(decks, context.cache_dir / "raw" / key)
+    except SpiceError as error:
+        if not context.keep_raw:
+            raise
+        kept = True
+        raise SpiceError(f"{error}\n  run folder kept in {run_folder}") from None
+    finally:
+        if not kept:
+            shutil.rmtree(run_folder, ignore_errors=True)
+
+
+def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
+    results = {}
+    failures = {}
+    pending = list(job.points)
+    limit = len(job.points) + 3 * context.settle_retries + 3
+
+    while pending:
+        if context.stopping.is_set():
+            raise SpiceError(f"{job.name}: stopped")
+        if len(decks) == limit:
+            raise SpiceError(f"{job.name}: {len(pending)} points still pending after {limit} decks")
+
+        folder = run_folder / f"deck{len(decks) + 1}"
+        deck = run_deck(job, pending, folder, context)
+        decks.append(deck)
+        raw = folder / "out.raw"
+        plots = read_raw(raw) if raw.exists() else []
+        good, failure = collect(plots, deck.log, pending)
+
+        following = []
+        for point in pending:
+            if point.index not in good:
+                continue
+            state, value = measure_point(job, point, good[point.index])
+            if state == "done":
+                results[point.index] = value
+            elif state == "failed":
+                failures[point.index] = (value, point_tail(deck.log, point.index))
+            elif point.attempt + 1 > context.settle_retries:
+                failures[point.index] = (f"not settled after {point.attempt} retries: {value}",
+                                         point_tail(deck.log, point.index))
+            else:
+                try:
+                    again = job.retry(point)
+                except Exception as error:
+                    reason = f"not settled ({value}), and the retry failed: {type(error).__name__}: {error}"
+                    failures[point.index] = (reason, point_tail(deck.log, point.index))
+                    continue
+                if again.index != point.index or again.attempt != point.attempt + 1:
+                    raise SpiceError(f"{job.name}: retry of point {point.index} gave point {again.index} "
+                                     f"attempt {again.attempt}")
+                following.append(again)
+
+        # ngspice is deterministic, so the failed point is recorded, not retried
+        if failure is not None:
+            index, reason = failure
+            failures[index] = (reason, point_tail(deck.log, index))
+            following.extend(point for point in pending if point.index > index)
+        pending = sorted(following, key=lambda point: point.index)
+    return results, failures
+
+
+def keep_raw_files(decks: list[Deck], target: Path) -> None:
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    for deck in decks:
+        raw = deck.folder / "out.raw"
+        if raw.exists():
+            shutil.move(raw, target / f"{deck.folder.name}.raw")
+
+
+def run_jobs(jobs: list[Job], *, workers: int, cache_dir: Path, digest: str, keep_raw: bool = False,
+             settle_retries: int = 3, report=print, watchdog: float | None = None,
+             tally: dict | None = None) -> dict[str, dict[int, dict]]:
+    if workers < 1:
+        raise SpiceError(f"workers = {workers}, at least one is needed")
+    names = [job.name for job in jobs]
+    shared = sorted({name for name in names if names.count(name) > 1})
+    if shared:
+        raise SpiceError("two jobs share a name: " + ", ".join(shared))
+
+    cache_dir = Path(cache_dir)
+    version = ngspice_version()
+    context = Context(cache_dir, digest, version, keep_raw, settle_retries, watchdog)
+    ordered = sorted(jobs, key=lambda job: len(job.points), reverse=True)
+    total_points = sum(len(job.points) for job in jobs)
+    width = len(str(len(jobs)))
+
+    output = {}
+    errors = []
+    points_done = 0
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = {pool.submit(serve_job, job, context): job for job in ordered}
+        remaining = set(futures)
+        while remaining:
+            finished, remaining = wait(remaining, return_when=FIRST_COMPLETED)
+            for future in finished:
+                job = futures[future]
+                try:
+                    output[job.name], how = future.result()
+                    points_done += len(job.points)
+                    if tally is not None:
+                        tally[how] = tally.get(how, 0) + len(job.points)
+                    state = f"{len(job.points)} points, {how}"
+                except Exception as error:
+                    errors.append(error)
+                    state = f"{len(job.points)} points, failed"
+                count = len(output) + len(errors)
+                report(f"[{count:>{width}}/{len(jobs)}] {job.name}: {state} "
+                       f"({points_done}/{total_points} points done)")
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        context.kill_all()
+        raise
+    finally:
+        pool.shutdown(wait=True)
+
+    for error in errors:
+        if not isinstance(error, SpiceError):
+            raise error
+    if errors:
+        raise SpiceError("\n".join(str(error) for error in errors))
+    return output
+
+
+def serve_job(job: Job, context: Context) -> tuple[dict[int, dict], str]:
+    key = cache_key(deck_text(job, job.points), job.includes, context.version, context.digest)
+    path = entry_path(context.cache_dir, key)
+    if path.exists():
+        return read_entry(path, job, key), "cached"
+    run_job(job, key, context)
+    return read_entry(path, job, key), "ran"

@@ -1,0 +1,191 @@
+"""NLDM table interpolation, check points and per-state selection."""
+
+import bisect
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class TableError(Exception):
+    pass
+
+
+def interpolate(index_1, index_2, values, x, y):
+    axis_1 = _index(index_1, "index_1")
+    axis_2 = _index(index_2, "index_2")
+    grid = _table(values, (len(axis_1), len(axis_2)), "values")
+    x = _number(x, "x")
+    y = _number(y, "y")
+
+    lower_1, step_1 = _position(axis_1, x)
+    lower_2, step_2 = _position(axis_2, y)
+    upper_1 = min(lower_1 + 1, len(axis_1) - 1)
+    upper_2 = min(lower_2 + 1, len(axis_2) - 1)
+
+    return float(
+        (1.0 - step_1) * (1.0 - step_2) * grid[lower_1, lower_2]
+        + step_1 * (1.0 - step_2) * grid[upper_1, lower_2]
+        + step_1 * step_2 * grid[upper_1, upper_2]
+        + (1.0 - step_1) * step_2 * grid[lower_1, upper_2]
+    )
+
+
+def _position(axis, value):
+    # Intervals are clamped to the first and last as OpenSTA does, so outside points extrapolate.
+    if len(axis) == 1:
+        return 0, 0.0
+    lower = min(max(bisect.bisect_right(axis.tolist(), value) - 1, 0), len(axis) - 2)
+    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+
+def centres(index):
+    axis = _index(index, "index")
+    if len(axis) < 2:
+        raise TableError(f"index {list(axis)} has no interval")
+    if axis[0] <= 0.0:
+        raise TableError(f"index starts at {axis[0]:g}, a geometric centre needs positive values")
+
+    points = []
+    for lower, upper in zip(axis[:-1], axis[1:]):
+        centre = math.sqrt(lower * upper)
+        if not lower < centre < upper:
+            raise TableError(f"interval {lower:g} to {upper:g} is too narrow for a centre")
+        points.append(centre)
+    return points
+
+
+def check_points(index_1, index_2):
+    return [(x, y) for x in centres(index_1) for y in centres(index_2)]
+
+
+def allowance(simulated, percent=5.0, floor=2.0):
+    simulated = _number(simulated, "simulated")
+    return max(_number(percent, "percent") / 100.0 * abs(simulated), _number(floor, "floor"))
+
+
+@dataclass
+class CheckResult:
+    x: float
+    y: float
+    table: float
+    simulated: float
+    error: float
+    error_pct: float
+    allowed: float
+    passed: bool
+
+
+def check(index_1, index_2, values, x, y, simulated, percent=5.0, floor=2.0):
+    table = interpolate(index_1, index_2, values, x, y)
+    simulated = _number(simulated, "simulated")
+    error = table - simulated
+
+    if simulated != 0.0:
+        error_pct = 100.0 * error / abs(simulated)
+    elif error != 0.0:
+        error_pct = math.copysign(math.inf, error)
+    else:
+        error_pct = 0.0
+
+    allowed = allowance(simulated, percent, floor)
+    return CheckResult(
+        x=float(x),
+        y=float(y),
+        table=table,
+        simulated=simulated,
+        error=error,
+        error_pct=error_pct,
+        allowed=allowed,
+        passed=abs(error) <= allowed,
+    )
+
+
+def worst(results):
+    results = list(results)
+    if not results:
+        raise TableError("no check results")
+
+    def miss(result):
+        if result.allowed > 0.0:
+            return abs(result.error) / result.allowed
+        return math.inf if result.error != 0.0 else 0.0
+
+    chosen = results[0]
+    for result in results[1:]:
+        if miss(result) > miss(chosen):
+            chosen = result
+    return chosen
+
+
+def pointwise_max(tables):
+    stack = _stack(tables, "tables")
+    return np.max(stack, axis=0).tolist()
+
+
+def slowest(delays, transitions):
+    delay_stack = _stack(delays, "delays")
+    transition_stack = _stack(transitions, "transitions")
+    if transition_stack.shape != delay_stack.shape:
+        raise TableError(
+            f"transitions have shape {transition_stack.shape}, delays {delay_stack.shape} "
+            "(states, rows, columns)"
+        )
+
+    # argmax keeps the first state on a tie
+    state = np.argmax(delay_stack, axis=0)
+    rows, columns = np.indices(state.shape)
+    return (
+        delay_stack[state, rows, columns].tolist(),
+        transition_stack[state, rows, columns].tolist(),
+        state.tolist(),
+    )
+
+
+# Input checks
+
+def _index(index, name):
+    try:
+        axis = np.asarray(index, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} is not a list of numbers") from None
+    if axis.ndim != 1 or len(axis) == 0:
+        raise TableError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(axis)):
+        raise TableError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(axis) <= 0.0):
+        raise TableError(f"{name} {axis.tolist()} does not increase")
+    return axis
+
+
+def _table(values, shape, name):
+    try:
+        grid = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} is not a rectangular table of numbers") from None
+    if grid.ndim != 2 or (shape is not None and grid.shape != shape):
+        expected = "two dimensions" if shape is None else str(shape)
+        raise TableError(f"{name} has shape {grid.shape}, expected {expected}")
+    if not np.all(np.isfinite(grid)):
+        raise TableError(f"{name} holds a value that is not finite")
+    return grid
+
+
+def _stack(tables, name):
+    tables = list(tables)
+    if not tables:
+        raise TableError(f"no {name}")
+    first = _table(tables[0], None, f"{name}[0]")
+    for position, table in enumerate(tables[1:], start=1):
+        _table(table, first.shape, f"{name}[{position}]")
+    return np.asarray(tables, dtype=float)
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TableError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise TableError(f"{name} is {number}, not a finite number")
+    return number

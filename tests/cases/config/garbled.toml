@@ -1,0 +1,3 @@
+[library]
+cells = ["INVx1"
+flavours = ["R"]

@@ -1,0 +1,97 @@
+import os
+from pathlib import Path
+
+import pytest
+
+from baselinedrift import arcs, liberty, logic, measure, netlist, spice
+
+CASES = Path(__file__).parent / "cases" / "arcs"
+KIT = Path(os.environ["PDK_ROOT"]) / "asap7"
+
+# the shipped driver waveform shape (rows of the kit's table divided by their slew)
+TIMES = [0, 0.075, 0.125, 0.16875, 0.21875, 0.26875, 0.31875, 0.36875, 0.425, 0.5375, 0.6, 0.6625, 0.8, 0.95,
+         1.125, 1.24375, 1.33125]
+VOLTAGES = [0, 0.03, 0.1, 0.158744, 0.221271, 0.279374, 0.333513, 0.3841, 0.437223, 0.533203, 0.58153,
+            0.626864, 0.717883, 0.806555, 0.9, 0.958983, 1]
+SLEWS = [5, 10, 20, 40, 80, 160, 320]
+
+
+def header(rows=None):
+    rows = rows or [[slew * time for time in TIMES] for slew in SLEWS]
+    waveform = liberty.DriverWaveform(SLEWS, VOLTAGES, rows)
+    return liberty.Header("case", "1ps", (1.0, "ff"), "1V", "1mA", "1kohm", "1pW", {}, 1.0, 0.7, 25.0, 1.0,
+                          [("VDD", 0.7)], waveform)
+
+
+def thresholds():
+    names = ["input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+             "output_threshold_pct_fall"]
+    values = {name: 50.0 for name in names}
+    values.update(slew_lower_threshold_pct_rise=10.0, slew_lower_threshold_pct_fall=10.0,
+                  slew_upper_threshold_pct_rise=90.0, slew_upper_threshold_pct_fall=90.0)
+    return measure.Thresholds.from_percent(values, 1.0)
+
+
+def test_shape_is_the_shipped_row_over_its_slew():
+    shape = arcs.shape(header())
+    assert shape.times == tuple(TIMES)
+    assert shape.length == pytest.approx(1.33125)
+
+
+def test_unscaled_waveform_row_fails():
+    rows = [[slew * time for time in TIMES] for slew in SLEWS]
+    rows[3][5] *= 1.01
+    with pytest.raises(arcs.WaveformError, match="slew 40"):
+        arcs.shape(header(rows))
+
+
+def test_window_from_expected_delay_and_transition():
+    shape = arcs.shape(header())
+    assert arcs.window(shape, 20.0, 30.0, 40.0) == pytest.approx(1.33125 * 20 + 2 * 70)
+    assert arcs.window(shape, 5.0, -3.0, 0.0) == pytest.approx(10.0)
+
+
+def test_pwl_source_rises_then_falls():
+    text = arcs.source("A1", arcs.shape(header()))
+    assert text.startswith("VA1 a1 0 pwl(")
+    assert "{t1+slew*1.33125} {vdd*(base_a1+toggle_a1*1)}" in text
+    assert "{t2+slew*1.33125} {vdd*(base_a1+toggle_a1*0)}" in text
+
+
+def ideal_job(cell, sense, kind, tmp_path):
+    text = (CASES / "ideal_cells.sp").read_text()
+    setting = arcs.Setting("tt", "R", 0.7, 25.0, KIT / "models/ngspice/7nm_TT.pm", KIT / "models/osdi/bsimcmg.osdi",
+                           arcs.shape(header()), thresholds(), 0.01, 500)
+    path = tmp_path / f"{cell}.sp"
+    path.write_text(text)
+    ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
+    state = logic.State("A", "Y", (), sense)
+    reference = logic.Reference([], "none")
+    job = arcs.grid_job(f"case/{cell}/{kind}", setting, cell, path, ports, kind, [state], {state: reference},
+                        [(20.0, 1.0), (80.0, 4.0)])
+    return job, spice.run_jobs([job], workers=2, cache_dir=tmp_path / "cache", digest="case", report=lambda _: None)
+
+
+@pytest.mark.parametrize("cell, sense", [("IDEALBUF", "positive_unate"), ("IDEALINV", "negative_unate")])
+def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
+    # the output copies the driver waveform, so the delay is zero and the transition equals the slew
+    job, results = ideal_job(cell, sense, "arc-grid", tmp_path)
+    for index, value in results[job.name].items():
+        slew = job.sweeps[index].slew
+        for edge in ("rise", "fall"):
+            delay, transition = value[edge]
+            assert abs(delay) < 1e-15
+            assert transition == pytest.approx(slew * 1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("cell, sense", [("IDEALBUF", "positive_unate"), ("IDEALINV", "negative_unate")])
+def test_ideal_cell_capacitance_by_hand(cell, sense, tmp_path):
+    job, results = ideal_job(cell, sense, "capacitance", tmp_path)
+    for value in results[job.name].values():
+        assert value["rise"] == pytest.approx(1e-15, rel=1e-3)
+        assert value["fall"] == pytest.approx(1e-15, rel=1e-3)
+
+
+def test_wrong_sense_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        ideal_job("IDEALBUF", "negative_unate", "arc-grid", tmp_path)

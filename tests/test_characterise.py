@@ -1,0 +1,108 @@
+from types import SimpleNamespace
+
+import pytest
+
+from baselinedrift import characterise, liberty, logic, netlist
+
+INDEX_1 = [5.0, 10.0]
+INDEX_2 = [1.0, 2.0]
+
+
+def flat(rows):
+    return [value for row in rows for value in row]
+
+
+def table(values):
+    return liberty.Table(INDEX_1, INDEX_2, values)
+
+
+def test_one_shipped_grid_per_cell():
+    arc = liberty.Arc("Y", "A", "negative_unate", "combinational", None,
+                      {"cell_rise": table([[1, 2], [3, 4]]), "cell_fall": table([[1, 2], [3, 4]])})
+    cell = liberty.Cell("INVx1_ASAP7_75t_R", 1.0, ["A"], {"Y": "!A"}, {}, [arc])
+    assert characterise.shipped_grid(cell) == (INDEX_1, INDEX_2)
+    arc.tables["cell_fall"] = liberty.Table([5.0, 20.0], INDEX_2, [[1, 2], [3, 4]])
+    with pytest.raises(characterise.CharacteriseError, match="2 index grids"):
+        characterise.shipped_grid(cell)
+
+
+def plan_with(states):
+    ports = netlist.Ports(["VSS", "VDD", "A", "B", "Y"], ["A", "B"], ["Y"])
+    return SimpleNamespace(cell="XOR2xp5_ASAP7_75t_R", ports=ports, states=states,
+                           index_1=INDEX_1, index_2=INDEX_2)
+
+
+STATE_LOW = logic.State("A", "Y", (("B", 0),), "positive_unate")
+STATE_HIGH = logic.State("A", "Y", (("B", 1),), "negative_unate")
+
+
+def measured(first, second):
+    """Grid results of two states; each value is the (delay, transition) pair in seconds."""
+    result = {}
+    for state, scale in ((STATE_LOW, first), (STATE_HIGH, second)):
+        for row, slew in enumerate(INDEX_1):
+            for column, load in enumerate(INDEX_2):
+                base = (1 + row + 2 * column) * 1e-12
+                result[(state, slew, load)] = {"rise": [base * scale[0], base * scale[1]],
+                                               "fall": [base * scale[1], base * scale[0]]}
+    return result
+
+
+@pytest.mark.parametrize("first, second", [((1.0, 3.0), (2.0, 1.0)), ((2.0, 1.0), (1.0, 3.0))])
+def test_default_arc_takes_each_table_at_its_largest(first, second):
+    item = plan_with([STATE_LOW, STATE_HIGH])
+    arc = logic.Arc("Y", "A", "non_unate", None, [STATE_LOW, STATE_HIGH])
+    grids = characterise.arc_tables(item, measured(first, second), arc)
+    assert flat(grids["cell_rise"]) == pytest.approx([2.0, 6.0, 4.0, 8.0])
+    assert flat(grids["rise_transition"]) == pytest.approx([3.0, 9.0, 6.0, 12.0])
+    assert flat(grids["cell_fall"]) == pytest.approx([3.0, 9.0, 6.0, 12.0])
+    assert flat(grids["fall_transition"]) == pytest.approx([2.0, 6.0, 4.0, 8.0])
+
+
+def test_state_arc_keeps_its_own_tables():
+    item = plan_with([STATE_LOW, STATE_HIGH])
+    arc = logic.Arc("Y", "A", "positive_unate", "!B", [STATE_LOW])
+    grids = characterise.arc_tables(item, measured((1.0, 3.0), (2.0, 1.0)), arc)
+    assert flat(grids["cell_rise"]) == pytest.approx([1.0, 3.0, 2.0, 4.0])
+
+
+@pytest.mark.parametrize("low, high", [((0.9e-15, 1.2e-15), (1.1e-15, 1.0e-15)),
+                                       ((1.1e-15, 1.0e-15), (0.9e-15, 1.2e-15))])
+def test_capacitance_is_the_largest_over_states(low, high):
+    item = plan_with([STATE_LOW, STATE_HIGH])
+    slew = INDEX_1[len(INDEX_1) // 2]
+    results = {(STATE_LOW, slew, INDEX_2[0]): {"rise": low[0], "fall": low[1]},
+               (STATE_HIGH, slew, INDEX_2[0]): {"rise": high[0], "fall": high[1]}}
+    item.states = [STATE_LOW, STATE_HIGH]
+    item.ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
+    rise, fall = characterise.capacitances(item, results)["A"]
+    assert rise == pytest.approx(1.1)
+    assert fall == pytest.approx(1.2)
+
+
+def test_pin_without_state_fails():
+    item = plan_with([STATE_LOW])
+    with pytest.raises(characterise.CharacteriseError, match="pin B"):
+        characterise.capacitances(item, {(STATE_LOW, INDEX_1[1], INDEX_2[0]): {"rise": 1e-15, "fall": 1e-15}})
+
+
+def test_units_other_than_ps_and_ff_fail():
+    waveform = liberty.DriverWaveform([5.0], [0.0, 1.0], [[0.0, 6.0]])
+    header = liberty.Header("case", "1ns", (1.0, "ff"), "1V", "1mA", "1kohm", "1pW", {}, 1.0, 0.7, 25.0, 1.0,
+                            [("VDD", 0.7)], waveform)
+    with pytest.raises(characterise.CharacteriseError, match="1ns"):
+        characterise.check_units(header)
+
+
+def test_check_against_the_largest_state_at_each_check_point():
+    item = plan_with([STATE_LOW, STATE_HIGH])
+    arc = logic.Arc("Y", "A", "non_unate", None, [STATE_LOW, STATE_HIGH])
+    grid = measured((1.0, 3.0), (2.0, 1.0))
+    x, y = 7.0710678118654755, 1.4142135623730951
+    check = {(STATE_LOW, x, y): {"rise": [10e-12, 1e-12], "fall": [1e-12, 1e-12]},
+             (STATE_HIGH, x, y): {"rise": [3e-12, 1e-12], "fall": [1e-12, 30e-12]}}
+    _, results = characterise.arc_checks(item, grid, check, arc, 5.0, 2.0)
+    assert results["cell_rise"][0].simulated == pytest.approx(10.0)
+    assert results["fall_transition"][0].simulated == pytest.approx(30.0)
+    assert not results["cell_rise"][0].passed
+

@@ -1,0 +1,437 @@
+"""Tests of crossing, edge, settling and capacitance measurement."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from baselinedrift.measure import (
+    Edge,
+    MeasureError,
+    Thresholds,
+    charge,
+    crossing,
+    edge,
+    fraction_times,
+    input_capacitance,
+    settled,
+)
+
+PS = 1e-12
+FF = 1e-15
+VDD = 0.7
+CASES = Path(__file__).parent / "cases" / "measure"
+
+LIBERTY_PERCENT = {
+    "input_threshold_pct_rise": 50.0,
+    "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 10.0,
+    "slew_upper_threshold_pct_rise": 90.0,
+    "slew_lower_threshold_pct_fall": 10.0,
+    "slew_upper_threshold_pct_fall": 90.0,
+}
+
+# Samples fall between the ramp corners, so the crossings need interpolation
+TIME = np.arange(0, 1000) * 0.7 * PS
+
+
+def ramp(begin, end, first, last, time=TIME):
+    return np.interp(time, [begin * PS, end * PS], [first, last])
+
+
+def standard_thresholds(derate=1.0):
+    return Thresholds.from_percent(LIBERTY_PERCENT, derate)
+
+
+# crossing
+
+def test_crossing_rise():
+    vin = ramp(100, 150, 0.0, VDD)
+    assert crossing(TIME, vin, 0.3, "rise", 0.0) == pytest.approx((100 + 50 * 0.3 / VDD) * PS, abs=1e-18)
+
+
+def test_crossing_fall():
+    vin = ramp(100, 150, VDD, 0.0)
+    assert crossing(TIME, vin, 0.3, "fall", 0.0) == pytest.approx((100 + 50 * 0.4 / VDD) * PS, abs=1e-18)
+
+
+def test_crossing_level_on_a_sample():
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * PS
+    assert crossing(time, [0.0, 0.35, 0.7, 0.7], 0.35, "rise", 0.0) == time[1]
+    assert crossing(time, [0.7, 0.35, 0.0, 0.0], 0.35, "fall", 0.0) == time[1]
+
+
+def test_crossing_level_on_the_start_sample():
+    time = np.array([0.0, 1.0, 2.0]) * PS
+    assert crossing(time, [0.0, 0.35, 0.7], 0.35, "rise", time[1]) == time[1]
+
+
+def test_crossing_never_reached():
+    vin = ramp(100, 150, 0.0, 0.6)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        crossing(TIME, vin, 0.65, "rise", 0.0)
+
+
+def test_crossing_in_the_wrong_direction():
+    vin = ramp(100, 150, 0.0, VDD)
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        crossing(TIME, vin, 0.35, "fall", 0.0)
+
+
+def test_crossing_before_start_is_ignored():
+    pulses = ramp(50, 60, 0.0, VDD) - ramp(100, 110, 0.0, VDD) + ramp(250, 260, 0.0, VDD)
+    assert crossing(TIME, pulses, 0.35, "rise", 0.0) == pytest.approx(55 * PS, abs=1e-18)
+    assert crossing(TIME, pulses, 0.35, "rise", 150 * PS) == pytest.approx(255 * PS, abs=1e-18)
+
+
+def test_crossing_left_bracket_before_start():
+    time = np.array([0.0, 10.0]) * PS
+    assert crossing(time, [0.0, VDD], 0.35, "rise", 3 * PS) == pytest.approx(5 * PS, abs=1e-18)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        crossing(time, [0.0, VDD], 0.35, "rise", 6 * PS)
+
+
+@pytest.mark.parametrize(
+    "time, values, direction, start",
+    [
+        ([], [], "rise", 0.0),
+        ([0.0, 1.0, 2.0], [0.0, 0.7], "rise", 0.0),
+        ([0.0, 1.0, 1.0, 2.0], [0.0, 0.2, 0.5, 0.7], "rise", 0.0),
+        ([0.0, 2.0, 1.0, 3.0], [0.0, 0.2, 0.5, 0.7], "rise", 0.0),
+        ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.7], "rise", 0.0),
+        ([[0.0, 1.0], [2.0, 3.0]], [[0.0, 0.2], [0.5, 0.7]], "rise", 0.0),
+        ([0.0, 1.0, 2.0], [0.0, 0.35, 0.7], "up", 0.0),
+        ([0.0, 1.0, 2.0], [0.0, 0.35, 0.7], "rise", 3.0),
+        ([0.0, 1.0, 2.0], [0.0, 0.35, 0.7], "rise", "soon"),
+    ],
+)
+def test_crossing_garbled_input(time, values, direction, start):
+    with pytest.raises(MeasureError):
+        crossing(time, values, 0.3, direction, start)
+
+
+# edge
+
+@pytest.mark.parametrize("derate, transition", [(1.0, 64 * PS), (0.5, 128 * PS)])
+def test_edge_falling_output(derate, transition):
+    vin = ramp(100, 150, 0.0, VDD)
+    vout = ramp(110, 190, VDD, 0.0)
+    result = edge(
+        TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
+        output_direction="fall", thresholds=standard_thresholds(derate),
+    )
+
+    # 50 % at 125 ps and 150 ps, 90 % to 10 % from 118 ps to 182 ps
+    assert result.input_time == pytest.approx(125 * PS, abs=1e-15)
+    assert result.output_time == pytest.approx(150 * PS, abs=1e-15)
+    assert result.delay == pytest.approx(25 * PS, abs=1e-15)
+    assert result.transition == pytest.approx(transition, abs=1e-15)
+
+
+@pytest.mark.parametrize("derate, transition", [(1.0, 32 * PS), (0.5, 64 * PS)])
+def test_edge_rising_output(derate, transition):
+    vin = ramp(200, 240, VDD, 0.0)
+    vout = ramp(210, 250, 0.0, VDD)
+    result = edge(
+        TIME, vin, vout, vdd=VDD, start=200 * PS, input_direction="fall",
+        output_direction="rise", thresholds=standard_thresholds(derate),
+    )
+
+    # 50 % at 220 ps and 230 ps, 10 % to 90 % from 214 ps to 246 ps
+    assert result.delay == pytest.approx(10 * PS, abs=1e-15)
+    assert result.transition == pytest.approx(transition, abs=1e-15)
+
+
+def test_edge_uses_the_threshold_of_each_direction():
+    percent = {
+        "input_threshold_pct_rise": 40.0,
+        "input_threshold_pct_fall": 60.0,
+        "output_threshold_pct_rise": 45.0,
+        "output_threshold_pct_fall": 55.0,
+        "slew_lower_threshold_pct_rise": 20.0,
+        "slew_upper_threshold_pct_rise": 80.0,
+        "slew_lower_threshold_pct_fall": 30.0,
+        "slew_upper_threshold_pct_fall": 70.0,
+    }
+    thresholds = Thresholds.from_percent(percent, 1.0)
+    vin = ramp(100, 150, 0.0, VDD) - ramp(200, 260, 0.0, VDD)
+    vout = ramp(110, 190, VDD, 0.0) + ramp(210, 250, 0.0, VDD)
+
+    # input 40 % at 120 ps, output 55 % at 146 ps, 70 % to 30 % from 134 ps to 166 ps
+    falling = edge(
+        TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
+        output_direction="fall", thresholds=thresholds,
+    )
+    assert falling.delay == pytest.approx(26 * PS, abs=1e-15)
+    assert falling.transition == pytest.approx(32 * PS, abs=1e-15)
+
+    # input 60 % at 224 ps, output 45 % at 228 ps, 20 % to 80 % from 218 ps to 242 ps
+    rising = edge(
+        TIME, vin, vout, vdd=VDD, start=200 * PS, input_direction="fall",
+        output_direction="rise", thresholds=thresholds,
+    )
+    assert rising.delay == pytest.approx(4 * PS, abs=1e-15)
+    assert rising.transition == pytest.approx(24 * PS, abs=1e-15)
+
+
+def test_negative_delay_falling_output():
+    vin = ramp(100, 420, 0.0, VDD)
+    vout = ramp(150, 200, VDD, 0.0)
+    result = edge(
+        TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
+        output_direction="fall", thresholds=standard_thresholds(),
+    )
+    assert result.delay == pytest.approx(-85 * PS, abs=1e-15)
+    assert result.transition == pytest.approx(40 * PS, abs=1e-15)
+
+    # From the input's 50 % point the output has nothing left to cross
+    with pytest.raises(MeasureError, match="no fall crossing"):
+        edge(
+            TIME, vin, vout, vdd=VDD, start=result.input_time, input_direction="rise",
+            output_direction="fall", thresholds=standard_thresholds(),
+        )
+
+
+def test_negative_delay_rising_output():
+    vin = ramp(100, 420, VDD, 0.0)
+    vout = ramp(150, 200, 0.0, VDD)
+    result = edge(
+        TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="fall",
+        output_direction="rise", thresholds=standard_thresholds(),
+    )
+    assert result == Edge(
+        delay=pytest.approx(-85 * PS, abs=1e-15),
+        transition=pytest.approx(40 * PS, abs=1e-15),
+        input_time=pytest.approx(260 * PS, abs=1e-15),
+        output_time=pytest.approx(175 * PS, abs=1e-15),
+    )
+
+
+def test_edge_output_that_never_switches():
+    vin = ramp(100, 150, 0.0, VDD)
+    vout = np.full_like(TIME, VDD)
+    with pytest.raises(MeasureError):
+        edge(
+            TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
+            output_direction="fall", thresholds=standard_thresholds(),
+        )
+
+
+# Thresholds
+
+def test_thresholds_from_percent():
+    thresholds = standard_thresholds(0.5)
+    assert thresholds.input_rise == 0.5
+    assert thresholds.slew_lower_fall == 0.1
+    assert thresholds.slew_upper_rise == 0.9
+    assert thresholds.derate == 0.5
+
+
+@pytest.mark.parametrize("key", sorted(LIBERTY_PERCENT))
+def test_thresholds_missing_key(key):
+    values = {name: value for name, value in LIBERTY_PERCENT.items() if name != key}
+    with pytest.raises(MeasureError, match=key):
+        Thresholds.from_percent(values, 1.0)
+
+
+@pytest.mark.parametrize("key", ["input_threshold_pct_rise", "output_threshold_pct_fall"])
+@pytest.mark.parametrize("percent", [0.0, 100.0, -5.0, 105.0, float("nan"), "fifty"])
+def test_thresholds_outside_range(key, percent):
+    values = dict(LIBERTY_PERCENT, **{key: percent})
+    with pytest.raises(MeasureError, match=key):
+        Thresholds.from_percent(values, 1.0)
+
+
+@pytest.mark.parametrize("edge_name", ["rise", "fall"])
+@pytest.mark.parametrize("lower, upper", [(50.0, 50.0), (90.0, 10.0)])
+def test_thresholds_lower_not_below_upper(edge_name, lower, upper):
+    values = dict(LIBERTY_PERCENT)
+    values[f"slew_lower_threshold_pct_{edge_name}"] = lower
+    values[f"slew_upper_threshold_pct_{edge_name}"] = upper
+    with pytest.raises(MeasureError, match=f"slew_lower_threshold_pct_{edge_name}"):
+        Thresholds.from_percent(values, 1.0)
+
+
+@pytest.mark.parametrize("derate", [0.0, -1.0, float("inf"), None])
+def test_thresholds_bad_derate(derate):
+    with pytest.raises(MeasureError, match="slew_derate_from_library"):
+        Thresholds.from_percent(LIBERTY_PERCENT, derate)
+
+
+# settled
+
+@pytest.mark.parametrize(
+    "rail, value, expected",
+    [
+        (0.0, 0.0069, True),
+        (0.0, 0.0071, False),
+        (0.0, -0.0069, True),
+        (0.0, -0.0071, False),
+        (VDD, VDD - 0.0069, True),
+        (VDD, VDD - 0.0071, False),
+        (VDD, VDD + 0.0069, True),
+        (VDD, VDD + 0.0071, False),
+    ],
+)
+def test_settled_tolerance(rail, value, expected):
+    time = np.array([0.0, 100.0, 200.0]) * PS
+    values = [VDD - rail, value, value]
+    assert settled(time, values, 150 * PS, rail, VDD, 0.01) is expected
+
+
+def test_settled_interpolates_between_samples():
+    time = np.array([0.0, 100.0]) * PS
+    values = [0.0, 0.02]
+    assert settled(time, values, 30 * PS, 0.0, VDD, 0.01) is True
+    assert settled(time, values, 40 * PS, 0.0, VDD, 0.01) is False
+
+
+@pytest.mark.parametrize("at", [-1 * PS, 201 * PS])
+def test_settled_outside_the_run(at):
+    time = np.array([0.0, 100.0, 200.0]) * PS
+    with pytest.raises(MeasureError, match="outside the run"):
+        settled(time, [0.0, 0.0, 0.0], at, 0.0, VDD, 0.01)
+
+
+# charge and input capacitance
+
+def test_charge_interpolates_end_points():
+    time = [0.0, 1.0, 2.0, 3.0]
+    current = [0.0, 2.0, 2.0, 0.0]
+
+    # 0.75 + 2 + 0.75 over 0.5 to 2.5
+    assert charge(time, current, 0.5, 2.5) == pytest.approx(3.5, rel=1e-15)
+
+
+@pytest.mark.parametrize("start, stop", [(2.0, 1.0), (1.0, 1.0), (-0.5, 2.0), (1.0, 3.5)])
+def test_charge_bad_window(start, stop):
+    with pytest.raises(MeasureError, match="charge window"):
+        charge([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], start, stop)
+
+
+def smooth_edge(first, last):
+    # raised cosine from 100 ps to 150 ps, its exact derivative
+    time = np.linspace(0.0, 250 * PS, 5001)
+    phase = np.clip((time - 100 * PS) / (50 * PS), 0.0, 1.0)
+    voltage = first + (last - first) * 0.5 * (1.0 - np.cos(np.pi * phase))
+    slope = np.where(
+        (phase > 0.0) & (phase < 1.0),
+        (last - first) * 0.5 * np.pi / (50 * PS) * np.sin(np.pi * phase),
+        0.0,
+    )
+    return time, voltage, slope
+
+
+@pytest.mark.parametrize("direction, first, last", [("rise", 0.0, VDD), ("fall", VDD, 0.0)])
+def test_input_capacitance_ideal(direction, first, last):
+    time, _, slope = smooth_edge(first, last)
+    current = -1.0 * FF * slope
+    capacitance = input_capacitance(time, current, 50 * PS, 200 * PS, VDD, direction)
+    assert capacitance == pytest.approx(1.0 * FF, rel=1e-6)
+
+
+@pytest.mark.parametrize("direction, sign", [("rise", -1.0), ("fall", 1.0)])
+def test_input_capacitance_triangle_pulse(direction, sign):
+    # triangle of 14 uA peak over 100 ps carries 0.7 fC, which is 1 fF at 0.7 V
+    time = np.array([0.0, 50.0, 100.0]) * PS
+    current = sign * np.array([0.0, 14e-6, 0.0])
+    capacitance = input_capacitance(time, current, 0.0, 100 * PS, VDD, direction)
+    assert capacitance == pytest.approx(1.0 * FF, rel=1e-12)
+
+
+@pytest.mark.parametrize("direction, sign", [("rise", 1.0), ("fall", -1.0)])
+def test_input_capacitance_wrong_sign(direction, sign):
+    time = np.array([0.0, 50.0, 100.0]) * PS
+    current = sign * np.array([0.0, 14e-6, 0.0])
+    with pytest.raises(MeasureError, match="not a positive capacitance"):
+        input_capacitance(time, current, 0.0, 100 * PS, VDD, direction)
+
+
+def test_input_capacitance_without_current():
+    time = np.array([0.0, 50.0, 100.0]) * PS
+    with pytest.raises(MeasureError, match="not a positive capacitance"):
+        input_capacitance(time, np.zeros(3), 0.0, 100 * PS, VDD, "rise")
+
+
+def read_ascii_raw(path):
+    lines = path.read_text().splitlines()
+    header = {}
+    names = []
+    position = 0
+    while lines[position] != "Values:":
+        line = lines[position]
+        if line.startswith("\t"):
+            names.append(line.split()[1])
+        else:
+            key, _, value = line.partition(":")
+            header[key] = value.strip()
+        position += 1
+
+    count = int(header["No. Points"])
+    assert header["Flags"] == "real", f"{path}: flags {header['Flags']}"
+    assert len(names) == int(header["No. Variables"]), f"{path}: variable list"
+
+    fields = " ".join(lines[position + 1:]).split()
+    assert len(fields) == count * (len(names) + 1), f"{path}: {len(fields)} fields"
+    table = np.array(fields, dtype=float).reshape(count, len(names) + 1)
+    assert np.array_equal(table[:, 0], np.arange(count)), f"{path}: point index"
+    return {name: table[:, column + 1] for column, name in enumerate(names)}
+
+
+def test_input_capacitance_from_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+
+    # the watchdog is far above the run time of well under a second
+    run = subprocess.run(
+        [ngspice, "-b", str(CASES / "rc_edges.cir")],
+        cwd=tmp_path, capture_output=True, text=True, timeout=120,
+    )
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log
+    assert not any(word in log for word in ("Error", "aborted", "too small")), log
+
+    vectors = read_ascii_raw(tmp_path / "rc_edges.raw")
+    time, current = vectors["time"], vectors["i(v1)"]
+    assert time[-1] == pytest.approx(900 * PS)
+
+    rise = input_capacitance(time, current, 50 * PS, 450 * PS, VDD, "rise")
+    fall = input_capacitance(time, current, 450 * PS, 900 * PS, VDD, "fall")
+    assert rise == pytest.approx(1.0 * FF, rel=0.005)
+    assert fall == pytest.approx(1.0 * FF, rel=0.005)
+
+
+# fraction_times
+
+def test_fraction_times_falling_output():
+    vout = ramp(110, 190, VDD, 0.0)
+    times = fraction_times(
+        TIME, vout, vdd=VDD, start=100 * PS, output_direction="fall",
+        fractions=[0.1, 0.5, 0.9], reference=125 * PS,
+    )
+
+    # 90 %, 50 % and 10 % of vdd at 118, 150 and 182 ps
+    assert times == pytest.approx([-7 * PS, 25 * PS, 57 * PS], abs=1e-15)
+
+
+def test_fraction_times_rising_output():
+    vout = ramp(210, 250, 0.0, VDD)
+    times = fraction_times(
+        TIME, vout, vdd=VDD, start=200 * PS, output_direction="rise",
+        fractions=[0.02, 0.5, 0.98], reference=220 * PS,
+    )
+    assert times == pytest.approx([-9.2 * PS, 10 * PS, 29.2 * PS], abs=1e-15)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, 1.5, "half"])
+def test_fraction_times_bad_fraction(fraction):
+    vout = ramp(210, 250, 0.0, VDD)
+    with pytest.raises(MeasureError):
+        fraction_times(
+            TIME, vout, vdd=VDD, start=200 * PS, output_direction="rise",
+            fractions=[0.5, fraction], reference=220 * PS,
+        )

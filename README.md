@@ -1,0 +1,47 @@
+# baselinedrift
+
+baselinedrift characterises ASAP7 standard cells from the kit's own transistor netlists with ngspice and BSIM-CMG, and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs. The kit's shipped Liberty is read only for its header, its index grids and its arcs, and as the reference that our tables are compared against.
+
+The flow for one cell at one corner is:
+
+1. The cell's subcircuit and its parasitic subcircuits are cut from the kit's `.sp` netlist into `build/netlist/<corner>/<cell>.sp`. Transistor cards are renamed to start with `N` and lose their `W=`, which ngspice needs for OSDI devices. Nothing else changes.
+2. One DC operating point per input vector gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
+3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
+4. Each table is checked against direct simulation at the geometric centre of every grid cell. A cell whose tables miss the bound (5% or 2 ps, whichever is larger) is not written and stands on `signoff/pending` with its error.
+5. The per-cell Liberty files are merged by Make into one library per flavour and corner.
+
+The design is described in `doc/design.md`, and our answer to the design review is in `doc/design_review.rst`.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine. Each one installs what it needs first (`scripts/setup`).
+
+| command | what it does |
+|---|---|
+| `make library` | characterises the whole fresh library of `config/default.toml` (eight cells, R, L and SL, tt, ff and ss) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib` |
+| `make test` | the unit tests, the CI sample (`config/sample.toml`) characterised from scratch, our own checks, the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml`, and the pending list |
+
+`.ci/run` calls `make test`.
+
+The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
+
+Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition, so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+`signoff/pending` lists every part of the design that is not built yet and every miss with its measured error. CI prints it, and CI fails when an accuracy check stands on it (`baselinedrift.cli pending-guard`).
+
+## Layout
+
+| path | contents |
+|---|---|
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice`, `measure`, `tables`, `liberty`, `characterise`, `checks`, `mapping`, `cli`) |
+| `baselinedrift/decks/` | SPICE deck templates |
+| `yosys/` | the adder and the mapping script |
+| `config/` | the full-library and CI sample configurations |
+| `signoff/` | the sign-off configuration and the pending list |
+| `tests/` | unit tests, with our own inputs in `tests/cases/` |
+| `sample_tests/` | comparisons on the built sample with a second simulation |
+| `reports/` | short results, each naming the run that made it |
