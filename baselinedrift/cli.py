@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 from . import (arcs, characterise as flow, checks, config as configs, kit as kits, liberty, logic, mapping,
-               measure, netlist, spice, tables)
+               measure, netlist, report, spice, tables)
 
 ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.CheckError, mapping.MappingError,
           flow.CharacteriseError, spice.SpiceError, logic.LogicError, netlist.NetlistError,
-          measure.MeasureError, tables.TableError, arcs.WaveformError)
+          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError)
 
 
 def characterise(arguments) -> int:
@@ -47,6 +47,14 @@ def map_adder(arguments) -> int:
     return mapping.main(Path(arguments.lib), Path(arguments.work))
 
 
+def write_report(arguments) -> int:
+    config = configs.load(arguments.config)
+    text = report.first_cells(config, Path(arguments.signoff), arguments.command)
+    Path(arguments.out).write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -74,6 +82,13 @@ def main(argv=None) -> int:
     command.add_argument("--lib", required=True)
     command.add_argument("--work", default="build/map")
     command.set_defaults(run=map_adder)
+
+    command = commands.add_parser("report", help="write the first-cells report of a finished run")
+    command.add_argument("--config", default="config/sample.toml")
+    command.add_argument("--signoff", default="build/signoff/baselinedrift/report.json")
+    command.add_argument("--command", default="make test")
+    command.add_argument("--out", default="reports/first-cells.md")
+    command.set_defaults(run=write_report)
 
     arguments = parser.parse_args(argv)
     try:

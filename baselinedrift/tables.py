@@ -123,25 +123,6 @@ def pointwise_max(tables):
     return np.max(stack, axis=0).tolist()
 
 
-def slowest(delays, transitions):
-    delay_stack = _stack(delays, "delays")
-    transition_stack = _stack(transitions, "transitions")
-    if transition_stack.shape != delay_stack.shape:
-        raise TableError(
-            f"transitions have shape {transition_stack.shape}, delays {delay_stack.shape} "
-            "(states, rows, columns)"
-        )
-
-    # argmax keeps the first state on a tie
-    state = np.argmax(delay_stack, axis=0)
-    rows, columns = np.indices(state.shape)
-    return (
-        delay_stack[state, rows, columns].tolist(),
-        transition_stack[state, rows, columns].tolist(),
-        state.tolist(),
-    )
-
-
 # Input checks
 
 def _index(index, name):

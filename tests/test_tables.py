@@ -13,7 +13,6 @@ from baselinedrift.tables import (
     check_points,
     interpolate,
     pointwise_max,
-    slowest,
     worst,
 )
 
@@ -260,43 +259,3 @@ def test_pointwise_max_both_orders():
 def test_pointwise_max_bad_input(tables):
     with pytest.raises(TableError):
         pointwise_max(tables)
-
-
-# slowest
-
-def test_slowest_both_orders():
-    delay_a, transition_a = [[1.0, 5.0], [7.0, 2.0]], [[10.0, 50.0], [70.0, 20.0]]
-    delay_b, transition_b = [[2.0, 4.0], [6.0, 3.0]], [[21.0, 41.0], [61.0, 31.0]]
-
-    delay, transition, state = slowest([delay_a, delay_b], [transition_a, transition_b])
-    assert delay == [[2.0, 5.0], [7.0, 3.0]]
-    assert transition == [[21.0, 50.0], [70.0, 31.0]]
-    assert state == [[1, 0], [0, 1]]
-
-    delay, transition, state = slowest([delay_b, delay_a], [transition_b, transition_a])
-    assert delay == [[2.0, 5.0], [7.0, 3.0]]
-    assert transition == [[21.0, 50.0], [70.0, 31.0]]
-    assert state == [[0, 1], [1, 0]]
-
-
-def test_slowest_tie_keeps_the_first_state():
-    delay, transition, state = slowest([[[4.0]], [[4.0]], [[3.0]]], [[[8.0]], [[9.0]], [[1.0]]])
-    assert (delay, transition, state) == ([[4.0]], [[8.0]], [[0]])
-
-    delay, transition, state = slowest([[[3.0]], [[4.0]], [[4.0]]], [[[1.0]], [[9.0]], [[8.0]]])
-    assert (delay, transition, state) == ([[4.0]], [[9.0]], [[1]])
-
-
-@pytest.mark.parametrize(
-    "delays, transitions",
-    [
-        ([], []),
-        ([[[1.0, 2.0]], [[1.0, 2.0]]], [[[1.0, 2.0]]]),
-        ([[[1.0, 2.0]], [[1.0, 2.0]]], [[[1.0, 2.0]], [[1.0], [2.0]]]),
-        ([[[1.0, 2.0]], [[1.0, 2.0, 3.0]]], [[[1.0, 2.0]], [[1.0, 2.0, 3.0]]]),
-        ([[[1.0, 2.0]]], [[[1.0, None]]]),
-    ],
-)
-def test_slowest_mismatch(delays, transitions):
-    with pytest.raises(TableError):
-        slowest(delays, transitions)

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
+and the specification later added two cases (C1 and C2). This table keeps each finding with the fix we built
+and the test or run in the project that covers it. A part that is not built yet points at its row in
+``signoff/pending``, which holds the rule the part must follow once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A rerun deck appended to an old raw file, a ``tran`` that aborts inside the ``.control`` loop while
+       ngspice exits 0, and a partial plot all shifted or corrupted the points of a deck.
+     - serious
+     - ``spice.run_jobs`` works in a fresh folder per deck and writes the cache entry only after every point
+       was measured. Each plot carries a ``point_index`` vector, and ``spice.collect`` demands one complete
+       plot per point, in order, reaching its stop time. The log is split at the point markers and an
+       ``aborted``, ``Error`` or ``too small`` line fails its point. A watchdog turns a hang into a failure
+       that names the last point reached.
+     - ``tests/test_spice.py``: ``test_collect_fails_a_missing_plot_in_the_middle``,
+       ``..._a_partial_plot``, ``..._stale_plots_ahead_of_the_real_ones``, ``..._a_plot_with_the_wrong_index``,
+       ``..._a_bad_log_line_although_every_plot_is_present``, ``test_an_aborted_point_fails_although_ngspice_exits_0``
+       and ``test_an_interrupted_run_leaves_no_entry_and_a_rerun_succeeds``.
+   * - R2
+     - Changing the voltage fractions, a threshold or the crossing search kept every deck's text, so stale
+       measurements came back from the cache under new labels.
+     - serious
+     - The cache key holds the deck, the SHA-256 of every included file, the ngspice version and a digest of
+       the measurement definition (thresholds of every corner, derate, fractions, settle tolerance, window
+       steps) and of the source of ``measure.py``, ``arcs.py`` and ``logic.py``.
+     - ``tests/test_spice.py``: ``test_cache_key_changes_with_every_part`` and
+       ``test_cache_key_missing_include_fails``.
+   * - R3
+     - An aged library holding fresh tables, or aged netlists whose pMOS still name the kit card, pass the
+       ratio bound and sign-off alike.
+     - serious
+     - Not built yet. The proof will read every instance's model name from the built netlists, the rings will
+       be judged on frequency loss as well as ratio, and the aged ngspice ring swaps in the shifted cards
+       itself.
+     - Pending rows ``baselinedrift-own:unbuilt:shift-proof``, ``...:rings`` and
+       ``...:fault-aged-netlist-keeps-kit-card``.
+   * - R4
+     - ABC could not map the 4-bit adder with the planned cells.
+     - serious
+     - NAND2xp5 is a support cell, and the CI sample is NOR3x1, XOR2xp5, INVx1, NAND2xp5 and BUFx8.
+       ``baselinedrift.cli map`` fails when Yosys or ABC fails or when a mapped cell is not from the library.
+     - ``make map`` in CI on every sample library. At tt and ff the adder maps to 12 NAND2xp5 and 8 XOR2xp5;
+       at ss, where XOR2xp5 is left out, to 28 NAND2xp5 and 20 INVx1. ``tests/test_mapping.py`` covers the
+       cell check.
+   * - R5
+     - Unate default arcs for XOR2xp5 state senses that contradict Y = A ^ B.
+     - serious
+     - A binate pin gets its state arcs and one ``non_unate`` default whose tables are the pointwise maximum
+       over its states, never a unate arc without ``when``.
+     - ``tests/test_logic.py::test_xor_arcs``; sign-off's ``liberty`` senses item on the sample.
+   * - R6
+     - NOR3x1 ships default arcs only, AOI222xp33 merges states into one ``when`` and XOR2xp5 has no default
+       at tt, so exact matching of ``when`` left arcs with nothing to compare against.
+     - moderate
+     - Every derived arc gets a reference arc: the shipped arc of the same pin and sense whose ``when`` the
+       state implies, else the pin's shipped default (a ``non_unate`` default serves both senses), else for a
+       default arc the slowest of its states' references. The logic report names it.
+     - ``tests/test_logic.py``: ``test_reference_arcs_of_nor3`` and ``test_reference_arcs_of_xor``.
+   * - R7
+     - A correct shifted card failed the proof at large amplitude, because half the on current left a sweep
+       that stopped at the supply.
+     - moderate
+     - Not built yet (ageing). The sweep will run to the supply plus the largest shift, and a largest shift
+       above 100 mV will be refused.
+     - Pending rows ``baselinedrift-own:unbuilt:ageing`` and ``...:shift-proof``.
+   * - R8
+     - Delays at the largest slews can be negative, so a search from the input's 50% point found no crossing.
+     - moderate
+     - ``measure.edge`` searches from the time the input leaves its rail (``t1`` and ``t2`` of the deck).
+     - ``tests/test_measure.py``: ``test_negative_delay_falling_output`` and
+       ``test_negative_delay_rising_output``.
+   * - R9
+     - The CI and full-library budgets were three to four times low.
+     - serious
+     - Check points first and no refinement yet (85 points a table), five corners in CI of which three are
+       built, and a cache that can live outside the work tree.
+     - The CI sample characterisation ran 2,838 points in 969 s of ngspice CPU on 8 workers (0.341 s a
+       point), in the run that ``reports/first-cells.md`` names. The 2-core CI time is still to be measured (pending row
+       ``baselinedrift-own:unbuilt:ci-time-2-cores``).
+   * - R10
+     - A step tied to the input slew gave 6,970 steps for a 5 ps, 368.64 fF BUFx8 point.
+     - moderate
+     - The window of each edge is the input ramp plus twice the delay and transition expected from the
+       shipped reference arc, and the largest step is the window over 500.
+     - ``tests/test_arcs.py::test_window_from_expected_delay_and_transition``. The per-point cost at the
+       grid's corners is still to be recorded for the full library.
+   * - R11
+     - A 49-point deck's log was 353 KB because every reset printed the initial solution.
+     - moderate
+     - ``.option noinit`` in every template, ``set norefvalue`` in the control block, and only log tails in
+       the cache.
+     - The deck templates in ``baselinedrift/decks/``. The cache size is to be recorded with the full-library
+       report.
+   * - C1
+     - After a refinement round, a failed check point that lies on the new row but still midway between two
+       loads was dropped as "on the grid", and a table with a known miss could be written.
+     - serious
+     - Not built yet. Refinement will keep judging every earlier check point that is not exactly a grid node
+       together with the new ones, and refine the other axis while one still misses.
+     - Pending row ``baselinedrift-own:unbuilt:refinement``.
+   * - C2
+     - OpenSTA keeps the default arc enabled (``sta_cond_default_arcs_enabled`` is 1), so a ring with tied side
+       inputs might be timed on the slowest state rather than the tied one.
+     - moderate
+     - Not built yet (rings). A short OpenSTA run on the sample XOR2xp5 at tt with B tied to 1 in Verilog gave
+       36.061 ps (Y rise) and 28.258 ps (Y fall), the values of the ``when`` arc, with the variable at 1 and at
+       0, where the ``non_unate`` default holds 45.217 ps and 32.548 ps. So with a Verilog constant OpenSTA
+       3.1.0 already took the matching ``when`` arc in this case. Unate defaults (MAJx2, AOI222xp33) were not
+       run. The ring Tcl will still set the variable to 0 and fail unless the reported arc's ``when`` matches
+       the tied inputs.
+     - Pending row ``baselinedrift-own:unbuilt:rings``.

@@ -1,0 +1,34 @@
+# Design notes
+
+These notes describe how the characteriser is built today, as a guide to the code. The parts of the plan that are not built yet are listed in `signoff/pending`.
+
+## Runs
+
+`characterise.run` plans every cell, flavour and corner of a configuration, writes the netlists, and hands the decks to `spice.run_jobs` in two batches: the DC logic decks first, then the transient decks, because the arcs come out of the logic. Each batch runs on a pool of worker threads that drive one ngspice process each (`set num_threads=1`).
+
+A job is one deck. Its points are written into one `.control` block, where each point sets its parameters with `alterparam`, calls `reset`, runs its analysis and writes one plot to the binary raw file. The circuit part of each deck comes from a template in `baselinedrift/decks/`.
+
+| job | template | points |
+|---|---|---|
+| logic | `logic.sp` | one `op` per input vector |
+| arc-grid | `arc.sp` | every sensitising state at every slew and load of the cell's grid |
+| arc-check | `arc.sp` | every state at the geometric centre of every grid cell |
+| capacitance | `arc.sp` | every state at the middle slew of the grid and its smallest load |
+
+The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache.
+
+## One transient point
+
+Every input pin has a PWL source with two parameters, `base` and `toggle`. The pin under test toggles (it rises at `t1` and falls at `t2`), and the side pins sit at their sensitising levels. The edges are the shipped `normalized_driver_waveform`, which on this kit is one shape scaled by the slew. `arcs.shape` checks that and refuses a table whose rows are not scaled copies of each other, because only then can an off-grid slew be driven exactly.
+
+The window of one edge is the input ramp (1.33125 times the slew) plus twice the delay and transition expected from the shipped reference arc. The first edge starts at a tenth of the window, the second one window later, and the run stops one window after that, with a largest step of the window over 500. An output that is not within 1% of its rail before the second edge or at the end raises `Unsettled`, and the runner reruns the point with the window doubled, at most three times.
+
+Delay runs from the input's 50% crossing to the output's 50% crossing, searched from the time the input leaves its rail so that negative delays are found. Transition is the 10% to 90% time divided by the slew derate. All of these come from the shipped header of the same flavour and corner.
+
+## Tables
+
+Each state gives four tables (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) on the cell's own shipped grid. A pin with one sensitising state gets only a default arc. A pin with several gets one arc with `when` per state and a default arc whose every table is the pointwise maximum over the states. That is `non_unate` where the states disagree in sense (XOR2xp5).
+
+Every table is then interpolated as OpenSTA does (bilinear, extrapolating from the end intervals) at its 36 check points and compared with the direct simulation there. A default arc is compared with the largest simulated value over its states. The bound is 5% or 2 ps, whichever is larger. A cell with any table outside it is not written, and `baselinedrift.cli check-points` fails unless it stands on `signoff/pending` under sign-off's key `baselinedrift:liberty:CELL/CORNER/present`.
+
+Input capacitance is the charge the source delivers over a whole edge window divided by the swing, taken as the largest over the pin's sensitising states. Because the window runs until the cell has settled, the rise and fall values come out nearly equal.
