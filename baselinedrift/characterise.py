@@ -38,6 +38,10 @@ class CellPlan:
     references: dict = field(default_factory=dict)
     differences: list = field(default_factory=list)
     function: str = ""
+    measured: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+    rounds: int = 0
 
     @property
     def key(self) -> str:
@@ -123,27 +127,89 @@ def run_logic(plans, config, key, report):
         item.references = {state: logic.state_reference(state, item.shipped) for state in item.states}
 
 
-def run_arcs(plans, config, key, report, tally=None):
-    jobs = {}
+def arc_jobs(item, kind, points, round_index) -> list[arcs.ArcJob]:
+    """One deck per sensitising state, so that a long run resumes from whole states and spreads over workers."""
+    jobs = []
+    for number, state in enumerate(item.states):
+        todo = [point for point in points if (state,) + point not in item.measured]
+        if todo:
+            jobs.append(arcs.grid_job(f"{item.key}/{kind}/r{round_index}/s{number}", item.setting, item.cell,
+                                      item.netlist, item.ports, kind, [state], item.references, todo))
+    return jobs
+
+
+def run_round(plans, round_index, config, key, report, tally, grid_points, check_points):
+    owned = []
     for item in plans:
-        grid = [(slew, load) for slew in item.index_1 for load in item.index_2]
-        checks = tables.check_points(item.index_1, item.index_2)
-        middle = item.index_1[len(item.index_1) // 2]
-        capacitance = [(middle, item.index_2[0])]
-        for kind, points in (("arc-grid", grid), ("arc-check", checks), ("capacitance", capacitance)):
-            jobs[(item.key, kind)] = arcs.grid_job(f"{item.key}/{kind}", item.setting, item.cell, item.netlist,
-                                                   item.ports, kind, item.states, item.references, points)
-    results = spice.run_jobs(list(jobs.values()), workers=config.worker_count(), cache_dir=config.cache_dir,
+        jobs = arc_jobs(item, "arc-grid", grid_points[item.key], round_index)
+        jobs += arc_jobs(item, "arc-check", check_points[item.key], round_index)
+        if round_index == 0:
+            middle = item.index_1[len(item.index_1) // 2]
+            jobs.append(arcs.grid_job(f"{item.key}/capacitance", item.setting, item.cell, item.netlist,
+                                      item.ports, "capacitance", item.states, item.references,
+                                      [(middle, item.index_2[0])]))
+        owned += [(item, job) for job in jobs]
+    results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
                              digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
                              report=report, tally=tally)
-    measured = {}
-    for (item_key, kind), job in jobs.items():
-        by_sweep = {}
+    for item, job in owned:
+        target = item.capacitance if job.kind == "capacitance" else item.measured
         for index, value in results[job.name].items():
             sweep = job.sweeps[index]
-            by_sweep[(sweep.state, sweep.slew, sweep.load)] = value
-        measured[(item_key, kind)] = by_sweep
-    return measured
+            target[(sweep.state, sweep.slew, sweep.load)] = value
+
+
+def judge(item, percent, floor):
+    """Tables of every arc on the current grid, and their check results at every off-grid check point."""
+    grids, checks = {}, {}
+    active = tables.off_grid(item.checks, item.index_1, item.index_2)
+    for arc in item.arcs:
+        grids[arc.label()], checks[arc.label()] = arc_checks(item, item.measured, item.measured, arc, active,
+                                                             percent, floor)
+    return grids, checks
+
+
+def failing(checks) -> list[tuple[float, float]]:
+    points = {(result.x, result.y) for by_kind in checks.values() for results in by_kind.values()
+              for result in results if not result.passed}
+    return sorted(points)
+
+
+def run_arcs(plans, config, key, report, tally=None, rounds=2):
+    """Grid and check points, then at most `rounds` rounds of refinement where a check point misses."""
+    grid_points, check_points = {}, {}
+    for item in plans:
+        item.checks = tables.check_points(item.index_1, item.index_2)
+        grid_points[item.key] = [(slew, load) for slew in item.index_1 for load in item.index_2]
+        check_points[item.key] = list(item.checks)
+    run_round(plans, 0, config, key, report, tally, grid_points, check_points)
+
+    outcome = {}
+    todo = plans
+    for round_index in range(1, rounds + 2):
+        again = []
+        grid_points, check_points = {}, {}
+        for item in todo:
+            grids, checks = judge(item, config.check_percent, config.check_floor_ps)
+            outcome[item.key] = (grids, checks)
+            misses = failing(checks)
+            if not misses or round_index > rounds:
+                continue
+            index_1, index_2, fresh = tables.refine(item.index_1, item.index_2, misses)
+            grid_points[item.key] = [(slew, load) for slew in index_1 for load in index_2
+                                     if slew not in item.index_1 or load not in item.index_2]
+            check_points[item.key] = fresh
+            item.index_1, item.index_2 = index_1, index_2
+            item.checks = item.checks + fresh
+            item.rounds = round_index
+            report(f"{item.key}: {len(misses)} check points miss, refining to a "
+                   f"{len(index_1)} by {len(index_2)} grid (round {round_index})")
+            again.append(item)
+        if not again:
+            break
+        run_round(again, round_index, config, key, report, tally, grid_points, check_points)
+        todo = again
+    return outcome
 
 
 def state_table(item, measured, state, kind) -> list[list[float]]:
@@ -158,11 +224,11 @@ def arc_tables(item, measured, arc) -> dict[str, list[list[float]]]:
             for kind in TABLE_KINDS}
 
 
-def arc_checks(item, grid_measured, check_measured, arc, percent, floor):
+def arc_checks(item, grid_measured, check_measured, arc, points, percent, floor):
     """Every check point of every table of the arc against its direct simulation."""
     grid = arc_tables(item, grid_measured, arc)
     results = {}
-    for x, y in tables.check_points(item.index_1, item.index_2):
+    for x, y in points:
         for kind in TABLE_KINDS:
             simulated = max(check_measured[(state, x, y)][EDGE[kind]][QUANTITY[kind]] / arcs.PICO
                             for state in arc.states)
@@ -174,9 +240,8 @@ def arc_checks(item, grid_measured, check_measured, arc, percent, floor):
 def capacitances(item, measured) -> dict[str, tuple[float, float]]:
     """Rise and fall input capacitance (fF) per pin, the largest over the pin's sensitising states."""
     result = {}
-    slew = item.index_1[len(item.index_1) // 2]
     for pin in item.ports.inputs:
-        values = [measured[(state, slew, item.index_2[0])] for state in item.states if state.pin == pin]
+        values = [value for (state, _, _), value in measured.items() if state.pin == pin]
         if not values:
             raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
         rise = max(value["rise"] for value in values) / arcs.FEMTO
@@ -253,7 +318,7 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
     tally = {}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    measured = run_arcs(plans, config, key, report, tally)
+    outcome = run_arcs(plans, config, key, report, tally)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
               "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
@@ -271,14 +336,10 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
         logic_path.parent.mkdir(parents=True, exist_ok=True)
         logic_path.write_text(logic_report(item))
 
-        grid_measured = measured[(item.key, "arc-grid")]
-        check_measured = measured[(item.key, "arc-check")]
-        grids, checks = {}, {}
-        for arc in item.arcs:
-            grids[arc.label()], checks[arc.label()] = arc_checks(
-                item, grid_measured, check_measured, arc, config.check_percent, config.check_floor_ps)
+        grids, checks = outcome[item.key]
         summary = summarise(item, checks)
-        caps = capacitances(item, measured[(item.key, "capacitance")])
+        summary["grid"] = {"index_1": item.index_1, "index_2": item.index_2, "rounds": item.rounds}
+        caps = capacitances(item, item.capacitance)
         summary["capacitance"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in caps.items()}
         summaries.append(summary)
 

@@ -345,11 +345,12 @@ def read_entry(path: Path, job: Job, key: str) -> dict[int, dict]:
     try:
         entry = json.loads(path.read_text())
         results = {int(index): value for index, value in entry["results"].items()}
-        matches = entry["job"] == job.name and entry["key"] == key
+        matches = entry["key"] == key
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise SpiceError(f"{job.name}: garbled cache entry {path} ({error}); remove it to rerun") from None
+    # the key covers the whole deck, so a job of another name with the same deck shares the entry
     if not matches or set(results) != {point.index for point in job.points}:
-        raise SpiceError(f"{job.name}: cache entry {path} belongs to another job or misses points; "
+        raise SpiceError(f"{job.name}: cache entry {path} holds another key or misses points; "
                          f"remove it to rerun")
     return results
 

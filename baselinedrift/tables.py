@@ -1,4 +1,4 @@
-"""NLDM table interpolation, check points and per-state selection."""
+"""NLDM table interpolation, check points and grid refinement."""
 
 import bisect
 import math
@@ -170,3 +170,47 @@ def _number(value, name):
     if not math.isfinite(number):
         raise TableError(f"{name} is {number}, not a finite number")
     return number
+
+
+# Refinement
+
+def third(low: float, high: float) -> float:
+    """One third of the way across an interval, on the log scale of the grid."""
+    return low * (high / low) ** (1 / 3)
+
+
+def refine(index_1, index_2, failing):
+    """Grid and new check points after one round of refinement.
+
+    Each failing check point adds the geometric midpoints of its slew and its load interval, which
+    are its own coordinates, so that it becomes a grid node. Every grid cell with a new interval
+    gets a check point at one third of each new interval and at the centre of an old one.
+    """
+    if not failing:
+        raise TableError("refinement needs at least one failing check point")
+    old_1, old_2 = _index(index_1, "index_1").tolist(), _index(index_2, "index_2").tolist()
+    for x, y in failing:
+        if not old_1[0] < x < old_1[-1] or not old_2[0] < y < old_2[-1]:
+            raise TableError(f"check point ({x}, {y}) lies outside the grid")
+    new_1 = sorted(set(old_1) | {x for x, _ in failing})
+    new_2 = sorted(set(old_2) | {y for _, y in failing})
+
+    old_intervals_1 = set(zip(old_1, old_1[1:]))
+    old_intervals_2 = set(zip(old_2, old_2[1:]))
+    checks = []
+    for low_1, high_1 in zip(new_1, new_1[1:]):
+        fresh_1 = (low_1, high_1) not in old_intervals_1
+        for low_2, high_2 in zip(new_2, new_2[1:]):
+            fresh_2 = (low_2, high_2) not in old_intervals_2
+            if not fresh_1 and not fresh_2:
+                continue
+            x = third(low_1, high_1) if fresh_1 else math.sqrt(low_1 * high_1)
+            y = third(low_2, high_2) if fresh_2 else math.sqrt(low_2 * high_2)
+            checks.append((x, y))
+    return new_1, new_2, checks
+
+
+def off_grid(points, index_1, index_2):
+    """The check points that are not grid nodes, which stay judged after a refinement."""
+    nodes_1, nodes_2 = set(index_1), set(index_2)
+    return [(x, y) for x, y in points if not (x in nodes_1 and y in nodes_2)]

@@ -84,8 +84,9 @@ and the test or run in the project that covers it. A part that is not built yet 
    * - R9
      - The CI and full-library budgets were three to four times low.
      - serious
-     - Check points first and no refinement yet (85 points a table), five corners in CI of which three are
-       built, and a cache that can live outside the work tree.
+     - Check points first and refinement only where they miss (85 points a table), one deck per sensitising
+       state so that a run resumes from whole states, five corners in CI of which three are built, and a cache
+       that can live outside the work tree.
      - The CI sample characterisation ran 2,838 points in 969 s of ngspice CPU on 8 workers (0.341 s a
        point), in the run that ``reports/first-cells.md`` names. The 2-core CI time is still to be measured (pending row
        ``baselinedrift-own:unbuilt:ci-time-2-cores``).
@@ -107,9 +108,14 @@ and the test or run in the project that covers it. A part that is not built yet 
      - After a refinement round, a failed check point that lies on the new row but still midway between two
        loads was dropped as "on the grid", and a table with a known miss could be written.
      - serious
-     - Not built yet. Refinement will keep judging every earlier check point that is not exactly a grid node
-       together with the new ones, and refine the other axis while one still misses.
-     - Pending row ``baselinedrift-own:unbuilt:refinement``.
+     - Fixed. A failing check point adds the geometric midpoints of both its slew and its load interval,
+       which are its own coordinates, so it becomes a grid node and is simulated exactly. Every earlier check
+       point that is not a grid node stays judged with the new ones at one third of each new interval, for at
+       most two rounds. In the CI sample, XOR2xp5 at ss missed 2 of 36 points on its B->Y default cell_fall
+       (+5.28%) and passes on a 9 by 8 grid after one round.
+     - ``tests/test_tables.py``: ``test_refine_makes_the_failing_point_a_node`` and
+       ``test_refine_keeps_judging_old_points_off_the_grid``;
+       ``tests/test_characterise.py::test_refinement_trigger_at_the_bound``.
    * - C2
      - OpenSTA keeps the default arc enabled (``sta_cond_default_arcs_enabled`` is 1), so a ring with tied side
        inputs might be timed on the slowest state rather than the tied one.

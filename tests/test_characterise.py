@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from baselinedrift import characterise, liberty, logic, netlist
+from baselinedrift import characterise, liberty, logic, netlist, tables
 
 INDEX_1 = [5.0, 10.0]
 INDEX_2 = [1.0, 2.0]
@@ -101,8 +101,18 @@ def test_check_against_the_largest_state_at_each_check_point():
     x, y = 7.0710678118654755, 1.4142135623730951
     check = {(STATE_LOW, x, y): {"rise": [10e-12, 1e-12], "fall": [1e-12, 1e-12]},
              (STATE_HIGH, x, y): {"rise": [3e-12, 1e-12], "fall": [1e-12, 30e-12]}}
-    _, results = characterise.arc_checks(item, grid, check, arc, 5.0, 2.0)
+    _, results = characterise.arc_checks(item, grid, check, arc, [(x, y)], 5.0, 2.0)
     assert results["cell_rise"][0].simulated == pytest.approx(10.0)
     assert results["fall_transition"][0].simulated == pytest.approx(30.0)
     assert not results["cell_rise"][0].passed
 
+
+
+@pytest.mark.parametrize("table_value, triggers", [(104.9, False), (105.1, True), (95.1, False), (94.9, True)])
+def test_refinement_trigger_at_the_bound(table_value, triggers):
+    # a 2 by 2 table that interpolates to table_value at its centre, against 100 ps simulated there
+    x, y = 7.0710678118654755, 1.4142135623730951
+    values = [[table_value, table_value], [table_value, table_value]]
+    result = tables.check(INDEX_1, INDEX_2, values, x, y, 100.0, 5.0, 2.0)
+    checks = {"A->Y negative_unate default": {"cell_rise": [result]}}
+    assert characterise.failing(checks) == ([(x, y)] if triggers else [])

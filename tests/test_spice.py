@@ -466,6 +466,17 @@ def test_rc_points_come_back_in_order_then_from_the_cache(tmp_path):
     assert lines[0].endswith("ran (3/3 points done)")
 
 
+def test_a_job_of_another_name_with_the_same_deck_shares_the_entry(tmp_path):
+    cache_dir = tmp_path / "cache"
+    first = spice.run_jobs([RcJob("rc/first", [1e3, 2e3])], workers=1, cache_dir=cache_dir, digest="d",
+                           report=quiet)
+    second = RcJob("rc/second", [1e3, 2e3])
+    lines = []
+    results = spice.run_jobs([second], workers=1, cache_dir=cache_dir, digest="d", report=lines.append)
+    assert results["rc/second"] == first["rc/first"]
+    assert lines[0].endswith("cached (2/2 points done)") and second.measured == []
+
+
 def test_garbled_cache_entry_fails(tmp_path):
     cache_dir = tmp_path / "cache"
     spice.run_jobs([RcJob("rc/one", [1e3])], workers=1, cache_dir=cache_dir, digest="d", report=quiet)

@@ -12,7 +12,10 @@ from baselinedrift.tables import (
     check,
     check_points,
     interpolate,
+    off_grid,
     pointwise_max,
+    refine,
+    third,
     worst,
 )
 
@@ -259,3 +262,49 @@ def test_pointwise_max_both_orders():
 def test_pointwise_max_bad_input(tables):
     with pytest.raises(TableError):
         pointwise_max(tables)
+
+
+# refinement
+
+GRID_1 = [5.0, 10.0, 20.0]
+GRID_2 = [1.0, 4.0, 16.0]
+
+
+def test_third_is_a_third_on_the_log_scale():
+    assert third(10.0, 80.0) == pytest.approx(20.0)
+
+
+def test_refine_makes_the_failing_point_a_node():
+    x, y = check_points(GRID_1, GRID_2)[0]
+    index_1, index_2, fresh = refine(GRID_1, GRID_2, [(x, y)])
+    assert index_1 == [5.0, x, 10.0, 20.0] and index_2 == [1.0, y, 4.0, 16.0]
+    # cells with a new slew interval: 2 x 3, with a new load interval: 3 x 2, both: 2 x 2
+    assert len(fresh) == 8
+    for fx, fy in fresh:
+        assert fx not in index_1 and fy not in index_2
+    assert (third(5.0, x), third(1.0, y)) in fresh
+    assert (third(x, 10.0), math.sqrt(4.0 * 16.0)) in fresh
+
+
+def test_refine_keeps_judging_old_points_off_the_grid():
+    old = check_points(GRID_1, GRID_2)
+    failed = old[0]
+    index_1, index_2, fresh = refine(GRID_1, GRID_2, [failed])
+    active = off_grid(old + fresh, index_1, index_2)
+    assert failed not in active
+    # same row as the failed point, another load interval: on a grid line but not a node
+    assert (failed[0], old[1][1]) in active
+    assert len(active) == len(old) - 1 + len(fresh)
+
+
+def test_refine_two_points_in_one_interval():
+    points = check_points(GRID_1, GRID_2)
+    index_1, index_2, _ = refine(GRID_1, GRID_2, [points[0], points[1]])
+    assert len(index_1) == 4 and len(index_2) == 5
+
+
+def test_refine_refuses_nothing_and_outside():
+    with pytest.raises(TableError):
+        refine(GRID_1, GRID_2, [])
+    with pytest.raises(TableError, match="outside"):
+        refine(GRID_1, GRID_2, [(20.0, 2.0)])

@@ -7,7 +7,7 @@ The flow for one cell at one corner is:
 1. The cell's subcircuit and its parasitic subcircuits are cut from the kit's `.sp` netlist into `build/netlist/<corner>/<cell>.sp`. Transistor cards are renamed to start with `N` and lose their `W=`, which ngspice needs for OSDI devices. Nothing else changes.
 2. One DC operating point per input vector gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
-4. Each table is checked against direct simulation at the geometric centre of every grid cell. A cell whose tables miss the bound (5% or 2 ps, whichever is larger) is not written and stands on `signoff/pending` with its error.
+4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines and the cell is run again, at most twice. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
 5. The per-cell Liberty files are merged by Make into one library per flavour and corner.
 
 The design is described in `doc/design.md`, and our answer to the design review is in `doc/design_review.rst`.

@@ -11,9 +11,11 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | job | template | points |
 |---|---|---|
 | logic | `logic.sp` | one `op` per input vector |
-| arc-grid | `arc.sp` | every sensitising state at every slew and load of the cell's grid |
-| arc-check | `arc.sp` | every state at the geometric centre of every grid cell |
+| arc-grid | `arc.sp` | one sensitising state at every slew and load of the cell's grid |
+| arc-check | `arc.sp` | one state at the geometric centre of every grid cell |
 | capacitance | `arc.sp` | every state at the middle slew of the grid and its smallest load |
+
+The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
 The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache.
 
@@ -30,5 +32,7 @@ Delay runs from the input's 50% crossing to the output's 50% crossing, searched 
 Each state gives four tables (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) on the cell's own shipped grid. A pin with one sensitising state gets only a default arc. A pin with several gets one arc with `when` per state and a default arc whose every table is the pointwise maximum over the states. That is `non_unate` where the states disagree in sense (XOR2xp5).
 
 Every table is then interpolated as OpenSTA does (bilinear, extrapolating from the end intervals) at its 36 check points and compared with the direct simulation there. A default arc is compared with the largest simulated value over its states. The bound is 5% or 2 ps, whichever is larger. A cell with any table outside it is not written, and `baselinedrift.cli check-points` fails unless it stands on `signoff/pending` under sign-off's key `baselinedrift:liberty:CELL/CORNER/present`.
+
+Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at one third of that interval (and at the centre of an interval that did not change), the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
 Input capacitance is the charge the source delivers over a whole edge window divided by the swing, taken as the largest over the pin's sensitising states. Because the window runs until the cell has settled, the rise and fall values come out nearly equal.
