@@ -9,6 +9,9 @@ LIBRARY_CONFIG := config/default.toml
 LIBRARY_BUILD := build
 LIBRARY_CORNERS := tt ff ss
 LIBRARY_FLAVOURS := R L SL
+# make library CORNER=tt characterises one library corner
+CORNER ?=
+LIBRARY_RUN := $(or $(CORNER),$(LIBRARY_CORNERS))
 
 SAMPLE_CONFIG := config/sample.toml
 SAMPLE_BUILD := build/sample
@@ -24,23 +27,24 @@ setup:
 
 # one merged library per flavour and corner, from the per-cell files that passed
 define merge_rule
-$(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(1)/characterised
+$(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(4)
 	$$(PYTHON) -m baselinedrift.cli merge --name baselinedrift_$(3)_$(2) --out $$@ $$(sort $$(wildcard $(1)/cells/$(2)/$(3)/*.lib))
 endef
 
 $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
-  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour)))))
-$(foreach corner,$(SAMPLE_CORNERS),$(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R)))
+  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/characterised-$(corner)))))
+$(foreach corner,$(SAMPLE_CORNERS),\
+  $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/characterised)))
 
-$(LIBRARY_BUILD)/characterised: $(LIBRARY_CONFIG) $(SOURCES)
-	$(PYTHON) -m baselinedrift.cli characterise --config $(LIBRARY_CONFIG)
+$(LIBRARY_BUILD)/characterised-%: $(LIBRARY_CONFIG) $(SOURCES)
+	$(PYTHON) -m baselinedrift.cli characterise --config $(LIBRARY_CONFIG) --corners $*
 	touch $@
 
 $(SAMPLE_BUILD)/characterised: $(SAMPLE_CONFIG) $(SOURCES)
 	$(PYTHON) -m baselinedrift.cli characterise --config $(SAMPLE_CONFIG)
 	touch $@
 
-library: setup $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
+library: setup $(foreach corner,$(LIBRARY_RUN),$(foreach flavour,$(LIBRARY_FLAVOURS),\
   $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib))
 
 unit: setup

@@ -57,6 +57,7 @@ class Setting:
     thresholds: measure.Thresholds
     settle_tolerance: float
     window_steps: int
+    fractions: tuple[float, ...] = ()
 
 
 @dataclass
@@ -169,7 +170,10 @@ class ArcJob(Job):
         for start, input_direction, output_direction in ((t1, "rise", first), (t2, "fall", second)):
             edge = measure.edge(time, vin, vout, vdd=vdd, start=start, input_direction=input_direction,
                                 output_direction=output_direction, thresholds=setting.thresholds)
-            result[output_direction] = [edge.delay, edge.transition]
+            # crossing times of the swing fractions, from the same run, for the ECSM waveforms
+            waveform = measure.fraction_times(time, vout, vdd=vdd, start=start, output_direction=output_direction,
+                                              fractions=setting.fractions, reference=edge.input_time)
+            result[output_direction] = [edge.delay, edge.transition, waveform]
         return result
 
 

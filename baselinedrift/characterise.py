@@ -83,7 +83,7 @@ def plan(config: Config, kit: kits.Kit) -> list[CellPlan]:
                 corner=corner, flavour=flavour, vdd=header.nom_voltage, temperature=header.nom_temperature,
                 model_card=kit.model_card(corner), osdi=kit.osdi(), shape=arcs.shape(header),
                 thresholds=thresholds(header), settle_tolerance=config.settle_tolerance,
-                window_steps=config.window_steps)
+                window_steps=config.window_steps, fractions=tuple(config.fractions))
             for base in config.cells:
                 cell = kits.full_name(base, flavour)
                 path = config.netlist_dir / corner / f"{cell}.sp"

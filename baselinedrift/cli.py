@@ -14,6 +14,12 @@ ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.Check
 
 def characterise(arguments) -> int:
     config = configs.load(arguments.config)
+    if arguments.corners:
+        corners = arguments.corners.split(",")
+        unknown = [corner for corner in corners if corner not in config.corners]
+        if unknown:
+            raise configs.ConfigError(f"{config.source} does not list the corners {', '.join(unknown)}")
+        config.corners = corners
     kit = kits.Kit.from_environment()
     summaries = flow.run(config, kit)
     for summary in summaries:
@@ -61,6 +67,7 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("characterise", help="characterise the configured cells")
     command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corners", help="comma-separated subset of the configured corners")
     command.set_defaults(run=characterise)
 
     command = commands.add_parser("merge", help="merge per-cell libraries")

@@ -61,7 +61,7 @@ def test_pwl_source_rises_then_falls():
 def ideal_job(cell, sense, kind, tmp_path):
     text = (CASES / "ideal_cells.sp").read_text()
     setting = arcs.Setting("tt", "R", 0.7, 25.0, KIT / "models/ngspice/7nm_TT.pm", KIT / "models/osdi/bsimcmg.osdi",
-                           arcs.shape(header()), thresholds(), 0.01, 500)
+                           arcs.shape(header()), thresholds(), 0.01, 500, (0.1, 0.5, 0.9))
     path = tmp_path / f"{cell}.sp"
     path.write_text(text)
     ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
@@ -74,14 +74,18 @@ def ideal_job(cell, sense, kind, tmp_path):
 
 @pytest.mark.parametrize("cell, sense", [("IDEALBUF", "positive_unate"), ("IDEALINV", "negative_unate")])
 def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
-    # the output copies the driver waveform, so the delay is zero and the transition equals the slew
+    # the output copies the driver waveform, so the delay is zero, the transition equals the slew, and
+    # the swing fractions are crossed when the driver waveform crosses them
+    half = 0.425 + (0.5 - 0.437223) / (0.533203 - 0.437223) * (0.5375 - 0.425)
     job, results = ideal_job(cell, sense, "arc-grid", tmp_path)
     for index, value in results[job.name].items():
         slew = job.sweeps[index].slew
         for edge in ("rise", "fall"):
-            delay, transition = value[edge]
+            delay, transition, waveform = value[edge]
             assert abs(delay) < 1e-15
             assert transition == pytest.approx(slew * 1e-12, rel=1e-6)
+            expected = [(0.125 - half) * slew * 1e-12, 0.0, (1.125 - half) * slew * 1e-12]
+            assert waveform == pytest.approx(expected, rel=1e-6, abs=1e-16)
 
 
 @pytest.mark.parametrize("cell, sense", [("IDEALBUF", "positive_unate"), ("IDEALINV", "negative_unate")])
