@@ -128,7 +128,11 @@ def run_logic(plans, config, key, report):
 
 
 def arc_jobs(item, kind, points, round_index) -> list[arcs.ArcJob]:
-    """One deck per sensitising state, so that a long run resumes from whole states and spreads over workers."""
+    """One deck per sensitising state, so that a long run resumes from whole states and spreads over workers.
+
+    A deck that changes the side inputs between points also fails to converge: ngspice 45 starts each
+    operating point after a reset from the last solution, and for MAJx2 that fails from the other state.
+    """
     jobs = []
     for number, state in enumerate(item.states):
         todo = [point for point in points if (state,) + point not in item.measured]
@@ -145,9 +149,10 @@ def run_round(plans, round_index, config, key, report, tally, grid_points, check
         jobs += arc_jobs(item, "arc-check", check_points[item.key], round_index)
         if round_index == 0:
             middle = item.index_1[len(item.index_1) // 2]
-            jobs.append(arcs.grid_job(f"{item.key}/capacitance", item.setting, item.cell, item.netlist,
-                                      item.ports, "capacitance", item.states, item.references,
-                                      [(middle, item.index_2[0])]))
+            for number, state in enumerate(item.states):
+                jobs.append(arcs.grid_job(f"{item.key}/capacitance/s{number}", item.setting, item.cell,
+                                          item.netlist, item.ports, "capacitance", [state], item.references,
+                                          [(middle, item.index_2[0])]))
         owned += [(item, job) for job in jobs]
     results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
                              digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
@@ -285,6 +290,34 @@ def summarise(item, checks) -> dict:
             "passed": all(entry["failed"] == 0 for entry in arcs_out), "tables": arcs_out, "classes": classes}
 
 
+def kit_errors(item, grids) -> list[dict]:
+    """Our tables against their reference arcs in the shipped file, at the shipped grid nodes."""
+    shipped_1, shipped_2 = shipped_grid(item.shipped)
+    rows = []
+    for arc in item.arcs:
+        reference = logic.reference(arc, item.shipped)
+        for kind in TABLE_KINDS:
+            kit_tables = [shipped.tables[kind].values for shipped in reference.arcs if kind in shipped.tables]
+            if len(kit_tables) != len(reference.arcs):
+                raise CharacteriseError(f"{item.cell}: reference {reference.description} lacks {kind}")
+            kit = tables.pointwise_max(kit_tables)
+            ours = grids[arc.label()][kind]
+            percents, differences = [], []
+            for row, slew in enumerate(shipped_1):
+                for column, load in enumerate(shipped_2):
+                    value = ours[item.index_1.index(slew)][item.index_2.index(load)]
+                    difference = value - kit[row][column]
+                    differences.append(difference)
+                    # a percentage of a delay near zero says nothing
+                    if abs(kit[row][column]) >= 1.0:
+                        percents.append(100 * difference / abs(kit[row][column]))
+            rows.append({"arc": arc.label(), "table": kind, "class": ARC_CLASS[kind],
+                         "reference": reference.description,
+                         "worst_ps": max(differences, key=abs), "worst_pct": max(percents, key=abs),
+                         "percents": [round(value, 4) for value in percents]})
+    return rows
+
+
 def result_fields(result: tables.CheckResult) -> dict:
     return {"slew": result.x, "load": result.y, "table_ps": result.table, "ngspice_ps": result.simulated,
             "error_ps": result.error, "error_pct": result.error_pct if math.isfinite(result.error_pct) else None,
@@ -311,6 +344,10 @@ def logic_report(item) -> str:
     return "\n".join(lines) + "\n"
 
 
+def timing_path(config: Config) -> Path:
+    return config.build_dir / f"run-{'-'.join(config.corners)}.json"
+
+
 def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
     plans = plan(config, kit)
     key = digest(config, plans)
@@ -324,7 +361,7 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
               "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
               "arc_wall_seconds": round(time.monotonic() - started, 2), "workers": config.worker_count()}
     config.build_dir.mkdir(parents=True, exist_ok=True)
-    (config.build_dir / "run.json").write_text(json.dumps(timing, indent=1) + "\n")
+    timing_path(config).write_text(json.dumps(timing, indent=1) + "\n")
     report(f"arc points: {timing['arc_points_ran']} ran, {timing['arc_points_cached']} cached, "
            f"ngspice CPU {timing['arc_cpu_seconds']} s, wall {timing['arc_wall_seconds']} s, "
            f"{timing['workers']} workers")
@@ -339,6 +376,7 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
         grids, checks = outcome[item.key]
         summary = summarise(item, checks)
         summary["grid"] = {"index_1": item.index_1, "index_2": item.index_2, "rounds": item.rounds}
+        summary["kit"] = kit_errors(item, grids)
         caps = capacitances(item, item.capacitance)
         summary["capacitance"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in caps.items()}
         summaries.append(summary)

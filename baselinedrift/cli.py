@@ -4,12 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (arcs, characterise as flow, checks, config as configs, kit as kits, liberty, logic, mapping,
+from . import (arcs, bench, characterise as flow, checks, config as configs, kit as kits, liberty, logic, mapping,
                measure, netlist, report, spice, tables)
 
 ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.CheckError, mapping.MappingError,
           flow.CharacteriseError, spice.SpiceError, logic.LogicError, netlist.NetlistError,
-          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError)
+          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError, bench.BenchError)
 
 
 def characterise(arguments) -> int:
@@ -61,6 +61,20 @@ def write_report(arguments) -> int:
     return 0
 
 
+def library_reports(arguments) -> int:
+    config = configs.load(arguments.config)
+    kit = kits.Kit.from_environment()
+    reports = Path(arguments.reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    (reports / "kit-accuracy.md").write_text(report.kit_accuracy(config, Path(arguments.signoff), arguments.command))
+    (reports / "arcs.md").write_text(report.arc_report(config, arguments.command))
+    rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
+    (reports / "performance.md").write_text(report.performance(config, rows, config.cache_dir, arguments.command))
+    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples))
+    print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -96,6 +110,14 @@ def main(argv=None) -> int:
     command.add_argument("--command", default="make test")
     command.add_argument("--out", default="reports/first-cells.md")
     command.set_defaults(run=write_report)
+
+    command = commands.add_parser("library-reports", help="write the whole-library reports and samples")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--signoff", default="build/signoff/library/report.json")
+    command.add_argument("--command", default="make library")
+    command.add_argument("--reports", default="reports")
+    command.add_argument("--samples", default="samples")
+    command.set_defaults(run=library_reports)
 
     arguments = parser.parse_args(argv)
     try:

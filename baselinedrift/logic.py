@@ -5,8 +5,10 @@ import string
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import liberty
-from .spice import Job, Point
+from .spice import Job, Point, Unsettled
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -292,7 +294,14 @@ def reference(arc: Arc, shipped: liberty.Cell) -> Reference:
 # DC job
 
 class LogicJob(Job):
-    """One operating point per input vector; measure() gives each output as a fraction of the supply."""
+    """The settled output of every input vector, as a fraction of the supply.
+
+    Each vector is a transient from zero initial conditions rather than a DC operating point,
+    because the operating point of MAJx2_ASAP7_75t_R does not converge in ngspice 45 after a
+    reset (gmin and source stepping fail and the transient fallback runs for minutes).
+    """
+
+    STOP = 1e-9
 
     def __init__(self, name, setting, cell, netlist, ports):
         self.name = name
@@ -303,11 +312,14 @@ class LogicJob(Job):
         self.includes = [setting.model_card, netlist, setting.osdi]
         self.init = [f"osdi {setting.osdi}", "set num_threads=1"]
         self.inputs = ports.inputs
-        self.points = []
-        for index, vector in enumerate(vectors(ports.inputs)):
-            params = {f"level_{pin.lower()}": float(bit) for pin, bit in zip(ports.inputs, vector)}
-            self.points.append(Point(index=index, params=params, analysis=["op"],
-                                     vectors=[f"v({output.lower()})" for output in ports.outputs], stop=None))
+        self.points = [self.point(index, vector, self.STOP) for index, vector in enumerate(vectors(ports.inputs))]
+
+    def point(self, index, vector, stop, attempt=0) -> Point:
+        params = {f"level_{pin.lower()}": float(bit) for pin, bit in zip(self.inputs, vector)}
+        step = stop / 500
+        return Point(index=index, params=params, analysis=[f"tran {step!r} {stop!r} 0 {step!r} uic"],
+                     vectors=[f"v({output.lower()})" for output in self.ports.outputs], stop=stop,
+                     attempt=attempt)
 
     def circuit(self) -> str:
         setting = self.setting
@@ -320,11 +332,19 @@ class LogicJob(Job):
             nodes=" ".join(port.lower() for port in self.ports.order))
 
     def retry(self, point):
-        raise LogicError(f"{self.name}: an operating point has no window to widen")
+        return self.point(point.index, self.vector(point.index), 2 * point.stop, point.attempt + 1)
 
     def measure(self, point, values) -> dict:
-        return {output: float(values[f"v({output.lower()})"][0]) / self.setting.vdd
-                for output in self.ports.outputs}
+        time = values["time"]
+        levels = {}
+        for output in self.ports.outputs:
+            trace = values[f"v({output.lower()})"]
+            # the last fifth of the run must be flat to within the settle tolerance
+            late = float(np.interp(0.8 * time[-1], time, trace))
+            if abs(late - trace[-1]) > self.setting.settle_tolerance * self.setting.vdd:
+                raise Unsettled(f"{output} still moves over the last fifth of the run")
+            levels[output] = float(trace[-1]) / self.setting.vdd
+        return levels
 
     def vector(self, index: int) -> tuple:
         return vectors(self.inputs)[index]

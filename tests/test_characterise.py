@@ -116,3 +116,24 @@ def test_refinement_trigger_at_the_bound(table_value, triggers):
     result = tables.check(INDEX_1, INDEX_2, values, x, y, 100.0, 5.0, 2.0)
     checks = {"A->Y negative_unate default": {"cell_rise": [result]}}
     assert characterise.failing(checks) == ([(x, y)] if triggers else [])
+
+
+@pytest.mark.parametrize("ours", [[[13.0, 20.0], [25.0, 40.0]], [[10.0, 15.0], [30.0, 40.0]]])
+def test_kit_error_against_the_reference_at_shipped_nodes(ours):
+    kit = [[10.0, 20.0], [30.0, 40.0]]
+    tables_of = {kind: table(kit) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    shipped = liberty.Cell("INVx1_ASAP7_75t_R", 1.0, ["A"], {"Y": "!A"}, {},
+                           [liberty.Arc("Y", "A", "negative_unate", "combinational", None, tables_of)])
+    state = logic.State("A", "Y", (), "negative_unate")
+    arc = logic.Arc("Y", "A", "negative_unate", None, [state])
+    # a refined grid holds the shipped nodes and one more slew
+    item = SimpleNamespace(cell="INVx1_ASAP7_75t_R", shipped=shipped, arcs=[arc],
+                           index_1=[5.0, 7.0, 10.0], index_2=INDEX_2)
+    refined = [ours[0], [99.0, 99.0], ours[1]]
+    grids = {arc.label(): {kind: refined for kind in tables_of}}
+    rows = characterise.kit_errors(item, grids)
+    assert len(rows) == 4 and rows[0]["reference"] == "A->Y negative_unate default"
+    differences = [a - b for a, b in zip(flat(ours), flat(kit))]
+    assert rows[0]["worst_ps"] == max(differences, key=abs)
+    assert rows[0]["worst_pct"] == pytest.approx(max((100 * d / k for d, k in zip(differences, flat(kit))), key=abs))
+    assert sorted(rows[0]["percents"]) == pytest.approx(sorted(100 * d / k for d, k in zip(differences, flat(kit))), abs=1e-3)

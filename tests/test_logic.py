@@ -1,10 +1,12 @@
 import itertools
 import os
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
-from baselinedrift import kit as kits, liberty, logic
+from baselinedrift import kit as kits, liberty, logic, netlist, spice
 
 
 def table(inputs, function):
@@ -155,3 +157,33 @@ def test_no_reference_fails():
     shipped = liberty.Cell("nokit_cell", 1.0, ["A", "B"], {"Y": "A"}, {}, [])
     with pytest.raises(logic.LogicError, match="no shipped arc"):
         logic.state_reference(state, shipped)
+
+
+def logic_job():
+    setting = SimpleNamespace(model_card=Path("card.pm"), osdi=Path("bsimcmg.osdi"), vdd=0.7,
+                              settle_tolerance=0.01, corner="tt", flavour="R", temperature=25.0)
+    ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
+    return logic.LogicJob("tt/R/INVx1/logic", setting, "INVx1_ASAP7_75t_R", Path("INVx1.sp"), ports)
+
+
+def test_logic_job_reads_a_settled_output():
+    job = logic_job()
+    time = np.linspace(0, 1e-9, 101)
+    flat = np.full_like(time, 0.69)
+    assert job.measure(job.points[0], {"time": time, "v(y)": flat}) == {"Y": pytest.approx(0.69 / 0.7)}
+
+
+def test_logic_job_refuses_a_moving_output_and_widens_the_run():
+    job = logic_job()
+    time = np.linspace(0, 1e-9, 101)
+    # 7.1 mV over the last fifth is just past 1% of 0.7 V, 6.9 mV just inside
+    for drift, settled in ((0.0071, False), (0.0069, True)):
+        trace = np.where(time < 0.8e-9, 0.0, drift * (time - 0.8e-9) / 0.2e-9)
+        if settled:
+            job.measure(job.points[0], {"time": time, "v(y)": trace})
+        else:
+            with pytest.raises(spice.Unsettled):
+                job.measure(job.points[0], {"time": time, "v(y)": trace})
+    wider = job.retry(job.points[1])
+    assert wider.stop == 2 * job.points[1].stop and wider.attempt == 1
+    assert wider.params == {"level_a": 1.0} and wider.analysis[0].endswith(" uic")

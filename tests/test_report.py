@@ -24,7 +24,7 @@ def test_kit_medians_need_every_corner():
 
 
 def test_a_cached_run_gives_no_cost(tmp_path):
-    write(tmp_path / "build/run.json", {"arc_points_ran": 0, "arc_cpu_seconds": 0.0})
+    write(tmp_path / "build/run-tt.json", {"arc_points_ran": 0, "arc_cpu_seconds": 0.0})
     signoff = write(tmp_path / "report.json", {"figures": {"kit_median_error_tt_plain_pct": 3.5}})
     with pytest.raises(report.ReportError, match="from the cache"):
         report.first_cells(setting(tmp_path), signoff, "make test")

@@ -2,7 +2,7 @@
 .include "${model_card}"
 .include "${netlist}"
 .temp ${temperature}
-.option noinit
+.option noinit klu
 .param vdd=${vdd} ${levels}
 VDD vdd 0 {vdd}
 VSS vss 0 0
