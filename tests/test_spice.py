@@ -536,6 +536,24 @@ def test_an_interrupted_run_leaves_no_entry_and_a_rerun_succeeds(tmp_path):
     assert len(cache_entries(tmp_path)) == 1
 
 
+def test_a_rerun_after_an_interruption_reuses_the_decks_that_finished(tmp_path):
+    # one deck per state in characterisation: an interrupted run keeps every deck that had finished
+    slow = {0: f"tran 1e-15 {STOP!r} 0 1e-15"}
+    quick = RcJob("rc/quick", [1e3, 2e3])
+    with pytest.raises(SpiceError, match="rc/slow: ngspice timed out"):
+        spice.run_jobs([RcJob("rc/slow", [3e3], analysis=slow), quick], workers=1, cache_dir=tmp_path,
+                       digest="d", report=quiet, watchdog=0.6)
+    assert len(cache_entries(tmp_path)) == 1
+
+    again = RcJob("rc/quick", [1e3, 2e3])
+    lines = []
+    spice.run_jobs([RcJob("rc/slow", [3e3], analysis=slow), again], workers=1, cache_dir=tmp_path, digest="d",
+                   report=lines.append)
+    assert again.measured == []
+    assert any(line.startswith("[") and "rc/quick: 2 points, cached" in line for line in lines)
+    assert any("rc/slow: 1 points, ran" in line for line in lines)
+
+
 @pytest.mark.parametrize("large_first", [False, True])
 def test_jobs_run_largest_first_and_report_a_running_total(tmp_path, large_first):
     lines = []

@@ -18,14 +18,16 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 | command | what it does |
 |---|---|
-| `make library` | characterises the whole fresh library of `config/default.toml` (eight cells, R, L and SL, tt, ff and ss) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib` |
+| `make library` | characterises the whole fresh library of `config/default.toml` (eight cells, R, L and SL, tt, ff and ss) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, one library corner after the other |
 | `make test` | the unit tests, the CI sample (`config/sample.toml`) characterised from scratch, our own checks, the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml`, and the pending list |
 
 `.ci/run` calls `make test`.
 
+`make library CORNER=ss` characterises one library corner, which takes about an hour on 8 cores. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run.
+
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
 
-Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition, so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree.
+Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition, so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree, where a later session on the same machine finds it.
 
 ## Sign-off
 
