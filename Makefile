@@ -7,7 +7,7 @@ SOURCES := $(wildcard baselinedrift/*.py baselinedrift/decks/*.sp)
 
 LIBRARY_CONFIG := config/default.toml
 LIBRARY_BUILD := build
-LIBRARY_CORNERS := tt ff ss
+LIBRARY_CORNERS := tt ff ss tt_a1y tt_a10y ff_a1y ff_a10y ss_a1y ss_a10y
 LIBRARY_FLAVOURS := R L SL
 # make library CORNER=tt characterises one library corner
 CORNER ?=
@@ -15,7 +15,7 @@ LIBRARY_RUN := $(or $(CORNER),$(LIBRARY_CORNERS))
 
 SAMPLE_CONFIG := config/sample.toml
 SAMPLE_BUILD := build/sample
-SAMPLE_CORNERS := tt ff ss
+SAMPLE_CORNERS := tt ff ss tt_a10y ss_a10y
 SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/lib/$(corner)/baselinedrift_R_$(corner).lib)
 
 .PHONY: all setup library sample unit sample-tests checks map signoff test clean

@@ -1,12 +1,15 @@
 """Project configuration read from config/*.toml."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("tt", "ff", "ss")
+AGED_CORNER = re.compile(r"^(tt|ff|ss)_a(\d+(?:\.\d+)?)y$")
+LARGEST_SHIFT_MV = 100.0
 
 
 class ConfigError(Exception):
@@ -31,6 +34,9 @@ class Config:
     window_steps: int = 500
     fractions: list[float] = field(default_factory=lambda: [
         0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98])
+    amplitude_mv: float = 25.0
+    exponent: float = 0.16
+    stress_years: list[float] = field(default_factory=lambda: [1.0, 10.0])
 
     def worker_count(self) -> int:
         return self.workers or os.cpu_count() or 1
@@ -39,6 +45,7 @@ class Config:
 SECTIONS = {
     "library": {"cells": list, "flavours": list, "corners": list},
     "run": {"workers": int, "build_dir": str, "netlist_dir": str, "cache_dir": str, "keep_raw": bool},
+    "ageing": {"amplitude_mv": (int, float), "exponent": (int, float), "stress_years": list},
     "measure": {"check_percent": (int, float), "check_floor_ps": (int, float),
                 "settle_tolerance": (int, float), "settle_retries": int,
                 "window_steps": int, "fractions": list},
@@ -87,8 +94,9 @@ def parse(data: dict, source: str) -> Config:
         if flavour not in FLAVOURS:
             raise ConfigError(f"{source}: library.flavours: unknown flavour {flavour!r} (known: {', '.join(FLAVOURS)})")
     for corner in values["corners"]:
-        if corner not in CORNERS:
-            raise ConfigError(f"{source}: library.corners: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
+        if corner not in CORNERS and not AGED_CORNER.match(corner):
+            raise ConfigError(f"{source}: library.corners: unknown corner {corner!r} (known: {', '.join(CORNERS)}, "
+                              "or one of them aged as in tt_a10y)")
 
     config = Config(source=source, cells=values.pop("cells"), flavours=values.pop("flavours"),
                     corners=values.pop("corners"))
@@ -117,8 +125,45 @@ def check(config: Config) -> None:
         raise ConfigError(f"{source}: measure.settle_retries must lie in 0 to 10")
     if config.window_steps < 50:
         raise ConfigError(f"{source}: measure.window_steps must be at least 50")
+    check_ageing(config)
     fractions = config.fractions
     if not fractions or any(not isinstance(value, (int, float)) or not 0 < value < 1 for value in fractions):
         raise ConfigError(f"{source}: measure.fractions must be numbers in (0, 1)")
     if any(b <= a for a, b in zip(fractions, fractions[1:])):
         raise ConfigError(f"{source}: measure.fractions must rise")
+
+
+def check_ageing(config: Config) -> None:
+    source = config.source
+    if not config.amplitude_mv > 0:
+        raise ConfigError(f"{source}: ageing.amplitude_mv must be positive (the shift after one year, in mV)")
+    if not 0 < config.exponent < 1:
+        raise ConfigError(f"{source}: ageing.exponent must lie in (0, 1)")
+    years = config.stress_years
+    if not years or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
+                        for value in years):
+        raise ConfigError(f"{source}: ageing.stress_years must be positive numbers of years")
+    for corner in config.corners:
+        match = AGED_CORNER.match(corner)
+        if match and float(match.group(2)) not in [float(value) for value in years]:
+            raise ConfigError(f"{source}: library.corners names {corner}, but ageing.stress_years has no "
+                              f"{match.group(2)}")
+    largest = config.amplitude_mv * max(years) ** config.exponent
+    if largest > LARGEST_SHIFT_MV:
+        raise ConfigError(f"{source}: ageing.amplitude_mv gives a largest shift of {largest:.1f} mV, above the "
+                          f"{LARGEST_SHIFT_MV:g} mV that the shift proof and the cells' logic levels are built for")
+
+
+def shift_mv(config: Config, years: float) -> float:
+    """The pMOS threshold shift after `years` of stress, by the NBTI power law."""
+    return config.amplitude_mv * years ** config.exponent
+
+
+def base_corner(corner: str) -> str:
+    match = AGED_CORNER.match(corner)
+    return match.group(1) if match else corner
+
+
+def corner_age(corner: str) -> float | None:
+    match = AGED_CORNER.match(corner)
+    return float(match.group(2)) if match else None
