@@ -4,12 +4,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (arcs, bench, characterise as flow, checks, config as configs, kit as kits, liberty, logic, mapping,
-               measure, netlist, report, spice, tables)
+from . import (ageing, arcs, bench, characterise as flow, checks, config as configs, kit as kits, liberty, logic,
+               mapping, measure, netlist, proof, report, spice, tables)
 
 ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.CheckError, mapping.MappingError,
           flow.CharacteriseError, spice.SpiceError, logic.LogicError, netlist.NetlistError,
-          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError, bench.BenchError)
+          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError, bench.BenchError,
+          ageing.AgeingError, proof.ProofError)
 
 
 def characterise(arguments) -> int:
@@ -75,6 +76,41 @@ def library_reports(arguments) -> int:
     return 0
 
 
+def write_netlists(arguments) -> int:
+    config = configs.load(arguments.config)
+    written = flow.write_netlists(config, kits.Kit.from_environment())
+    print(f"wrote {len(written)} netlists under {config.netlist_dir}")
+    return 0
+
+
+def shift_proof(arguments) -> int:
+    config = configs.load(arguments.config)
+    kit = kits.Kit.from_environment()
+    largest = configs.shift_mv(config, max(config.stress_years)) * 1e-3
+    headers = {}
+    passed = True
+    for corner in config.corners:
+        base_corner, years = configs.base_corner(corner), configs.corner_age(corner)
+        if base_corner not in headers:
+            headers[base_corner] = kits.shipped(kit, config.flavours[0], base_corner, config.cells[:1]).header
+        header = headers[base_corner]
+        requested = None if years is None else configs.shift_mv(config, years) * 1e-3
+        netlists = [config.netlist_dir / corner / f"{kits.full_name(base, flavour)}.sp"
+                    for flavour in config.flavours for base in config.cells]
+        passed &= proof.prove(corner, netlists, kit.model_card(base_corner), kit.osdi(), header.nom_voltage,
+                              header.nom_temperature, requested, largest,
+                              config.build_dir / "proof" / f"{corner}.txt", config.cache_dir, config.worker_count())
+    print(f"shift proof: {'pass' if passed else 'FAIL'} at {', '.join(config.corners)}")
+    return 0 if passed else 1
+
+
+def ageing_report(arguments) -> int:
+    config = configs.load(arguments.config)
+    Path(arguments.out).write_text(report.ageing_report(config, arguments.command))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -118,6 +154,20 @@ def main(argv=None) -> int:
     command.add_argument("--reports", default="reports")
     command.add_argument("--samples", default="samples")
     command.set_defaults(run=library_reports)
+
+    command = commands.add_parser("netlists", help="write the per-corner netlists only")
+    command.add_argument("--config", default="config/default.toml")
+    command.set_defaults(run=write_netlists)
+
+    command = commands.add_parser("proof", help="model names and Id-Vgs offsets of the built netlists")
+    command.add_argument("--config", default="config/default.toml")
+    command.set_defaults(run=shift_proof)
+
+    command = commands.add_parser("ageing-report", help="write the aged delay increase of a finished run")
+    command.add_argument("--config", default="config/sample.toml")
+    command.add_argument("--command", default="make test")
+    command.add_argument("--out", default="reports/ageing.md")
+    command.set_defaults(run=ageing_report)
 
     arguments = parser.parse_args(argv)
     try:

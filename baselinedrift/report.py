@@ -5,7 +5,7 @@ import json
 import subprocess
 from pathlib import Path
 
-from . import characterise, checks, kit as kits, liberty
+from . import characterise, checks, config as configs, kit as kits, liberty
 from .config import Config
 
 
@@ -288,3 +288,77 @@ def samples(config: Config, cells: list[str], flavour: str, folder: Path) -> lis
         out.write_text(note + out.read_text())
         written.append(out)
     return written
+
+
+# ageing
+
+def cell_tables(path: Path) -> dict[tuple, dict[str, tuple[list[float], list[float], list[list[float]]]]]:
+    """Every timing table of a one-cell library, by (related pin, sense, when)."""
+    group = liberty.read(path)
+    cells = group.all("cell")
+    if len(cells) != 1:
+        raise ReportError(f"{path}: expected one cell, found {len(cells)}")
+    found = {}
+    for pin in cells[0].all("pin"):
+        for timing in pin.all("timing"):
+            key = (timing.attribute("related_pin"), timing.attribute("timing_sense"), timing.attribute("when"))
+            found[key] = {}
+            for kind in characterise.TABLE_KINDS:
+                table = timing.all(kind)[0]
+                found[key][kind] = (liberty.numbers(table.attribute("index_1")),
+                                    liberty.numbers(table.attribute("index_2")),
+                                    [liberty.numbers(row) for row in table.attribute("values")])
+    return found
+
+
+def increase(fresh, aged) -> tuple[float, float, float]:
+    """Median and worst percentage and worst ps increase of aged over fresh, at the nodes both grids hold."""
+    index_1, index_2, values = fresh
+    aged_1, aged_2, aged_values = aged
+    percents, differences = [], []
+    for row, slew in enumerate(index_1):
+        for column, load in enumerate(index_2):
+            if slew in aged_1 and load in aged_2:
+                value = aged_values[aged_1.index(slew)][aged_2.index(load)]
+                differences.append(value - values[row][column])
+                if abs(values[row][column]) >= 1.0:
+                    percents.append(100 * (value - values[row][column]) / abs(values[row][column]))
+    if not percents:
+        raise ReportError("the fresh and aged grids share no node")
+    return median(percents), max(percents, key=abs), max(differences, key=abs)
+
+
+def ageing_report(config: Config, command: str) -> str:
+    lines = heading("Aged delay increase", command, None)
+    lines += ["Every pMOS threshold of the cell is raised by the NBTI power law, ΔVth = A (t / 1 year)^n with "
+              f"A = {config.amplitude_mv:g} mV and n = {config.exponent:g}, the static-stress worst case. Each row "
+              "compares the aged tables of one cell kind and arc class with our fresh ones at the same process "
+              "corner, over every arc of the cell at the grid nodes both tables hold: the median and the worst "
+              "increase in percent, and the worst in ps.", "",
+              "| corner | flavour | stress | shift | cell | arc class | median | worst | worst ps |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    aged_corners = [corner for corner in config.corners if configs.corner_age(corner) is not None]
+    if not aged_corners:
+        raise ReportError(f"{config.source} names no aged corner")
+    for corner in aged_corners:
+        base_corner, years = configs.base_corner(corner), configs.corner_age(corner)
+        for flavour in config.flavours:
+            for base in config.cells:
+                cell = kits.full_name(base, flavour)
+                fresh_path = config.build_dir / "cells" / base_corner / flavour / f"{cell}.lib"
+                aged_path = config.build_dir / "cells" / corner / flavour / f"{cell}.lib"
+                if not fresh_path.is_file() or not aged_path.is_file():
+                    lines.append(f"| {base_corner} | {flavour} | {years:g} y | | {base} | not written | | | |")
+                    continue
+                fresh, aged = cell_tables(fresh_path), cell_tables(aged_path)
+                if set(fresh) != set(aged):
+                    raise ReportError(f"{cell}: the fresh and aged arcs differ")
+                for name, kind in zip(CLASSES, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+                    rows = [increase(fresh[key][kind], aged[key][kind]) for key in fresh]
+                    middle = median([row[0] for row in rows])
+                    worst = max((row[1] for row in rows), key=abs)
+                    worst_ps = max((row[2] for row in rows), key=abs)
+                    lines.append(f"| {base_corner} | {flavour} | {years:g} y | {configs.shift_mv(config, years):.2f} mV"
+                                 f" | {base} | {name} | {middle:+.2f}% | {worst:+.2f}% | {worst_ps:+.2f} |")
+    lines.append("")
+    return "\n".join(lines)

@@ -36,3 +36,20 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     signoff = write(tmp_path / "report.json", "{")
     with pytest.raises(report.ReportError, match="garbled"):
         report.first_cells(setting(tmp_path), signoff, "make test")
+
+
+@pytest.mark.parametrize("aged_values", [[[12.0, 18.0], [33.0, 44.0]], [[10.0, 25.0], [27.0, 40.0]]])
+def test_ageing_increase_in_both_orders(aged_values):
+    fresh = ([5.0, 10.0], [1.0, 2.0], [[10.0, 20.0], [30.0, 40.0]])
+    # the aged grid was refined and holds one more slew
+    aged = ([5.0, 7.0, 10.0], [1.0, 2.0], [aged_values[0], [0.0, 0.0], aged_values[1]])
+    middle, worst, worst_ps = report.increase(fresh, aged)
+    percents = [100 * (a - f) / f for a, f in zip(sum(aged_values, []), [10.0, 20.0, 30.0, 40.0])]
+    assert worst == pytest.approx(max(percents, key=abs))
+    assert worst_ps == pytest.approx(max((a - f for a, f in zip(sum(aged_values, []), [10, 20, 30, 40])), key=abs))
+    assert middle == pytest.approx(sorted(percents)[1] / 2 + sorted(percents)[2] / 2)
+
+
+def test_ageing_increase_needs_a_common_node():
+    with pytest.raises(report.ReportError, match="share no node"):
+        report.increase(([5.0], [1.0], [[10.0]]), ([6.0], [1.0], [[12.0]]))
