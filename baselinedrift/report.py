@@ -42,7 +42,7 @@ def kit_medians(signoff: dict, corners: list[str]) -> dict[str, float]:
     return medians
 
 
-def first_cells(config: Config, signoff_path: Path, command: str) -> str:
+def first_cells(config: Config, signoff_path: Path, command: str, note: str = "") -> str:
     signoff = read_json(signoff_path, "sign-off report")
     timing = read_json(characterise.timing_path(config), "run timing")
     if not timing.get("arc_points_ran"):
@@ -111,6 +111,8 @@ def first_cells(config: Config, signoff_path: Path, command: str) -> str:
         f"| wall time | {timing['arc_wall_seconds']:.1f} s on {timing['workers']} workers |",
         "",
     ]
+    if note:
+        lines += [note, ""]
     return "\n".join(lines)
 
 

@@ -87,8 +87,8 @@ and the test or run in the project that covers it. A part that is not built yet 
      - Check points first and refinement only where they miss (85 points a table), one deck per sensitising
        state so that a run resumes from whole states, five corners in CI of which three are built, and a cache
        that can live outside the work tree.
-     - The CI sample characterisation ran 2,838 points in 969 s of ngspice CPU on 8 workers (0.341 s a
-       point), in the run that ``reports/first-cells.md`` names. The 2-core CI time is still to be measured (pending row
+     - The CI sample characterisation ran 3,066 points (refinement included) in 1,213 s of ngspice CPU on 8
+       workers (0.396 s a point), in the run that ``reports/first-cells.md`` names. The 2-core CI time is still to be measured (pending row
        ``baselinedrift-own:unbuilt:ci-time-2-cores``).
    * - R10
      - A step tied to the input slew gave 6,970 steps for a 5 ps, 368.64 fF BUFx8 point.
