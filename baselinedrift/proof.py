@@ -192,15 +192,17 @@ def offsets(vgs, current_kit, current_aged, vdd, count=CURRENTS) -> list[tuple[f
     return result
 
 
-def judge(offsets, requested: float, device: str) -> tuple[bool, float]:
+def limits(requested: float, device: str) -> tuple[float, float]:
+    """The offset every current must show, and how far it may stray."""
     if device == "pmos":
-        centre = requested
-        bound = max(PMOS_FLOOR, PMOS_RELATIVE * abs(requested))
-    elif device == "nmos":
-        centre = 0.0
-        bound = NMOS_BOUND
-    else:
-        raise ProofError(f"device {device!r} is neither pmos nor nmos")
+        return requested, max(PMOS_FLOOR, PMOS_RELATIVE * abs(requested))
+    if device == "nmos":
+        return 0.0, NMOS_BOUND
+    raise ProofError(f"device {device!r} is neither pmos nor nmos")
+
+
+def judge(offsets, requested: float, device: str) -> tuple[bool, float]:
+    centre, bound = limits(requested, device)
     values = [offset for _, offset in offsets]
     if not values:
         raise ProofError("no offsets to judge")
@@ -272,26 +274,24 @@ class SweepJob(Job):
                                  count=1, flags=re.I).rstrip("\n"))
             for kind, model in (("kit", pair.kit), ("card", card)):
                 for drain in DRAINS:
-                    source = self.source(index, kind, drain)
+                    source = self.source(index, kind, drain).upper()
                     node = f"drain_{index}_{kind}_{drain}"
-                    voltage = spice.number(self.drain_voltage(drain))
-                    if pair.device == "pmos":
-                        devices.append(f"{source.upper()} vdd {node} {voltage}")
-                        devices.append(f"N{index}_{kind}_{drain} {node} gate_p vdd vdd {model} L=2e-08 nfin=1")
-                    else:
-                        devices.append(f"{source.upper()} {node} 0 {voltage}")
-                        devices.append(f"N{index}_{kind}_{drain} {node} gate 0 0 {model} L=2e-08 nfin=1")
+                    side = "p" if pair.device == "pmos" else "n"
+                    # both orientations make the measured current negative while the device conducts
+                    ends = f"0 {node}" if pair.device == "pmos" else f"{node} 0"
+                    devices.append(f"{source} {ends} 0")
+                    devices.append(f"N{index}_{kind}_{drain} {node} gate_{side}_{drain} source_{side}_{drain} "
+                                   f"source_{side}_{drain} {model} L=2e-08 nfin=1")
         template = string.Template((DECKS / "idvgs.sp").read_text())
         return template.substitute(corner=self.corner, kit_card=self.kit_card, models="\n".join(models),
                                    temperature=f"{self.temperature:g}", vdd=spice.number(self.vdd),
-                                   devices="\n".join(devices))
+                                   linear=spice.number(LINEAR_DRAIN), devices="\n".join(devices))
 
     def measure(self, point: Point, vectors: dict[str, np.ndarray]) -> dict:
         gate = vectors["v(gate)"]
         if len(gate) != len(self.vgs) or np.max(np.abs(gate - self.vgs)) > 1e-9:
             raise ProofError(f"{self.name}: the sweep holds {len(gate)} points up to {gate[-1]:.6g} V, "
                              f"expected {len(self.vgs)} up to {self.vgs[-1]:.6g} V")
-        # the drain sources see the channel current flowing out of their negative node
         return {name: [-float(value) for value in vectors[name]] for name in self.points[0].vectors[1:]}
 
     def curves(self, result: dict) -> dict[tuple[int, str], tuple[np.ndarray, np.ndarray]]:
@@ -300,7 +300,8 @@ class SweepJob(Job):
         found = {}
         for index in range(len(self.pairs)):
             for drain in DRAINS:
-                kit, card = (np.array(measured[f"i({self.source(index, kind, drain)})"]) for kind in ("kit", "card"))
+                kit = np.array(measured[f"i({self.source(index, 'kit', drain)})"])
+                card = np.array(measured[f"i({self.source(index, 'card', drain)})"])
                 found[(index, drain)] = (kit, card)
         return found
 
@@ -417,15 +418,14 @@ def prove(corner: str, netlists: list[Path], kit_card: Path, osdi: Path, vdd: fl
             if not curves:
                 item(False, f"{pair.label()}: not swept")
                 continue
-            target = (requested or 0.0) if pair.device == "pmos" else 0.0
-            bound = NMOS_BOUND if pair.device == "nmos" else max(PMOS_FLOOR, PMOS_RELATIVE * target)
+            target, bound = limits(requested or 0.0, pair.device)
             passed = True
             deviations = []
             for drain in DRAINS:
                 kit, card = curves[(index, drain)]
                 try:
                     found = offsets(job.vgs, kit, card, vdd)
-                    ok, deviation = judge(found, target, pair.device)
+                    ok, deviation = judge(found, requested or 0.0, pair.device)
                 except ProofError as error:
                     item(False, f"{pair.label()}, |Vds| {job.drain_voltage(drain):g} V: {error}")
                     passed = False
