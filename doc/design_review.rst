@@ -41,11 +41,12 @@ and the test or run in the project that covers it. A part that is not built yet 
      - An aged library holding fresh tables, or aged netlists whose pMOS still name the kit card, pass the
        ratio bound and sign-off alike.
      - serious
-     - Not built yet. The proof will read every instance's model name from the built netlists, the rings will
-       be judged on frequency loss as well as ratio, and the aged ngspice ring swaps in the shifted cards
-       itself.
-     - Pending rows ``baselinedrift-own:unbuilt:shift-proof``, ``...:rings`` and
-       ``...:fault-aged-netlist-keeps-kit-card``.
+     - The shift proof reads the model name of every instance in the built netlists and fails a pMOS of an
+       aged netlist on a kit card. The rings, to be judged on frequency loss as well as ratio with the aged
+       ngspice ring swapping in the shifted cards itself, are not built yet.
+     - The planted fault ``aged_netlist_keeps_kit_card`` in ``signoff/baselinedrift.toml``, which the proof
+       must catch; ``tests/test_proof.py::test_prove_fails_an_aged_netlist_that_keeps_the_kit_card``. Pending
+       rows ``baselinedrift-own:unbuilt:rings`` and ``...:fault-aged-netlist-keeps-kit-card-rings``.
    * - R4
      - ABC could not map the 4-bit adder with the planned cells.
      - serious
@@ -72,9 +73,12 @@ and the test or run in the project that covers it. A part that is not built yet 
      - A correct shifted card failed the proof at large amplitude, because half the on current left a sweep
        that stopped at the supply.
      - moderate
-     - Not built yet (ageing). The sweep will run to the supply plus the largest shift, and a largest shift
-       above 100 mV will be refused.
-     - Pending rows ``baselinedrift-own:unbuilt:ageing`` and ``...:shift-proof``.
+     - The sweep runs to the supply plus the largest shift of the configuration and the 13 currents are
+       picked inside the range both curves cover. A largest shift above 100 mV is refused, naming
+       ``ageing.amplitude_mv``.
+     - ``tests/test_proof.py``: ``test_offsets_pick_currents_inside_the_common_range`` and
+       ``test_sweep_at_the_largest_allowed_shift_at_ss`` (99.88 mV at SS); ``tests/test_ageing.py``:
+       ``test_largest_shift_limit``.
    * - R8
      - Delays at the largest slews can be negative, so a search from the input's 50% point found no crossing.
      - moderate

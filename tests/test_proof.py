@@ -387,3 +387,17 @@ def test_prove_refuses_inconsistent_arguments(tmp_path, corner, requested, large
     with pytest.raises(ProofError, match=message):
         proof.prove(corner, [CASES / "fresh.sp"], KIT_TT, OSDI, TT_SUPPLY, TT_TEMPERATURE, requested, largest,
                     tmp_path / "out.txt", tmp_path / "cache", 1)
+
+
+def test_sweep_at_the_largest_allowed_shift_at_ss(tmp_path):
+    # design review R7: at SS, 99.88 mV (69.1 mV after a year, ten years) must still prove
+    kit_ss = KIT_TT.with_name("7nm_SS.pm")
+    largest = 69.1e-3 * 10 ** 0.16
+    block = proof.defined_models(kit_ss.read_text())["pmos_rvt"]
+    pair = Pair("pmos", "pmos_rvt_a10y", "pmos_rvt", shifted(block, "pmos_rvt_a10y", largest), ["a"])
+    job = SweepJob("proof/ss", "ss_a10y", kit_ss, OSDI, 0.63, 100.0, [pair], largest)
+    curves = run(job, tmp_path / "cache")
+    for drain in proof.DRAINS:
+        found = proof.offsets(job.vgs, *curves[(0, drain)], 0.63)
+        assert len(found) == 13
+        assert proof.judge(found, largest, "pmos")[0], drain

@@ -10,6 +10,8 @@ The flow for one cell at one corner is:
 4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines and the cell is run again, at most twice. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
 5. The per-cell Liberty files are merged by Make into one library per flavour and corner.
 
+For NBTI ageing, each aged library corner (such as `tt_a10y`, ten years at tt) gets its own netlists, in which every pMOS instance names a copy of its kit card whose `phig` is lowered by the shift of the power law ΔVth = A (t / 1 year)^n (by default A = 25 mV and n = 0.16, so 25.0 mV after one year and 36.14 mV after ten). `baselinedrift.cli proof` checks the model name of every instance of the built netlists and proves each shifted card by the horizontal offset of its Id-Vgs curve from the kit card's, at 13 currents and two drain voltages, within 0.2 mV or 1%. The aged corners are characterised like the fresh ones and their Liberty carries a `comment` with the shift.
+
 The design is described in `doc/design.md`, and our answer to the design review is in `doc/design_review.rst`.
 
 ## Set-up and use
@@ -19,7 +21,7 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 | command | what it does |
 |---|---|
 | `make library` | characterises the whole fresh library of `config/default.toml` (eight cells, R, L and SL, tt, ff and ss) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, one library corner after the other |
-| `make test` | the unit tests, the CI sample (`config/sample.toml`) characterised from scratch, our own checks, the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml`, and the pending list |
+| `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points and the shift proof), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its three planted faults, and the pending list |
 
 `.ci/run` calls `make test`.
 

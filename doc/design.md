@@ -38,3 +38,17 @@ Every table is then interpolated as OpenSTA does (bilinear, extrapolating from t
 Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at one third of that interval (and at the centre of an interval that did not change), the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
 Input capacitance is the charge the source delivers over a whole edge window divided by the swing, taken as the largest over the pin's sensitising states. Because the window runs until the cell has settled, the rise and fall values come out nearly equal.
+
+## Ageing
+
+An aged library corner is named after its process corner and stress time (`tt_a10y`). Its netlists are the fresh ones with every pMOS instance moved onto a copy of its kit card, named with the same suffix (`pmos_rvt_a10y`), whose `phig` is lowered by the shift. The copies are written into the netlist file itself, so the characteriser and sign-off simulate the same circuit with nothing else to include. nMOS cards are never copied. Everything else about an aged corner is the fresh corner's: the header, the grids, the reference arcs that size the windows, and the thresholds. Its Liberty adds a `comment` with the shift and the stress time.
+
+The shift proof (`proof.py`) runs on the built netlists, not on the card writer, so it sees what was simulated. It fails an nMOS on anything but a kit card, a pMOS of a fresh netlist on a shifted card, and a pMOS of an aged netlist on anything but a shifted card defined in the same file. Then every card that the netlists name is swept against the kit card of the same device and flavour, with a single fin, from 0 to the supply plus the largest shift of the configuration, at |Vds| equal to the supply and at 50 mV. The drain is held at ground and the source moved instead, because with the drain near the supply ngspice resolves the BSIM-CMG current only to about 1e-13 A, which is several percent of the off current. The offset at 13 currents must equal the shift within 0.2 mV or 1% for a pMOS card and be within 0.2 mV of zero for an nMOS card. Each corner's offsets go to `build/proof/<corner>.txt`.
+
+Three planted faults in `tests/faults/` are listed in `signoff/baselinedrift.toml`. Each rebuilds only the netlists and must make the proof fail with a given message.
+
+| fault | what the patch does | the proof says |
+|---|---|---|
+| `shift_on_nmos` | ages the nMOS cards instead of the pMOS ones | an nMOS must name a kit card |
+| `shift_sign_flipped` | raises `phig` instead of lowering it | the pMOS offset is 72.27 mV from the requested 36.14 mV |
+| `aged_netlist_keeps_kit_card` | writes the shifted cards but leaves the pMOS on the kit names | a pMOS of an aged netlist must name a shifted card |
