@@ -18,7 +18,7 @@ SAMPLE_BUILD := build/sample
 SAMPLE_CORNERS := tt ff ss tt_a10y ss_a10y
 SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/lib/$(corner)/baselinedrift_R_$(corner).lib)
 
-.PHONY: all setup library sample unit sample-tests checks map signoff test clean
+.PHONY: all setup library proof sample unit sample-tests checks map signoff test clean
 
 all: library
 
@@ -46,6 +46,11 @@ $(SAMPLE_BUILD)/characterised: $(SAMPLE_CONFIG) $(SOURCES)
 
 library: setup $(foreach corner,$(LIBRARY_RUN),$(foreach flavour,$(LIBRARY_FLAVOURS),\
   $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib))
+
+# netlists and shift proof of every corner and flavour of the whole library, without characterising
+proof: setup
+	$(PYTHON) -m baselinedrift.cli netlists --config $(LIBRARY_CONFIG)
+	$(PYTHON) -m baselinedrift.cli proof --config $(LIBRARY_CONFIG)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

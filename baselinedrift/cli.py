@@ -111,6 +111,13 @@ def ageing_report(arguments) -> int:
     return 0
 
 
+def proof_report(arguments) -> int:
+    config = configs.load(arguments.config)
+    Path(arguments.out).write_text(report.proof_report(config, arguments.command))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -169,6 +176,12 @@ def main(argv=None) -> int:
     command.add_argument("--command", default="make test")
     command.add_argument("--out", default="reports/ageing.md")
     command.set_defaults(run=ageing_report)
+
+    command = commands.add_parser("proof-report", help="write the shift proof verdicts of a finished run")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--command", default="make proof")
+    command.add_argument("--out", default="reports/proof.md")
+    command.set_defaults(run=proof_report)
 
     arguments = parser.parse_args(argv)
     try:

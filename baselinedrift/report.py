@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -362,5 +363,33 @@ def ageing_report(config: Config, command: str) -> str:
                     worst_ps = max((row[2] for row in rows), key=abs)
                     lines.append(f"| {base_corner} | {flavour} | {years:g} y | {configs.shift_mv(config, years):.2f} mV"
                                  f" | {base} | {name} | {middle:+.2f}% | {worst:+.2f}% | {worst_ps:+.2f} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def proof_report(config: Config, command: str) -> str:
+    """The verdict line of every card of the shift proof, per corner."""
+    lines = heading("Shift proof", command, None)
+    lines += ["Each card that the built netlists name, swept against the kit card of the same device and flavour "
+              "at 13 currents and two drain voltages (`python3 -m baselinedrift.cli proof`). A pMOS offset must "
+              "equal the requested shift within 0.2 mV or 1%, whichever is larger, and an nMOS offset must be "
+              "within 0.2 mV of zero. The offsets themselves are in `build/proof/<corner>.txt` of the run.", "",
+              "| corner | card | against | requested | worst deviation | bound | verdict |",
+              "|---|---|---|---|---|---|---|"]
+    pattern = re.compile(r"^(pass|FAIL) (\S+) against (\S+) \(from .*\): worst deviation (\S+) mV from (\S+) mV, "
+                         r"bound (\S+) mV$")
+    for corner in config.corners:
+        path = config.build_dir / "proof" / f"{corner}.txt"
+        try:
+            text = path.read_text().splitlines()
+        except OSError:
+            raise ReportError(f"{path}: no shift proof of {corner}") from None
+        rows = [match for line in text if (match := pattern.match(line))]
+        if not rows or not text[-1].startswith(("pass shift proof", "FAIL shift proof")):
+            raise ReportError(f"{path}: no card verdicts or no final line")
+        for match in rows:
+            verdict, card, kit, worst, requested, bound = match.groups()
+            lines.append(f"| {corner} | {card} | {kit} | {requested} mV | {worst} mV | {bound} mV | {verdict} |")
+        lines.append(f"| {corner} | all | | | | | {text[-1].split()[0]} |")
     lines.append("")
     return "\n".join(lines)

@@ -53,3 +53,18 @@ def test_ageing_increase_in_both_orders(aged_values):
 def test_ageing_increase_needs_a_common_node():
     with pytest.raises(report.ReportError, match="share no node"):
         report.increase(([5.0], [1.0], [[10.0]]), ([6.0], [1.0], [[12.0]]))
+
+
+def test_proof_report_reads_every_card_verdict(tmp_path):
+    verdict = ("pass pmos_rvt_a10y against pmos_rvt (from build/netlist/tt_a10y/INVx1_ASAP7_75t_R.sp): "
+               "worst deviation 0.0007 mV from 36.14 mV, bound 0.3614 mV")
+    write(tmp_path / "build/proof/tt.txt", "* baselinedrift shift proof tt\nsupply 0.7 V\n"
+          + verdict + "\npass shift proof tt: 1 cards, 0 failures, worst deviation 0.0007 mV\n")
+    text = report.proof_report(setting(tmp_path), "make proof")
+    assert "| tt | pmos_rvt_a10y | pmos_rvt | 36.14 mV | 0.0007 mV | 0.3614 mV | pass |" in text
+    write(tmp_path / "build/proof/tt.txt", "* baselinedrift shift proof tt\n" + verdict + "\n")
+    with pytest.raises(report.ReportError, match="no card verdicts or no final line"):
+        report.proof_report(setting(tmp_path), "make proof")
+    (tmp_path / "build/proof/tt.txt").unlink()
+    with pytest.raises(report.ReportError, match="no shift proof"):
+        report.proof_report(setting(tmp_path), "make proof")
