@@ -5,7 +5,7 @@ baselinedrift characterises ASAP7 standard cells from the kit's own transistor n
 The flow for one cell at one corner is:
 
 1. The cell's subcircuit and its parasitic subcircuits are cut from the kit's `.sp` netlist into `build/netlist/<corner>/<cell>.sp`. Transistor cards are renamed to start with `N` and lose their `W=`, which ngspice needs for OSDI devices. Nothing else changes.
-2. One DC operating point per input vector gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
+2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
 4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines and the cell is run again, at most twice. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
 5. The per-cell Liberty files are merged by Make into one library per flavour and corner.
@@ -20,12 +20,12 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 | command | what it does |
 |---|---|
-| `make library` | characterises the whole fresh library of `config/default.toml` (eight cells, R, L and SL, tt, ff and ss) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, one library corner after the other |
+| `make library` | characterises the whole library of `config/default.toml` (eight cells in R, L and SL at tt, ff and ss, fresh and after 1 and 10 years) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, one library corner after the other |
 | `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points and the shift proof), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its three planted faults, and the pending list |
 
 `.ci/run` calls `make test`.
 
-`make library CORNER=ss` characterises one library corner, which takes about an hour on 8 cores. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run.
+`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run.
 
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
 
@@ -41,11 +41,11 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice`, `measure`, `tables`, `liberty`, `characterise`, `checks`, `mapping`, `cli`) |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice`, `measure`, `tables`, `liberty`, `ageing`, `proof`, `characterise`, `checks`, `mapping`, `report`, `bench`, `cli`) |
 | `baselinedrift/decks/` | SPICE deck templates |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |
 | `signoff/` | the sign-off configuration and the pending list |
-| `tests/` | unit tests, with our own inputs in `tests/cases/` |
+| `tests/` | unit tests, with our own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `sample_tests/` | comparisons on the built sample with a second simulation |
-| `reports/` | short results, each naming the run that made it |
+| `reports/`, `samples/` | short results and small merged libraries, each naming the run that made it |
