@@ -39,7 +39,8 @@ class Config:
     stress_years: list[float] = field(default_factory=lambda: [1.0, 10.0])
 
     def worker_count(self) -> int:
-        return self.workers or os.cpu_count() or 1
+        # the cores this process may run on, which taskset can narrow below os.cpu_count()
+        return self.workers or len(os.sched_getaffinity(0)) or 1
 
 
 SECTIONS = {
