@@ -17,6 +17,7 @@ import numpy as np
 
 MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
 FAILURE = re.compile(r"aborted|Error|ERROR|too small")
+TIMESTEP = re.compile(r"Timestep too small")
 TAIL_LINES = 20
 STOP_ABSOLUTE = 1e-15
 STOP_RELATIVE = 1e-9
@@ -459,7 +460,8 @@ def run_deck(job: Job, points: list[Point], folder: Path, context: Context) -> D
                 context.processes.discard(process)
 
     text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
+    # a deck whose last analysis aborted exits 1 ("no simulations run"); collect() names that point
+    if process.returncode != 0 and not any(first_failure(lines) for lines in scan_log(text)[1].values()):
         raise SpiceError(f"{job.name}: ngspice exited with {process.returncode} at {last_marker(text)}\n"
                          + indent(tail(text)))
     return Deck(folder, text, tail(text))
@@ -558,10 +560,22 @@ def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
                                      f"attempt {again.attempt}")
                 following.append(again)
 
-        # ngspice is deterministic, so the failed point is recorded, not retried
+        # ngspice is deterministic, so a failed point is recorded, not rerun as it was. A time step that
+        # collapses depends on the step grid, though, so that point is tried again with a wider window.
         if failure is not None:
             index, reason = failure
-            failures[index] = (reason, point_tail(deck.log, index))
+            point = next(point for point in pending if point.index == index)
+            if TIMESTEP.search(reason) and point.attempt < context.settle_retries:
+                try:
+                    following.append(job.retry(point))
+                except Exception as error:
+                    failures[index] = (f"{reason}, and the retry failed: {type(error).__name__}: {error}",
+                                       point_tail(deck.log, index))
+            elif TIMESTEP.search(reason):
+                failures[index] = (f"{reason} (also after {point.attempt} retries with a wider window)",
+                                   point_tail(deck.log, index))
+            else:
+                failures[index] = (reason, point_tail(deck.log, index))
             following.extend(point for point in pending if point.index > index)
         pending = sorted(following, key=lambda point: point.index)
     return results, failures

@@ -519,6 +519,30 @@ def test_an_aborted_point_fails_although_ngspice_exits_0(tmp_path):
     assert list(tmp_path.joinpath("tmp").iterdir()) == []
 
 
+class FirstTryAborts(RcJob):
+    """Point 1 aborts with a collapsed time step on its first try only."""
+
+    def point(self, index, resistance, stop, attempt=0):
+        point = super().point(index, resistance, stop, attempt)
+        if index == 1 and attempt == 0:
+            point.analysis = [f"tran 2e-13 {stop!r} 0 -1"]
+        return point
+
+
+def test_a_collapsed_time_step_is_tried_again_with_a_wider_window(tmp_path):
+    job = FirstTryAborts("rc/collapse", [1e3, 2e3, 4e3])
+    results = spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet)
+    assert results["rc/collapse"][1]["attempt"] == 1
+    assert results["rc/collapse"][1]["end"] == 2 * STOP
+    assert results["rc/collapse"][0]["attempt"] == 0 and results["rc/collapse"][2]["attempt"] == 0
+
+
+def test_a_time_step_that_keeps_collapsing_fails_after_the_retries(tmp_path):
+    job = RcJob("rc/collapse", [1e3], analysis={0: f"tran 2e-13 {STOP!r} 0 -1"})
+    with pytest.raises(SpiceError, match=r"Timestep too small.*also after 3 retries"):
+        spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet, settle_retries=3)
+
+
 def test_an_interrupted_run_leaves_no_entry_and_a_rerun_succeeds(tmp_path):
     # Point 1 takes about 1.5 s at a 1 fs step, so a 0.6 s watchdog stops it.
     slow = {1: f"tran 1e-15 {STOP!r} 0 1e-15"}
@@ -584,7 +608,8 @@ def test_a_failing_measure_fails_its_point_only(tmp_path):
 def test_keep_raw_keeps_the_folder_of_a_failed_run(tmp_path):
     job = RcJob("rc/kept", [1e3, 2e3], analysis={0: f"tran 2e-13 {STOP!r} 0 -1"})
     with pytest.raises(SpiceError, match="run folder kept in") as caught:
-        spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", keep_raw=True, report=quiet)
+        spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", keep_raw=True, report=quiet,
+                       settle_retries=0)
     folder = Path(str(caught.value).rsplit("run folder kept in ", 1)[1])
     assert sorted(path.name for path in folder.iterdir()) == ["deck1", "deck2"]
     assert "Timestep too small" in (folder / "deck1" / "deck.log").read_text()
