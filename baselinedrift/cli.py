@@ -64,13 +64,15 @@ def write_report(arguments) -> int:
 
 def library_reports(arguments) -> int:
     config = configs.load(arguments.config)
+    config.corners = arguments.corners.split(",")
     kit = kits.Kit.from_environment()
     reports = Path(arguments.reports)
     reports.mkdir(parents=True, exist_ok=True)
     (reports / "kit-accuracy.md").write_text(report.kit_accuracy(config, Path(arguments.signoff), arguments.command))
     (reports / "arcs.md").write_text(report.arc_report(config, arguments.command))
     rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
-    (reports / "performance.md").write_text(report.performance(config, rows, config.cache_dir, arguments.command))
+    (reports / "performance.md").write_text(report.performance(config, rows, config.cache_dir, arguments.command,
+                                                               arguments.note))
     written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples))
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
     return 0
@@ -161,6 +163,8 @@ def main(argv=None) -> int:
     command.add_argument("--command", default="make library")
     command.add_argument("--reports", default="reports")
     command.add_argument("--samples", default="samples")
+    command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
+    command.add_argument("--note", default="", help="a sentence on the conditions of the run")
     command.set_defaults(run=library_reports)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")

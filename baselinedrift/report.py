@@ -246,7 +246,7 @@ def arc_report(config: Config, command: str) -> str:
     return "\n".join(lines)
 
 
-def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command: str) -> str:
+def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command: str, note: str = "") -> str:
     lines = heading("Performance", command, None)
     lines += ["## CPU time per point at the grid corners", "",
               "One state of each cell at tt in the R flavour. Each figure is the CPU time of an ngspice run of four "
@@ -272,6 +272,8 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
     entries = sum(1 for _ in cache_dir.glob("??/*.json"))
     lines += ["", f"The cache in `{cache_dir}` holds {entries} entries in {size / 1e6:.1f} MB "
               "(measurements and log tails, no raw files).", ""]
+    if note:
+        lines += [note, ""]
     return "\n".join(lines)
 
 
