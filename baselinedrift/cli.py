@@ -68,12 +68,14 @@ def library_reports(arguments) -> int:
     kit = kits.Kit.from_environment()
     reports = Path(arguments.reports)
     reports.mkdir(parents=True, exist_ok=True)
-    (reports / "kit-accuracy.md").write_text(report.kit_accuracy(config, Path(arguments.signoff), arguments.command))
-    (reports / "arcs.md").write_text(report.arc_report(config, arguments.command))
+    (reports / "kit-accuracy.md").write_text(report.kit_accuracy(config, Path(arguments.signoff), arguments.command,
+                                                                 arguments.run_commit))
+    (reports / "arcs.md").write_text(report.arc_report(config, arguments.command, arguments.run_commit))
     rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
     (reports / "performance.md").write_text(report.performance(config, rows, config.cache_dir, arguments.command,
-                                                               arguments.note))
-    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples))
+                                                               arguments.note, arguments.run_commit))
+    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples),
+                             arguments.run_commit)
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
     return 0
 
@@ -108,14 +110,14 @@ def shift_proof(arguments) -> int:
 
 def ageing_report(arguments) -> int:
     config = configs.load(arguments.config)
-    Path(arguments.out).write_text(report.ageing_report(config, arguments.command))
+    Path(arguments.out).write_text(report.ageing_report(config, arguments.command, arguments.run_commit))
     print(f"wrote {arguments.out}")
     return 0
 
 
 def proof_report(arguments) -> int:
     config = configs.load(arguments.config)
-    Path(arguments.out).write_text(report.proof_report(config, arguments.command))
+    Path(arguments.out).write_text(report.proof_report(config, arguments.command, arguments.run_commit))
     print(f"wrote {arguments.out}")
     return 0
 
@@ -165,6 +167,7 @@ def main(argv=None) -> int:
     command.add_argument("--samples", default="samples")
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
+    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=library_reports)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")
@@ -179,12 +182,14 @@ def main(argv=None) -> int:
     command.add_argument("--config", default="config/sample.toml")
     command.add_argument("--command", default="make test")
     command.add_argument("--out", default="reports/ageing.md")
+    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=ageing_report)
 
     command = commands.add_parser("proof-report", help="write the shift proof verdicts of a finished run")
     command.add_argument("--config", default="config/default.toml")
     command.add_argument("--command", default="make proof")
     command.add_argument("--out", default="reports/proof.md")
+    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=proof_report)
 
     arguments = parser.parse_args(argv)

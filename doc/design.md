@@ -27,6 +27,8 @@ Every input pin has a PWL source with two parameters, `base` and `toggle`. The p
 
 The window of one edge is the input ramp (1.33125 times the slew) plus twice the delay and transition expected from the shipped reference arc. The first edge starts at a tenth of the window, the second one window later, and the run stops one window after that, with a largest step of the window over 500. An output that is not within 1% of its rail before the second edge or at the end raises `Unsettled`, and the runner reruns the point with the window doubled, at most three times.
 
+A point whose transient aborts with "Timestep too small" is also run again with its window doubled, within the same three retries, because where the step collapses depends on the step grid. Any other error line in the log fails the point. In the whole fresh library this happened once, to an AOI222xp33_R check point at ss (slew 14.1 ps, load 4.07 fF), and a probe run of that point alone at two and at four times its window gave delays 0.014 ps apart.
+
 Delay runs from the input's 50% crossing to the output's 50% crossing, searched from the time the input leaves its rail so that negative delays are found. Transition is the 10% to 90% time divided by the slew derate. All of these come from the shipped header of the same flavour and corner.
 
 ## Tables
