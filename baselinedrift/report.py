@@ -48,7 +48,8 @@ def first_cells(config: Config, signoff_path: Path, command: str, note: str = ""
     timing = read_json(characterise.timing_path(config), "run timing")
     if not timing.get("arc_points_ran"):
         raise ReportError("the run took every point from the cache, so it gives no CPU time per point")
-    medians = kit_medians(signoff, config.corners)
+    fresh = [corner for corner in config.corners if configs.corner_age(corner) is None]
+    medians = kit_medians(signoff, fresh)
 
     entries, left_out = [], []
     for corner in config.corners:
@@ -75,7 +76,8 @@ def first_cells(config: Config, signoff_path: Path, command: str, note: str = ""
         "| corner | median error |",
         "|---|---|",
     ]
-    lines += [f"| {corner} | {medians[corner]:.2f}% |" for corner in config.corners]
+    lines += [f"| {corner} | {medians[corner]:.2f}% |" if corner in medians else
+              f"| {corner} | not compared, an aged corner is unlike the kit |" for corner in config.corners]
     lines += [
         "",
         "## Worst check-point error per arc class",
