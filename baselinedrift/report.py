@@ -19,7 +19,9 @@ def commit() -> str:
     if result.returncode != 0:
         raise ReportError("cannot name the commit (git rev-parse failed)")
     name = result.stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    # the reports and samples being written are no change to the code that writes them
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!reports",
+                            ":!samples"], capture_output=True, text=True)
     return name + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
