@@ -56,7 +56,8 @@ def map_adder(arguments) -> int:
 
 def write_report(arguments) -> int:
     config = configs.load(arguments.config)
-    text = report.first_cells(config, Path(arguments.signoff), arguments.command, arguments.note)
+    text = report.first_cells(config, Path(arguments.signoff), arguments.command, arguments.note,
+                              arguments.run_commit)
     Path(arguments.out).write_text(text)
     print(f"wrote {arguments.out}")
     return 0
@@ -157,6 +158,7 @@ def main(argv=None) -> int:
     command.add_argument("--command", default="make test")
     command.add_argument("--out", default="reports/first-cells.md")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
+    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=write_report)
 
     command = commands.add_parser("library-reports", help="write the whole-library reports and samples")
