@@ -99,15 +99,16 @@ and the test or run in the project that covers it. A part that is not built yet 
      - moderate
      - The window of each edge is the input ramp plus twice the delay and transition expected from the
        shipped reference arc, and the largest step is the window over 500.
-     - ``tests/test_arcs.py::test_window_from_expected_delay_and_transition``. The per-point cost at the
-       grid's corners is still to be recorded for the full library.
+     - ``tests/test_arcs.py::test_window_from_expected_delay_and_transition``. ``reports/performance.md``
+       gives the CPU time of one point at the four grid corners of INVx1, BUFx8, XOR2xp5 and AOI222xp33 at tt
+       (0.04 to 0.82 s), and of each library corner of the fresh library.
    * - R11
      - A 49-point deck's log was 353 KB because every reset printed the initial solution.
      - moderate
      - ``.option noinit`` in every template, ``set norefvalue`` in the control block, and only log tails in
        the cache.
-     - The deck templates in ``baselinedrift/decks/``. The cache size is to be recorded with the full-library
-       report.
+     - The deck templates in ``baselinedrift/decks/``. After the whole fresh library and the CI sample the
+       cache held 2,417 entries in 60.6 MB (``reports/performance.md``).
    * - C1
      - After a refinement round, a failed check point that lies on the new row but still midway between two
        loads was dropped as "on the grid", and a table with a known miss could be written.
