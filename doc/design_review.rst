@@ -89,11 +89,11 @@ and the test or run in the project that covers it. A part that is not built yet 
      - The CI and full-library budgets were three to four times low.
      - serious
      - Check points first and refinement only where they miss (85 points a table), one deck per sensitising
-       state so that a run resumes from whole states, five corners in CI of which three are built, and a cache
-       that can live outside the work tree.
-     - The CI sample characterisation ran 3,066 points (refinement included) in 1,213 s of ngspice CPU on 8
-       workers (0.396 s a point), in the run that ``reports/first-cells.md`` names. The 2-core CI time is still to be measured (pending row
-       ``baselinedrift-own:unbuilt:ci-time-2-cores``).
+       state so that a run resumes from whole states, the CI sample at five corners, and a cache that can live
+       outside the work tree.
+     - The CI sample (five corners) ran 4,958 points in 2,157 s of ngspice CPU on 8 workers, in the run that
+       ``reports/first-cells.md`` names. The whole CI took 16 min 57 s on 2 cores (``reports/ci-time.md``),
+       and each fresh library corner 21 to 25 min on 8 cores (``reports/performance.md``).
    * - R10
      - A step tied to the input slew gave 6,970 steps for a 5 ps, 368.64 fF BUFx8 point.
      - moderate
@@ -116,8 +116,9 @@ and the test or run in the project that covers it. A part that is not built yet 
      - Fixed. A failing check point adds the geometric midpoints of both its slew and its load interval,
        which are its own coordinates, so it becomes a grid node and is simulated exactly. Every earlier check
        point that is not a grid node stays judged with the new ones at one third of each new interval, for at
-       most two rounds. In the CI sample, XOR2xp5 at ss missed 2 of 36 points on its B->Y default cell_fall
-       (+5.28%) and passes on a 9 by 8 grid after one round.
+       most two rounds. In the first clean-clone CI run (commit f7292d4, before refinement), XOR2xp5 at ss missed
+       2 of 36 points on its B->Y default cell_fall (+5.28%). Since refinement it passes on a 9 by 8 grid after
+       one round.
      - ``tests/test_tables.py``: ``test_refine_makes_the_failing_point_a_node`` and
        ``test_refine_keeps_judging_old_points_off_the_grid``;
        ``tests/test_characterise.py::test_refinement_trigger_at_the_bound``.

@@ -17,7 +17,7 @@ A job is one deck. Its points are written into one `.control` block, where each 
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
-Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which made a MAJx2 point four to five times slower with the same result to 0.1 fs.
+Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which in a probe deck of five MAJx2 points was four to five times slower for delays equal to 0.1 fs.
 
 The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache.
 
