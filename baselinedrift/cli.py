@@ -123,6 +123,13 @@ def proof_report(arguments) -> int:
     return 0
 
 
+def run_options(command, config: str, run: str) -> None:
+    """The options every report takes: its configuration and the run it reports on."""
+    command.add_argument("--config", default=config)
+    command.add_argument("--command", default=run, help="the command of the run")
+    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -153,23 +160,19 @@ def main(argv=None) -> int:
     command.set_defaults(run=map_adder)
 
     command = commands.add_parser("report", help="write the first-cells report of a finished run")
-    command.add_argument("--config", default="config/sample.toml")
+    run_options(command, "config/sample.toml", "make test")
     command.add_argument("--signoff", default="build/signoff/baselinedrift/report.json")
-    command.add_argument("--command", default="make test")
     command.add_argument("--out", default="reports/first-cells.md")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
-    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=write_report)
 
     command = commands.add_parser("library-reports", help="write the whole-library reports and samples")
-    command.add_argument("--config", default="config/default.toml")
+    run_options(command, "config/default.toml", "make library")
     command.add_argument("--signoff", default="build/signoff/library/report.json")
-    command.add_argument("--command", default="make library")
     command.add_argument("--reports", default="reports")
     command.add_argument("--samples", default="samples")
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
-    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=library_reports)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")
@@ -181,17 +184,13 @@ def main(argv=None) -> int:
     command.set_defaults(run=shift_proof)
 
     command = commands.add_parser("ageing-report", help="write the aged delay increase of a finished run")
-    command.add_argument("--config", default="config/sample.toml")
-    command.add_argument("--command", default="make test")
+    run_options(command, "config/sample.toml", "make test")
     command.add_argument("--out", default="reports/ageing.md")
-    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=ageing_report)
 
     command = commands.add_parser("proof-report", help="write the shift proof verdicts of a finished run")
-    command.add_argument("--config", default="config/default.toml")
-    command.add_argument("--command", default="make proof")
+    run_options(command, "config/default.toml", "make proof")
     command.add_argument("--out", default="reports/proof.md")
-    command.add_argument("--run-commit", help="the commit or commits whose code made the run")
     command.set_defaults(run=proof_report)
 
     arguments = parser.parse_args(argv)
