@@ -69,9 +69,9 @@ def check_units(header: liberty.Header) -> None:
 
 
 def plan(config: Config, kit: kits.Kit) -> list[CellPlan]:
+    write_netlists(config, kit)
     plans = []
     for flavour in config.flavours:
-        kits.netlist_cells(kit, flavour, config.cells)
         areas = kits.areas(kit, flavour, config.cells)
         source = kit.netlist(flavour)
         text = kits.read_text(source)
@@ -91,7 +91,6 @@ def plan(config: Config, kit: kits.Kit) -> list[CellPlan]:
             for base in config.cells:
                 cell = kits.full_name(base, flavour)
                 path = config.netlist_dir / corner / f"{cell}.sp"
-                netlist.write(path, cell_netlist(config, kit, text, source, cell, corner), cell, source)
                 index_1, index_2 = shipped_grid(shipped.cells[cell])
                 plans.append(CellPlan(cell, setting, header, shipped.cells[cell], path, netlist.ports(text, cell),
                                       areas[cell], index_1, index_2))
@@ -119,9 +118,10 @@ def ageing_comment(config: Config, corner: str) -> list[str]:
 
 
 def write_netlists(config: Config, kit: kits.Kit) -> list[Path]:
-    """Only the per-corner netlists, which is all that a planted netlist fault needs rebuilt."""
+    """The per-corner netlists alone, which is all that a planted netlist fault needs rebuilt."""
     written = []
     for flavour in config.flavours:
+        kits.netlist_cells(kit, flavour, config.cells)
         source = kit.netlist(flavour)
         text = kits.read_text(source)
         for corner in config.corners:
