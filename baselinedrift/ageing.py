@@ -2,11 +2,13 @@
 
 import re
 
+from .errors import BaselinedriftError
+
 PMOS_CARDS = ("pmos_rvt", "pmos_lvt", "pmos_slvt")
 PHIG = re.compile(r"(\bphig\s*=\s*)([-+0-9.eE]+)", re.I)
 
 
-class AgeingError(Exception):
+class AgeingError(BaselinedriftError):
     pass
 
 

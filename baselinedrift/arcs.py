@@ -1,19 +1,19 @@
 """Transient jobs for arc tables, check points and input capacitance."""
 
-import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, tables
+from . import decks, measure, tables
+from .errors import BaselinedriftError
 from .liberty import Header
-from .logic import DECKS, State
+from .logic import State
 from .spice import Job, Point, Unsettled
 
 PICO = 1e-12
 FEMTO = 1e-15
 
 
-class WaveformError(Exception):
+class WaveformError(BaselinedriftError):
     pass
 
 
@@ -123,7 +123,7 @@ class ArcJob(Job):
             name = pin.lower()
             levels.append(f"base_{name}=0 toggle_{name}=0")
             sources.append(source(pin, setting.shape))
-        template = string.Template((DECKS / "arc.sp").read_text())
+        template = decks.template("arc")
         return template.substitute(
             kind=self.kind, cell=self.cell, corner=f"{setting.corner} {setting.flavour}",
             model_card=setting.model_card, netlist=self.netlist.resolve(),

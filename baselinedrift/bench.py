@@ -7,9 +7,10 @@ from pathlib import Path
 
 from . import arcs, characterise, kit as kits, spice
 from .config import Config
+from .errors import BaselinedriftError
 
 
-class BenchError(Exception):
+class BenchError(BaselinedriftError):
     pass
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import ageing, arcs, config as configs, kit as kits, liberty, logic, measure, netlist, spice, tables
 from .config import Config
+from .errors import BaselinedriftError
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
@@ -17,7 +18,7 @@ ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
              "rise_transition": "transition rise", "fall_transition": "transition fall"}
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(BaselinedriftError):
     pass
 
 

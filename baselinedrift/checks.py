@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import kit as kits
 from .config import Config
+from .errors import BaselinedriftError
 
 # rows that would excuse a missed accuracy figure, which must never be pending
 SIGNOFF_ACCURACY = ("arcs", "reference")
@@ -12,7 +13,7 @@ OWN_ACCURACY = ("check-points", "kit-median", "playback", "ring-ratio", "ring-dr
                 "mapped-path")
 
 
-class CheckError(Exception):
+class CheckError(BaselinedriftError):
     pass
 
 

@@ -4,13 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (ageing, arcs, bench, characterise as flow, checks, config as configs, kit as kits, liberty, logic,
-               mapping, measure, netlist, proof, report, spice, tables)
-
-ERRORS = (configs.ConfigError, kits.KitError, liberty.LibertyError, checks.CheckError, mapping.MappingError,
-          flow.CharacteriseError, spice.SpiceError, logic.LogicError, netlist.NetlistError,
-          measure.MeasureError, tables.TableError, arcs.WaveformError, report.ReportError, bench.BenchError,
-          ageing.AgeingError, proof.ProofError)
+from . import bench, characterise as flow, checks, config as configs, kit as kits, liberty, mapping, proof, report
+from .errors import BaselinedriftError
 
 
 def characterise(arguments) -> int:
@@ -196,7 +191,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except ERRORS as error:
+    except BaselinedriftError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

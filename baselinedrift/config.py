@@ -6,13 +6,15 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import BaselinedriftError
+
 FLAVOURS = ("R", "L", "SL")
 CORNERS = ("tt", "ff", "ss")
 AGED_CORNER = re.compile(r"^(tt|ff|ss)_a(\d+(?:\.\d+)?)y$")
 LARGEST_SHIFT_MV = 100.0
 
 
-class ConfigError(Exception):
+class ConfigError(BaselinedriftError):
     pass
 
 

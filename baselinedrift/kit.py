@@ -8,12 +8,13 @@ from functools import lru_cache
 from pathlib import Path
 
 from . import liberty
+from .errors import BaselinedriftError
 
 FLAVOUR_VT = {"R": "RVT", "L": "LVT", "SL": "SLVT"}
 CORNER_NAME = {"tt": "TT", "ff": "FF", "ss": "SS"}
 
 
-class KitError(Exception):
+class KitError(BaselinedriftError):
     pass
 
 

@@ -11,8 +11,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import BaselinedriftError
 
-class LibertyError(Exception):
+
+class LibertyError(BaselinedriftError):
     pass
 
 

@@ -1,22 +1,19 @@
 """Truth tables, functions and timing arcs derived from the netlist."""
 
 import itertools
-import string
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from . import liberty
+from . import decks, liberty
+from .errors import BaselinedriftError
 from .spice import Job, Point, Unsettled
-
-DECKS = Path(__file__).parent / "decks"
 
 HIGH = 0.9
 LOW = 0.1
 
 
-class LogicError(Exception):
+class LogicError(BaselinedriftError):
     pass
 
 
@@ -323,7 +320,7 @@ class LogicJob(Job):
 
     def circuit(self) -> str:
         setting = self.setting
-        template = string.Template((DECKS / "logic.sp").read_text())
+        template = decks.template("logic")
         return template.substitute(
             cell=self.cell, corner=f"{setting.corner} {setting.flavour}", model_card=setting.model_card,
             netlist=self.netlist.resolve(), temperature=f"{setting.temperature:g}", vdd=f"{setting.vdd:g}",

@@ -7,11 +7,12 @@ from collections import Counter
 from pathlib import Path
 
 from . import liberty
+from .errors import BaselinedriftError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "yosys" / "map.tcl"
 
 
-class MappingError(Exception):
+class MappingError(BaselinedriftError):
     pass
 
 

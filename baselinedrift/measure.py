@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .errors import BaselinedriftError
+
 DIRECTIONS = ("rise", "fall")
 
 # field name, Liberty attribute
@@ -20,7 +22,7 @@ THRESHOLD_KEYS = (
 )
 
 
-class MeasureError(Exception):
+class MeasureError(BaselinedriftError):
     pass
 
 

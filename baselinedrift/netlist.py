@@ -4,11 +4,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import BaselinedriftError
+
 SUPPLIES = ("VDD", "VSS")
 TERMINAL = re.compile(r"^N_M\d+_([dgs])$", re.I)
 
 
-class NetlistError(Exception):
+class NetlistError(BaselinedriftError):
     pass
 
 
@@ -36,7 +38,7 @@ def subcircuits(text: str, source: str = "<netlist>") -> dict[str, list[str]]:
     return blocks
 
 
-def cards(lines: list[str]) -> list[str]:
+def join_continuations(lines: list[str]) -> list[str]:
     """Joins continuation lines so that each element is one SPICE card."""
     joined: list[str] = []
     for line in lines:
@@ -49,7 +51,7 @@ def cards(lines: list[str]) -> list[str]:
 
 def instance_masters(lines: list[str]) -> list[str]:
     masters = []
-    for card in cards(lines):
+    for card in join_continuations(lines):
         if card[:1].lower() == "x":
             tokens = [token for token in strip_comment(card).split() if "=" not in token]
             masters.append(tokens[-1].lower())
@@ -118,12 +120,12 @@ def ports(text: str, cell: str) -> Ports:
     block = blocks.get(cell.lower())
     if block is None:
         raise NetlistError(f"{cell} not found")
-    order = strip_comment(cards(block)[0]).split()[2:]
+    order = strip_comment(join_continuations(block)[0]).split()[2:]
     if not all(supply in order for supply in SUPPLIES):
         raise NetlistError(f"{cell} lacks a VDD or VSS port")
 
     reach: dict[str, set[str]] = {port: set() for port in order}
-    for card in cards(block):
+    for card in join_continuations(block):
         if card[:1].lower() != "x":
             continue
         nodes = [token for token in strip_comment(card).split()[1:-1] if "=" not in token]

@@ -2,16 +2,15 @@
 
 import math
 import re
-import string
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import decks, spice
+from .errors import BaselinedriftError
 from .spice import Job, Point
 
-DECKS = Path(__file__).parent / "decks"
 
 KIT_CARDS = {"nmos": ("nmos_rvt", "nmos_lvt", "nmos_slvt"), "pmos": ("pmos_rvt", "pmos_lvt", "pmos_slvt")}
 CARD_NAME = re.compile(r"(nmos|pmos)_(rvt|lvt|slvt)(?:_(a\w+))?")
@@ -28,7 +27,7 @@ PMOS_FLOOR = 0.2e-3
 PMOS_RELATIVE = 0.01
 
 
-class ProofError(Exception):
+class ProofError(BaselinedriftError):
     pass
 
 
@@ -282,7 +281,7 @@ class SweepJob(Job):
                     devices.append(f"{source} {ends} 0")
                     devices.append(f"N{index}_{kind}_{drain} {node} gate_{side}_{drain} source_{side}_{drain} "
                                    f"source_{side}_{drain} {model} L=2e-08 nfin=1")
-        template = string.Template((DECKS / "idvgs.sp").read_text())
+        template = decks.template("idvgs")
         return template.substitute(corner=self.corner, kit_card=self.kit_card, models="\n".join(models),
                                    temperature=f"{self.temperature:g}", vdd=spice.number(self.vdd),
                                    linear=spice.number(LINEAR_DRAIN), devices="\n".join(devices))
@@ -308,7 +307,7 @@ class SweepJob(Job):
 
 # The proof
 
-def corner_age(corner: str, requested: float | None, largest: float) -> str | None:
+def age_suffix(corner: str, requested: float | None, largest: float) -> str | None:
     match = CORNER.fullmatch(corner)
     if not match:
         raise ProofError(f"corner {corner!r} is not tt, ff or ss with an optional age such as _a10y")
@@ -357,7 +356,7 @@ def sweep_table(job: SweepJob, pair: Pair, drain: str, found) -> list[str]:
 
 def prove(corner: str, netlists: list[Path], kit_card: Path, osdi: Path, vdd: float, temperature: float,
           requested: float | None, largest: float, out: Path, cache_dir: Path, workers: int) -> bool:
-    age = corner_age(corner, requested, largest)
+    age = age_suffix(corner, requested, largest)
     try:
         kit_models = defined_models(Path(kit_card).read_text())
     except (OSError, ProofError) as error:

@@ -8,9 +8,10 @@ from pathlib import Path
 
 from . import characterise, checks, config as configs, kit as kits, liberty
 from .config import Config
+from .errors import BaselinedriftError
 
 
-class ReportError(Exception):
+class ReportError(BaselinedriftError):
     pass
 
 

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import BaselinedriftError
+
 MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
 FAILURE = re.compile(r"aborted|Error|ERROR|too small")
 TIMESTEP = re.compile(r"Timestep too small")
@@ -24,7 +26,7 @@ STOP_RELATIVE = 1e-9
 RAW_KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "Option", "No. Variables", "No. Points")
 
 
-class SpiceError(Exception):
+class SpiceError(BaselinedriftError):
     pass
 
 

@@ -6,8 +6,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .errors import BaselinedriftError
 
-class TableError(Exception):
+
+class TableError(BaselinedriftError):
     pass
 
 

@@ -1,0 +1,5 @@
+"""The base class of every error that the package raises on purpose."""
+
+
+class BaselinedriftError(Exception):
+    pass
