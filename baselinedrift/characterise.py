@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ageing, arcs, config as configs, kit as kits, liberty, logic, measure, netlist, spice, tables
+from . import ageing, arcs, cache, config as configs, kit as kits, liberty, logic, measure, netlist, spice, tables
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -143,7 +143,7 @@ def digest(config: Config, plans: list[CellPlan]) -> str:
         "fractions": config.fractions,
     }
     sources = [Path(measure.__file__), Path(arcs.__file__), Path(logic.__file__)]
-    return spice.definition_digest(definition, sources)
+    return cache.definition_digest(definition, sources)
 
 
 def run_logic(plans, config, key, report):

@@ -3,3 +3,9 @@
 
 class BaselinedriftError(Exception):
     pass
+
+
+# Kept here rather than in spice.py so that the raw reader and the run cache can
+# derive from it without importing the runner.
+class SpiceError(BaselinedriftError):
+    pass

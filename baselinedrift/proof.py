@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, spice
+from . import cache, decks, spice
 from .errors import BaselinedriftError
 from .spice import Job, Point
 
@@ -404,7 +404,7 @@ def prove(corner: str, netlists: list[Path], kit_card: Path, osdi: Path, vdd: fl
     worst = None
     if pairs:
         job = SweepJob(f"proof/{corner}", corner, Path(kit_card), Path(osdi), vdd, temperature, pairs, largest)
-        digest = spice.definition_digest({"step": STEP, "linear_drain": LINEAR_DRAIN}, [Path(__file__)])
+        digest = cache.definition_digest({"step": STEP, "linear_drain": LINEAR_DRAIN}, [Path(__file__)])
         try:
             result = spice.run_jobs([job], workers=workers, cache_dir=cache_dir, digest=digest,
                                     report=lambda line: None)

@@ -1,6 +1,5 @@
-"""ngspice runner, run cache and binary raw reader."""
+"""ngspice deck text and runner."""
 
-import hashlib
 import json
 import math
 import os
@@ -15,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import BaselinedriftError
+from . import cache, rawfile
+from .errors import SpiceError
 
 MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
 FAILURE = re.compile(r"aborted|Error|ERROR|too small")
@@ -23,11 +23,6 @@ TIMESTEP = re.compile(r"Timestep too small")
 TAIL_LINES = 20
 STOP_ABSOLUTE = 1e-15
 STOP_RELATIVE = 1e-9
-RAW_KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "Option", "No. Variables", "No. Points")
-
-
-class SpiceError(BaselinedriftError):
-    pass
 
 
 class Unsettled(Exception):
@@ -62,13 +57,6 @@ class Job:
 
     def measure(self, point: Point, vectors: dict[str, np.ndarray]) -> dict:
         raise NotImplementedError
-
-
-@dataclass
-class Plot:
-    title: str
-    name: str
-    vectors: dict[str, np.ndarray]
 
 
 # Deck text
@@ -135,89 +123,6 @@ def deck_text(job: Job, points: list[Point], raw_name: str = "out.raw") -> str:
     return circuit + "\n" + "\n".join(control) + "\n"
 
 
-# Raw files
-
-def read_raw(path) -> list[Plot]:
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise SpiceError(f"{path}: cannot read raw file ({error})") from None
-
-    plots = []
-    offset = 0
-    while offset < len(data):
-        plot, offset = read_plot(path, data, offset)
-        plots.append(plot)
-    return plots
-
-
-def read_plot(path: Path, data: bytes, offset: int) -> tuple[Plot, int]:
-    start = offset
-    header = {}
-
-    def line() -> str:
-        nonlocal offset
-        end = data.find(b"\n", offset)
-        if end < 0:
-            raise SpiceError(f"{path}: header at byte {start} ends early")
-        text = data[offset:end].decode("latin-1")
-        offset = end + 1
-        return text
-
-    while True:
-        text = line()
-        key, colon, value = text.partition(":")
-        if not colon:
-            raise SpiceError(f"{path}: unparsed header line {text!r} at byte {start}")
-        if key == "Variables":
-            break
-        if key not in RAW_KEYS or key in header:
-            raise SpiceError(f"{path}: unexpected header line {text!r} at byte {start}")
-        header[key] = value.strip()
-
-    for key in ("Title", "Plotname", "Flags", "No. Variables", "No. Points"):
-        if key not in header:
-            raise SpiceError(f"{path}: plot at byte {start} has no {key} line")
-    flags = header["Flags"].split()
-    if "real" not in flags or "complex" in flags:
-        raise SpiceError(f"{path}: plot at byte {start} has flags {header['Flags']!r}, "
-                         f"only real plots are read")
-    try:
-        count = int(header["No. Variables"])
-        rows = int(header["No. Points"])
-    except ValueError:
-        raise SpiceError(f"{path}: plot at byte {start} has a garbled size") from None
-    if count < 1 or rows < 0:
-        raise SpiceError(f"{path}: plot at byte {start} has {count} variables and {rows} points")
-
-    names = []
-    for position in range(count):
-        text = line()
-        fields = text.split()
-        if len(fields) < 3 or not text.startswith("\t") or fields[0] != str(position):
-            raise SpiceError(f"{path}: variable line {text!r} of the plot at byte {start}")
-        names.append(fields[1].lower())
-    text = line()
-    if text != "Binary:":
-        raise SpiceError(f"{path}: expected 'Binary:' in the plot at byte {start}, found {text!r}")
-
-    size = 8 * count * rows
-    if offset + size > len(data):
-        raise SpiceError(f"{path}: plot at byte {start} is truncated "
-                         f"({len(data) - offset} of {size} data bytes)")
-    table = np.frombuffer(data, dtype="<f8", count=count * rows, offset=offset).reshape(rows, count)
-    offset += size
-
-    vectors = {}
-    for position, name in enumerate(names):
-        column = table[:, position].copy()
-        if name in vectors and not np.array_equal(vectors[name], column):
-            raise SpiceError(f"{path}: plot at byte {start} has two different vectors named {name}")
-        vectors[name] = column
-    return Plot(title=header["Title"], name=header["Plotname"], vectors=vectors), offset
-
-
 # Log and plot checks
 
 def scan_log(text: str) -> tuple[list[str], dict[int, list[str]]]:
@@ -265,7 +170,7 @@ def collect(plots, log_text, points) -> tuple[dict[int, dict[str, np.ndarray]], 
     return good, None
 
 
-def check_point(point: Point, plot: Plot | None, lines: list[str] | None) -> str | None:
+def check_point(point: Point, plot: rawfile.Plot | None, lines: list[str] | None) -> str | None:
     if lines is None:
         return "never reached in the log"
     bad = first_failure(lines)
@@ -291,89 +196,6 @@ def check_point(point: Point, plot: Plot | None, lines: list[str] | None) -> str
         if abs(time[-1] - point.stop) > STOP_ABSOLUTE + STOP_RELATIVE * abs(point.stop):
             return f"plot ends at {time[-1]:.9g} s, not at its stop {point.stop:.9g} s ({len(time)} rows)"
     return None
-
-
-# Cache key
-
-def ngspice_version() -> str:
-    try:
-        run = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SpiceError(f"ngspice --version failed: {error}") from None
-    for line in run.stdout.splitlines():
-        if "ngspice" in line:
-            return line.strip("* \t")
-    raise SpiceError(f"ngspice --version names no ngspice (exit {run.returncode})")
-
-
-def file_digest(path: Path) -> str:
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as error:
-        raise SpiceError(f"cannot hash {path}: {error}") from None
-
-
-def canonical(value) -> str:
-    try:
-        return json.dumps(value, sort_keys=True, separators=(",", ":"), allow_nan=False)
-    except (TypeError, ValueError) as error:
-        raise SpiceError(f"not a JSON value: {error}") from None
-
-
-def definition_digest(definition: dict, sources: list[Path]) -> str:
-    document = {
-        "definition": definition,
-        "sources": [[Path(source).name, file_digest(source)] for source in sources],
-    }
-    return hashlib.sha256(canonical(document).encode()).hexdigest()
-
-
-def cache_key(deck: str, includes: list[Path], version: str, digest: str) -> str:
-    document = {
-        "deck": hashlib.sha256(deck.encode()).hexdigest(),
-        "includes": [[Path(path).name, file_digest(path)] for path in includes],
-        "version": version,
-        "definition": digest,
-    }
-    return hashlib.sha256(canonical(document).encode()).hexdigest()
-
-
-# Cache entries
-
-def entry_path(cache_dir: Path, key: str) -> Path:
-    return cache_dir / key[:2] / f"{key}.json"
-
-
-def read_entry(path: Path, job: Job, key: str) -> dict[int, dict]:
-    try:
-        entry = json.loads(path.read_text())
-        results = {int(index): value for index, value in entry["results"].items()}
-        matches = entry["key"] == key
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise SpiceError(f"{job.name}: garbled cache entry {path} ({error}); remove it to rerun") from None
-    # the key covers the whole deck, so a job of another name with the same deck shares the entry
-    if not matches or set(results) != {point.index for point in job.points}:
-        raise SpiceError(f"{job.name}: cache entry {path} holds another key or misses points; "
-                         f"remove it to rerun")
-    return results
-
-
-def write_entry(path: Path, job: Job, key: str, results: dict[int, dict], log_tail: list[str]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    entry = {
-        "job": job.name,
-        "key": key,
-        "results": {str(index): results[index] for index in sorted(results)},
-        "log_tail": log_tail,
-    }
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{key}.", suffix=".part")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            json.dump(entry, stream, indent=1)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 # Runner
@@ -506,7 +328,7 @@ def run_job(job: Job, key: str, context: Context) -> None:
                 lines.append(indent(log_tail))
             raise SpiceError("\n".join(lines))
 
-        write_entry(entry_path(context.cache_dir, key), job, key, results, decks[-1].tail)
+        cache.write_entry(cache.entry_path(context.cache_dir, key), job, key, results, decks[-1].tail)
         if context.keep_raw:
             keep_raw_files(decks, context.cache_dir / "raw" / key)
     except SpiceError as error:
@@ -535,7 +357,7 @@ def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
         deck = run_deck(job, pending, folder, context)
         decks.append(deck)
         raw = folder / "out.raw"
-        plots = read_raw(raw) if raw.exists() else []
+        plots = rawfile.read_raw(raw) if raw.exists() else []
         good, failure = collect(plots, deck.log, pending)
 
         following = []
@@ -604,7 +426,7 @@ def run_jobs(jobs: list[Job], *, workers: int, cache_dir: Path, digest: str, kee
         raise SpiceError("two jobs share a name: " + ", ".join(shared))
 
     cache_dir = Path(cache_dir)
-    version = ngspice_version()
+    version = cache.ngspice_version()
     context = Context(cache_dir, digest, version, keep_raw, settle_retries, watchdog)
     ordered = sorted(jobs, key=lambda job: len(job.points), reverse=True)
     total_points = sum(len(job.points) for job in jobs)
@@ -649,9 +471,9 @@ def run_jobs(jobs: list[Job], *, workers: int, cache_dir: Path, digest: str, kee
 
 
 def serve_job(job: Job, context: Context) -> tuple[dict[int, dict], str]:
-    key = cache_key(deck_text(job, job.points), job.includes, context.version, context.digest)
-    path = entry_path(context.cache_dir, key)
+    key = cache.cache_key(deck_text(job, job.points), job.includes, context.version, context.digest)
+    path = cache.entry_path(context.cache_dir, key)
     if path.exists():
-        return read_entry(path, job, key), "cached"
+        return cache.read_entry(path, job, key), "cached"
     run_job(job, key, context)
-    return read_entry(path, job, key), "ran"
+    return cache.read_entry(path, job, key), "ran"

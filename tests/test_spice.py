@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from baselinedrift import spice
-from baselinedrift.spice import Job, Point, Plot, SpiceError, Unsettled
+from baselinedrift import cache, rawfile, spice
+from baselinedrift.rawfile import Plot
+from baselinedrift.spice import Job, Point, SpiceError, Unsettled
 
 CASES = Path(__file__).parent / "cases" / "spice"
 RC = CASES / "rc.sp"
@@ -60,7 +61,7 @@ def clean_log(indices):
 
 
 def plots_of(tmp_path, parts):
-    return spice.read_raw(write_raw(tmp_path / "out.raw", parts))
+    return rawfile.read_raw(write_raw(tmp_path / "out.raw", parts))
 
 
 # read_raw
@@ -81,7 +82,7 @@ def test_read_raw_empty_file_has_no_plots(tmp_path):
 
 def test_read_raw_missing_file_fails(tmp_path):
     with pytest.raises(SpiceError, match="cannot read"):
-        spice.read_raw(tmp_path / "none.raw")
+        rawfile.read_raw(tmp_path / "none.raw")
 
 
 def test_read_raw_truncated_data_fails(tmp_path):
@@ -322,17 +323,17 @@ def key_parts(tmp_path):
 
 def test_cache_key_changes_with_every_part(tmp_path):
     card, netlist, source = key_parts(tmp_path)
-    digest = spice.definition_digest(DEFINITION, [source])
-    base = spice.cache_key("deck", [card, netlist], "ngspice-45", digest)
-    assert base == spice.cache_key("deck", [card, netlist], "ngspice-45", digest)
+    digest = cache.definition_digest(DEFINITION, [source])
+    base = cache.cache_key("deck", [card, netlist], "ngspice-45", digest)
+    assert base == cache.cache_key("deck", [card, netlist], "ngspice-45", digest)
 
     keys = {
-        "deck": spice.cache_key("deck ", [card, netlist], "ngspice-45", digest),
-        "order": spice.cache_key("deck", [netlist, card], "ngspice-45", digest),
-        "version": spice.cache_key("deck", [card, netlist], "ngspice-44", digest),
+        "deck": cache.cache_key("deck ", [card, netlist], "ngspice-45", digest),
+        "order": cache.cache_key("deck", [netlist, card], "ngspice-45", digest),
+        "version": cache.cache_key("deck", [card, netlist], "ngspice-44", digest),
     }
     card.write_text(".model nmos_rvt nmos level=72 phig=4.2\n")
-    keys["include"] = spice.cache_key("deck", [card, netlist], "ngspice-45", digest)
+    keys["include"] = cache.cache_key("deck", [card, netlist], "ngspice-45", digest)
 
     changes = {
         "threshold": ("thresholds", {"delay": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}),
@@ -342,14 +343,14 @@ def test_cache_key_changes_with_every_part(tmp_path):
     }
     for label, (name, value) in changes.items():
         definition = dict(DEFINITION, **{name: value})
-        keys[label] = spice.cache_key("deck", [card, netlist], "ngspice-45",
-                                      spice.definition_digest(definition, [source]))
+        keys[label] = cache.cache_key("deck", [card, netlist], "ngspice-45",
+                                      cache.definition_digest(definition, [source]))
     source.write_text("def edge(): return 1\n")
-    keys["source"] = spice.cache_key("deck", [card, netlist], "ngspice-45",
-                                     spice.definition_digest(DEFINITION, [source]))
+    keys["source"] = cache.cache_key("deck", [card, netlist], "ngspice-45",
+                                     cache.definition_digest(DEFINITION, [source]))
 
     card.write_text(".model nmos_rvt nmos level=72\n")
-    assert spice.cache_key("deck", [card, netlist], "ngspice-45", digest) == base
+    assert cache.cache_key("deck", [card, netlist], "ngspice-45", digest) == base
     for label, key in keys.items():
         assert key != base, label
     assert len(set(keys.values())) == len(keys)
@@ -358,24 +359,24 @@ def test_cache_key_changes_with_every_part(tmp_path):
 def test_cache_key_missing_include_fails(tmp_path):
     card, netlist, source = key_parts(tmp_path)
     with pytest.raises(SpiceError, match="nokit.pm"):
-        spice.cache_key("deck", [card, tmp_path / "nokit.pm"], "ngspice-45", "digest")
+        cache.cache_key("deck", [card, tmp_path / "nokit.pm"], "ngspice-45", "digest")
 
 
 def test_definition_digest_missing_source_or_odd_value_fails(tmp_path):
     with pytest.raises(SpiceError, match="gone.py"):
-        spice.definition_digest(DEFINITION, [tmp_path / "gone.py"])
+        cache.definition_digest(DEFINITION, [tmp_path / "gone.py"])
     with pytest.raises(SpiceError, match="JSON"):
-        spice.definition_digest({"settle_tolerance": math.nan}, [])
+        cache.definition_digest({"settle_tolerance": math.nan}, [])
 
 
 def test_ngspice_version_names_ngspice():
-    assert spice.ngspice_version().startswith("ngspice-")
+    assert cache.ngspice_version().startswith("ngspice-")
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SpiceError, match="ngspice"):
-        spice.ngspice_version()
+        cache.ngspice_version()
     with pytest.raises(SpiceError, match="ngspice"):
         spice.run_jobs([RcJob("rc/none", [1e3])], workers=1, cache_dir=tmp_path / "cache", digest="d",
                        report=lambda line: None)
@@ -452,7 +453,7 @@ def test_rc_points_come_back_in_order_then_from_the_cache(tmp_path):
     assert entry["job"] == "rc/three" and entry["key"] == entries[0].stem and entry["log_tail"]
     assert list(cache_dir.joinpath("tmp").iterdir()) == []
     raws = list(cache_dir.joinpath("raw", entries[0].stem).glob("*.raw"))
-    assert [len(spice.read_raw(raw)) for raw in raws] == [3]
+    assert [len(rawfile.read_raw(raw)) for raw in raws] == [3]
 
     again = RcJob("rc/three", resistances)
     lines.clear()
