@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import limits
 from .errors import BaselinedriftError
 
 FLAVOURS = ("R", "L", "SL")
@@ -29,8 +30,8 @@ class Config:
     netlist_dir: Path = Path("build/netlist")
     cache_dir: Path = Path("build/cache")
     keep_raw: bool = False
-    check_percent: float = 5.0
-    check_floor_ps: float = 2.0
+    check_percent: float = limits.CHECK_PERCENT
+    check_floor_ps: float = limits.CHECK_FLOOR_PS
     settle_tolerance: float = 0.01
     settle_retries: int = 3
     window_steps: int = 500
@@ -118,10 +119,14 @@ def check(config: Config) -> None:
     source = config.source
     if config.workers < 0:
         raise ConfigError(f"{source}: run.workers must be 0 (one per core) or more")
-    if not 0 < config.check_percent < 100:
-        raise ConfigError(f"{source}: measure.check_percent must lie in (0, 100)")
-    if config.check_floor_ps < 0:
-        raise ConfigError(f"{source}: measure.check_floor_ps must not be negative")
+
+    # a configuration may tighten the check-point bound, never loosen it
+    if not 0 < config.check_percent <= limits.CHECK_PERCENT:
+        raise ConfigError(f"{source}: measure.check_percent must lie in (0, {limits.CHECK_PERCENT:g}], "
+                          f"the specification's bound")
+    if not 0 <= config.check_floor_ps <= limits.CHECK_FLOOR_PS:
+        raise ConfigError(f"{source}: measure.check_floor_ps must lie in [0, {limits.CHECK_FLOOR_PS:g}] ps, "
+                          f"the specification's bound")
     if not 0 < config.settle_tolerance < 0.1:
         raise ConfigError(f"{source}: measure.settle_tolerance must lie in (0, 0.1)")
     if not 0 <= config.settle_retries <= 10:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cache, decks, spice
+from . import cache, decks, limits, spice
 from .errors import BaselinedriftError
 from .spice import Job, Point
 
@@ -22,9 +22,6 @@ STEP = 1e-3
 LINEAR_DRAIN = 0.05
 DRAINS = ("saturation", "linear")
 CURRENTS = 13
-NMOS_BOUND = 0.2e-3
-PMOS_FLOOR = 0.2e-3
-PMOS_RELATIVE = 0.01
 
 
 class ProofError(BaselinedriftError):
@@ -191,17 +188,17 @@ def offsets(vgs, current_kit, current_aged, vdd, count=CURRENTS) -> list[tuple[f
     return result
 
 
-def limits(requested: float, device: str) -> tuple[float, float]:
+def bounds(requested: float, device: str) -> tuple[float, float]:
     """The offset every current must show, and how far it may stray."""
     if device == "pmos":
-        return requested, max(PMOS_FLOOR, PMOS_RELATIVE * abs(requested))
+        return requested, max(limits.SHIFT_FLOOR_V, limits.SHIFT_RELATIVE * abs(requested))
     if device == "nmos":
-        return 0.0, NMOS_BOUND
+        return 0.0, limits.NMOS_OFFSET_V
     raise ProofError(f"device {device!r} is neither pmos nor nmos")
 
 
 def judge(offsets, requested: float, device: str) -> tuple[bool, float]:
-    centre, bound = limits(requested, device)
+    centre, bound = bounds(requested, device)
     values = [offset for _, offset in offsets]
     if not values:
         raise ProofError("no offsets to judge")
@@ -417,7 +414,7 @@ def prove(corner: str, netlists: list[Path], kit_card: Path, osdi: Path, vdd: fl
             if not curves:
                 item(False, f"{pair.label()}: not swept")
                 continue
-            target, bound = limits(requested or 0.0, pair.device)
+            target, bound = bounds(requested or 0.0, pair.device)
             passed = True
             deviations = []
             for drain in DRAINS:

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import limits
 from .errors import BaselinedriftError
 
 
@@ -61,7 +62,7 @@ def check_points(index_1, index_2):
     return [(x, y) for x in centres(index_1) for y in centres(index_2)]
 
 
-def allowance(simulated, percent=5.0, floor=2.0):
+def allowance(simulated, percent=limits.CHECK_PERCENT, floor=limits.CHECK_FLOOR_PS):
     simulated = _number(simulated, "simulated")
     return max(_number(percent, "percent") / 100.0 * abs(simulated), _number(floor, "floor"))
 
@@ -78,7 +79,8 @@ class CheckResult:
     passed: bool
 
 
-def check(index_1, index_2, values, x, y, simulated, percent=5.0, floor=2.0):
+def check(index_1, index_2, values, x, y, simulated, percent=limits.CHECK_PERCENT,
+          floor=limits.CHECK_FLOOR_PS):
     table = interpolate(index_1, index_2, values, x, y)
     simulated = _number(simulated, "simulated")
     error = table - simulated

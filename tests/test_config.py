@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import config
+from baselinedrift import config, limits
 
 CASES = Path(__file__).parent / "cases" / "config"
 ROOT = Path(__file__).parent.parent
@@ -89,11 +89,26 @@ def test_retry_and_step_limits():
 
 
 def test_check_bound_limits():
-    assert config.parse(base(check_percent=99.9), "case").check_percent == 99.9
     with pytest.raises(config.ConfigError, match="check_percent"):
         config.parse(base(check_percent=0), "case")
     with pytest.raises(config.ConfigError, match="check_floor_ps"):
         config.parse(base(check_floor_ps=-0.1), "case")
+
+
+def test_check_bound_may_tighten_but_not_loosen():
+    accepted = config.parse(base(check_percent=5, check_floor_ps=2), "case")
+    assert (accepted.check_percent, accepted.check_floor_ps) == (5, 2)
+    tighter = config.parse(base(check_percent=2.5, check_floor_ps=0), "case")
+    assert (tighter.check_percent, tighter.check_floor_ps) == (2.5, 0)
+    with pytest.raises(config.ConfigError, match="measure.check_percent .*specification's bound"):
+        config.parse(base(check_percent=5.01), "case")
+    with pytest.raises(config.ConfigError, match="measure.check_floor_ps .*specification's bound"):
+        config.parse(base(check_floor_ps=2.01), "case")
+
+
+def test_unset_check_bound_is_the_specification_s():
+    parsed = config.parse(base(), "case")
+    assert (parsed.check_percent, parsed.check_floor_ps) == (limits.CHECK_PERCENT, limits.CHECK_FLOOR_PS) == (5, 2)
 
 
 def test_fractions_must_rise_inside_the_swing():
