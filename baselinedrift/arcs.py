@@ -12,6 +12,11 @@ from .spice import Job, Point, Unsettled
 PICO = 1e-12
 FEMTO = 1e-15
 
+# result names of one point, by output edge
+TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+WAVEFORMS = {"rise": "ecsm_waveform_rise", "fall": "ecsm_waveform_fall"}
+CAPACITANCES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
+
 
 class WaveformError(BaselinedriftError):
     pass
@@ -162,18 +167,22 @@ class ArcJob(Job):
         if self.kind == "capacitance":
             current = vectors[f"i(v{state.pin.lower()})"]
             return {
-                "rise": measure.input_capacitance(time, current, t1, t2, vdd, "rise"),
-                "fall": measure.input_capacitance(time, current, t2, stop, vdd, "fall"),
+                CAPACITANCES["rise"]: measure.input_capacitance(time, current, t1, t2, vdd, "rise"),
+                CAPACITANCES["fall"]: measure.input_capacitance(time, current, t2, stop, vdd, "fall"),
             }
 
         result = {}
-        for start, input_direction, output_direction in ((t1, "rise", first), (t2, "fall", second)):
-            edge = measure.edge(time, vin, vout, vdd=vdd, start=start, input_direction=input_direction,
+        for start, end, input_direction, output_direction in ((t1, t2, "rise", first), (t2, stop, "fall", second)):
+            edge = measure.edge(time, vin, vout, vdd=vdd, start=start, end=end, input_direction=input_direction,
                                 output_direction=output_direction, thresholds=setting.thresholds)
+            delay, transition = TABLES[output_direction]
+            result[delay] = edge.delay
+            result[transition] = edge.transition
+
             # crossing times of the swing fractions, from the same run, for the ECSM waveforms
-            waveform = measure.fraction_times(time, vout, vdd=vdd, start=start, output_direction=output_direction,
-                                              fractions=setting.fractions, reference=edge.input_time)
-            result[output_direction] = [edge.delay, edge.transition, waveform]
+            result[WAVEFORMS[output_direction]] = measure.fraction_times(
+                time, vout, vdd=vdd, start=start, end=end, output_direction=output_direction,
+                fractions=setting.fractions, reference=edge.input_time)
         return result
 
 

@@ -12,8 +12,6 @@ from .config import Config
 from .errors import BaselinedriftError
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-EDGE = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
-QUANTITY = {"cell_rise": 0, "cell_fall": 0, "rise_transition": 1, "fall_transition": 1}
 ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
              "rise_transition": "transition rise", "fall_transition": "transition fall"}
 
@@ -258,9 +256,7 @@ def run_arcs(plans, config, key, report, tally=None, rounds=2):
 
 
 def state_table(item, measured, state, kind) -> list[list[float]]:
-    edge, quantity = EDGE[kind], QUANTITY[kind]
-    return [[measured[(state, slew, load)][edge][quantity] / arcs.PICO for load in item.index_2]
-            for slew in item.index_1]
+    return [[measured[(state, slew, load)][kind] / arcs.PICO for load in item.index_2] for slew in item.index_1]
 
 
 def arc_tables(item, measured, arc) -> dict[str, list[list[float]]]:
@@ -275,8 +271,7 @@ def arc_checks(item, grid_measured, check_measured, arc, points, percent, floor)
     results = {}
     for x, y in points:
         for kind in TABLE_KINDS:
-            simulated = max(check_measured[(state, x, y)][EDGE[kind]][QUANTITY[kind]] / arcs.PICO
-                            for state in arc.states)
+            simulated = max(check_measured[(state, x, y)][kind] / arcs.PICO for state in arc.states)
             result = tables.check(item.index_1, item.index_2, grid[kind], x, y, simulated, percent, floor)
             results.setdefault(kind, []).append(result)
     return grid, results
@@ -289,8 +284,8 @@ def capacitances(item, measured) -> dict[str, tuple[float, float]]:
         values = [value for (state, _, _), value in measured.items() if state.pin == pin]
         if not values:
             raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
-        rise = max(value["rise"] for value in values) / arcs.FEMTO
-        fall = max(value["fall"] for value in values) / arcs.FEMTO
+        rise = max(value[arcs.CAPACITANCES["rise"]] for value in values) / arcs.FEMTO
+        fall = max(value[arcs.CAPACITANCES["fall"]] for value in values) / arcs.FEMTO
         result[pin] = (rise, fall)
     return result
 

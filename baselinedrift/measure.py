@@ -1,4 +1,4 @@
-"""Delay, transition, settling and charge from ngspice transient vectors."""
+"""Delay, transition, settling and charge from ngspice transient vectors, in seconds, volts and farads."""
 
 import math
 from dataclasses import dataclass
@@ -79,6 +79,7 @@ class Thresholds:
 
 @dataclass
 class Edge:
+    """One measured edge. Times are in seconds of the run, delay and transition in seconds."""
     delay: float
     transition: float
     input_time: float
@@ -86,6 +87,11 @@ class Edge:
 
 
 def crossing(time, values, level, direction, start):
+    """Time (s) of the first crossing of `level` (V) in `direction` at or after `start` (s).
+
+    The crossing is interpolated linearly between the two samples that bracket the level. A sample
+    exactly at the level counts as reaching it.
+    """
     time, values = _vectors(time, values)
     direction = _direction(direction)
     level = _number(level, "level")
@@ -113,8 +119,49 @@ def crossing(time, values, level, direction, start):
     raise MeasureError(f"no {direction} crossing of {level:.6g} V at or after {start:.6g} s")
 
 
-def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thresholds):
+def crossings(time, values, level, start, end):
+    """How often `values` crosses `level` (V), in either direction, between `start` and `end` (s).
+
+    Samples exactly at the level are passed over, so a vector that only touches the level does not cross it.
+    """
+    time, values = _vectors(time, values)
+    level = _number(level, "level")
+    start = _number(start, "start")
+    end = _number(end, "end")
+    if not start < end:
+        raise MeasureError(f"window {start:.6g} to {end:.6g} s is empty")
+
+    first = max(int(np.searchsorted(time, start, side="left")) - 1, 0)
+    last = int(np.searchsorted(time, end, side="right"))
+    side = np.sign(values[first:last] - level)
+    side = side[side != 0.0]
+    return int(np.count_nonzero(side[1:] != side[:-1]))
+
+
+def monotonic(time, values, levels, start, end):
+    """Fails unless the vector crosses each level (V) exactly once between `start` and `end` (s).
+
+    A glitch ahead of the edge or a bounce after it would otherwise give the first crossing of each
+    level, and a delay and transition that belong to no real edge.
+    """
+    for level in levels:
+        count = crossings(time, values, level, start, end)
+        if count != 1:
+            raise MeasureError(f"non-monotonic edge: the output crosses {level:.6g} V {count} times between "
+                               f"{start:.6g} and {end:.6g} s")
+
+
+def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thresholds, end=None):
+    """Delay and transition of one edge, in seconds.
+
+    Both searches start at `start`, where the input leaves its rail, and the output must cross each
+    measured level exactly once before `end`, where it has settled (by default the last sample). Delay runs from the input's
+    threshold crossing to the output's, so it is negative where the output crosses first, as it can at
+    the largest slews. Transition is the time between the output's slew thresholds divided by the
+    slew derate.
+    """
     vdd = _supply(vdd)
+    end = _end(time, end)
 
     # Both searches start where the input leaves its rail, because delays at large slews can be
     # negative.
@@ -130,6 +177,7 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
         first_level, second_level = upper, lower
     first_time = crossing(time, vout, first_level * vdd, output_direction, start)
     second_time = crossing(time, vout, second_level * vdd, output_direction, first_time)
+    monotonic(time, vout, [output_level, first_level * vdd, second_level * vdd], start, end)
 
     return Edge(
         delay=output_time - input_time,
@@ -140,6 +188,7 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
 
 
 def settled(time, values, at, rail, vdd, tolerance):
+    """Whether the vector lies within `tolerance` times vdd of `rail` (V) at time `at` (s)."""
     time, values = _vectors(time, values)
     at = _number(at, "at")
     rail = _number(rail, "rail")
@@ -157,6 +206,7 @@ def settled(time, values, at, rail, vdd, tolerance):
 
 
 def charge(time, current, start, stop):
+    """Trapezoidal integral (C) of a current (A) from `start` to `stop` (s)."""
     time, current = _vectors(time, current)
     start = _number(start, "start")
     stop = _number(stop, "stop")
@@ -177,6 +227,7 @@ def charge(time, current, start, stop):
 
 
 def input_capacitance(time, source_current, start, stop, vdd, direction):
+    """Charge that the input source delivers over the window, over vdd, in farads and positive on both edges."""
     vdd = _supply(vdd)
     delivered = charge(time, source_current, start, stop)
 
@@ -194,10 +245,17 @@ def input_capacitance(time, source_current, start, stop, vdd, direction):
     return capacitance
 
 
-def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference):
+def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference, end=None):
+    """Times (s) at which the output crosses each fraction of its swing, less `reference`.
+
+    The reference is the input's threshold crossing, so the times are those of the ECSM waveform and
+    can be negative. Each search starts at `start`, and each level must be crossed exactly once before
+    `end` (by default the last sample).
+    """
     vdd = _supply(vdd)
     direction = _direction(output_direction)
     reference = _number(reference, "reference")
+    end = _end(time, end)
 
     times = []
     for fraction in fractions:
@@ -207,6 +265,7 @@ def fraction_times(time, vout, *, vdd, start, output_direction, fractions, refer
 
         # A falling output counts its fractions down from vdd.
         level = fraction * vdd if direction == "rise" else (1.0 - fraction) * vdd
+        monotonic(time, vout, [level], start, end)
         times.append(crossing(time, vout, level, direction, start) - reference)
     return times
 
@@ -228,6 +287,13 @@ def _vectors(time, values):
         where = int(np.flatnonzero(np.diff(time) <= 0.0)[0]) + 1
         raise MeasureError(f"time does not increase at sample {where}")
     return time, values
+
+
+def _end(time, end):
+    if end is None:
+        time, _ = _vectors(time, time)
+        return float(time[-1])
+    return _number(end, "end")
 
 
 def _direction(direction):

@@ -81,7 +81,8 @@ def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
     for index, value in results[job.name].items():
         slew = job.sweeps[index].slew
         for edge in ("rise", "fall"):
-            delay, transition, waveform = value[edge]
+            delay, transition = (value[name] for name in arcs.TABLES[edge])
+            waveform = value[arcs.WAVEFORMS[edge]]
             assert abs(delay) < 1e-15
             assert transition == pytest.approx(slew * 1e-12, rel=1e-6)
             expected = [(0.125 - half) * slew * 1e-12, 0.0, (1.125 - half) * slew * 1e-12]
@@ -92,8 +93,8 @@ def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
 def test_ideal_cell_capacitance_by_hand(cell, sense, tmp_path):
     job, results = ideal_job(cell, sense, "capacitance", tmp_path)
     for value in results[job.name].values():
-        assert value["rise"] == pytest.approx(1e-15, rel=1e-3)
-        assert value["fall"] == pytest.approx(1e-15, rel=1e-3)
+        assert value["rise_capacitance"] == pytest.approx(1e-15, rel=1e-3)
+        assert value["fall_capacitance"] == pytest.approx(1e-15, rel=1e-3)
 
 
 def test_wrong_sense_fails(tmp_path):

@@ -37,14 +37,14 @@ STATE_HIGH = logic.State("A", "Y", (("B", 1),), "negative_unate")
 
 
 def measured(first, second):
-    """Grid results of two states; each value is the (delay, transition) pair in seconds."""
+    """Grid results of two states, in seconds, under the Liberty table names."""
     result = {}
     for state, scale in ((STATE_LOW, first), (STATE_HIGH, second)):
         for row, slew in enumerate(INDEX_1):
             for column, load in enumerate(INDEX_2):
                 base = (1 + row + 2 * column) * 1e-12
-                result[(state, slew, load)] = {"rise": [base * scale[0], base * scale[1]],
-                                               "fall": [base * scale[1], base * scale[0]]}
+                result[(state, slew, load)] = {"cell_rise": base * scale[0], "rise_transition": base * scale[1],
+                                               "cell_fall": base * scale[1], "fall_transition": base * scale[0]}
     return result
 
 
@@ -71,8 +71,8 @@ def test_state_arc_keeps_its_own_tables():
 def test_capacitance_is_the_largest_over_states(low, high):
     item = plan_with([STATE_LOW, STATE_HIGH])
     slew = INDEX_1[len(INDEX_1) // 2]
-    results = {(STATE_LOW, slew, INDEX_2[0]): {"rise": low[0], "fall": low[1]},
-               (STATE_HIGH, slew, INDEX_2[0]): {"rise": high[0], "fall": high[1]}}
+    results = {(STATE_LOW, slew, INDEX_2[0]): {"rise_capacitance": low[0], "fall_capacitance": low[1]},
+               (STATE_HIGH, slew, INDEX_2[0]): {"rise_capacitance": high[0], "fall_capacitance": high[1]}}
     item.states = [STATE_LOW, STATE_HIGH]
     item.ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
     rise, fall = characterise.capacitances(item, results)["A"]
@@ -83,7 +83,8 @@ def test_capacitance_is_the_largest_over_states(low, high):
 def test_pin_without_state_fails():
     item = plan_with([STATE_LOW])
     with pytest.raises(characterise.CharacteriseError, match="pin B"):
-        characterise.capacitances(item, {(STATE_LOW, INDEX_1[1], INDEX_2[0]): {"rise": 1e-15, "fall": 1e-15}})
+        characterise.capacitances(item, {(STATE_LOW, INDEX_1[1], INDEX_2[0]): {"rise_capacitance": 1e-15,
+                                                                             "fall_capacitance": 1e-15}})
 
 
 def test_units_other_than_ps_and_ff_fail():
@@ -99,8 +100,10 @@ def test_check_against_the_largest_state_at_each_check_point():
     arc = logic.Arc("Y", "A", "non_unate", None, [STATE_LOW, STATE_HIGH])
     grid = measured((1.0, 3.0), (2.0, 1.0))
     x, y = 7.0710678118654755, 1.4142135623730951
-    check = {(STATE_LOW, x, y): {"rise": [10e-12, 1e-12], "fall": [1e-12, 1e-12]},
-             (STATE_HIGH, x, y): {"rise": [3e-12, 1e-12], "fall": [1e-12, 30e-12]}}
+    check = {(STATE_LOW, x, y): {"cell_rise": 10e-12, "rise_transition": 1e-12, "cell_fall": 1e-12,
+                                 "fall_transition": 1e-12},
+             (STATE_HIGH, x, y): {"cell_rise": 3e-12, "rise_transition": 1e-12, "cell_fall": 1e-12,
+                                  "fall_transition": 30e-12}}
     _, results = characterise.arc_checks(item, grid, check, arc, [(x, y)], 5.0, 2.0)
     assert results["cell_rise"][0].simulated == pytest.approx(10.0)
     assert results["fall_transition"][0].simulated == pytest.approx(30.0)

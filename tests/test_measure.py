@@ -13,9 +13,11 @@ from baselinedrift.measure import (
     Thresholds,
     charge,
     crossing,
+    crossings,
     edge,
     fraction_times,
     input_capacitance,
+    monotonic,
     settled,
 )
 
@@ -163,7 +165,7 @@ def test_edge_uses_the_threshold_of_each_direction():
 
     # input 40 % at 120 ps, output 55 % at 146 ps, 70 % to 30 % from 134 ps to 166 ps
     falling = edge(
-        TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
+        TIME, vin, vout, vdd=VDD, start=100 * PS, end=200 * PS, input_direction="rise",
         output_direction="fall", thresholds=thresholds,
     )
     assert falling.delay == pytest.approx(26 * PS, abs=1e-15)
@@ -219,6 +221,91 @@ def test_edge_output_that_never_switches():
             TIME, vin, vout, vdd=VDD, start=100 * PS, input_direction="rise",
             output_direction="fall", thresholds=standard_thresholds(),
         )
+
+
+# glitch and bounce
+
+def glitch_case(output_points):
+    """Input rising through 50 % at 15 ps, output given by its corners in (ps, fraction of vdd)."""
+    time = np.arange(0, 1001) * 0.1 * PS
+    vin = ramp(10, 20, 0.0, VDD, time)
+    times, levels = zip(*output_points)
+    vout = np.interp(time, np.array(times) * PS, np.array(levels) * VDD)
+    return time, vin, vout
+
+
+CLEAN = [(0, 1), (40, 1), (60, 0), (100, 0)]
+GLITCH = [(0, 1), (18, 1), (21, 0.4), (23, 0.4), (26, 1), (40, 1), (60, 0), (100, 0)]
+BOUNCE = [(0, 1), (40, 1), (60, 0), (66, 0.6), (75, 0), (100, 0)]
+
+
+def falling_edge(case, end=100 * PS):
+    time, vin, vout = glitch_case(case)
+    return edge(time, vin, vout, vdd=VDD, start=10 * PS, end=end, input_direction="rise",
+                output_direction="fall", thresholds=standard_thresholds())
+
+
+def test_clean_falling_edge():
+    result = falling_edge(CLEAN)
+    assert result.delay == pytest.approx(35 * PS, abs=1e-15)
+    assert result.transition == pytest.approx(16 * PS, abs=1e-15)
+
+
+def test_glitch_ahead_of_the_edge_fails():
+    # the first crossings alone would give a delay of 5.5 ps and a transition of 39.5 ps
+    time, vin, vout = glitch_case(GLITCH)
+    first_half = crossing(time, vout, 0.5 * VDD, "fall", 10 * PS) - 15 * PS
+    assert first_half == pytest.approx(5.5 * PS, abs=1e-15)
+    with pytest.raises(MeasureError, match="non-monotonic edge: the output crosses 0.35 V 3 times"):
+        falling_edge(GLITCH)
+
+
+def test_bounce_after_the_edge_fails():
+    with pytest.raises(MeasureError, match="non-monotonic edge: the output crosses 0.35 V 3 times"):
+        falling_edge(BOUNCE)
+
+
+def test_bounce_after_the_window_is_not_judged():
+    # the window ends where the output has settled, before the bounce
+    result = falling_edge(BOUNCE, end=60.5 * PS)
+    assert result.delay == pytest.approx(35 * PS, abs=1e-15)
+
+
+def test_glitch_fails_the_fraction_times():
+    time, _, vout = glitch_case(GLITCH)
+    with pytest.raises(MeasureError, match="non-monotonic edge"):
+        fraction_times(time, vout, vdd=VDD, start=10 * PS, end=100 * PS, output_direction="fall",
+                       fractions=[0.5], reference=15 * PS)
+
+
+def test_crossings_count_both_directions():
+    time, _, vout = glitch_case(GLITCH)
+    assert crossings(time, vout, 0.5 * VDD, 0.0, 100 * PS) == 3
+    assert crossings(time, vout, 0.3 * VDD, 0.0, 100 * PS) == 1
+    assert crossings(time, vout, 0.5 * VDD, 0.0, 30 * PS) == 2
+
+
+def test_monotonic_just_past_one_crossing():
+    time, _, vout = glitch_case(GLITCH)
+    monotonic(time, vout, [0.9 * VDD, 0.5 * VDD], 0.0, 22 * PS)
+    with pytest.raises(MeasureError, match="crosses 0.35 V 2 times"):
+        monotonic(time, vout, [0.5 * VDD], 0.0, 30 * PS)
+    with pytest.raises(MeasureError, match="crosses 0.63 V 0 times"):
+        monotonic(time, vout, [0.9 * VDD], 30 * PS, 35 * PS)
+
+
+def test_crossings_of_a_touch_only():
+    time = np.array([0.0, 1.0, 2.0]) * PS
+    assert crossings(time, np.array([0.0, 0.5, 0.0]), 0.5, 0.0, 2 * PS) == 0
+    assert crossings(time, np.array([0.0, 0.5, 1.0]), 0.5, 0.0, 2 * PS) == 1
+
+
+def test_crossings_empty_or_garbled_window():
+    time, _, vout = glitch_case(CLEAN)
+    with pytest.raises(MeasureError, match="window"):
+        crossings(time, vout, 0.5 * VDD, 50 * PS, 50 * PS)
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings(time, np.where(time > 50 * PS, np.nan, vout), 0.5 * VDD, 0.0, 100 * PS)
 
 
 # Thresholds
