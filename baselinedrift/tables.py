@@ -178,17 +178,13 @@ def _number(value, name):
 
 # Refinement
 
-def third(low: float, high: float) -> float:
-    """One third of the way across an interval, on the log scale of the grid."""
-    return low * (high / low) ** (1 / 3)
-
-
 def refine(index_1, index_2, failing):
     """Grid and new check points after one round of refinement.
 
     Each failing check point adds the geometric midpoints of its slew and its load interval, which
     are its own coordinates, so that it becomes a grid node. Every grid cell with a new interval
-    gets a check point at one third of each new interval and at the centre of an old one.
+    gets a check point at its geometric centre, as in the first round, because that is where a smooth
+    curve strays furthest from the straight line between two nodes.
     """
     if not failing:
         raise TableError("refinement needs at least one failing check point")
@@ -208,9 +204,7 @@ def refine(index_1, index_2, failing):
             fresh_2 = (low_2, high_2) not in old_intervals_2
             if not fresh_1 and not fresh_2:
                 continue
-            x = third(low_1, high_1) if fresh_1 else math.sqrt(low_1 * high_1)
-            y = third(low_2, high_2) if fresh_2 else math.sqrt(low_2 * high_2)
-            checks.append((x, y))
+            checks.append((math.sqrt(low_1 * high_1), math.sqrt(low_2 * high_2)))
     return new_1, new_2, checks
 
 

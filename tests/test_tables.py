@@ -15,7 +15,6 @@ from baselinedrift.tables import (
     off_grid,
     pointwise_max,
     refine,
-    third,
     worst,
 )
 
@@ -270,10 +269,6 @@ GRID_1 = [5.0, 10.0, 20.0]
 GRID_2 = [1.0, 4.0, 16.0]
 
 
-def test_third_is_a_third_on_the_log_scale():
-    assert third(10.0, 80.0) == pytest.approx(20.0)
-
-
 def test_refine_makes_the_failing_point_a_node():
     x, y = check_points(GRID_1, GRID_2)[0]
     index_1, index_2, fresh = refine(GRID_1, GRID_2, [(x, y)])
@@ -282,8 +277,29 @@ def test_refine_makes_the_failing_point_a_node():
     assert len(fresh) == 8
     for fx, fy in fresh:
         assert fx not in index_1 and fy not in index_2
-    assert (third(5.0, x), third(1.0, y)) in fresh
-    assert (third(x, 10.0), math.sqrt(4.0 * 16.0)) in fresh
+    assert (math.sqrt(5.0 * x), math.sqrt(1.0 * y)) in fresh
+    assert (math.sqrt(x * 10.0), math.sqrt(4.0 * 16.0)) in fresh
+
+
+def test_refined_check_point_sees_the_middle_of_a_new_interval():
+    # between the new slew nodes 40 and 56.57 ps the true delay bulges by up to 6.2 ps
+    def delay(slew):
+        return 100.0 + 0.09034 * (slew - 40.0) * (56.57 - slew) if 40.0 <= slew <= 56.57 else 100.0
+
+    loads = [1.0, 4.0]
+    failing = (math.sqrt(40.0 * 80.0), 2.0)
+    index_1, index_2, fresh = refine([20.0, 40.0, 80.0], loads, [failing])
+    values = [[delay(slew)] * len(index_2) for slew in index_1]
+    middle = [(x, y) for x, y in fresh if 40.0 < x < failing[0]]
+    assert middle and all(x == pytest.approx(math.sqrt(40.0 * failing[0])) for x, _ in middle)
+
+    for x, y in middle:
+        result = check(index_1, index_2, values, x, y, delay(x))
+        assert not result.passed and result.error_pct == pytest.approx(-5.80, abs=0.01)
+
+    # the one-third point of the earlier rule passes, so a table that misses would have been written
+    third = 40.0 * (failing[0] / 40.0) ** (1 / 3)
+    assert check(index_1, index_2, values, third, 2.0, delay(third)).passed
 
 
 def test_refine_keeps_judging_old_points_off_the_grid():
