@@ -25,16 +25,16 @@ all: library
 setup:
 	bash scripts/setup
 
-# one merged library per flavour and corner, from the per-cell files that passed
+# one merged library per flavour and corner, from the configured cells that passed
 define merge_rule
 $(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(4)
-	$$(PYTHON) -m baselinedrift.cli merge --name baselinedrift_$(3)_$(2) --out $$@ $$(sort $$(wildcard $(1)/cells/$(2)/$(3)/*.lib))
+	$$(PYTHON) -m baselinedrift.cli merge --config $(5) --corner $(2) --flavour $(3) --name baselinedrift_$(3)_$(2) --out $$@
 endef
 
 $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
-  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/characterised-$(corner)))))
+  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/characterised-$(corner),$(LIBRARY_CONFIG)))))
 $(foreach corner,$(SAMPLE_CORNERS),\
-  $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/characterised)))
+  $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/characterised,$(SAMPLE_CONFIG))))
 
 $(LIBRARY_BUILD)/characterised-%: $(LIBRARY_CONFIG) $(SOURCES)
 	$(PYTHON) -m baselinedrift.cli characterise --config $(LIBRARY_CONFIG) --corners $*

@@ -25,9 +25,13 @@ def characterise(arguments) -> int:
 
 
 def merge(arguments) -> int:
-    paths = [Path(path) for path in arguments.inputs]
+    config = configs.load(arguments.config)
+    if arguments.corner not in config.corners or arguments.flavour not in config.flavours:
+        raise configs.ConfigError(f"{config.source} does not list corner {arguments.corner} "
+                                  f"with flavour {arguments.flavour}")
+    paths = flow.written_cells(config, arguments.corner, arguments.flavour)
     if not paths:
-        print("merge: no per-cell library to merge", file=sys.stderr)
+        print("merge: no configured cell passed its checks", file=sys.stderr)
         return 1
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -134,10 +138,12 @@ def main(argv=None) -> int:
     command.add_argument("--corners", help="comma-separated subset of the configured corners")
     command.set_defaults(run=characterise)
 
-    command = commands.add_parser("merge", help="merge per-cell libraries")
+    command = commands.add_parser("merge", help="merge the per-cell libraries of the configured cells that passed")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--flavour", required=True)
     command.add_argument("--name", required=True)
     command.add_argument("--out", required=True)
-    command.add_argument("inputs", nargs="*")
     command.set_defaults(run=merge)
 
     command = commands.add_parser("check-points", help="table check points against direct simulation")
