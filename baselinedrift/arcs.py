@@ -181,7 +181,7 @@ class ArcJob(Job):
 
             # crossing times of the swing fractions, from the same run, for the ECSM waveforms
             result[WAVEFORMS[output_direction]] = measure.fraction_times(
-                time, vout, vdd=vdd, start=start, end=end, output_direction=output_direction,
+                time, vout, vdd=vdd, start=start, output_direction=output_direction,
                 fractions=setting.fractions, reference=edge.input_time)
         return result
 

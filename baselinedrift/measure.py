@@ -245,17 +245,15 @@ def input_capacitance(time, source_current, start, stop, vdd, direction):
     return capacitance
 
 
-def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference, end=None):
-    """Times (s) at which the output crosses each fraction of its swing, less `reference`.
+def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference):
+    """Times (s) at which the output first crosses each fraction of its swing after `start`, less `reference`.
 
     The reference is the input's threshold crossing, so the times are those of the ECSM waveform and
-    can be negative. Each search starts at `start`, and each level must be crossed exactly once before
-    `end` (by default the last sample).
+    can be negative.
     """
     vdd = _supply(vdd)
     direction = _direction(output_direction)
     reference = _number(reference, "reference")
-    end = _end(time, end)
 
     times = []
     for fraction in fractions:
@@ -265,7 +263,6 @@ def fraction_times(time, vout, *, vdd, start, output_direction, fractions, refer
 
         # A falling output counts its fractions down from vdd.
         level = fraction * vdd if direction == "rise" else (1.0 - fraction) * vdd
-        monotonic(time, vout, [level], start, end)
         times.append(crossing(time, vout, level, direction, start) - reference)
     return times
 

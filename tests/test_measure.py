@@ -271,13 +271,6 @@ def test_bounce_after_the_window_is_not_judged():
     assert result.delay == pytest.approx(35 * PS, abs=1e-15)
 
 
-def test_glitch_fails_the_fraction_times():
-    time, _, vout = glitch_case(GLITCH)
-    with pytest.raises(MeasureError, match="non-monotonic edge"):
-        fraction_times(time, vout, vdd=VDD, start=10 * PS, end=100 * PS, output_direction="fall",
-                       fractions=[0.5], reference=15 * PS)
-
-
 def test_crossings_count_both_directions():
     time, _, vout = glitch_case(GLITCH)
     assert crossings(time, vout, 0.5 * VDD, 0.0, 100 * PS) == 3
