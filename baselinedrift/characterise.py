@@ -166,11 +166,7 @@ def run_logic(plans, config, key, report):
 
 
 def arc_jobs(item, kind, points, round_index) -> list[arcs.ArcJob]:
-    """One deck per sensitising state, so that a long run resumes from whole states and spreads over workers.
-
-    A deck that changes the side inputs between points also fails to converge: ngspice 45 starts each
-    operating point after a reset from the last solution, and for MAJx2 that fails from the other state.
-    """
+    """One deck per sensitising state, so that a long run resumes from whole states and spreads over workers."""
     jobs = []
     for number, state in enumerate(item.states):
         todo = [point for point in points if (state,) + point not in item.measured]

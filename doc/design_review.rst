@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
-and the specification later added two cases (C1 and C2). This table keeps each finding with the fix we built
+and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
+findings, rings and paths gave R12 to R17. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -115,12 +116,15 @@ and the test or run in the project that covers it. A part that is not built yet 
      - serious
      - Fixed. A failing check point adds the geometric midpoints of both its slew and its load interval,
        which are its own coordinates, so it becomes a grid node and is simulated exactly. Every earlier check
-       point that is not a grid node stays judged with the new ones at one third of each new interval, for at
-       most two rounds. In the first clean-clone CI run (commit f7292d4, before refinement), XOR2xp5 at ss missed
+       point that is not a grid node stays judged with the new ones, which sit at the geometric centre of every
+       new interval as in the first round, for at most two rounds. Until the housekeeping issue the new points
+       sat at one third of each new interval, where they see only 83 to 87% of the worst interpolation error of
+       a smooth curve. In the first clean-clone CI run (commit f7292d4, before refinement), XOR2xp5 at ss missed
        2 of 36 points on its B->Y default cell_fall (+5.28%). Since refinement it passes on a 9 by 8 grid after
        one round.
-     - ``tests/test_tables.py``: ``test_refine_makes_the_failing_point_a_node`` and
-       ``test_refine_keeps_judging_old_points_off_the_grid``;
+     - ``tests/test_tables.py``: ``test_refine_makes_the_failing_point_a_node``,
+       ``test_refine_keeps_judging_old_points_off_the_grid`` and
+       ``test_refined_check_point_sees_the_middle_of_a_new_interval``;
        ``tests/test_characterise.py::test_refinement_trigger_at_the_bound``.
    * - C2
      - OpenSTA keeps the default arc enabled (``sta_cond_default_arcs_enabled`` is 1), so a ring with tied side
@@ -133,3 +137,51 @@ and the test or run in the project that covers it. A part that is not built yet 
        run. The ring Tcl will still set the variable to 0 and fail unless the reported arc's ``when`` matches
        the tied inputs.
      - Pending row ``baselinedrift-own:unbuilt:rings``.
+   * - R12
+     - The mapped-path check would compare OpenSTA's default arcs, which hold the slowest state at each point,
+       with one ngspice state, and a reported path could need a vector that takes it off the path.
+     - serious
+     - The path is timed for one input vector with ``set_case_analysis`` on the other inputs and
+       ``sta_cond_default_arcs_enabled`` at 0, the slowest sensitising vector is kept, and the check fails
+       unless every stage arc is the ``when`` arc of its state. Not built yet.
+     - Pending row ``baselinedrift-own:unbuilt:mapped-path``.
+   * - R13
+     - The guard-band verdict breaks on negative and near-zero shipped delays (the SLVT TT NAND2xp5 pin A fall
+       table holds -10.18 ps).
+     - moderate
+     - Coverage is judged as STA applies a late derate, with shortfalls in ps. The smallest covering
+       guard-band is taken only over points whose shipped delay is at least 1 ps, and the other uncovered
+       points are listed apart in ps. Not built yet.
+     - Pending row ``baselinedrift-own:unbuilt:findings``.
+   * - R14
+     - The independent aged ring includes the kit card, which defines ``pmos_rvt`` first, so a shifted card
+       of the same name is dropped and the ring runs fresh.
+     - serious
+     - The ring writer renames the pMOS cards of its own netlist copy to a ring-only name and defines the
+       shifted card under it, and the ring check fails on a pMOS that names a kit card. Not built yet.
+     - Pending row ``baselinedrift-own:unbuilt:rings``.
+   * - R15
+     - Playback was counted over 9 arcs where the sample writes 13 timing groups, a fault reran the whole
+       playback, and the full-library budget rested on 35 CPU min a corner where 132 to 154 were measured.
+     - moderate
+     - Playback counted by timing group, fault builds limited to one corner or one cell, and the library
+       budget based on the measured corner. The CI budget is 50 min on 2 cores against the specification's
+       60.
+     - ``reports/ci-time.md`` (measured on 2 cores) and ``reports/performance.md``. Playback and its fault are
+       pending rows ``baselinedrift-own:unbuilt:playback`` and
+       ``baselinedrift-own:unbuilt:fault-ecsm-fractions-mislabelled``.
+   * - R16
+     - The derived ``non_unate`` defaults of XOR2xp5 have no shipped default to compare with in every file
+       but RVT FF.
+     - minor
+     - None needed. A derived default arc without a shipped default takes the slowest of its states'
+       references at each point (R6).
+     - ``tests/test_logic.py::test_reference_arcs_of_xor``.
+   * - R17
+     - Ring drift could not catch the aged netlist that keeps the kit card, because the ngspice ring never
+       reads the aged netlists.
+     - moderate
+     - The fault names only the shift proof's netlist check. The drift gate was dropped after the probe of timed paths (R18 of the same
+       review), and the
+       pending row that asked the rings to catch this fault was removed with it.
+     - The ``[[fault]]`` entry ``aged_netlist_keeps_kit_card`` in ``signoff/baselinedrift.toml``.

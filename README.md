@@ -7,8 +7,10 @@ The flow for one cell at one corner is:
 1. The cell's subcircuit and its parasitic subcircuits are cut from the kit's `.sp` netlist into `build/netlist/<corner>/<cell>.sp`. Transistor cards are renamed to start with `N` and lose their `W=`, which ngspice needs for OSDI devices. Nothing else changes.
 2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
-4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines and the cell is run again, at most twice. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
-5. The per-cell Liberty files are merged by Make into one library per flavour and corner.
+4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
+5. The per-cell Liberty files of the configured cells that passed are merged by Make into one library per flavour and corner.
+
+The request asked for one deck per cell and corner. We run one arc deck per sensitising state of a cell and corner instead (and one per state for the check points and for each refinement round). An interrupted run then resumes from whole states, and a large cell such as AOI222xp33 (54 states) spreads over every worker rather than holding one. The first reason for the split was convergence: before the arc decks carried `.option rshunt=1e12`, a deck whose side inputs changed between points did not converge for MAJx2_ASAP7_75t_R. A trial at commit 9486ce4 ran one deck holding all six states of MAJx2_ASAP7_75t_R over its 7 by 7 grid (294 points) at tt, ff and ss, and once at tt with the state changing at every point. Every point converged without a retry, and every delay and transition equalled the per-state decks' to the last digit. The CPU time of the two ways could not be told apart on a loaded machine. So a deck per cell and corner works again, and we keep the deck per state for resuming and load balance.
 
 For NBTI ageing, each aged library corner (such as `tt_a10y`, ten years at tt) gets its own netlists, in which every pMOS instance names a copy of its kit card whose `phig` is lowered by the shift of the power law ΔVth = A (t / 1 year)^n (by default A = 25 mV and n = 0.16, so 25.0 mV after one year and 36.14 mV after ten). `baselinedrift.cli proof` checks the model name of every instance of the built netlists and proves each shifted card by the horizontal offset of its Id-Vgs curve from the kit card's, at 13 currents and two drain voltages, within 0.2 mV or 1%. The aged corners are characterised like the fresh ones and their Liberty carries a `comment` with the shift.
 
@@ -41,8 +43,8 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice`, `measure`, `tables`, `liberty`, `ageing`, `proof`, `characterise`, `checks`, `mapping`, `report`, `bench`, `cli`) |
-| `baselinedrift/decks/` | SPICE deck templates |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `bench`, `errors`, `cli`) |
+| `baselinedrift/decks/` | SPICE deck templates and their loader |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |
 | `signoff/` | the sign-off configuration and the pending list |

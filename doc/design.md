@@ -19,6 +19,8 @@ The arc decks hold one state each, so that the work spreads over the workers and
 
 Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which in a probe deck of five MAJx2 points was four to five times slower for delays equal to 0.1 fs.
 
+Each arc point returns its results under the Liberty table names (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` and `ecsm_waveform_fall`. A capacitance point returns `rise_capacitance` and `fall_capacitance`. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
+
 The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache.
 
 ## One transient point
@@ -29,15 +31,15 @@ The window of one edge is the input ramp (1.33125 times the slew) plus twice the
 
 A point whose transient aborts with "Timestep too small" is also run again with its window doubled, within the same three retries, because where the step collapses depends on the step grid. Any other error line in the log fails the point. In the whole fresh library this happened once, to an AOI222xp33_R check point at ss (slew 14.1 ps, load 4.07 fF), and a probe run of that point alone at two and at four times its window gave delays 0.014 ps apart.
 
-Delay runs from the input's 50% crossing to the output's 50% crossing, searched from the time the input leaves its rail so that negative delays are found. Transition is the 10% to 90% time divided by the slew derate. All of these come from the shipped header of the same flavour and corner.
+Delay runs from the input's 50% crossing to the output's 50% crossing, searched from the time the input leaves its rail so that negative delays are found. Transition is the 10% to 90% time divided by the slew derate. All of these come from the shipped header of the same flavour and corner. Between the start of an edge and the time its output has settled, the output must cross each level that delay and transition are measured at (50%, 10% and 90% here) exactly once. A glitch ahead of the edge or a bounce after it fails the point as non-monotonic, because the first crossing of each level would otherwise give a delay and a transition that belong to no real edge.
 
 ## Tables
 
 Each state gives four tables (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`) on the cell's own shipped grid. A pin with one sensitising state gets only a default arc. A pin with several gets one arc with `when` per state and a default arc whose every table is the pointwise maximum over the states. That is `non_unate` where the states disagree in sense (XOR2xp5).
 
-Every table is then interpolated as OpenSTA does (bilinear, extrapolating from the end intervals) at its 36 check points and compared with the direct simulation there. A default arc is compared with the largest simulated value over its states. The bound is 5% or 2 ps, whichever is larger. A cell with any table outside it is not written, and `baselinedrift.cli check-points` fails unless it stands on `signoff/pending` under sign-off's key `baselinedrift:liberty:CELL/CORNER/present`.
+Every table is then interpolated as OpenSTA does (bilinear, extrapolating from the end intervals) at its 36 check points and compared with the direct simulation there. A default arc is compared with the largest simulated value over its states. The bound is 5% or 2 ps, whichever is larger. It is kept with the bounds of our other checks in `baselinedrift/limits.py`, and a configuration may tighten it with `measure.check_percent` and `measure.check_floor_ps` but is refused, naming the key, where it would loosen it. A cell with any table outside it is not written, and `baselinedrift.cli check-points` fails unless it stands on `signoff/pending` under sign-off's key `baselinedrift:liberty:CELL/CORNER/present`. The merged library of a flavour and corner holds the configured cells that passed, and nothing else from the build folder, so a cell dropped from the configuration drops out of the library too.
 
-Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at one third of that interval (and at the centre of an interval that did not change), the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
+Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at its geometric centre, as in the first round, the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
 Input capacitance is the charge the source delivers over a whole edge window divided by the swing, taken as the largest over the pin's sensitising states. Because the window runs until the cell has settled, the rise and fall values come out nearly equal.
 

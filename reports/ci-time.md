@@ -9,4 +9,4 @@
 | unit tests | 410 passed |
 | sign-off | SIGNOFF PASS, three planted faults caught |
 
-The plan's budget for the whole CI on 2 cores is 35 minutes, and CI's limit is 120 minutes.
+The design's budget for the whole CI on 2 cores is 50 minutes, and the specification's CI limit is 60 minutes.
