@@ -155,10 +155,10 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
     """Delay and transition of one edge, in seconds.
 
     Both searches start at `start`, where the input leaves its rail, and the output must cross each
-    measured level exactly once before `end`, where it has settled (by default the last sample). Delay runs from the input's
-    threshold crossing to the output's, so it is negative where the output crosses first, as it can at
-    the largest slews. Transition is the time between the output's slew thresholds divided by the
-    slew derate.
+    measured level exactly once before `end`, where it has settled (by default the last sample).
+    Delay runs from the input's threshold crossing to the output's, so it is negative where the output
+    crosses first, as it can at the largest slews. Transition is the time between the output's slew
+    thresholds divided by the slew derate.
     """
     vdd = _supply(vdd)
     end = _end(time, end)
