@@ -1,4 +1,4 @@
-"""Transient jobs for arc tables, check points and input capacitance."""
+"""Transient jobs for arc tables and check points; the input capacitance job in capacitance.py shares the deck."""
 
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +15,6 @@ FEMTO = 1e-15
 # result names of one point, by output edge
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 WAVEFORMS = {"rise": "ecsm_waveform_rise", "fall": "ecsm_waveform_fall"}
-CAPACITANCES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
 
 
 class WaveformError(BaselinedriftError):
@@ -82,7 +81,7 @@ class ArcJob(Job):
     netlist: Path
     port_order: list[str]
     inputs: list[str]
-    kind: str                   # arc-grid, arc-check or capacitance
+    kind: str                   # arc-grid, arc-check or capacitance (capacitance.CapacitanceJob)
     sweeps: dict[int, Sweep] = field(default_factory=dict)
     points: list[Point] = field(default_factory=list)
 
@@ -107,13 +106,11 @@ class ArcJob(Job):
             toggling = pin == sweep.state.pin
             params[f"base_{pin.lower()}"] = 0.0 if toggling else float(side[pin])
             params[f"toggle_{pin.lower()}"] = 1.0 if toggling else 0.0
-        output = sweep.state.output.lower()
-        pin = sweep.state.pin.lower()
-        vectors = [f"v({pin})", f"v({output})"]
-        if self.kind == "capacitance":
-            vectors.append(f"i(v{pin})")
         return Point(index=index, params=params, analysis=[f"tran {step!r} {stop!r} 0 {step!r}"],
-                     vectors=vectors, stop=stop, attempt=attempt)
+                     vectors=self.vectors(sweep.state), stop=stop, attempt=attempt)
+
+    def vectors(self, state: State) -> list[str]:
+        return [f"v({state.pin.lower()})", f"v({state.output.lower()})"]
 
     def retry(self, point: Point) -> Point:
         sweep = self.sweeps[point.index]
@@ -140,18 +137,19 @@ class ArcJob(Job):
     def outputs(self) -> list[str]:
         return sorted({sweep.state.output.lower() for sweep in self.sweeps.values()})
 
-    def measure(self, point: Point, vectors: dict) -> dict:
-        sweep = self.sweeps[point.index]
-        setting = self.setting
-        state = sweep.state
+    def edges(self, point: Point, vectors: dict) -> list[tuple[float, float, str, str]]:
+        """The run's two input edges as (start, end, input direction, output direction).
+
+        The output must sit at its rail before each edge and at the end of the run.
+        """
+        state = self.sweeps[point.index].state
         time = vectors["time"]
-        vin = vectors[f"v({state.pin.lower()})"]
         vout = vectors[f"v({state.output.lower()})"]
         t1, t2 = point.params["t1"], point.params["t2"]
         # the runner has checked the plot reaches its stop time; its last sample may sit an ulp short
         stop = float(time[-1])
-        vdd = setting.vdd
-        tolerance = setting.settle_tolerance
+        vdd = self.setting.vdd
+        tolerance = self.setting.settle_tolerance
 
         first = "rise" if state.sense == "positive_unate" else "fall"
         second = "fall" if first == "rise" else "rise"
@@ -163,16 +161,18 @@ class ArcJob(Job):
             raise Unsettled(f"output not within {tolerance:.0%} of its rail before the second edge")
         if not measure.settled(time, vout, stop, start_rail, vdd, tolerance):
             raise Unsettled(f"output not within {tolerance:.0%} of its rail at the end")
+        return [(t1, t2, "rise", first), (t2, stop, "fall", second)]
 
-        if self.kind == "capacitance":
-            current = vectors[f"i(v{state.pin.lower()})"]
-            return {
-                CAPACITANCES["rise"]: measure.input_capacitance(time, current, t1, t2, vdd, "rise"),
-                CAPACITANCES["fall"]: measure.input_capacitance(time, current, t2, stop, vdd, "fall"),
-            }
+    def measure(self, point: Point, vectors: dict) -> dict:
+        setting = self.setting
+        state = self.sweeps[point.index].state
+        time = vectors["time"]
+        vin = vectors[f"v({state.pin.lower()})"]
+        vout = vectors[f"v({state.output.lower()})"]
+        vdd = setting.vdd
 
         result = {}
-        for start, end, input_direction, output_direction in ((t1, t2, "rise", first), (t2, stop, "fall", second)):
+        for start, end, input_direction, output_direction in self.edges(point, vectors):
             edge = measure.edge(time, vin, vout, vdd=vdd, start=start, end=end, input_direction=input_direction,
                                 output_direction=output_direction, thresholds=setting.thresholds)
             delay, transition = TABLES[output_direction]
@@ -222,9 +222,9 @@ def window(shape: Shape, slew: float, delay: float, transition: float) -> float:
     return max(shape.length * slew + 2 * (max(delay, 0.0) + max(transition, 0.0)), 10.0)
 
 
-def grid_job(name, setting, cell, netlist, ports, kind, states, references, points) -> ArcJob:
-    job = ArcJob(name=name, setting=setting, cell=cell, netlist=netlist, port_order=ports.order,
-                 inputs=ports.inputs, kind=kind)
+def grid_job(name, setting, cell, netlist, ports, kind, states, references, points, job_class=ArcJob) -> ArcJob:
+    job = job_class(name=name, setting=setting, cell=cell, netlist=netlist, port_order=ports.order,
+                    inputs=ports.inputs, kind=kind)
     for state in states:
         for slew, load in points:
             delay, transition = expected(references[state].arcs, slew, load)

@@ -7,7 +7,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ageing, arcs, cache, config as configs, kit as kits, liberty, logic, measure, netlist, spice, tables
+from . import (ageing, arcs, cache, capacitance, config as configs, kit as kits, liberty, logic, measure, netlist,
+               spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -132,7 +133,12 @@ def write_netlists(config: Config, kit: kits.Kit) -> list[Path]:
     return written
 
 
-def digest(config: Config, plans: list[CellPlan]) -> str:
+def digest(config: Config, plans: list[CellPlan], kind: str = "arcs") -> str:
+    """The measurement definition in the cache key: of the logic and arc decks, or of the capacitance decks.
+
+    The capacitance decks alone also hash capacitance.py, so that a change to the charge window reruns
+    only them.
+    """
     definition = {
         "thresholds": {f"{item.setting.corner}/{item.setting.flavour}": vars(item.setting.thresholds)
                        for item in plans},
@@ -141,6 +147,10 @@ def digest(config: Config, plans: list[CellPlan]) -> str:
         "fractions": config.fractions,
     }
     sources = [Path(measure.__file__), Path(arcs.__file__), Path(logic.__file__)]
+    if kind == "capacitance":
+        sources.append(Path(capacitance.__file__))
+    elif kind != "arcs":
+        raise CharacteriseError(f"no measurement definition for {kind!r} decks")
     return cache.definition_digest(definition, sources)
 
 
@@ -181,21 +191,36 @@ def run_round(plans, round_index, config, key, report, tally, grid_points, check
     for item in plans:
         jobs = arc_jobs(item, "arc-grid", grid_points[item.key], round_index)
         jobs += arc_jobs(item, "arc-check", check_points[item.key], round_index)
-        if round_index == 0:
-            middle = item.index_1[len(item.index_1) // 2]
-            for number, state in enumerate(item.states):
-                jobs.append(arcs.grid_job(f"{item.key}/capacitance/s{number}", item.setting, item.cell,
-                                          item.netlist, item.ports, "capacitance", [state], item.references,
-                                          [(middle, item.index_2[0])]))
         owned += [(item, job) for job in jobs]
     results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
                              digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
                              report=report, tally=tally)
     for item, job in owned:
-        target = item.capacitance if job.kind == "capacitance" else item.measured
         for index, value in results[job.name].items():
             sweep = job.sweeps[index]
-            target[(sweep.state, sweep.slew, sweep.load)] = value
+            item.measured[(sweep.state, sweep.slew, sweep.load)] = value
+
+
+def capacitance_point(item) -> tuple[float, float]:
+    """The middle slew of the shipped grid and its smallest load."""
+    return item.index_1[len(item.index_1) // 2], item.index_2[0]
+
+
+def run_capacitance(plans, config, key, report, tally):
+    """One capacitance deck per sensitising state, with its own measurement definition in the cache key."""
+    owned = []
+    for item in plans:
+        slew, load = capacitance_point(item)
+        for number, state in enumerate(item.states):
+            owned.append((item, capacitance.job(f"{item.key}/capacitance/s{number}", item.setting, item.cell,
+                                                  item.netlist, item.ports, state, item.references, slew, load)))
+    results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
+                             digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
+                             report=report, tally=tally)
+    for item, job in owned:
+        for index, value in results[job.name].items():
+            sweep = job.sweeps[index]
+            item.capacitance[(sweep.state, sweep.slew, sweep.load)] = value
 
 
 def judge(item, percent, floor):
@@ -273,15 +298,23 @@ def arc_checks(item, grid_measured, check_measured, arc, points, percent, floor)
     return grid, results
 
 
-def capacitances(item, measured) -> dict[str, tuple[float, float]]:
-    """Rise and fall input capacitance (fF) per pin, the largest over the pin's sensitising states."""
+def capacitances(item, measured, names=capacitance.CAPACITANCES) -> dict[str, tuple[float, float]]:
+    """Rise and fall input capacitance (fF) per pin, the largest over the pin's sensitising states.
+
+    `names` picks the figure by input edge: the charge between the slew thresholds, which is written,
+    or the charge over the whole edge, which is only reported.
+    """
     result = {}
     for pin in item.ports.inputs:
         values = [value for (state, _, _), value in measured.items() if state.pin == pin]
         if not values:
             raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
-        rise = max(value[arcs.CAPACITANCES["rise"]] for value in values) / arcs.FEMTO
-        fall = max(value[arcs.CAPACITANCES["fall"]] for value in values) / arcs.FEMTO
+        for value in values:
+            missing = [name for name in names.values() if name not in value]
+            if missing:
+                raise CharacteriseError(f"{item.cell}: pin {pin} has a capacitance point without {missing[0]}")
+        rise = max(value[names["rise"]] for value in values) / arcs.FEMTO
+        fall = max(value[names["fall"]] for value in values) / arcs.FEMTO
         result[pin] = (rise, fall)
     return result
 
@@ -412,6 +445,7 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     outcome = run_arcs(plans, config, key, report, tally)
+    run_capacitance(plans, config, digest(config, plans, "capacitance"), report, tally)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
               "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
@@ -435,6 +469,10 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
         summary["kit"] = kit_errors(item, grids)
         caps = capacitances(item, item.capacitance)
         summary["capacitance"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in caps.items()}
+        whole = capacitances(item, item.capacitance, capacitance.WHOLE_EDGE)
+        summary["capacitance_whole_edge"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in whole.items()}
+        slew, load = capacitance_point(item)
+        summary["capacitance_point"] = {"slew": slew, "load": load}
         summaries.append(summary)
 
         check_path = config.build_dir / "checks" / corner / flavour / f"{item.cell}.json"

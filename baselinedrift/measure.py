@@ -1,4 +1,4 @@
-"""Delay, transition, settling and charge from ngspice transient vectors, in seconds, volts and farads."""
+"""Delay, transition, crossings and settling from ngspice transient vectors, in seconds and volts."""
 
 import math
 from dataclasses import dataclass
@@ -62,17 +62,17 @@ class Thresholds:
         for field, key in THRESHOLD_KEYS:
             if key not in values:
                 raise MeasureError(f"{key} is missing")
-            fractions[field] = _number(values[key], key) / 100.0
-        return cls(**fractions, derate=_number(derate, "slew_derate_from_library"))
+            fractions[field] = check_number(values[key], key) / 100.0
+        return cls(**fractions, derate=check_number(derate, "slew_derate_from_library"))
 
     def input_level(self, direction):
-        return self.input_rise if _direction(direction) == "rise" else self.input_fall
+        return self.input_rise if check_direction(direction) == "rise" else self.input_fall
 
     def output_level(self, direction):
-        return self.output_rise if _direction(direction) == "rise" else self.output_fall
+        return self.output_rise if check_direction(direction) == "rise" else self.output_fall
 
     def slew_levels(self, direction):
-        if _direction(direction) == "rise":
+        if check_direction(direction) == "rise":
             return self.slew_lower_rise, self.slew_upper_rise
         return self.slew_lower_fall, self.slew_upper_fall
 
@@ -92,10 +92,10 @@ def crossing(time, values, level, direction, start):
     The crossing is interpolated linearly between the two samples that bracket the level. A sample
     exactly at the level counts as reaching it.
     """
-    time, values = _vectors(time, values)
-    direction = _direction(direction)
-    level = _number(level, "level")
-    start = _number(start, "start")
+    time, values = check_vectors(time, values)
+    direction = check_direction(direction)
+    level = check_number(level, "level")
+    start = check_number(start, "start")
 
     # The last sample before start may serve as the left bracket only.
     first = int(np.searchsorted(time, start, side="left"))
@@ -124,10 +124,10 @@ def crossings(time, values, level, start, end):
 
     Samples exactly at the level are passed over, so a vector that only touches the level does not cross it.
     """
-    time, values = _vectors(time, values)
-    level = _number(level, "level")
-    start = _number(start, "start")
-    end = _number(end, "end")
+    time, values = check_vectors(time, values)
+    level = check_number(level, "level")
+    start = check_number(start, "start")
+    end = check_number(end, "end")
     if not start < end:
         raise MeasureError(f"window {start:.6g} to {end:.6g} s is empty")
 
@@ -160,8 +160,8 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
     crosses first, as it can at the largest slews. Transition is the time between the output's slew
     thresholds divided by the slew derate.
     """
-    vdd = _supply(vdd)
-    end = _end(time, end)
+    vdd = check_supply(vdd)
+    end = check_end(time, end)
 
     # Both searches start where the input leaves its rail, because delays at large slews can be
     # negative.
@@ -171,7 +171,7 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
     output_time = crossing(time, vout, output_level, output_direction, start)
 
     lower, upper = thresholds.slew_levels(output_direction)
-    if _direction(output_direction) == "rise":
+    if check_direction(output_direction) == "rise":
         first_level, second_level = lower, upper
     else:
         first_level, second_level = upper, lower
@@ -189,11 +189,11 @@ def edge(time, vin, vout, *, vdd, start, input_direction, output_direction, thre
 
 def settled(time, values, at, rail, vdd, tolerance):
     """Whether the vector lies within `tolerance` times vdd of `rail` (V) at time `at` (s)."""
-    time, values = _vectors(time, values)
-    at = _number(at, "at")
-    rail = _number(rail, "rail")
-    vdd = _supply(vdd)
-    tolerance = _number(tolerance, "tolerance")
+    time, values = check_vectors(time, values)
+    at = check_number(at, "at")
+    rail = check_number(rail, "rail")
+    vdd = check_supply(vdd)
+    tolerance = check_number(tolerance, "tolerance")
     if tolerance < 0.0:
         raise MeasureError(f"tolerance {tolerance} is negative")
     if not time[0] <= at <= time[-1]:
@@ -205,59 +205,19 @@ def settled(time, values, at, rail, vdd, tolerance):
     return abs(value - rail) <= tolerance * vdd
 
 
-def charge(time, current, start, stop):
-    """Trapezoidal integral (C) of a current (A) from `start` to `stop` (s)."""
-    time, current = _vectors(time, current)
-    start = _number(start, "start")
-    stop = _number(stop, "stop")
-    if not start < stop:
-        raise MeasureError(f"charge window {start:.6g} to {stop:.6g} s is empty")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(
-            f"charge window {start:.6g} to {stop:.6g} s is outside the run "
-            f"({time[0]:.6g} to {time[-1]:.6g} s)"
-        )
-
-    inside = (time > start) & (time < stop)
-    window = np.concatenate(([start], time[inside], [stop]))
-    samples = np.concatenate(
-        ([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)])
-    )
-    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(window)))
-
-
-def input_capacitance(time, source_current, start, stop, vdd, direction):
-    """Charge that the input source delivers over the window, over vdd, in farads and positive on both edges."""
-    vdd = _supply(vdd)
-    delivered = charge(time, source_current, start, stop)
-
-    # ngspice counts source current from the + node through the source, so a rising edge reads
-    # negative.
-    if _direction(direction) == "rise":
-        delivered = -delivered
-
-    capacitance = delivered / vdd
-    if capacitance <= 0.0:
-        raise MeasureError(
-            f"{direction} edge from {start:.6g} to {stop:.6g} s gives {capacitance:.6g} F, "
-            "not a positive capacitance"
-        )
-    return capacitance
-
-
 def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference):
     """Times (s) at which the output first crosses each fraction of its swing after `start`, less `reference`.
 
     The reference is the input's threshold crossing, so the times are those of the ECSM waveform and
     can be negative.
     """
-    vdd = _supply(vdd)
-    direction = _direction(output_direction)
-    reference = _number(reference, "reference")
+    vdd = check_supply(vdd)
+    direction = check_direction(output_direction)
+    reference = check_number(reference, "reference")
 
     times = []
     for fraction in fractions:
-        fraction = _number(fraction, "fraction")
+        fraction = check_number(fraction, "fraction")
         if not 0.0 < fraction < 1.0:
             raise MeasureError(f"voltage fraction {fraction} is outside (0, 1)")
 
@@ -269,7 +229,7 @@ def fraction_times(time, vout, *, vdd, start, output_direction, fractions, refer
 
 # Input checks
 
-def _vectors(time, values):
+def check_vectors(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or values.ndim != 1:
@@ -286,20 +246,20 @@ def _vectors(time, values):
     return time, values
 
 
-def _end(time, end):
+def check_end(time, end):
     if end is None:
-        time, _ = _vectors(time, time)
+        time, _ = check_vectors(time, time)
         return float(time[-1])
-    return _number(end, "end")
+    return check_number(end, "end")
 
 
-def _direction(direction):
+def check_direction(direction):
     if direction not in DIRECTIONS:
         raise MeasureError(f"direction {direction!r} is neither 'rise' nor 'fall'")
     return direction
 
 
-def _number(value, name):
+def check_number(value, name):
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -309,8 +269,8 @@ def _number(value, name):
     return number
 
 
-def _supply(vdd):
-    vdd = _number(vdd, "vdd")
+def check_supply(vdd):
+    vdd = check_number(vdd, "vdd")
     if vdd <= 0.0:
         raise MeasureError(f"vdd is {vdd} V, must be above 0")
     return vdd

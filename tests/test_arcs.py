@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import arcs, liberty, logic, measure, netlist, spice
+from baselinedrift import arcs, capacitance, liberty, logic, measure, netlist, spice
 
 CASES = Path(__file__).parent / "cases" / "arcs"
 KIT = Path(os.environ["PDK_ROOT"]) / "asap7"
@@ -67,8 +67,9 @@ def ideal_job(cell, sense, kind, tmp_path):
     ports = netlist.Ports(["VSS", "VDD", "A", "Y"], ["A"], ["Y"])
     state = logic.State("A", "Y", (), sense)
     reference = logic.Reference([], "none")
+    job_class = capacitance.CapacitanceJob if kind == "capacitance" else arcs.ArcJob
     job = arcs.grid_job(f"case/{cell}/{kind}", setting, cell, path, ports, kind, [state], {state: reference},
-                        [(20.0, 1.0), (80.0, 4.0)])
+                        [(20.0, 1.0), (80.0, 4.0)], job_class=job_class)
     return job, spice.run_jobs([job], workers=2, cache_dir=tmp_path / "cache", digest="case", report=lambda _: None)
 
 
@@ -93,8 +94,9 @@ def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
 def test_ideal_cell_capacitance_by_hand(cell, sense, tmp_path):
     job, results = ideal_job(cell, sense, "capacitance", tmp_path)
     for value in results[job.name].values():
-        assert value["rise_capacitance"] == pytest.approx(1e-15, rel=1e-3)
-        assert value["fall_capacitance"] == pytest.approx(1e-15, rel=1e-3)
+        # the ideal cells' input is a 1 fF capacitor, the same in both windows
+        for name in list(capacitance.CAPACITANCES.values()) + list(capacitance.WHOLE_EDGE.values()):
+            assert value[name] == pytest.approx(1e-15, rel=1e-3)
 
 
 def test_wrong_sense_fails(tmp_path):

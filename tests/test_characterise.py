@@ -1,8 +1,11 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from baselinedrift import characterise, liberty, logic, netlist, tables
+from baselinedrift import characterise, config as configs, liberty, logic, netlist, tables
+
+ROOT = Path(__file__).resolve().parent.parent
 
 INDEX_1 = [5.0, 10.0]
 INDEX_2 = [1.0, 2.0]
@@ -140,3 +143,12 @@ def test_kit_error_against_the_reference_at_shipped_nodes(ours):
     assert rows[0]["worst_ps"] == max(differences, key=abs)
     assert rows[0]["worst_pct"] == pytest.approx(max((100 * d / k for d, k in zip(differences, flat(kit))), key=abs))
     assert sorted(rows[0]["percents"]) == pytest.approx(sorted(100 * d / k for d, k in zip(differences, flat(kit))), abs=1e-3)
+
+
+def test_capacitance_decks_have_their_own_definition():
+    config = configs.load(ROOT / "config" / "sample.toml")
+    arcs_key = characterise.digest(config, [])
+    assert characterise.digest(config, [], "arcs") == arcs_key
+    assert characterise.digest(config, [], "capacitance") != arcs_key
+    with pytest.raises(characterise.CharacteriseError, match="no measurement definition for 'nokind'"):
+        characterise.digest(config, [], "nokind")

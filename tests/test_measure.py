@@ -1,7 +1,5 @@
-"""Tests of crossing, edge, settling and capacitance measurement."""
+"""Tests of crossing, edge, settling and swing-fraction measurement."""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -11,12 +9,10 @@ from baselinedrift.measure import (
     Edge,
     MeasureError,
     Thresholds,
-    charge,
     crossing,
     crossings,
     edge,
     fraction_times,
-    input_capacitance,
     monotonic,
     settled,
 )
@@ -24,7 +20,6 @@ from baselinedrift.measure import (
 PS = 1e-12
 FF = 1e-15
 VDD = 0.7
-CASES = Path(__file__).parent / "cases" / "measure"
 
 LIBERTY_PERCENT = {
     "input_threshold_pct_rise": 50.0,
@@ -375,114 +370,6 @@ def test_settled_outside_the_run(at):
     time = np.array([0.0, 100.0, 200.0]) * PS
     with pytest.raises(MeasureError, match="outside the run"):
         settled(time, [0.0, 0.0, 0.0], at, 0.0, VDD, 0.01)
-
-
-# charge and input capacitance
-
-def test_charge_interpolates_end_points():
-    time = [0.0, 1.0, 2.0, 3.0]
-    current = [0.0, 2.0, 2.0, 0.0]
-
-    # 0.75 + 2 + 0.75 over 0.5 to 2.5
-    assert charge(time, current, 0.5, 2.5) == pytest.approx(3.5, rel=1e-15)
-
-
-@pytest.mark.parametrize("start, stop", [(2.0, 1.0), (1.0, 1.0), (-0.5, 2.0), (1.0, 3.5)])
-def test_charge_bad_window(start, stop):
-    with pytest.raises(MeasureError, match="charge window"):
-        charge([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], start, stop)
-
-
-def smooth_edge(first, last):
-    # raised cosine from 100 ps to 150 ps, its exact derivative
-    time = np.linspace(0.0, 250 * PS, 5001)
-    phase = np.clip((time - 100 * PS) / (50 * PS), 0.0, 1.0)
-    voltage = first + (last - first) * 0.5 * (1.0 - np.cos(np.pi * phase))
-    slope = np.where(
-        (phase > 0.0) & (phase < 1.0),
-        (last - first) * 0.5 * np.pi / (50 * PS) * np.sin(np.pi * phase),
-        0.0,
-    )
-    return time, voltage, slope
-
-
-@pytest.mark.parametrize("direction, first, last", [("rise", 0.0, VDD), ("fall", VDD, 0.0)])
-def test_input_capacitance_ideal(direction, first, last):
-    time, _, slope = smooth_edge(first, last)
-    current = -1.0 * FF * slope
-    capacitance = input_capacitance(time, current, 50 * PS, 200 * PS, VDD, direction)
-    assert capacitance == pytest.approx(1.0 * FF, rel=1e-6)
-
-
-@pytest.mark.parametrize("direction, sign", [("rise", -1.0), ("fall", 1.0)])
-def test_input_capacitance_triangle_pulse(direction, sign):
-    # triangle of 14 uA peak over 100 ps carries 0.7 fC, which is 1 fF at 0.7 V
-    time = np.array([0.0, 50.0, 100.0]) * PS
-    current = sign * np.array([0.0, 14e-6, 0.0])
-    capacitance = input_capacitance(time, current, 0.0, 100 * PS, VDD, direction)
-    assert capacitance == pytest.approx(1.0 * FF, rel=1e-12)
-
-
-@pytest.mark.parametrize("direction, sign", [("rise", 1.0), ("fall", -1.0)])
-def test_input_capacitance_wrong_sign(direction, sign):
-    time = np.array([0.0, 50.0, 100.0]) * PS
-    current = sign * np.array([0.0, 14e-6, 0.0])
-    with pytest.raises(MeasureError, match="not a positive capacitance"):
-        input_capacitance(time, current, 0.0, 100 * PS, VDD, direction)
-
-
-def test_input_capacitance_without_current():
-    time = np.array([0.0, 50.0, 100.0]) * PS
-    with pytest.raises(MeasureError, match="not a positive capacitance"):
-        input_capacitance(time, np.zeros(3), 0.0, 100 * PS, VDD, "rise")
-
-
-def read_ascii_raw(path):
-    lines = path.read_text().splitlines()
-    header = {}
-    names = []
-    position = 0
-    while lines[position] != "Values:":
-        line = lines[position]
-        if line.startswith("\t"):
-            names.append(line.split()[1])
-        else:
-            key, _, value = line.partition(":")
-            header[key] = value.strip()
-        position += 1
-
-    count = int(header["No. Points"])
-    assert header["Flags"] == "real", f"{path}: flags {header['Flags']}"
-    assert len(names) == int(header["No. Variables"]), f"{path}: variable list"
-
-    fields = " ".join(lines[position + 1:]).split()
-    assert len(fields) == count * (len(names) + 1), f"{path}: {len(fields)} fields"
-    table = np.array(fields, dtype=float).reshape(count, len(names) + 1)
-    assert np.array_equal(table[:, 0], np.arange(count)), f"{path}: point index"
-    return {name: table[:, column + 1] for column, name in enumerate(names)}
-
-
-def test_input_capacitance_from_ngspice(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-
-    # the watchdog is far above the run time of well under a second
-    run = subprocess.run(
-        [ngspice, "-b", str(CASES / "rc_edges.cir")],
-        cwd=tmp_path, capture_output=True, text=True, timeout=120,
-    )
-    log = run.stdout + run.stderr
-    assert run.returncode == 0, log
-    assert not any(word in log for word in ("Error", "aborted", "too small")), log
-
-    vectors = read_ascii_raw(tmp_path / "rc_edges.raw")
-    time, current = vectors["time"], vectors["i(v1)"]
-    assert time[-1] == pytest.approx(900 * PS)
-
-    rise = input_capacitance(time, current, 50 * PS, 450 * PS, VDD, "rise")
-    fall = input_capacitance(time, current, 450 * PS, 900 * PS, VDD, "fall")
-    assert rise == pytest.approx(1.0 * FF, rel=0.005)
-    assert fall == pytest.approx(1.0 * FF, rel=0.005)
 
 
 # fraction_times
