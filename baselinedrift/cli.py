@@ -4,18 +4,24 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import bench, characterise as flow, checks, config as configs, kit as kits, liberty, mapping, proof, report
+from . import (bench, chain as chains, characterise as flow, checks, config as configs, kit as kits, liberty, limits,
+               mapping, proof, report)
 from .errors import BaselinedriftError
+
+
+def select_corners(config, corners: str | None) -> None:
+    """Narrows the configuration to a comma-separated subset of its corners."""
+    if corners:
+        chosen = corners.split(",")
+        unknown = [corner for corner in chosen if corner not in config.corners]
+        if unknown:
+            raise configs.ConfigError(f"{config.source} does not list the corners {', '.join(unknown)}")
+        config.corners = chosen
 
 
 def characterise(arguments) -> int:
     config = configs.load(arguments.config)
-    if arguments.corners:
-        corners = arguments.corners.split(",")
-        unknown = [corner for corner in corners if corner not in config.corners]
-        if unknown:
-            raise configs.ConfigError(f"{config.source} does not list the corners {', '.join(unknown)}")
-        config.corners = corners
+    select_corners(config, arguments.corners)
     kit = kits.Kit.from_environment()
     summaries = flow.run(config, kit)
     for summary in summaries:
@@ -38,6 +44,19 @@ def merge(arguments) -> int:
     liberty.merge(paths, out, arguments.name)
     print(f"merged {len(paths)} cells into {out}")
     return 0
+
+
+def chain(arguments) -> int:
+    config = configs.load(arguments.config)
+    select_corners(config, arguments.corners)
+    libs = Path(arguments.libs) if arguments.libs else config.build_dir / "lib"
+    rows = chains.run(config, kits.Kit.from_environment(), libs)
+    out = Path(arguments.out) if arguments.out else config.build_dir / "chain" / "chain.json"
+    chains.write(rows, out)
+    failed = [row for row in rows if not row["passed"]]
+    print(f"chain: {len(rows) - len(failed)} of {len(rows)} corners and flavours within "
+          f"{limits.PATH_PERCENT:g}% of ngspice; wrote {out}")
+    return 1 if failed else 0
 
 
 def check_points(arguments) -> int:
@@ -150,6 +169,13 @@ def main(argv=None) -> int:
     command.add_argument("--config", default="config/default.toml")
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=check_points)
+
+    command = commands.add_parser("chain", help="OpenSTA on a chain of INVx1 against ngspice at every corner")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corners", help="comma-separated subset of the configured corners")
+    command.add_argument("--libs", help="the folder of merged libraries by corner (default: the build's lib)")
+    command.add_argument("--out", help="the results as JSON (default: chain/chain.json in the build)")
+    command.set_defaults(run=chain)
 
     command = commands.add_parser("pending-guard", help="fail when an accuracy check stands on the list")
     command.add_argument("--pending", default="signoff/pending")
