@@ -60,6 +60,7 @@ sample: setup $(SAMPLE_LIBS)
 checks: sample
 	$(PYTHON) -m baselinedrift.cli check-points --config $(SAMPLE_CONFIG)
 	$(PYTHON) -m baselinedrift.cli proof --config $(SAMPLE_CONFIG)
+	$(PYTHON) -m baselinedrift.cli chain --config $(SAMPLE_CONFIG)
 
 map: sample
 	$(foreach lib,$(SAMPLE_LIBS),$(PYTHON) -m baselinedrift.cli map --lib $(lib) --work $(SAMPLE_BUILD)/map &&) true

@@ -224,9 +224,10 @@ def run_capacitance(plans, config, key, report, tally):
                              digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
                              report=report, tally=tally)
     for item, job in owned:
+        # a rising and a falling point per state, each with the figures of its edge
         for index, value in results[job.name].items():
             sweep = job.sweeps[index]
-            item.capacitance[(sweep.state, sweep.slew, sweep.load)] = value
+            item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
 
 
 def judge(item, percent, floor):

@@ -1,5 +1,6 @@
 """Figures of the built sample against a second ngspice run with ngspice's own measurements."""
 
+import itertools
 import json
 import os
 import re
@@ -124,30 +125,110 @@ def test_inverter_check_point(tmp_path):
     assert values["fall_delay"] * 1e12 == pytest.approx(ours_fall, rel=0.005, abs=0.1)
 
 
-def test_xor_input_capacitance(tmp_path):
-    cell = "XOR2xp5_ASAP7_75t_R"
-    lib = library()
-    pin = group(group(lib, "cell", cell), "pin", "B")
-    written = {"rise": float(pin.attribute("rise_capacitance")), "fall": float(pin.attribute("fall_capacitance"))}
+SAMPLE_CELLS = ["NOR3x1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R",
+                "BUFx8_ASAP7_75t_R"]
+CAPACITANCE_TOLERANCE = 0.01
 
-    # both sensitising states of B (A low and A high); the written value is the larger
-    slew = 40.0
-    pairs = waveform(lib, slew)
+
+def subckt_ports(netlist, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    assert match, f"{netlist}: no .subckt {cell}"
+    return match.group(1).split()
+
+
+def sensitising(function, pins, pin):
+    """Every level of the other pins at which the function follows `pin`, evaluated from the written function."""
+    expression = liberty.expression(function)
+    others = [other for other in pins if other != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, map(bool, levels)))
+        if expression.evaluate({**values, pin: False}) != expression.evaluate({**values, pin: True}):
+            states.append(dict(zip(others, levels)))
+    return states
+
+
+@pytest.mark.parametrize("cell", SAMPLE_CELLS)
+def test_pin_capacitance_against_ngspice_integ(cell, tmp_path):
+    """Each written pin capacitance against ngspice's own integ of the source current between the input's
+    threshold crossings, found by ngspice's own when, in every sensitising state; the largest is written.
+    Each edge starts from the operating point, as in the capacitance decks."""
+    lib = library()
+    written_cell = group(lib, "cell", cell)
+    pins = [pin for pin in written_cell.all("pin") if pin.attribute("direction") == "input"]
+    output = next(pin for pin in written_cell.all("pin") if pin.attribute("direction") == "output")
+    function = output.attribute("function").strip('"')
+    lower = float(lib.attribute("slew_lower_threshold_pct_rise")) / 100 * VDD
+    upper = float(lib.attribute("slew_upper_threshold_pct_rise")) / 100 * VDD
+    assert (lower, upper) == (float(lib.attribute("slew_lower_threshold_pct_fall")) / 100 * VDD,
+                              float(lib.attribute("slew_upper_threshold_pct_fall")) / 100 * VDD)
+    point = json.loads((BUILD / "checks" / "tt" / "R" / f"{cell}.json").read_text())["capacitance_point"]
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
-    charges = {"rise": [], "fall": []}
-    for level in (0, 1):
-        source = pwl("B", "b", "rise", 10.0, pairs)
-        fall = " ".join(f"{600 + time:.6f}p {(1 - fraction) * VDD:.6f}" for time, fraction in pairs)
-        source = source[:-1] + " " + fall + ")"
-        sources = source + "\n" + pwl("A", "a", None, 0, None, level=level)
-        measures = "\n".join(["meas tran q_rise integ i(vb) from=10p to=600p",
-                              "meas tran q_fall integ i(vb) from=600p to=1200p"])
-        folder = tmp_path / f"a{level}"
-        folder.mkdir()
-        values = run(folder, DECK.format(title=cell, card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist,
-                                         vdd=VDD, sources=sources, nodes="vss vdd a b y", cell=cell, load=0.72,
-                                         stop=1200, measures=measures))
-        charges["rise"].append(-values["q_rise"] / VDD * 1e15)
-        charges["fall"].append(values["q_fall"] / VDD * 1e15)
+    ports = subckt_ports(netlist, cell)
+    pairs = waveform(lib, point["slew"])
+    names = [pin.args[0] for pin in pins]
+
+    for pin in pins:
+        name = pin.args[0]
+        written = {"rise": float(pin.attribute("rise_capacitance")), "fall": float(pin.attribute("fall_capacitance"))}
+        node = name.lower()
+        measured = {"rise": [], "fall": []}
+        for number, state in enumerate(sensitising(function, names, name)):
+            # each edge from the operating point of its state: the input starts at the edge's first level
+            for edge, (first, second) in (("rise", (lower, upper)), ("fall", (upper, lower))):
+                sources = [pwl(name, node, edge, 10.0, pairs)]
+                sources += [pwl(other, other.lower(), None, 0, None, level=level) for other, level in state.items()]
+                measures = "\n".join([
+                    f"meas tran open when v({node})={first} {edge}=1",
+                    f"meas tran close when v({node})={second} {edge}=1",
+                    f"meas tran q integ i(v{node}) from=$&open to=$&close",
+                ])
+                folder = tmp_path / f"{name}{number}{edge}"
+                folder.mkdir()
+                values = run(folder, DECK.format(title=cell, card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist,
+                                                 vdd=VDD, sources="\n".join(sources), nodes=" ".join(ports).lower(),
+                                                 cell=cell, load=point["load"], stop=300, measures=measures))
+                # ngspice counts source current from the + node through the source: a rising input reads negative
+                sign = -1.0 if edge == "rise" else 1.0
+                measured[edge].append(sign * values["q"] / (upper - lower) * 1e15)
+        for edge in ("rise", "fall"):
+            assert max(measured[edge]) == pytest.approx(written[edge], rel=CAPACITANCE_TOLERANCE), (name, edge)
+
+
+def test_capacitance_check_tells_the_edges_apart():
+    """A swapped rise and fall must be caught: some pins of the sample differ by more than twice the tolerance."""
+    lib = library()
+    apart = []
+    for cell in SAMPLE_CELLS:
+        for pin in group(lib, "cell", cell).all("pin"):
+            if pin.attribute("direction") == "input":
+                rise, fall = float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance"))
+                if abs(rise - fall) > 2 * CAPACITANCE_TOLERANCE * max(rise, fall):
+                    apart.append(f"{cell}/{pin.args[0]}")
+    assert len(apart) >= 3, apart
+
+
+def test_chain_against_ngspice_meas(tmp_path):
+    """The ngspice delay of the INVx1 chain at tt against a deck written here, timed by ngspice's own .meas."""
+    rows = json.loads((BUILD / "chain" / "chain.json").read_text())
+    row = next(row for row in rows if row["corner"] == "tt")
+    cell = "INVx1_ASAP7_75t_R"
+    netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
+    lib = library()
+    pairs = waveform(lib, 20.0)
+    source = pwl("S", "m2", "rise", 10.0, pairs)
+    fall = " ".join(f"{400 + time:.6f}p {(1 - fraction) * VDD:.6f}" for time, fraction in pairs)
+    # two shaping stages, seven timed from n0 to n7, and two loading, the last of them the deck's X1
+    assert [port.lower() for port in subckt_ports(netlist, cell)] == ["vss", "vdd", "a", "y"]
+    nets = ["m2", "m1"] + [f"n{stage}" for stage in range(10)]
+    stages = [f"X{a} vss vdd {a} {b} {cell}" for a, b in zip(nets[:-2], nets[1:-1])]
+    measures = "\n".join([
+        f"meas tran rise_launched trig v(n0) val={VDD / 2} rise=1 targ v(n7) val={VDD / 2} fall=1",
+        f"meas tran fall_launched trig v(n0) val={VDD / 2} fall=1 targ v(n7) val={VDD / 2} rise=1",
+    ])
+    text = DECK.format(title="chain", card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist, vdd=VDD,
+                       sources=source[:-1] + " " + fall + ")\n" + "\n".join(stages), nodes="vss vdd n8 n9",
+                       cell=cell, load=0.0, stop=800, measures=measures)
+    values = run(tmp_path, text.replace("CL y 0 0.0f", ""))
     for edge in ("rise", "fall"):
-        assert max(charges[edge]) == pytest.approx(written[edge], rel=0.01)
+        assert values[f"{edge}_launched"] * 1e12 == pytest.approx(row["ngspice"][f"{edge}_launched"], rel=0.005)

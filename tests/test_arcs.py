@@ -93,9 +93,13 @@ def test_ideal_cell_delay_and_transition_by_hand(cell, sense, tmp_path):
 @pytest.mark.parametrize("cell, sense", [("IDEALBUF", "positive_unate"), ("IDEALINV", "negative_unate")])
 def test_ideal_cell_capacitance_by_hand(cell, sense, tmp_path):
     job, results = ideal_job(cell, sense, "capacitance", tmp_path)
-    for value in results[job.name].values():
+    # a rising and a falling point for each of the two sweeps, each with the figures of its own edge
+    assert len(results[job.name]) == 4
+    for index, value in results[job.name].items():
+        edge = job.firsts[index]
+        assert set(value) == {capacitance.CAPACITANCES[edge], capacitance.WHOLE_EDGE[edge]}
         # the ideal cells' input is a 1 fF capacitor, the same in both windows
-        for name in list(capacitance.CAPACITANCES.values()) + list(capacitance.WHOLE_EDGE.values()):
+        for name in value:
             assert value[name] == pytest.approx(1e-15, rel=1e-3)
 
 
