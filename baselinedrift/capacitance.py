@@ -1,10 +1,4 @@
-"""Input capacitance: the charge a receiving pin draws while its input moves between the slew thresholds.
-
-The deck is the arc deck with the input source's current saved. A receiver's Miller charge comes mostly
-after its own output has started to move, so the charge over the whole input edge overstates the load that
-a driver sees before its output crosses (design review R18). The whole-edge value is still measured, for
-the capacitance report and sign-off's rough comparison, but never written to Liberty.
-"""
+"""Input capacitance: the charge a pin draws while its input moves between the slew thresholds."""
 
 import copy
 from dataclasses import dataclass, field

@@ -1,12 +1,4 @@
-"""A chain of INVx1 timed by OpenSTA on our Liberty and simulated by ngspice from the cell netlists.
-
-The chain is the smallest whole timed path in which every load is a real receiver, so it shows what the pin
-capacitance does to a path (design review R18). Seven stages are timed, from the input of the first to the
-output of the seventh, and the seventh drives an eighth as its load. OpenSTA sets the input transition to
-the output's, edge by edge, as in a ring cut open at one net. ngspice drives the first timed stage through two
-stages of the same cell, so that its input edge is the one such a cell makes, and loads the eighth with a
-ninth. Each launching edge's chain delay must agree within the specification's bound for whole timed paths.
-"""
+"""A chain of INVx1 timed by OpenSTA on our Liberty and by ngspice on the cell netlists."""
 
 import copy
 import json

@@ -99,6 +99,22 @@ def library_reports(arguments) -> int:
     return 0
 
 
+def capacitance_report(arguments) -> int:
+    config = configs.load(arguments.config)
+    select_corners(config, arguments.corners)
+    chains = []
+    for entry in arguments.chain:
+        label, _, path = entry.partition("=")
+        if not label or not path:
+            raise configs.ConfigError(f"--chain {entry!r} is not LABEL=PATH")
+        chains.append((label, Path(path)))
+    text = report.capacitance_report(config, kits.Kit.from_environment(), chains, arguments.command,
+                                     arguments.run_commit)
+    Path(arguments.out).write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def write_netlists(arguments) -> int:
     config = configs.load(arguments.config)
     written = flow.write_netlists(config, kits.Kit.from_environment())
@@ -201,6 +217,13 @@ def main(argv=None) -> int:
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
     command.set_defaults(run=library_reports)
+
+    command = commands.add_parser("capacitance-report", help="write the pin capacitance report of a finished run")
+    run_options(command, "config/default.toml", "make library")
+    command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
+    command.add_argument("--chain", action="append", default=[], help="LABEL=PATH of a chain run's JSON")
+    command.add_argument("--out", default="reports/capacitance.md")
+    command.set_defaults(run=capacitance_report)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")
     command.add_argument("--config", default="config/default.toml")

@@ -408,3 +408,95 @@ def proof_report(config: Config, command: str, run_commit: str | None = None) ->
         lines.append(f"| {corner} | all | | | | | {text[-1].split()[0]} |")
     lines.append("")
     return "\n".join(lines)
+
+
+def chain_rows(label: str, path: Path) -> list[str]:
+    rows = read_json(path, "chain results")
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{path}: no chain rows")
+    lines = []
+    for row in rows:
+        try:
+            errors = {comparison["edge"]: comparison for comparison in row["comparisons"]}
+            lines.append(f"| {label} | {row['corner']} | {row['flavour']} | "
+                         + " | ".join(f"{errors[edge]['sta_ps']:.2f} / {errors[edge]['ngspice_ps']:.2f} ps, "
+                                      f"{errors[edge]['error_pct']:+.2f}%" for edge in ("rise", "fall"))
+                         + f" | {'pass' if row['passed'] else 'FAIL'} |")
+        except (KeyError, TypeError) as error:
+            raise ReportError(f"{path}: garbled chain row ({error})") from None
+    return lines
+
+
+def capacitance_figures(config: Config, kit: kits.Kit, corner: str, flavour: str) -> list[dict]:
+    """Per cell kind, pin and edge: the whole-edge charge, the charge between the thresholds and the kit's value."""
+    shipped = kits.shipped(kit, flavour, corner, config.cells)
+    rows = []
+    for base in config.cells:
+        cell = kits.full_name(base, flavour)
+        summary = checks.load_summary(config.build_dir / "checks" / corner / flavour / f"{cell}.json")
+        try:
+            ours, whole = summary["capacitance"], summary["capacitance_whole_edge"]
+        except KeyError as error:
+            raise ReportError(f"{cell} at {corner}: the check results hold no {error}") from None
+        kit_cell = shipped.cells[cell]
+        for pin in kit_cell.inputs:
+            for edge, kit_values in (("rise", kit_cell.rise_capacitance), ("fall", kit_cell.fall_capacitance)):
+                if pin not in kit_values or pin not in ours:
+                    raise ReportError(f"{cell} at {corner}: no {edge}_capacitance of pin {pin}")
+                rows.append({"cell": base, "pin": pin, "edge": edge, "whole_edge": whole[pin][edge],
+                             "thresholds": ours[pin][edge], "kit": kit_values[pin]})
+    return rows
+
+
+def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Path]], command: str,
+                       run_commit: str | None = None) -> str:
+    lines = heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
+                    run_commit)
+    lines += ["Each pin capacitance is the charge that the input source delivers between the input's 10% and 90% "
+              "crossings over the voltage between them, for each input edge from the operating point of its "
+              "sensitising state, at the smallest slew and load of the cell's grid, the largest over the pin's "
+              "states (design review R18). The whole-edge figure is the charge from the edge's start to the end "
+              "of the run over vdd, measured in the same decks: the definition written before this one, which "
+              "used the middle slew of the grid. The kit's figure is the shipped `rise_capacitance` or "
+              "`fall_capacitance` of the same flavour and corner.", "",
+              "## INVx1 chain", "",
+              "OpenSTA on the library against ngspice on the cell netlists, seven stages, the input transition set "
+              "to the output's (`python3 -m baselinedrift.cli chain`). Each entry is OpenSTA / ngspice and the "
+              "error, for a rising and a falling input; the bound is 10%.", "",
+              "| libraries | corner | flavour | rise-launched | fall-launched | verdict |", "|---|---|---|---|---|---|"]
+    for label, path in chains:
+        lines += chain_rows(label, path)
+
+    for corner in config.corners:
+        figures = {flavour: capacitance_figures(config, kit, corner, flavour) for flavour in config.flavours}
+        first = config.flavours[0]
+        others = config.flavours[1:]
+        lines += ["", f"## {corner}", "",
+                  f"In fF, {first} flavour; the last columns give the ratio of ours to the kit's in the other flavours.",
+                  "", "| cell | pin | edge | whole edge | ours | kit | ours / kit | ours / whole edge |"
+                  + "".join(f" {flavour} ours / kit |" for flavour in others),
+                  "|---|---|---|---|---|---|---|---|" + "---|" * len(others)]
+        for index, row in enumerate(figures[first]):
+            ratios = []
+            for flavour in others:
+                other = figures[flavour][index]
+                if (other["cell"], other["pin"], other["edge"]) != (row["cell"], row["pin"], row["edge"]):
+                    raise ReportError(f"{corner}: the pins of flavour {flavour} differ from {first}")
+                ratios.append(f"{other['thresholds'] / other['kit']:.3f}")
+            lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['whole_edge']:.4f} | "
+                         f"{row['thresholds']:.4f} | {row['kit']:.4f} | {row['thresholds'] / row['kit']:.3f} | "
+                         f"{row['thresholds'] / row['whole_edge']:.3f} |" + "".join(f" {ratio} |" for ratio in ratios))
+
+        lines += ["", "| flavour | ours / kit, least | greatest | ours / whole edge, least | greatest |",
+                  "|---|---|---|---|---|"]
+        for flavour in config.flavours:
+            rows = figures[flavour]
+            cells = []
+            for key in ("kit", "whole_edge"):
+                least = min(rows, key=lambda row: row["thresholds"] / row[key])
+                most = max(rows, key=lambda row: row["thresholds"] / row[key])
+                cells += [f"{row['thresholds'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
+                          for row in (least, most)]
+            lines.append(f"| {flavour} | " + " | ".join(cells) + " |")
+    lines.append("")
+    return "\n".join(lines)

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
 and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
-findings, rings and paths gave R12 to R17. This table keeps each finding with the fix we built
+findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -185,3 +185,20 @@ and the test or run in the project that covers it. A part that is not built yet 
        review), and the
        pending row that asked the rings to catch this fault was removed with it.
      - The ``[[fault]]`` entry ``aged_netlist_keeps_kit_card`` in ``signoff/baselinedrift.toml``.
+   * - R18
+     - OpenSTA on our tt library timed a 7-stage INVx1_R ring 17% slower than ngspice and the carry path of the
+       mapped adder 15.5 and 17.5% slower, because the pin capacitance was the charge over the whole input edge
+       (INVx1: 0.615 fF), more than a receiver draws before its driver's output crosses.
+     - serious
+     - Pin capacitance is the charge between the input's slew thresholds over the voltage between them, per
+       edge, the largest over the sensitising states, each edge from the operating point of its state, at
+       the smallest slew and load of the cell's grid (``baselinedrift/capacitance.py``). The plan named no
+       slew: the charge grows with it (INVx1 at tt: 0.46 fF at 5 ps, 0.65 fF at 40 ps, the middle of the
+       grid), and at the smallest the INVx1 chain times 2 to 6% fast at the five sample corners. Both
+       sign-off configurations declare the definition with ``[models] differs``.
+     - ``tests/test_capacitance.py`` (the window at the threshold crossings of made-up edges against a hand
+       calculation for both edges, missing crossings, the largest over states in both orders);
+       ``sample_tests/test_second_simulation.py::test_pin_capacitance_against_ngspice_integ`` (every pin of
+       the CI sample at tt against ngspice's ``integ``); ``tests/test_chain.py`` (OpenSTA's chain on tables
+       known by hand, the comparison just inside and past 10%); ``baselinedrift.cli chain`` in ``make checks``
+       at every sample corner; ``reports/capacitance.md``.

@@ -122,3 +122,40 @@ def test_verilog_chain():
     assert "INVx1_ASAP7_75t_R x7 (.A(n6), .Y(out));" in text
     assert "INVx1_ASAP7_75t_R x8 (.A(out), .Y(tail));" in text
     assert text.count("INVx1_ASAP7_75t_R x") == 8
+
+
+# the ngspice deck
+
+def chain_job(tmp_path, order=("VSS", "VDD", "A", "Y")):
+    import os
+    from baselinedrift import arcs, measure
+    kit = Path(os.environ["PDK_ROOT"]) / "asap7"
+    shape = arcs.Shape((0.0, 0.5, 1.0), (0.0, 0.5, 1.0))
+    values = {f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")}
+    values.update({f"slew_{level}_threshold_pct_{edge}": percent for level, percent in (("lower", 10.0), ("upper", 90.0))
+                   for edge in ("rise", "fall")})
+    setting = arcs.Setting("tt", "R", 0.7, 25.0, kit / "models/ngspice/7nm_TT.pm", kit / "models/osdi/bsimcmg.osdi",
+                           shape, measure.Thresholds.from_percent(values, 1.0), 0.01, 500)
+    netlist = tmp_path / "INV.sp"
+    netlist.write_text("* no cell\n")
+    return chain.ChainJob("case/chain", setting, "INV", netlist, list(order), ["A"], ["Y"])
+
+
+def test_deck_wires_two_shaping_seven_timed_and_two_loading_stages(tmp_path):
+    text = chain_job(tmp_path).circuit()
+    stages = [line for line in text.splitlines() if line.startswith("X")]
+    assert stages[0] == "Xm1 vss vdd m2 m1 INV"
+    assert stages[1] == "Xn0 vss vdd m1 n0 INV"
+    assert stages[-1] == "Xn9 vss vdd n8 n9 INV"
+    assert len(stages) == 11
+    assert "Vsource m2 0 pwl(" in text
+
+
+def test_deck_follows_the_port_order(tmp_path):
+    text = chain_job(tmp_path, ("A", "VDD", "Y", "VSS")).circuit()
+    assert "Xn1 n0 vdd n1 vss INV" in text
+
+
+def test_port_of_no_known_kind_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="port EN is neither supply, input nor output"):
+        chain_job(tmp_path, ("VSS", "VDD", "A", "EN", "Y")).circuit()

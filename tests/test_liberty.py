@@ -395,6 +395,8 @@ def test_write_round_trip(tmp_path):
         assert result.inputs == ["A", "B"]
         assert same(result.outputs["Y"], model.pins[2].function, "A B")
         assert result.capacitance == {pin.name: pin.capacitance for pin in model.pins[:2]}
+        assert result.rise_capacitance == {pin.name: pin.rise_capacitance for pin in model.pins[:2]}
+        assert result.fall_capacitance == {pin.name: pin.fall_capacitance for pin in model.pins[:2]}
         assert len(result.arcs) == len(model.arcs)
         for arc, arc_model in zip(result.arcs, model.arcs):
             assert (arc.related_pin, arc.timing_sense, arc.when) == (arc_model.related_pin, arc_model.timing_sense,

@@ -89,3 +89,26 @@ def test_library_reports_need_their_inputs(tmp_path):
     write(tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json", summary)
     with pytest.raises(report.ReportError, match="no kit comparison"):
         report.kit_accuracy(setting(tmp_path), signoff, "make library")
+
+
+def chain_row(corner="tt", rise=(43.39, 44.40), fall=(43.57, 44.47)):
+    comparisons = [{"edge": edge, "sta_ps": sta, "ngspice_ps": spice, "error_pct": 100 * (sta - spice) / spice}
+                   for edge, (sta, spice) in (("rise", rise), ("fall", fall))]
+    return {"corner": corner, "flavour": "R", "comparisons": comparisons, "passed": True}
+
+
+def test_chain_rows_name_both_edges(tmp_path):
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps([chain_row()]))
+    [line] = report.chain_rows("sample", path)
+    assert line == "| sample | tt | R | 43.39 / 44.40 ps, -2.27% | 43.57 / 44.47 ps, -2.02% | pass |"
+
+
+@pytest.mark.parametrize("content, message", [(None, "no chain results"), ("[", "garbled chain results"),
+                                              ("[]", "no chain rows"), ('[{"corner": "tt"}]', "garbled chain row")])
+def test_chain_rows_missing_or_garbled_fail(tmp_path, content, message):
+    path = tmp_path / "chain.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(report.ReportError, match=message):
+        report.chain_rows("sample", path)

@@ -1,6 +1,4 @@
-# baselinedrift chain: OpenSTA times @{stages} stages of @{cell} from port in to port out, at x@{stages}/Y.
-# Filled in by baselinedrift/chain.py. The input transition is set to the output's, edge by edge, until
-# the two agree within @{tolerance} ps, at most @{rounds} rounds, as in a ring cut open at one net.
+# baselinedrift chain: @{stages} stages of @{cell}, filled in by baselinedrift/chain.py
 read_liberty @{liberty}
 read_verilog @{verilog}
 link_design chain
@@ -9,6 +7,7 @@ set_load 0 [all_outputs]
 set last [get_pins x@{stages}/Y]
 set input_rise @{slew}
 set input_fall @{slew}
+# the input transition follows the output's, edge by edge, as in a ring cut open at one net
 set converged 0
 for {set round 1} {$round <= @{rounds}} {incr round} {
   set_input_transition -rise $input_rise [get_ports in]

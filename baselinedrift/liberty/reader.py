@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .errors import LibertyError, _fail
 from .syntax import Group, numbers
@@ -191,6 +191,8 @@ class Cell:
     outputs: dict[str, str]
     capacitance: dict[str, float]
     arcs: list[Arc]
+    rise_capacitance: dict[str, float] = field(default_factory=dict)
+    fall_capacitance: dict[str, float] = field(default_factory=dict)
 
 
 def cell(library: Group, name: str, source: str) -> Cell:
@@ -207,6 +209,7 @@ def cell(library: Group, name: str, source: str) -> Cell:
     templates = _templates(library)
 
     inputs, outputs, capacitance, arcs = [], {}, {}, []
+    rise_capacitance, fall_capacitance = {}, {}
     for pin in group.all("pin"):
         if len(pin.args) != 1:
             raise _fail(source, pin.line, f"cell {name}: pin group needs one name")
@@ -216,6 +219,9 @@ def cell(library: Group, name: str, source: str) -> Cell:
             inputs.append(pin_name)
             if pin.attribute("capacitance") is not None:
                 capacitance[pin_name] = _float(pin, "capacitance", source)
+            for name, found in (("rise_capacitance", rise_capacitance), ("fall_capacitance", fall_capacitance)):
+                if pin.attribute(name) is not None:
+                    found[pin_name] = _float(pin, name, source)
         elif direction == "output":
             outputs[pin_name] = _simple(pin, "function", source)
         else:
@@ -250,7 +256,7 @@ def cell(library: Group, name: str, source: str) -> Cell:
         raise _fail(source, group.line, f"cell {name}: area {error}") from None
     if len(area) != 1:
         raise _fail(source, group.line, f"cell {name}: area must be one number")
-    return Cell(name, area[0], inputs, outputs, capacitance, arcs)
+    return Cell(name, area[0], inputs, outputs, capacitance, arcs, rise_capacitance, fall_capacitance)
 
 
 # Text spans

@@ -8,7 +8,8 @@ The flow for one cell at one corner is:
 2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
 4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
-5. The per-cell Liberty files of the configured cells that passed are merged by Make into one library per flavour and corner.
+5. Each input pin's `rise_capacitance` and `fall_capacitance` is the charge that the input source delivers between the input's lower and upper slew thresholds (10% and 90%), divided by the voltage between them, the largest over the pin's sensitising states, with `capacitance` the larger of the two. Each edge starts from the operating point of its state, with the input at the smallest slew and the output at the smallest load of the cell's grid. This is the load that a receiver presents before its driver's output crosses: with the charge over the whole edge, OpenSTA timed a 7-stage INVx1 chain 13 to 16% slower than ngspice at the five sample corners, and with this definition 2 to 6% faster (`reports/capacitance.md`). `baselinedrift.cli chain` times that chain with OpenSTA on each library and simulates it with ngspice from the cell netlists; it must agree within 10%, the specification's bound for whole timed paths.
+6. The per-cell Liberty files of the configured cells that passed are merged by Make into one library per flavour and corner.
 
 The request asked for one deck per cell and corner. We run one arc deck per sensitising state of a cell and corner instead (and one per state for the check points and for each refinement round). An interrupted run then resumes from whole states, and a large cell such as AOI222xp33 (54 states) spreads over every worker rather than holding one. The first reason for the split was convergence: before the arc decks carried `.option rshunt=1e12`, a deck whose side inputs changed between points did not converge for MAJx2_ASAP7_75t_R. A trial at commit 9486ce4 ran one deck holding all six states of MAJx2_ASAP7_75t_R over its 7 by 7 grid (294 points) at tt, ff and ss, and once at tt with the state changing at every point. Every point converged without a retry, and every delay and transition equalled the per-state decks' to the last digit. The CPU time of the two ways could not be told apart on a loaded machine. So a deck per cell and corner works again, and we keep the deck per state for resuming and load balance.
 
@@ -23,19 +24,21 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 | command | what it does |
 |---|---|
 | `make library` | characterises the whole library of `config/default.toml` (eight cells in R, L and SL at tt, ff and ss, fresh and after 1 and 10 years) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, one library corner after the other |
-| `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points and the shift proof), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its three planted faults, and the pending list |
+| `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points, the shift proof and the INVx1 chain at every sample corner), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its three planted faults, and the pending list |
 
 `.ci/run` calls `make test`.
 
-`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run.
+`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run. `python3 -m baselinedrift.cli chain --config config/default.toml --corners tt,ff,ss` times the INVx1 chain of every flavour at those corners, and `python3 -m baselinedrift.cli capacitance-report --chain LABEL=PATH` writes `reports/capacitance.md` from the finished run and the chain results it is given.
 
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
 
-Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition, so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree, where a later session on the same machine finds it.
+Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition (the capacitance decks have their own, which also covers `baselinedrift/capacitance.py`, so that a change to the charge window reruns only them), so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree, where a later session on the same machine finds it.
 
 ## Sign-off
 
 `signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.77 fF between the thresholds against 1.29 fF over the whole edge). Both sign-off configurations therefore declare our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%.
 
 `signoff/pending` lists every part of the design that is not built yet and every miss with its measured error. CI prints it, and CI fails when an accuracy check stands on it (`baselinedrift.cli pending-guard`).
 
@@ -43,8 +46,8 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `bench`, `errors`, `cli`) |
-| `baselinedrift/decks/` | SPICE deck templates and their loader |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `bench`, `errors`, `cli`) |
+| `baselinedrift/decks/` | SPICE deck templates, the Tcl template of the chain for OpenSTA, and their loader |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |
 | `signoff/` | the sign-off configuration and the pending list |

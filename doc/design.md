@@ -4,7 +4,7 @@ These notes describe how the characteriser is built today, as a guide to the cod
 
 ## Runs
 
-`characterise.run` plans every cell, flavour and corner of a configuration, writes the netlists, and hands the decks to `spice.run_jobs` in two batches: the DC logic decks first, then the transient decks, because the arcs come out of the logic. Each batch runs on a pool of worker threads that drive one ngspice process each (`set num_threads=1`).
+`characterise.run` plans every cell, flavour and corner of a configuration, writes the netlists, and hands the decks to `spice.run_jobs` in batches: the DC logic decks first, because the arcs come out of the logic, then the arc decks of each refinement round, then the capacitance decks. Each batch runs on a pool of worker threads that drive one ngspice process each (`set num_threads=1`).
 
 A job is one deck. Its points are written into one `.control` block, where each point sets its parameters with `alterparam`, calls `reset`, runs its analysis and writes one plot to the binary raw file. The circuit part of each deck comes from a template in `baselinedrift/decks/`.
 
@@ -13,15 +13,16 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | logic | `logic.sp` | one transient per input vector, from zero initial conditions (`uic`), read when settled |
 | arc-grid | `arc.sp` | one sensitising state at every slew and load of the cell's grid |
 | arc-check | `arc.sp` | one state at the geometric centre of every grid cell |
-| capacitance | `arc.sp` | every state at the middle slew of the grid and its smallest load |
+| capacitance | `arc.sp` | one state at the smallest slew and load of the grid, one point with a rising and one with a falling input, each stopping before the second edge |
+| chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
 Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which in a probe deck of five MAJx2 points was four to five times slower for delays equal to 0.1 fs.
 
-Each arc point returns its results under the Liberty table names (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` and `ecsm_waveform_fall`. A capacitance point returns `rise_capacitance` and `fall_capacitance`. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
+Each arc point returns its results under the Liberty table names (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` and `ecsm_waveform_fall`. A capacitance point returns the figures of its input edge: `rise_capacitance` or `fall_capacitance`, and the whole-edge charge as `rise_capacitance_whole_edge` or `fall_capacitance_whole_edge`, which is only reported. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
 
-The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache.
+The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache. The measurement definition holds the thresholds, the settle tolerance, the window steps, the fractions and the source of `measure.py`, `arcs.py` and `logic.py`; that of the capacitance decks also holds the source of `capacitance.py`, so a change to the charge window reruns only the capacitance decks.
 
 ## One transient point
 
@@ -41,7 +42,9 @@ Every table is then interpolated as OpenSTA does (bilinear, extrapolating from t
 
 Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at its geometric centre, as in the first round, the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
-Input capacitance is the charge the source delivers over a whole edge window divided by the swing, taken as the largest over the pin's sensitising states. Because the window runs until the cell has settled, the rise and fall values come out nearly equal.
+Input capacitance is the charge the source delivers between the input's lower and upper slew thresholds, divided by the voltage between them, taken as the largest over the pin's sensitising states (`capacitance.between_thresholds`). The window opens and closes at the input's own crossings, found as the delay's crossings are, and a crossing that is missing or lies past the end of the run fails the point. Each input edge has its own point that starts from the operating point of its state and stops before the second edge of the source, because in a run with both edges the internal nodes of a stack are still drifting when the second edge comes: NOR3x1_ASAP7_75t_R pin C at tt falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The input slew is the smallest of the grid. The charge grows with the slew, because more of the receiver's Miller charge falls inside the window (INVx1_ASAP7_75t_R at tt: 0.46 fF at 5 ps, 0.50 at 10, 0.57 at 20, 0.65 at 40), and cells at fan-out one on this kit switch in 5 to 17 ps. The whole-edge charge, which was written before and is what sign-off's rough comparison takes, is still measured and only reported.
+
+`chain.py` checks what the pin capacitance does to a path. OpenSTA times seven INVx1 stages on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. Each launching edge's chain delay must agree within 10%.
 
 ## Ageing
 
