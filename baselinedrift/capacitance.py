@@ -10,6 +10,13 @@ from .logic import State
 from .measure import MeasureError
 from .spice import Point, Unsettled
 
+# A near-step input, so that the cell's output has hardly moved while its input crosses the thresholds.
+# The charge between the thresholds grows with the slew, because more of the cell's Miller charge falls
+# inside the window, and a receiver draws that charge only after the driver's output has crossed. At the
+# grid's smallest slew (5 ps) OpenSTA timed the INVx1_SL chain at ff 11% slow; at 1 ps every chain probed
+# lies within 7% (reports/capacitance.md).
+SLEW_PS = 1.0
+
 # result names of one point, by input edge
 CAPACITANCES = {"rise": "rise_capacitance", "fall": "fall_capacitance"}
 WHOLE_EDGE = {"rise": "rise_capacitance_whole_edge", "fall": "fall_capacitance_whole_edge"}
@@ -92,8 +99,8 @@ class CapacitanceJob(arcs.ArcJob):
     """Each input edge from the operating point of its state: one point whose input rises, one whose input falls.
 
     A run with both edges would start its second edge while the internal nodes of a stack still drift
-    (NOR3x1_ASAP7_75t_R pin C at tt falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps), so
-    each point stops where the second edge would begin.
+    (NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF
+    after 243 ps), so each point stops where the second edge would begin.
     """
     firsts: dict[int, str] = field(default_factory=dict)
 

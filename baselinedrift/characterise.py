@@ -202,14 +202,8 @@ def run_round(plans, round_index, config, key, report, tally, grid_points, check
 
 
 def capacitance_point(item) -> tuple[float, float]:
-    """The smallest slew and the smallest load of the cell's grid.
-
-    The charge between the slew thresholds grows with the input slew, as more of the receiver's Miller
-    charge falls inside the window (INVx1_ASAP7_75t_R at tt: 0.46 fF at 5 ps, 0.50 at 10, 0.57 at 20 and
-    0.65 at 40). Cells at fan-out one on this kit switch in 5 to 17 ps, and at the smallest grid slew the
-    INVx1 chain times closest to ngspice at every sample corner (design review R18, reports/capacitance.md).
-    """
-    return item.index_1[0], item.index_2[0]
+    """The input slew of the capacitance decks and the smallest load of the cell's grid."""
+    return capacitance.SLEW_PS, item.index_2[0]
 
 
 def run_capacitance(plans, config, key, report, tally):

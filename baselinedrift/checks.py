@@ -10,7 +10,7 @@ from .errors import BaselinedriftError
 # rows that would excuse a missed accuracy figure, which must never be pending
 SIGNOFF_ACCURACY = ("arcs", "reference")
 OWN_ACCURACY = ("check-points", "kit-median", "playback", "ring-ratio", "ring-drift", "ring-period",
-                "mapped-path")
+                "mapped-path", "chain", "capacitance")
 
 
 class CheckError(BaselinedriftError):

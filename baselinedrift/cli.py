@@ -108,8 +108,14 @@ def capacitance_report(arguments) -> int:
         if not label or not path:
             raise configs.ConfigError(f"--chain {entry!r} is not LABEL=PATH")
         chains.append((label, Path(path)))
+    sweeps = []
+    for entry in arguments.sweep:
+        label, _, path = entry.partition("=")
+        if not label or not path:
+            raise configs.ConfigError(f"--sweep {entry!r} is not LABEL=PATH")
+        sweeps.append((label, Path(path)))
     text = report.capacitance_report(config, kits.Kit.from_environment(), chains, arguments.command,
-                                     arguments.run_commit)
+                                     arguments.run_commit, sweeps)
     Path(arguments.out).write_text(text)
     print(f"wrote {arguments.out}")
     return 0
@@ -222,6 +228,7 @@ def main(argv=None) -> int:
     run_options(command, "config/default.toml", "make library")
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--chain", action="append", default=[], help="LABEL=PATH of a chain run's JSON")
+    command.add_argument("--sweep", action="append", default=[], help="LABEL=PATH of scripts/capacitance_slew.py's JSON")
     command.add_argument("--out", default="reports/capacitance.md")
     command.set_defaults(run=capacitance_report)
 

@@ -448,13 +448,32 @@ def capacitance_figures(config: Config, kit: kits.Kit, corner: str, flavour: str
     return rows
 
 
+def slew_rows(path: Path) -> list[str]:
+    rows = read_json(path, "slew sweep")
+    if not isinstance(rows, list) or not rows:
+        raise ReportError(f"{path}: no slew sweep rows")
+    slews = sorted({row["slew"] for row in rows})
+    by_place = {}
+    for row in rows:
+        by_place.setdefault((row["corner"], row["flavour"]), {})[row["slew"]] = row
+    lines = ["| corner | flavour | " + " | ".join(f"{slew:g} ps" for slew in slews) + " |",
+             "|---|---|" + "---|" * len(slews)]
+    for (corner, flavour), found in by_place.items():
+        if set(found) != set(slews):
+            raise ReportError(f"{path}: {corner} {flavour} lacks a slew of the sweep")
+        lines.append(f"| {corner} | {flavour} | " + " | ".join(
+            f"{found[slew]['rise_capacitance']:.3f}/{found[slew]['fall_capacitance']:.3f} fF, "
+            f"{found[slew]['rise_launched_pct']:+.1f}/{found[slew]['fall_launched_pct']:+.1f}%" for slew in slews) + " |")
+    return lines
+
+
 def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Path]], command: str,
-                       run_commit: str | None = None) -> str:
+                       run_commit: str | None = None, sweeps: list[tuple[str, Path]] = ()) -> str:
     lines = heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
                     run_commit)
     lines += ["Each pin capacitance is the charge that the input source delivers between the input's 10% and 90% "
               "crossings over the voltage between them, for each input edge from the operating point of its "
-              "sensitising state, at the smallest slew and load of the cell's grid, the largest over the pin's "
+              "sensitising state, at a 1 ps input slew and the smallest load of the cell's grid, the largest over the pin's "
               "states (design review R18). The whole-edge figure is the charge from the edge's start to the end "
               "of the run over vdd, measured in the same decks: the definition written before this one, which "
               "used the middle slew of the grid. The kit's figure is the shipped `rise_capacitance` or "
@@ -466,6 +485,15 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
               "| libraries | corner | flavour | rise-launched | fall-launched | verdict |", "|---|---|---|---|---|---|"]
     for label, path in chains:
         lines += chain_rows(label, path)
+
+    if sweeps:
+        lines += ["", "## Input slew of the capacitance decks", "",
+                  "The charge between the thresholds grows with the input slew, as more of the cell's Miller charge "
+                  "falls inside the window. Each entry is the INVx1 capacitance (rise/fall) measured at that slew and "
+                  "the chain error (rising/falling input) when it replaces the library's own in a copy of the "
+                  "library (`scripts/capacitance_slew.py`). The capacitance decks use 1 ps.", ""]
+        for label, path in sweeps:
+            lines += [f"{label}:", ""] + slew_rows(path) + [""]
 
     for corner in config.corners:
         figures = {flavour: capacitance_figures(config, kit, corner, flavour) for flavour in config.flavours}

@@ -192,10 +192,11 @@ and the test or run in the project that covers it. A part that is not built yet 
      - serious
      - Pin capacitance is the charge between the input's slew thresholds over the voltage between them, per
        edge, the largest over the sensitising states, each edge from the operating point of its state, at
-       the smallest slew and load of the cell's grid (``baselinedrift/capacitance.py``). The plan named no
-       slew: the charge grows with it (INVx1 at tt: 0.46 fF at 5 ps, 0.65 fF at 40 ps, the middle of the
-       grid), and at the smallest the INVx1 chain times 2 to 6% fast at the five sample corners. Both
-       sign-off configurations declare the definition with ``[models] differs``.
+       a 1 ps input and the smallest load of the cell's grid (``baselinedrift/capacitance.py``). The plan
+       named no slew. The charge grows with it (INVx1 at tt: 0.44 fF at 1 ps, 0.46 fF at 5 ps, 0.65 fF at
+       40 ps, the middle of the grid), and at the grid's smallest slew the INVx1_SL chain at ff timed 11%
+       slow, so the decks use a near-step input. Both sign-off configurations declare the definition with
+       ``[models] differs``.
      - ``tests/test_capacitance.py`` (the window at the threshold crossings of made-up edges against a hand
        calculation for both edges, missing crossings, the largest over states in both orders);
        ``sample_tests/test_second_simulation.py::test_pin_capacitance_against_ngspice_integ`` (every pin of

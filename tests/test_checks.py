@@ -46,10 +46,13 @@ def test_accuracy_rows_are_found():
         "baselinedrift-own:unbuilt:mapped-path": "x",
         "baselinedrift:liberty:INVx1_ASAP7_75t_R/tt/present": "x",
         "baselinedrift-own:check:shift-proof": "x",
+        "baselinedrift-own:check:chain:tt/R": "x",
+        "baselinedrift-own:check:capacitance": "x",
     }
     assert checks.accuracy_rows(rows) == [
         "baselinedrift:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/fall", "baselinedrift:reference",
-        "baselinedrift-own:check:check-points", "baselinedrift-own:check:mapped-path"]
+        "baselinedrift-own:check:check-points", "baselinedrift-own:check:mapped-path",
+        "baselinedrift-own:check:chain:tt/R", "baselinedrift-own:check:capacitance"]
 
 
 def test_guard_fails_on_an_accuracy_row(tmp_path, capsys):

@@ -8,7 +8,7 @@ The flow for one cell at one corner is:
 2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Delay and transition are measured at the header's thresholds.
 4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
-5. Each input pin's `rise_capacitance` and `fall_capacitance` is the charge that the input source delivers between the input's lower and upper slew thresholds (10% and 90%), divided by the voltage between them, the largest over the pin's sensitising states, with `capacitance` the larger of the two. Each edge starts from the operating point of its state, with the input at the smallest slew and the output at the smallest load of the cell's grid. This is the load that a receiver presents before its driver's output crosses: with the charge over the whole edge, OpenSTA timed a 7-stage INVx1 chain 13 to 16% slower than ngspice at the five sample corners, and with this definition 2 to 6% faster (`reports/capacitance.md`). `baselinedrift.cli chain` times that chain with OpenSTA on each library and simulates it with ngspice from the cell netlists; it must agree within 10%, the specification's bound for whole timed paths.
+5. Each input pin's `rise_capacitance` and `fall_capacitance` is the charge that the input source delivers between the input's lower and upper slew thresholds (10% and 90%), divided by the voltage between them, the largest over the pin's sensitising states, with `capacitance` the larger of the two. Each edge starts from the operating point of its state, with a near-step input (1 ps) and the output at the smallest load of the cell's grid, so that the cell's own output has hardly moved inside the window. This is the load that a receiver presents before its driver's output crosses: with the charge over the whole edge, OpenSTA timed a 7-stage INVx1 chain 13 to 16% slower than ngspice at the five sample corners, and with this definition 2 to 7% faster (`reports/capacitance.md`). `baselinedrift.cli chain` times that chain with OpenSTA on each library and simulates it with ngspice from the cell netlists; it must agree within 10%, the specification's bound for whole timed paths.
 6. The per-cell Liberty files of the configured cells that passed are merged by Make into one library per flavour and corner.
 
 The request asked for one deck per cell and corner. We run one arc deck per sensitising state of a cell and corner instead (and one per state for the check points and for each refinement round). An interrupted run then resumes from whole states, and a large cell such as AOI222xp33 (54 states) spreads over every worker rather than holding one. The first reason for the split was convergence: before the arc decks carried `.option rshunt=1e12`, a deck whose side inputs changed between points did not converge for MAJx2_ASAP7_75t_R. A trial at commit 9486ce4 ran one deck holding all six states of MAJx2_ASAP7_75t_R over its 7 by 7 grid (294 points) at tt, ff and ss, and once at tt with the state changing at every point. Every point converged without a retry, and every delay and transition equalled the per-state decks' to the last digit. The CPU time of the two ways could not be told apart on a loaded machine. So a deck per cell and corner works again, and we keep the deck per state for resuming and load balance.
