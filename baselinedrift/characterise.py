@@ -192,13 +192,18 @@ def run_round(plans, round_index, config, key, report, tally, grid_points, check
         jobs = arc_jobs(item, "arc-grid", grid_points[item.key], round_index)
         jobs += arc_jobs(item, "arc-check", check_points[item.key], round_index)
         owned += [(item, job) for job in jobs]
+    for item, sweep, value in run_owned(owned, config, key, report, tally):
+        item.measured[(sweep.state, sweep.slew, sweep.load)] = value
+
+
+def run_owned(owned, config, key, report, tally):
+    """Runs the jobs of (plan, job) pairs and gives every point's result with its plan and sweep."""
     results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
                              digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
                              report=report, tally=tally)
     for item, job in owned:
         for index, value in results[job.name].items():
-            sweep = job.sweeps[index]
-            item.measured[(sweep.state, sweep.slew, sweep.load)] = value
+            yield item, job.sweeps[index], value
 
 
 def capacitance_point(item) -> tuple[float, float]:
@@ -214,14 +219,9 @@ def run_capacitance(plans, config, key, report, tally):
         for number, state in enumerate(item.states):
             owned.append((item, capacitance.job(f"{item.key}/capacitance/s{number}", item.setting, item.cell,
                                                   item.netlist, item.ports, state, item.references, slew, load)))
-    results = spice.run_jobs([job for _, job in owned], workers=config.worker_count(), cache_dir=config.cache_dir,
-                             digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
-                             report=report, tally=tally)
-    for item, job in owned:
-        # a rising and a falling point per state, each with the figures of its edge
-        for index, value in results[job.name].items():
-            sweep = job.sweeps[index]
-            item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+    # a rising and a falling point per state, each with the figures of its edge
+    for item, sweep, value in run_owned(owned, config, key, report, tally):
+        item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
 
 
 def judge(item, percent, floor):

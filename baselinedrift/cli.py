@@ -99,23 +99,22 @@ def library_reports(arguments) -> int:
     return 0
 
 
+def labelled(entries: list[str], option: str) -> list[tuple[str, Path]]:
+    """LABEL=PATH options as (label, path) pairs."""
+    pairs = []
+    for entry in entries:
+        label, _, path = entry.partition("=")
+        if not label or not path:
+            raise configs.ConfigError(f"{option} {entry!r} is not LABEL=PATH")
+        pairs.append((label, Path(path)))
+    return pairs
+
+
 def capacitance_report(arguments) -> int:
     config = configs.load(arguments.config)
     select_corners(config, arguments.corners)
-    chains = []
-    for entry in arguments.chain:
-        label, _, path = entry.partition("=")
-        if not label or not path:
-            raise configs.ConfigError(f"--chain {entry!r} is not LABEL=PATH")
-        chains.append((label, Path(path)))
-    sweeps = []
-    for entry in arguments.sweep:
-        label, _, path = entry.partition("=")
-        if not label or not path:
-            raise configs.ConfigError(f"--sweep {entry!r} is not LABEL=PATH")
-        sweeps.append((label, Path(path)))
-    text = report.capacitance_report(config, kits.Kit.from_environment(), chains, arguments.command,
-                                     arguments.run_commit, sweeps)
+    text = report.capacitance_report(config, kits.Kit.from_environment(), labelled(arguments.chain, "--chain"),
+                                     arguments.command, arguments.run_commit, labelled(arguments.sweep, "--sweep"))
     Path(arguments.out).write_text(text)
     print(f"wrote {arguments.out}")
     return 0

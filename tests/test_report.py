@@ -1,8 +1,9 @@
 import json
+from pathlib import Path
 
 import pytest
 
-from baselinedrift import config, report
+from baselinedrift import cli, config, report
 
 
 def setting(tmp_path):
@@ -112,3 +113,10 @@ def test_chain_rows_missing_or_garbled_fail(tmp_path, content, message):
         path.write_text(content)
     with pytest.raises(report.ReportError, match=message):
         report.chain_rows("sample", path)
+
+
+def test_labelled_options():
+    assert cli.labelled(["sample at 5f148c4=a/b.json"], "--chain") == [("sample at 5f148c4", Path("a/b.json"))]
+    for entry in ("a/b.json", "=a/b.json", "sample="):
+        with pytest.raises(config.ConfigError, match="is not LABEL=PATH"):
+            cli.labelled([entry], "--chain")
