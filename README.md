@@ -38,7 +38,7 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 `signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
-Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.77 fF between the thresholds against 1.29 fF over the whole edge). Both sign-off configurations therefore declare our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%.
+Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.70 fF between the thresholds against 1.29 fF over the whole edge). Both sign-off configurations therefore declare our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%.
 
 `signoff/pending` lists every part of the design that is not built yet and every miss with its measured error. CI prints it, and CI fails when an accuracy check stands on it (`baselinedrift.cli pending-guard`).
 
