@@ -467,6 +467,14 @@ def slew_rows(path: Path) -> list[str]:
     return lines
 
 
+def ratio_extremes(rows: list[dict], key: str) -> tuple[dict, dict]:
+    """The rows with the least and the greatest ratio of our capacitance to the figure under `key`."""
+    if not rows:
+        raise ReportError("no capacitance rows to compare")
+    return (min(rows, key=lambda row: row["thresholds"] / row[key]),
+            max(rows, key=lambda row: row["thresholds"] / row[key]))
+
+
 def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Path]], command: str,
                        run_commit: str | None = None, sweeps: list[tuple[str, Path]] = ()) -> str:
     lines = heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
@@ -521,10 +529,8 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
             rows = figures[flavour]
             cells = []
             for key in ("kit", "whole_edge"):
-                least = min(rows, key=lambda row: row["thresholds"] / row[key])
-                most = max(rows, key=lambda row: row["thresholds"] / row[key])
                 cells += [f"{row['thresholds'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
-                          for row in (least, most)]
+                          for row in ratio_extremes(rows, key)]
             lines.append(f"| {flavour} | " + " | ".join(cells) + " |")
     lines.append("")
     return "\n".join(lines)

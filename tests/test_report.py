@@ -120,3 +120,16 @@ def test_labelled_options():
     for entry in ("a/b.json", "=a/b.json", "sample="):
         with pytest.raises(config.ConfigError, match="is not LABEL=PATH"):
             cli.labelled([entry], "--chain")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitance_ratio_extremes_in_both_orders(order):
+    rows = [{"pin": "A", "thresholds": 0.5, "kit": 0.8}, {"pin": "B", "thresholds": 0.6, "kit": 0.7},
+            {"pin": "C", "thresholds": 0.4, "kit": 0.9}][::order]
+    least, greatest = report.ratio_extremes(rows, "kit")
+    assert (least["pin"], greatest["pin"]) == ("C", "B")
+
+
+def test_capacitance_ratio_extremes_need_rows():
+    with pytest.raises(report.ReportError, match="no capacitance rows"):
+        report.ratio_extremes([], "kit")
