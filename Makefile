@@ -1,5 +1,5 @@
-# baselinedrift: characterise ASAP7 cells with ngspice and write Liberty.
-#   make library   the whole fresh library (config/default.toml)
+# baselinedrift: characterise ASAP7 cells with ngspice and write Liberty and ECSM.
+#   make library   the whole library (config/default.toml) with its ECSM files and playback
 #   make test      unit tests, the CI sample from scratch, our checks, Yosys mapping and signoff
 
 PYTHON ?= python3
@@ -17,6 +17,7 @@ SAMPLE_CONFIG := config/sample.toml
 SAMPLE_BUILD := build/sample
 SAMPLE_CORNERS := tt ff ss tt_a10y ss_a10y
 SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/lib/$(corner)/baselinedrift_R_$(corner).lib)
+SAMPLE_ECSM := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/ecsm/$(corner)/baselinedrift_R_$(corner)_ecsm.lib)
 
 .PHONY: all setup library proof sample unit sample-tests checks map signoff test clean
 
@@ -36,6 +37,26 @@ $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
 $(foreach corner,$(SAMPLE_CORNERS),\
   $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/characterised,$(SAMPLE_CONFIG))))
 
+# one merged ECSM library per flavour and corner, without the waveform sets that missed playback
+define ecsm_rule
+$(1)/ecsm/$(2)/baselinedrift_$(3)_$(2)_ecsm.lib: $(4)
+	$$(PYTHON) -m baselinedrift.cli merge-ecsm --config $(5) --corner $(2) --flavour $(3) --name baselinedrift_$(3)_$(2)_ecsm --out $$@
+endef
+
+$(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
+  $(eval $(call ecsm_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/played-$(corner),$(LIBRARY_CONFIG)))))
+$(foreach corner,$(SAMPLE_CORNERS),\
+  $(eval $(call ecsm_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/played,$(SAMPLE_CONFIG))))
+
+# playback records its results here; its verdict comes from the same command without --record
+$(LIBRARY_BUILD)/played-%: $(LIBRARY_BUILD)/characterised-%
+	$(PYTHON) -m baselinedrift.cli playback --config $(LIBRARY_CONFIG) --corners $* --record
+	touch $@
+
+$(SAMPLE_BUILD)/played: $(SAMPLE_BUILD)/characterised
+	$(PYTHON) -m baselinedrift.cli playback --config $(SAMPLE_CONFIG) --record
+	touch $@
+
 $(LIBRARY_BUILD)/characterised-%: $(LIBRARY_CONFIG) $(SOURCES)
 	$(PYTHON) -m baselinedrift.cli characterise --config $(LIBRARY_CONFIG) --corners $*
 	touch $@
@@ -45,7 +66,9 @@ $(SAMPLE_BUILD)/characterised: $(SAMPLE_CONFIG) $(SOURCES)
 	touch $@
 
 library: setup $(foreach corner,$(LIBRARY_RUN),$(foreach flavour,$(LIBRARY_FLAVOURS),\
-  $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib))
+  $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib \
+  $(LIBRARY_BUILD)/ecsm/$(corner)/baselinedrift_$(flavour)_$(corner)_ecsm.lib))
+	$(foreach corner,$(LIBRARY_RUN),$(PYTHON) -m baselinedrift.cli playback --config $(LIBRARY_CONFIG) --corners $(corner) &&) true
 
 # netlists and shift proof of every corner and flavour of the whole library, without characterising
 proof: setup
@@ -55,12 +78,13 @@ proof: setup
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-sample: setup $(SAMPLE_LIBS)
+sample: setup $(SAMPLE_LIBS) $(SAMPLE_ECSM)
 
 checks: sample
 	$(PYTHON) -m baselinedrift.cli check-points --config $(SAMPLE_CONFIG)
 	$(PYTHON) -m baselinedrift.cli proof --config $(SAMPLE_CONFIG)
 	$(PYTHON) -m baselinedrift.cli chain --config $(SAMPLE_CONFIG)
+	$(PYTHON) -m baselinedrift.cli playback --config $(SAMPLE_CONFIG)
 
 map: sample
 	$(foreach lib,$(SAMPLE_LIBS),$(PYTHON) -m baselinedrift.cli map --lib $(lib) --work $(SAMPLE_BUILD)/map &&) true
@@ -70,6 +94,7 @@ sample-tests: sample
 
 signoff: sample
 	signoff run signoff/baselinedrift.toml
+	signoff run signoff/ecsm.toml
 
 test: setup
 	rm -rf $(SAMPLE_BUILD)

@@ -1,5 +1,6 @@
 """Characterisation of the configured cells, flavours and corners."""
 
+import dataclasses
 import json
 import math
 import resource
@@ -7,14 +8,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (ageing, arcs, cache, capacitance, config as configs, kit as kits, liberty, logic, measure, netlist,
-               spice, tables)
+from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, liberty, logic, measure,
+               netlist, spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
 TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
              "rise_transition": "transition rise", "fall_transition": "transition fall"}
+FORMATS = ("liberty", "ecsm")
 
 
 class CharacteriseError(BaselinedriftError):
@@ -338,6 +340,24 @@ def cell_model(item, grids, caps) -> liberty.CellModel:
                              item.index_1, item.index_2)
 
 
+def ecsm_model(item, measured, model: liberty.CellModel) -> liberty.CellModel:
+    """The NLDM cell with an ECSM waveform set in each transition table of each arc."""
+    by_label = {arc.label(): arc for arc in item.arcs}
+    arcs_out = []
+    for arc, arc_model in zip(item.arcs, model.arcs):
+        if (arc.related_pin, arc.output, arc.when) != (arc_model.related_pin, arc_model.output, arc_model.when):
+            raise CharacteriseError(f"{item.cell}: arc models are not in the order of the arcs")
+        waveforms = {ecsm.TRANSITIONS[edge]: ecsm.arc_waveforms(item, measured, by_label[arc.label()], edge,
+                                                                  item.setting.fractions)
+                     for edge in ("rise", "fall")}
+        arcs_out.append(dataclasses.replace(arc_model, waveforms=waveforms))
+    return dataclasses.replace(model, arcs=arcs_out)
+
+
+def ecsm_path(config: Config, corner: str, flavour: str, cell: str) -> Path:
+    return config.build_dir / "ecsm" / corner / flavour / f"{cell}.lib"
+
+
 def summarise(item, checks) -> dict:
     arcs_out = []
     classes = {}
@@ -438,7 +458,15 @@ def timing_path(config: Config) -> Path:
     return config.build_dir / f"run-{'-'.join(config.corners)}.json"
 
 
-def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
+def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS) -> list[dict]:
+    """Characterises the configured cells and writes the per-cell files of the given formats.
+
+    Without "liberty" only the ECSM files are written, and the check results, logic reports and NLDM
+    files of the build are left as they are.
+    """
+    unknown = [name for name in formats if name not in FORMATS]
+    if unknown or not formats:
+        raise CharacteriseError(f"formats {list(formats)}: each must be one of {', '.join(FORMATS)}")
     plans = plan(config, kit)
     key = digest(config, plans)
     run_logic(plans, config, key, report)
@@ -452,7 +480,8 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
               "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
               "arc_wall_seconds": round(time.monotonic() - started, 2), "workers": config.worker_count()}
     config.build_dir.mkdir(parents=True, exist_ok=True)
-    timing_path(config).write_text(json.dumps(timing, indent=1) + "\n")
+    if "liberty" in formats:
+        timing_path(config).write_text(json.dumps(timing, indent=1) + "\n")
     report(f"arc points: {timing['arc_points_ran']} ran, {timing['arc_points_cached']} cached, "
            f"ngspice CPU {timing['arc_cpu_seconds']} s, wall {timing['arc_wall_seconds']} s, "
            f"{timing['workers']} workers")
@@ -460,10 +489,6 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
     summaries = []
     for item in plans:
         corner, flavour = item.setting.corner, item.setting.flavour
-        logic_path = config.build_dir / "logic" / corner / flavour / f"{item.cell}.txt"
-        logic_path.parent.mkdir(parents=True, exist_ok=True)
-        logic_path.write_text(logic_report(item))
-
         grids, checks = outcome[item.key]
         summary = summarise(item, checks)
         summary["grid"] = {"index_1": item.index_1, "index_2": item.index_2, "rounds": item.rounds}
@@ -476,18 +501,29 @@ def run(config: Config, kit: kits.Kit, report=print) -> list[dict]:
         summary["capacitance_point"] = {"slew": slew, "load": load}
         summaries.append(summary)
 
-        check_path = config.build_dir / "checks" / corner / flavour / f"{item.cell}.json"
-        check_path.parent.mkdir(parents=True, exist_ok=True)
-        check_path.write_text(json.dumps(summary, indent=1) + "\n")
-
         lib_path = config.build_dir / "cells" / corner / flavour / f"{item.cell}.lib"
-        lib_path.parent.mkdir(parents=True, exist_ok=True)
-        if summary["passed"]:
-            model = cell_model(item, grids, caps)
-            comment = "; ".join(["generated by baselinedrift from the kit netlists with ngspice"]
-                                + ageing_comment(config, corner))
+        ecsm_file = ecsm_path(config, corner, flavour, item.cell)
+        if "liberty" in formats:
+            logic_path = config.build_dir / "logic" / corner / flavour / f"{item.cell}.txt"
+            logic_path.parent.mkdir(parents=True, exist_ok=True)
+            logic_path.write_text(logic_report(item))
+            check_path = config.build_dir / "checks" / corner / flavour / f"{item.cell}.json"
+            check_path.parent.mkdir(parents=True, exist_ok=True)
+            check_path.write_text(json.dumps(summary, indent=1) + "\n")
+
+        comment = "; ".join(["generated by baselinedrift from the kit netlists with ngspice"]
+                            + ageing_comment(config, corner))
+        model = cell_model(item, grids, caps) if summary["passed"] else None
+        if "liberty" in formats and model is not None:
             liberty.write_library(lib_path, f"baselinedrift_{flavour}_{corner}", item.header, [model],
                                   comments=[comment])
-        elif lib_path.exists():
+        elif "liberty" in formats and lib_path.exists():
             lib_path.unlink()
+        if "ecsm" in formats and model is not None:
+            waveform_comment = (f"ECSM waveforms: the output's crossing times at {len(item.setting.fractions)} "
+                                "fractions of its swing, from the input's threshold crossing")
+            liberty.write_library(ecsm_file, f"baselinedrift_{flavour}_{corner}_ecsm", item.header,
+                                  [ecsm_model(item, item.measured, model)], comments=[comment, waveform_comment])
+        elif "ecsm" in formats and ecsm_file.exists():
+            ecsm_file.unlink()
     return summaries

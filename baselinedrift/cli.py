@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (bench, chain as chains, characterise as flow, checks, config as configs, kit as kits, liberty, limits,
-               mapping, proof, report)
+from . import (bench, chain as chains, characterise as flow, checks, config as configs, ecsm, kit as kits, liberty,
+               limits, mapping, playback, proof, report)
 from .errors import BaselinedriftError
 
 
@@ -23,10 +23,11 @@ def characterise(arguments) -> int:
     config = configs.load(arguments.config)
     select_corners(config, arguments.corners)
     kit = kits.Kit.from_environment()
-    summaries = flow.run(config, kit)
+    formats = arguments.formats.split(",")
+    summaries = flow.run(config, kit, formats=formats)
     for summary in summaries:
         state = "written" if summary["passed"] else "left out, its tables miss the check-point bound"
-        print(f"{summary['corner']}/{summary['flavour']}/{summary['cell']}: {state}")
+        print(f"{summary['corner']}/{summary['flavour']}/{summary['cell']}: {state} ({', '.join(formats)})")
     return 0
 
 
@@ -44,6 +45,41 @@ def merge(arguments) -> int:
     liberty.merge(paths, out, arguments.name)
     print(f"merged {len(paths)} cells into {out}")
     return 0
+
+
+def merge_ecsm(arguments) -> int:
+    """The ECSM files of the cells that passed, without the waveform sets of groups that missed playback."""
+    config = configs.load(arguments.config)
+    if arguments.corner not in config.corners or arguments.flavour not in config.flavours:
+        raise configs.ConfigError(f"{config.source} does not list corner {arguments.corner} "
+                                  f"with flavour {arguments.flavour}")
+    cells = flow.written_cells(config, arguments.corner, arguments.flavour)
+    if not cells:
+        print("merge-ecsm: no configured cell passed its checks", file=sys.stderr)
+        return 1
+    paths = [flow.ecsm_path(config, arguments.corner, arguments.flavour, path.stem) for path in cells]
+    missed = {path: playback.missed_groups(config, arguments.corner, arguments.flavour, path.stem) for path in paths}
+
+    def edit(path, text):
+        return ecsm.leave_out(text, path.stem, missed[path], str(path)) if missed[path] else text
+
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    liberty.merge(paths, out, arguments.name, edit)
+    left = sum(len(groups) for groups in missed.values())
+    print(f"merged {len(paths)} ECSM cells into {out}; {left} waveform sets left out after missing playback")
+    return 0
+
+
+def play(arguments) -> int:
+    config = configs.load(arguments.config)
+    select_corners(config, arguments.corners)
+    summaries = playback.run(config, kits.Kit.from_environment())
+    passed = playback.verdict(summaries, checks.read_pending(Path(arguments.pending)))
+    if arguments.record:
+        print("playback: results recorded; the verdict above is that of a run without --record")
+        return 0
+    return 0 if passed else 1
 
 
 def chain(arguments) -> int:
@@ -176,6 +212,8 @@ def main(argv=None) -> int:
     command = commands.add_parser("characterise", help="characterise the configured cells")
     command.add_argument("--config", default="config/default.toml")
     command.add_argument("--corners", help="comma-separated subset of the configured corners")
+    command.add_argument("--formats", default=",".join(flow.FORMATS),
+                         help="the per-cell files to write: liberty, ecsm or both (default), comma-separated")
     command.set_defaults(run=characterise)
 
     command = commands.add_parser("merge", help="merge the per-cell libraries of the configured cells that passed")
@@ -185,6 +223,25 @@ def main(argv=None) -> int:
     command.add_argument("--name", required=True)
     command.add_argument("--out", required=True)
     command.set_defaults(run=merge)
+
+    command = commands.add_parser("merge-ecsm", help="merge the ECSM files of the cells that passed, leaving out "
+                                  "the waveform sets that missed playback")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--flavour", required=True)
+    command.add_argument("--name", required=True)
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=merge_ecsm)
+
+    command = commands.add_parser("playback", help="ECSM playback against the real driver, at two off-grid points "
+                                  "of every timing group and edge")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corners", help="comma-separated subset of the configured corners")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--record", action="store_true",
+                         help="exit 0 once every group has run, whatever its figures, so that Make merges the "
+                              "ECSM files without the groups that missed")
+    command.set_defaults(run=play)
 
     command = commands.add_parser("check-points", help="table check points against direct simulation")
     command.add_argument("--config", default="config/default.toml")

@@ -14,7 +14,8 @@ from .writer import _check_name, _write
 _LIBRARY_NAME = re.compile(r"\blibrary\s*\(\s*\"?[^\s\")]*\"?\s*\)")
 
 
-def merge(paths: list[Path], out: Path, name: str) -> None:
+def merge(paths: list[Path], out: Path, name: str, edit=None) -> None:
+    """Merges per-cell libraries with one header; `edit(path, text)` may change a file's text first."""
     _check_name("library", name)
     if not paths:
         raise LibertyError(f"{out}: nothing to merge")
@@ -25,6 +26,8 @@ def merge(paths: list[Path], out: Path, name: str) -> None:
     cells: dict[str, tuple[str, Path]] = {}
     for path in paths:
         text = read_text(path)
+        if edit is not None:
+            text = edit(path, text)
         library = parse(text, str(path))
         head = header_text(text)
 

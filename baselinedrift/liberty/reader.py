@@ -32,6 +32,36 @@ class Table:
 
 
 @dataclass
+class WaveformSet:
+    """An ECSM waveform set: the output's crossing times at voltage fractions of its swing.
+
+    One row per point of the transition table that holds it, slew outer and load inner, in the library's
+    time unit from the input's threshold crossing. The fractions rise, and so must the times of each row.
+    """
+    fractions: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        if len(self.fractions) < 2:
+            raise LibertyError(f"waveform set has {len(self.fractions)} fractions, at least two are needed")
+        for fraction in self.fractions:
+            if not 0.0 < fraction < 1.0:
+                raise LibertyError(f"waveform fraction {fraction:g} lies outside (0, 1)")
+        if any(later <= earlier for earlier, later in zip(self.fractions, self.fractions[1:])):
+            raise LibertyError(f"waveform fractions do not rise: {self.fractions}")
+        if not self.values:
+            raise LibertyError("waveform set has no rows")
+        for number, row in enumerate(self.values, 1):
+            if len(row) != len(self.fractions):
+                raise LibertyError(f"waveform row {number} has {len(row)} times for {len(self.fractions)} fractions")
+            for position, (earlier, later) in enumerate(zip(row, row[1:]), 1):
+                if not later > earlier:
+                    raise LibertyError(f"waveform row {number}: time {later:g} at fraction "
+                                       f"{self.fractions[position]:g} does not rise above {earlier:g} at "
+                                       f"{self.fractions[position - 1]:g}")
+
+
+@dataclass
 class DriverWaveform:
     slews: list[float]
     voltages: list[float]
@@ -59,6 +89,41 @@ def _table(group: Group, templates: dict[str, Group], source: str) -> Table:
         if isinstance(rows, str):
             rows = [rows]
         return Table(indices[0], indices[1], [numbers(row) for row in rows])
+    except LibertyError as error:
+        raise _fail(source, group.line, str(error)) from None
+
+
+_ECSM_TEMPLATE = re.compile(r"ecsm_template_(\d+)\Z")
+_TRANSITIONS = ("rise_transition", "fall_transition")
+
+
+def _waveform_set(group: Group, table: Table, templates: dict[str, Group], source: str) -> WaveformSet:
+    """The ECSM waveform set inside a transition group, whose rows follow that table's points."""
+    try:
+        if len(group.args) != 1:
+            raise LibertyError("ecsm_waveform_set needs one template name")
+        template = templates.get(group.args[0])
+        value = group.attribute("index_1")
+        if value is None and template is not None:
+            value = template.attribute("index_1")
+        if value is None:
+            raise LibertyError(f"ecsm_waveform_set ({group.args[0]}) has no index_1")
+        fractions = numbers(value)
+        named = _ECSM_TEMPLATE.match(group.args[0])
+        if named and int(named.group(1)) != len(fractions):
+            raise LibertyError(f"ecsm_waveform_set ({group.args[0]}) lists {len(fractions)} fractions")
+        if template is not None and template.attribute("index_1") is not None \
+                and numbers(template.attribute("index_1")) != fractions:
+            raise LibertyError(f"ecsm_waveform_set index_1 differs from template {group.args[0]}")
+        rows = group.attribute("values")
+        if rows is None:
+            raise LibertyError("ecsm_waveform_set has no values")
+        if isinstance(rows, str):
+            rows = [rows]
+        points = len(table.index_1) * len(table.index_2)
+        if len(rows) != points:
+            raise LibertyError(f"ecsm_waveform_set has {len(rows)} rows for the {points} points of its table")
+        return WaveformSet(fractions, [numbers(row) for row in rows])
     except LibertyError as error:
         raise _fail(source, group.line, str(error)) from None
 
@@ -181,6 +246,7 @@ class Arc:
     timing_type: str
     when: str | None
     tables: dict[str, Table]
+    waveforms: dict[str, WaveformSet] = field(default_factory=dict)
 
 
 @dataclass
@@ -240,15 +306,22 @@ def cell(library: Group, name: str, source: str) -> Cell:
             timing_type = timing.attribute("timing_type")
             if timing_type is None:
                 timing_type = "combinational"
-            tables = {}
+            tables, waveforms = {}, {}
             for kind in _TABLES:
                 kind_groups = timing.all(kind)
                 if len(kind_groups) > 1:
                     raise _fail(source, kind_groups[1].line, f"cell {name}: {kind} appears twice in one timing group")
                 if kind_groups:
                     tables[kind] = _table(kind_groups[0], templates, source)
+                    sets = kind_groups[0].all("ecsm_waveform_set")
+                    if len(sets) > 1:
+                        raise _fail(source, sets[1].line, f"cell {name}: two ecsm_waveform_set groups in one {kind}")
+                    if sets and kind not in _TRANSITIONS:
+                        raise _fail(source, sets[0].line, f"cell {name}: ecsm_waveform_set inside {kind}")
+                    if sets:
+                        waveforms[kind] = _waveform_set(sets[0], tables[kind], templates, source)
             arcs.append(Arc(pin_name, _simple(timing, "related_pin", source), sense,
-                            str(timing_type), when, tables))
+                            str(timing_type), when, tables, waveforms))
 
     try:
         area = numbers(_simple(group, "area", source))

@@ -5,12 +5,12 @@ from __future__ import annotations
 import math
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import LibertyError
 from .expressions import expression
-from .reader import _SENSES, _TABLES, _THRESHOLDS, _UNITS, Header, Table
+from .reader import _SENSES, _TABLES, _THRESHOLDS, _TRANSITIONS, _UNITS, Header, Table, WaveformSet
 from .syntax import parse
 
 
@@ -34,6 +34,8 @@ class ArcModel:
     when: str | None
     tables: dict[str, Table]
     timing_type: str = "combinational"
+    # ECSM waveform sets by transition table; an NLDM file has none
+    waveforms: dict[str, WaveformSet] = field(default_factory=dict)
 
 
 @dataclass
@@ -72,15 +74,31 @@ def _check_string(kind: str, text: str) -> None:
         raise LibertyError(f"{kind} {text!r} must be printable ASCII without quotes or backslashes")
 
 
-def _table_lines(kind: str, template: str, index_1, index_2, values, indent: str) -> list[str]:
+def _values_lines(values, indent: str) -> list[str]:
+    lines = [f"{indent}values ( \\"]
+    rows = [f"{indent}  {_list(row)}" for row in values]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{indent});")
+    return lines
+
+
+def _table_lines(kind: str, template: str, index_1, index_2, values, indent: str,
+                 waveforms: WaveformSet | None = None) -> list[str]:
     lines = [f"{indent}{kind} ({template}) {{",
              f"{indent}  index_1 ({_list(index_1)});",
-             f"{indent}  index_2 ({_list(index_2)});",
-             f"{indent}  values ( \\"]
-    rows = [f"{indent}    {_list(row)}" for row in values]
-    lines.append(", \\\n".join(rows) + " \\")
-    lines += [f"{indent}  );", f"{indent}}}"]
+             f"{indent}  index_2 ({_list(index_2)});"]
+    lines += _values_lines(values, indent + "  ")
+    if waveforms is not None:
+        lines += [f"{indent}  ecsm_waveform_set ({ecsm_template(waveforms.fractions)}) {{",
+                  f"{indent}    index_1 ({_list(waveforms.fractions)});"]
+        lines += _values_lines(waveforms.values, indent + "    ")
+        lines.append(f"{indent}  }}")
+    lines.append(f"{indent}}}")
     return lines
+
+
+def ecsm_template(fractions) -> str:
+    return f"ecsm_template_{len(fractions)}"
 
 
 def _template_lines(name: str, variable_1: str, variable_2: str, index_1, index_2) -> list[str]:
@@ -138,11 +156,16 @@ def _header_lines(name: str, header: Header, comments) -> list[str]:
     return lines
 
 
-def _templates_lines(templates: dict[str, tuple], header: Header) -> list[str]:
+def _templates_lines(templates: dict[str, tuple], header: Header, fractions) -> list[str]:
     lines = []
     for template, (index_1, index_2) in templates.items():
         lines += _template_lines(template, "input_net_transition", "total_output_net_capacitance",
                                  index_1, index_2)
+    if fractions is not None:
+        lines += [f"  lu_table_template ({ecsm_template(fractions)}) {{",
+                  "    variable_1 : normalized_voltage;",
+                  f"    index_1 ({_list(fractions)});",
+                  "  }"]
 
     # driver waveform
     waveform = header.driver_waveform
@@ -198,6 +221,14 @@ def _cell_lines(model: CellModel) -> list[str]:
             if list(table.index_1) != list(model.index_1) or list(table.index_2) != list(model.index_2):
                 raise LibertyError(f"cell {model.name} arc {arc.related_pin}->{arc.output}: {kind} "
                                    f"indices differ from template {model.template}")
+        for kind, waveforms in arc.waveforms.items():
+            if kind not in _TRANSITIONS:
+                raise LibertyError(f"cell {model.name} arc {arc.related_pin}->{arc.output}: waveforms in {kind}")
+            WaveformSet(waveforms.fractions, waveforms.values)
+            points = len(model.index_1) * len(model.index_2)
+            if len(waveforms.values) != points:
+                raise LibertyError(f"cell {model.name} arc {arc.related_pin}->{arc.output}: {kind} waveform set "
+                                   f"has {len(waveforms.values)} rows for {points} grid points")
 
     for pin in model.pins:
         lines += _pin_lines(model, pin, inputs)
@@ -240,7 +271,8 @@ def _timing_lines(arc: ArcModel, template: str) -> list[str]:
         lines.append(f'        when : "{arc.when}";')
     for kind in _TABLES:
         table = arc.tables[kind]
-        lines += _table_lines(kind, template, table.index_1, table.index_2, table.values, "        ")
+        lines += _table_lines(kind, template, table.index_1, table.index_2, table.values, "        ",
+                              arc.waveforms.get(kind))
     lines.append("      }")
     return lines
 
@@ -274,8 +306,17 @@ def write_library(path, name: str, header: Header, cells: list[CellModel], comme
             raise LibertyError(f"library {name}: template {model.template} has different indices "
                                f"in cell {model.name}")
 
+    # every waveform set of a library shares one template of fractions
+    fraction_lists = {tuple(waveforms.fractions) for model in cells for arc in model.arcs
+                      for waveforms in arc.waveforms.values()}
+    if len(fraction_lists) > 1:
+        raise LibertyError(f"library {name}: waveform sets use {len(fraction_lists)} lists of fractions")
+    fractions = list(fraction_lists.pop()) if fraction_lists else None
+    if fractions is not None and ecsm_template(fractions) in templates:
+        raise LibertyError(f"library {name}: template name {ecsm_template(fractions)} is reserved")
+
     lines = _header_lines(name, header, comments)
-    lines += _templates_lines(templates, header)
+    lines += _templates_lines(templates, header, fractions)
     for model in cells:
         lines += _cell_lines(model)
     lines.append("}")

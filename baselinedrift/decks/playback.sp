@@ -1,0 +1,20 @@
+* baselinedrift playback ${cell} ${corner} ${edge}
+.include "${model_card}"
+${includes}
+.temp ${temperature}
+.option noinit klu rshunt=1e12
+.param vdd=${vdd} slew=1e-11 t1=1e-11 cextra=1e-15 creceiver=${creceiver}
+.param ${levels}
+.param ${times}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+* reference: the driver cell on the shipped driver waveform, loaded by the receiver and a capacitor
+${sources}
+X1 ${nodes} ${cell}
+${reference_receiver}
+CX ${output} 0 {cextra}
+CR1 ref_out 0 {creceiver}
+* playback: the interpolated ECSM waveform of the ${edge} output drives the same receiver and load
+${playback_source}
+${playback_receiver}
+CR2 play_out 0 {creceiver}
