@@ -156,6 +156,22 @@ def capacitance_report(arguments) -> int:
     return 0
 
 
+def ecsm_report(arguments) -> int:
+    if not arguments.part or len(arguments.command) != len(arguments.part) + len(arguments.probe) \
+            or len(arguments.run_commit) not in (0, len(arguments.part)):
+        raise configs.ConfigError("give one --command for each --part and --probe, parts first, and one "
+                                  "--run-commit or none for each --part")
+    commits = arguments.run_commit or [None] * len(arguments.part)
+    commands = iter(arguments.command)
+    parts = [(label, playback.load_results(configs.load(path)), next(commands), run_commit)
+             for (label, path), run_commit in zip(labelled(arguments.part, "--part"), commits)]
+    probes = [(label, report.read_json(path, "playback probe results"), next(commands))
+              for label, path in labelled(arguments.probe, "--probe")]
+    Path(arguments.out).write_text(report.ecsm_report(parts, probes))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def write_netlists(arguments) -> int:
     config = configs.load(arguments.config)
     written = flow.write_netlists(config, kits.Kit.from_environment())
@@ -287,6 +303,15 @@ def main(argv=None) -> int:
     command.add_argument("--sweep", action="append", default=[], help="LABEL=PATH of scripts/capacitance_slew.py's JSON")
     command.add_argument("--out", default="reports/capacitance.md")
     command.set_defaults(run=capacitance_report)
+
+    command = commands.add_parser("ecsm-report", help="write the ECSM playback report of finished runs")
+    command.add_argument("--part", action="append", default=[], help="LABEL=CONFIG of one run's section")
+    command.add_argument("--probe", action="append", default=[],
+                         help="LABEL=PATH of a probe's results, as scripts/playback_first_cell.py writes them")
+    command.add_argument("--command", action="append", default=[], help="the command of each part's and probe's run")
+    command.add_argument("--run-commit", action="append", default=[], help="the commit of each part's run")
+    command.add_argument("--out", default="reports/ecsm.md")
+    command.set_defaults(run=ecsm_report)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")
     command.add_argument("--config", default="config/default.toml")

@@ -333,8 +333,8 @@ def file_arcs(path: Path, cell: str) -> dict[tuple, liberty.Arc]:
     return found
 
 
-def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str) -> tuple[list[float], list[Case]]:
-    """The fractions and the two cases of one arc and edge, from the ECSM file."""
+def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, where=points) -> tuple[list[float], list[Case]]:
+    """The fractions and the cases of one arc and edge, from the ECSM file, at the points that `where` picks."""
     group = written.get((arc.related_pin, arc.timing_sense, arc.when))
     if group is None:
         raise PlaybackError(f"{item.key}: the ECSM file has no timing group {arc.label()}")
@@ -344,7 +344,7 @@ def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str) -> tuple[list
         raise PlaybackError(f"{item.key} {arc.label()}: {kind} has no ECSM waveform set")
     table = group.tables[kind]
     found = []
-    for name, slew, load in points(table.index_1, table.index_2):
+    for name, slew, load in where(table.index_1, table.index_2):
         state = arc.states[0]
         if len(arc.states) > 1:
             state = ecsm.slowest([(state, state_delay(item, written, state, edge, slew, load))
@@ -365,7 +365,7 @@ def state_delay(item, written, state: State, edge: str, slew: float, load: float
     return tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
 
 
-def jobs(config, plans) -> list[tuple[object, object, str, PlaybackJob]]:
+def jobs(config, plans, where=points) -> list[tuple[object, object, str, PlaybackJob]]:
     """(plan, arc, edge, job) for every arc and edge of every cell that passed its checks."""
     receivers = {}
     for item in plans:
@@ -386,7 +386,7 @@ def jobs(config, plans) -> list[tuple[object, object, str, PlaybackJob]]:
         by_group = file_arcs(characterise.ecsm_path(config, corner, flavour, item.cell), item.cell)
         for position, arc in enumerate(item.arcs):
             for edge in EDGES:
-                fractions, chosen = cases(item, arc, by_group, edge)
+                fractions, chosen = cases(item, arc, by_group, edge, where)
                 job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}", item.setting, item.cell, item.netlist,
                                   item.ports.order, item.ports.inputs, arc.output, edge, fractions, load, chosen)
                 found.append((item, arc, edge, job))
@@ -435,11 +435,11 @@ def judge(item, arc, edge, job, values) -> dict:
             "passed": all(row["passed"] for row in rows)}
 
 
-def run(config, kit: kits.Kit, report=print) -> list[dict]:
+def run(config, kit: kits.Kit, report=print, where=points, write=True) -> list[dict]:
     """Plays back every arc and edge of every written cell, and writes one result file per cell."""
     plans = characterise.plan(config, kit)
     characterise.run_logic(plans, config, characterise.digest(config, plans), lambda line: None)
-    found = jobs(config, plans)
+    found = jobs(config, plans, where)
     results = spice.run_jobs([job for _, _, _, job in found], workers=config.worker_count(),
                              cache_dir=config.cache_dir, digest=digest(config, plans), keep_raw=config.keep_raw,
                              settle_retries=config.settle_retries, report=report)
@@ -450,9 +450,10 @@ def run(config, kit: kits.Kit, report=print) -> list[dict]:
     for key, (item, groups) in by_cell.items():
         summary = {"cell": item.cell, "corner": item.setting.corner, "flavour": item.setting.flavour,
                    "passed": all(group["passed"] for group in groups), "groups": groups}
-        path = result_path(config, item.setting.corner, item.setting.flavour, item.cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(summary, indent=1) + "\n")
+        if write:
+            path = result_path(config, item.setting.corner, item.setting.flavour, item.cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(summary, indent=1) + "\n")
         summaries.append(summary)
     return summaries
 

@@ -232,3 +232,78 @@ def test_chain_against_ngspice_meas(tmp_path):
     values = run(tmp_path, text.replace("CL y 0 0.0f", ""))
     for edge in ("rise", "fall"):
         assert values[f"{edge}_launched"] * 1e12 == pytest.approx(row["ngspice"][f"{edge}_launched"], rel=0.005)
+
+
+def ecsm_times(lib, cell, kind, slew, load):
+    """The written ECSM waveform of the cell's one timing group at an off-grid point, bilinear by hand."""
+    timing = group(group(lib, "cell", cell), "pin", "Y").all("timing")[0]
+    table = timing.all(kind)[0]
+    index_1 = liberty.numbers(table.attribute("index_1"))
+    index_2 = liberty.numbers(table.attribute("index_2"))
+    waves = table.all("ecsm_waveform_set")[0]
+    fractions = liberty.numbers(waves.attribute("index_1"))
+    rows = [liberty.numbers(row) for row in waves.attribute("values")]
+    times = []
+    for position in range(len(fractions)):
+        grid = [[rows[i * len(index_2) + j][position] for j in range(len(index_2))] for i in range(len(index_1))]
+        times.append(bilinear(index_1, index_2, grid, slew, load))
+    return fractions, times
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_playback_against_ngspice_meas(edge, tmp_path):
+    """Both runs of one INVx1 playback point at tt, written here and timed by ngspice's own .meas."""
+    cell = "INVx1_ASAP7_75t_R"
+    results = json.loads((BUILD / "playback" / "tt" / "R" / f"{cell}.json").read_text())
+    found = next(entry for entry in results["groups"] if entry["edge"] == edge)
+    point = next(row for row in found["points"] if row["point"] == "inner")
+    figures = {figure["name"]: figure for figure in point["figures"]}
+    slew, load = point["slew"], point["load"]
+
+    # the reference: the driver on the written driver waveform, input edge opposite to its output's
+    lib = library()
+    receiver = group(group(lib, "cell", cell), "pin", "A")
+    receiver_capacitance = float(receiver.attribute(f"{edge}_capacitance"))
+    receiver_load = liberty.numbers(group(lib, "lu_table_template", f"delay_{cell}").attribute("index_2"))[0]
+    driven = "fall" if edge == "rise" else "rise"
+    pairs = waveform(lib, slew)
+    start = 20.0
+    zero = start + next(a + (0.5 - p) / (q - p) * (b - a) for (a, p), (b, q) in zip(pairs, pairs[1:]) if p <= 0.5 < q)
+
+    # the playback: the ECSM waveform from the written file, run on at its end slopes to the rails
+    fractions, times = ecsm_times(library_ecsm(), cell, f"{edge}_transition", slew, load)
+    head = times[0] - fractions[0] * (times[1] - times[0]) / (fractions[1] - fractions[0])
+    tail = times[-1] + (1 - fractions[-1]) * (times[-1] - times[-2]) / (fractions[-1] - fractions[-2])
+    played = [(head, 0.0)] + list(zip(times, fractions)) + [(tail, 1.0)]
+    source = pwl("P", "play_in", edge, zero, played)
+
+    lines = [pwl("A", "a", driven, start, pairs),
+             f"XR1 vss vdd y ref_out {cell}", f"CR1 ref_out 0 {receiver_load}f",
+             source, f"XR2 vss vdd play_in play_out {cell}", f"CR2 play_out 0 {receiver_load}f"]
+    other = "fall" if edge == "rise" else "rise"
+    half = VDD / 2
+    measures = "\n".join([
+        f"meas tran reference_delay trig v(y) val={half} {edge}=1 targ v(ref_out) val={half} {other}=1",
+        f"meas tran reference_arrival trig v(a) val={half} {driven}=1 targ v(ref_out) val={half} {other}=1",
+        f"meas tran playback_delay trig v(play_in) val={half} {edge}=1 targ v(play_out) val={half} {other}=1",
+        f"meas tran playback_arrival trig v(a) val={half} {driven}=1 targ v(play_out) val={half} {other}=1",
+    ])
+    netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
+    values = run(tmp_path, DECK.format(title=f"playback {cell} {edge}", card=KIT / "models/ngspice/7nm_TT.pm",
+                                       netlist=netlist, vdd=VDD, sources="\n".join(lines), nodes="vss vdd a y",
+                                       cell=cell, load=load - receiver_capacitance, stop=600, measures=measures))
+    for run_name in ("reference", "playback"):
+        for name in ("delay", "arrival"):
+            ours = figures[name][f"{run_name}_ps"]
+            assert values[f"{run_name}_{name}"] * 1e12 == pytest.approx(ours, rel=0.005, abs=0.1), (run_name, name)
+
+
+def library_ecsm(corner="tt"):
+    return liberty.read(BUILD / "ecsm" / corner / f"baselinedrift_R_{corner}_ecsm.lib")
+
+
+def test_playback_figures_tell_the_edges_apart():
+    results = json.loads((BUILD / "playback" / "tt" / "R" / "INVx1_ASAP7_75t_R.json").read_text())
+    arrivals = {entry["edge"]: next(figure["reference_ps"] for figure in entry["points"][0]["figures"]
+                                    if figure["name"] == "arrival") for entry in results["groups"]}
+    assert abs(arrivals["rise"] - arrivals["fall"]) > 0.02 * arrivals["fall"]

@@ -152,3 +152,10 @@ def test_capacitance_decks_have_their_own_definition():
     assert characterise.digest(config, [], "capacitance") != arcs_key
     with pytest.raises(characterise.CharacteriseError, match="no measurement definition for 'nokind'"):
         characterise.digest(config, [], "nokind")
+
+
+@pytest.mark.parametrize("formats", [(), ("nldm",), ("liberty", "verilog")])
+def test_unknown_format_is_refused(formats):
+    config = configs.parse({"library": {"cells": ["INVx1"], "flavours": ["R"], "corners": ["tt"]}}, "case")
+    with pytest.raises(characterise.CharacteriseError, match="each must be one of liberty, ecsm"):
+        characterise.run(config, None, formats=formats)

@@ -133,3 +133,28 @@ def test_capacitance_ratio_extremes_in_both_orders(order):
 def test_capacitance_ratio_extremes_need_rows():
     with pytest.raises(report.ReportError, match="no capacitance rows"):
         report.ratio_extremes([], "kit")
+
+
+# playback report
+
+def played(cell, corner, edge, errors):
+    figures = [{"name": "arrival", "reference_ps": 40.0, "playback_ps": 40.0 + error, "error_ps": error,
+                "error_pct": error / 0.4, "allowed_ps": 2.0, "passed": abs(error) <= 2.0} for error in errors]
+    return {"cell": cell, "corner": corner, "flavour": "R",
+            "groups": [{"arc": "A->Y negative_unate default", "edge": edge, "passed": True,
+                        "points": [{"point": "inner", "figures": figures}]}]}
+
+
+def test_worst_playback_figure_in_both_orders():
+    for errors in ([0.5, -1.5], [-1.5, 0.5]):
+        figure, where = report.playback_worst([played("INVx1_ASAP7_75t_R", "tt", "rise", errors)], "tt", "INVx1",
+                                              "rise", "arrival")
+        assert figure["error_ps"] == -1.5
+        assert where == "R A->Y negative_unate default, inner"
+
+
+def test_worst_playback_figure_without_results_fails():
+    with pytest.raises(report.ReportError, match="no playback arrival of INVx1 fall at tt"):
+        report.playback_worst([played("INVx1_ASAP7_75t_R", "tt", "rise", [0.5])], "tt", "INVx1", "fall", "arrival")
+    with pytest.raises(report.ReportError, match="no playback results"):
+        report.ecsm_section("CI sample", [], "The run")

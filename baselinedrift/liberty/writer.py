@@ -224,7 +224,9 @@ def _cell_lines(model: CellModel) -> list[str]:
         for kind, waveforms in arc.waveforms.items():
             if kind not in _TRANSITIONS:
                 raise LibertyError(f"cell {model.name} arc {arc.related_pin}->{arc.output}: waveforms in {kind}")
-            WaveformSet(waveforms.fractions, waveforms.values)
+            # judged as written, because seven digits can make two rising times equal
+            WaveformSet([float(_number(value)) for value in waveforms.fractions],
+                        [[float(_number(value)) for value in row] for row in waveforms.values])
             points = len(model.index_1) * len(model.index_2)
             if len(waveforms.values) != points:
                 raise LibertyError(f"cell {model.name} arc {arc.related_pin}->{arc.output}: {kind} waveform set "

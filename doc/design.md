@@ -15,6 +15,7 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | arc-check | `arc.sp` | one state at the geometric centre of every grid cell |
 | capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point with a rising and one with a falling input, each stopping before the second edge |
 | chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
+| playback | `playback.sp` | one timing group and output edge at its two off-grid points, the real driver and the played waveform side by side (`playback.py`) |
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
@@ -46,13 +47,29 @@ Input capacitance is the charge the source delivers between the input's lower an
 
 `chain.py` checks what the pin capacitance does to a path. OpenSTA times seven INVx1 stages on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. Each launching edge's chain delay must agree within 10%.
 
+## ECSM files
+
+The ECSM file of a cell holds the NLDM cell and, in each `rise_transition` and `fall_transition` group, an `ecsm_waveform_set (ecsm_template_13)` whose `index_1` lists the 13 fractions and whose values hold one row of crossing times per grid point, slew outer and load inner, in ps from the input's 50% crossing. The Liberty writer writes it from the same model as the NLDM file, and the header gains a one-variable `lu_table_template (ecsm_template_13)` of `normalized_voltage`. A default arc takes at each grid point the waveform of the state with the largest delay of that output edge there, which is the state its pointwise-maximum table took (`ecsm.arc_waveforms`). The times must rise with the fraction. The writer checks that on the numbers as they are written, with seven digits, and the reader checks it again together with the count of fractions that the template name gives, their order, and one row for each point of the table.
+
+Each time is the first crossing of its fraction after the input leaves its rail, so the times of a waveform always rise. At the smallest slews the XOR2xp5 output first moves a few percent in the direction of its edge, is then kicked past its rail the other way and only then switches. Its 2% or 98% time therefore comes up to 14 ps ahead of its 5% or 95% time (XOR2xp5_ASAP7_75t_R pin A with B low at tt, slew 5 ps: -0.16 ps and 13.74 ps). We write that first crossing as measured. The kick never reaches 10% of the swing, which is what a receiver responds to, and an ECSM table holds one time per fraction and cannot describe a waveform that turns back.
+
+`make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed (`ecsm.leave_out`). The group keeps its NLDM tables.
+
+## Playback
+
+For each timing group and output edge, `playback.py` takes two off-grid points, the geometric centres of the grid cell below the middle node and of the last grid cell, and interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the two circuits in one transient instead, because they share nothing but the ideal supply, which halves the points and gives both the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
+
+Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`).
+
+Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound.
+
 ## Ageing
 
 An aged library corner is named after its process corner and stress time (`tt_a10y`). Its netlists are the fresh ones with every pMOS instance moved onto a copy of its kit card, named with the same suffix (`pmos_rvt_a10y`), whose `phig` is lowered by the shift. The copies are written into the netlist file itself, so the characteriser and sign-off simulate the same circuit with nothing else to include. nMOS cards are never copied. Everything else about an aged corner is the fresh corner's: the header, the grids, the reference arcs that size the windows, and the thresholds. Its Liberty adds a `comment` with the shift and the stress time.
 
 The shift proof (`proof.py`) runs on the built netlists, not on the card writer, so it sees what was simulated. It fails an nMOS on anything but a kit card, a pMOS of a fresh netlist on a shifted card, and a pMOS of an aged netlist on anything but a shifted card defined in the same file. Then every card that the netlists name is swept against the kit card of the same device and flavour, with a single fin, from 0 to the supply plus the largest shift of the configuration, at |Vds| equal to the supply and at 50 mV. The drain is held at ground and the source moved instead, because with the drain near the supply ngspice resolves the BSIM-CMG current only to about 1e-13 A, which is several percent of the off current. The offset at 13 currents must equal the shift within 0.2 mV or 1% for a pMOS card and be within 0.2 mV of zero for an nMOS card. Each corner's offsets go to `build/proof/<corner>.txt`.
 
-Three planted faults in `tests/faults/` are listed in `signoff/baselinedrift.toml`. Each rebuilds only the netlists and must make the proof fail with a given message.
+The first three planted faults in `tests/faults/` listed in `signoff/baselinedrift.toml` rebuild only the netlists and must make the proof fail with a given message. The fourth is that of the ECSM files, above.
 
 | fault | what the patch does | the proof says |
 |---|---|---|
