@@ -169,6 +169,11 @@ def ecsm_report(arguments) -> int:
               for label, path in labelled(arguments.probe, "--probe")]
     Path(arguments.out).write_text(report.ecsm_report(parts, probes))
     print(f"wrote {arguments.out}")
+    if arguments.samples:
+        # from the last part, the whole library's run
+        config = configs.load(labelled(arguments.part, "--part")[-1][1])
+        written = report.samples(config, ["INVx1"], "R", Path(arguments.samples), commits[-1], "ecsm", "ecsm-report")
+        print(f"wrote {len(written)} ECSM samples")
     return 0
 
 
@@ -311,6 +316,7 @@ def main(argv=None) -> int:
     command.add_argument("--command", action="append", default=[], help="the command of each part's and probe's run")
     command.add_argument("--run-commit", action="append", default=[], help="the commit of each part's run")
     command.add_argument("--out", default="reports/ecsm.md")
+    command.add_argument("--samples", help="also write a small ECSM library per corner of the last part here")
     command.set_defaults(run=ecsm_report)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")

@@ -289,19 +289,23 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
     return "\n".join(lines)
 
 
-def samples(config: Config, cells: list[str], flavour: str, folder: Path, run_commit: str | None = None) -> list[Path]:
-    """A small merged library per corner, from the per-cell files of the run."""
+def samples(config: Config, cells: list[str], flavour: str, folder: Path, run_commit: str | None = None,
+            kind: str = "cells", generator: str = "library-reports") -> list[Path]:
+    """A small merged library per corner, from the per-cell NLDM files of the run, or its ECSM files."""
+    if kind not in ("cells", "ecsm"):
+        raise ReportError(f"no per-cell files of kind {kind!r}")
+    suffix = "_ecsm" if kind == "ecsm" else ""
     written = []
     for corner in config.corners:
-        paths = [config.build_dir / "cells" / corner / flavour / f"{kits.full_name(base, flavour)}.lib"
+        paths = [config.build_dir / kind / corner / flavour / f"{kits.full_name(base, flavour)}.lib"
                  for base in cells]
         missing = [str(path) for path in paths if not path.is_file()]
         if missing:
             raise ReportError(f"cannot sample {corner}: {', '.join(missing)} not written")
-        out = folder / f"baselinedrift_{flavour}_{corner}.lib"
-        liberty.merge(paths, out, f"baselinedrift_{flavour}_{corner}")
+        out = folder / f"baselinedrift_{flavour}_{corner}{suffix}.lib"
+        liberty.merge(paths, out, f"baselinedrift_{flavour}_{corner}{suffix}")
         note = (f"/* Sample of the library written by make library ({run_commit or 'commit ' + commit()}); "
-                f"merged by python3 -m baselinedrift.cli library-reports at commit {commit()} from "
+                f"merged by python3 -m baselinedrift.cli {generator} at commit {commit()} from "
                 f"{', '.join(cells)}. */\n")
         out.write_text(note + out.read_text())
         written.append(out)
