@@ -90,7 +90,7 @@ map: sample
 	$(foreach lib,$(SAMPLE_LIBS),$(PYTHON) -m baselinedrift.cli map --lib $(lib) --work $(SAMPLE_BUILD)/map &&) true
 
 sample-tests: sample
-	$(PYTHON) -m pytest -q sample_tests
+	$(PYTHON) -m pytest -q -rx sample_tests
 
 signoff: sample
 	signoff run signoff/baselinedrift.toml

@@ -81,6 +81,21 @@ def points(index_1, index_2) -> list[tuple[str, float, float]]:
     return chosen
 
 
+def first_cell(least_load: float):
+    """A point picker for probes: the centre of the first grid cell.
+
+    Where the first load interval centres below `least_load` (fF), which must exceed the receiver's own
+    input capacitance, the first load interval above it is taken instead.
+    """
+    def where(index_1, index_2):
+        loads = [math.sqrt(low * high) for low, high in zip(index_2, index_2[1:])]
+        load = next((load for load in loads if load >= least_load), None)
+        if load is None:
+            raise PlaybackError(f"no load interval of {list(index_2)} centres above {least_load:g} fF")
+        return [("first", math.sqrt(index_1[0] * index_1[1]), load)]
+    return where
+
+
 def shape_time(shape: arcs.Shape, share: float) -> float:
     """The time, in units of the slew, at which the rising driver waveform reaches `share` of the supply."""
     if not 0.0 < share < 1.0:

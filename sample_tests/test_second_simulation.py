@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import liberty
+from baselinedrift import config as configs, kit as kits, liberty, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sample"
@@ -307,3 +307,20 @@ def test_playback_figures_tell_the_edges_apart():
     arrivals = {entry["edge"]: next(figure["reference_ps"] for figure in entry["points"][0]["figures"]
                                     if figure["name"] == "arrival") for entry in results["groups"]}
     assert abs(arrivals["rise"] - arrivals["fall"]) > 0.02 * arrivals["fall"]
+
+
+MISS = ("a miss found by the first-cell probe (scripts/playback_first_cell.py at 207fac9 on the CI sample built at "
+        "dcdc172): at the centre of the first grid cell the playback arrival of NOR3x1_ASAP7_75t_R pin C rising at "
+        "ss_a10y is 2.51 ps (6.0%) early against a bound of 2.09 ps; the two points that playback gates lie within it")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)
+def test_playback_of_nor3_pin_c_at_the_first_grid_cell(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = configs.load("config/sample.toml")
+    config.cells, config.corners = ["NOR3x1", "INVx1"], ["ss_a10y"]
+    summaries = playback.run(config, kits.Kit.from_environment(), lambda line: None, playback.first_cell(0.7), False)
+    key = "ss_a10y/R/NOR3x1_ASAP7_75t_R/C->Y/negative_unate/default/rise"
+    found = [group for summary in summaries for group in summary["groups"] if group["key"] == key]
+    assert len(found) == 1
+    assert found[0]["passed"], playback.group_line(found[0])

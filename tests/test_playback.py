@@ -316,3 +316,13 @@ def test_cell_left_out_by_its_checks_is_not_played(tmp_path):
     (tmp_path / "checks" / "tt" / "R" / "INVx1_ASAP7_75t_R.json").unlink()
     with pytest.raises(playback.PlaybackError, match="no check results"):
         playback.written(config, item)
+
+
+def test_first_cell_probe_point():
+    where = playback.first_cell(0.7)
+    assert where([5, 10, 20], [0.72, 1.44, 2.88]) == [("first", pytest.approx(math.sqrt(50)),
+                                                        pytest.approx(math.sqrt(0.72 * 1.44)))]
+    # a first load interval centred at 0.5 fF is passed over for the next
+    assert where([5, 10], [0.25, 1.0, 4.0])[0][2] == pytest.approx(2.0)
+    with pytest.raises(playback.PlaybackError, match="no load interval"):
+        where([5, 10], [0.1, 0.2, 0.4])
