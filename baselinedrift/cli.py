@@ -167,7 +167,7 @@ def ecsm_report(arguments) -> int:
              for (label, path), run_commit in zip(labelled(arguments.part, "--part"), commits)]
     probes = [(label, report.read_json(path, "playback probe results"), next(commands))
               for label, path in labelled(arguments.probe, "--probe")]
-    Path(arguments.out).write_text(report.ecsm_report(parts, probes))
+    Path(arguments.out).write_text(report.ecsm_report(parts, probes, arguments.note))
     print(f"wrote {arguments.out}")
     if arguments.samples:
         # from the last part, the whole library's run
@@ -317,6 +317,7 @@ def main(argv=None) -> int:
     command.add_argument("--run-commit", action="append", default=[], help="the commit of each part's run")
     command.add_argument("--out", default="reports/ecsm.md")
     command.add_argument("--samples", help="also write a small ECSM library per corner of the last part here")
+    command.add_argument("--note", default="", help="a paragraph on the runs and what they found")
     command.set_defaults(run=ecsm_report)
 
     command = commands.add_parser("netlists", help="write the per-corner netlists only")

@@ -561,7 +561,8 @@ def playback_worst(summaries: list[dict], corner: str, base: str, edge: str, nam
     return chosen
 
 
-def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], probes: list[tuple[str, list[dict], str]] = ()) -> str:
+def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], probes: list[tuple[str, list[dict], str]] = (),
+                note: str = "") -> str:
     """The worst playback figures of each run, by corner, cell kind and output edge.
 
     `parts` holds (label, results, command, commit) of each gated run, `probes` (label, results, command) of runs
@@ -578,6 +579,8 @@ def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], probes: li
              "(driver input to receiver output) of the two must agree within 5% or 2 ps, whichever is larger.", "",
              "Each entry is the worst error of its kind, playback against the real driver, over the flavours, "
              "groups and points of the cell kind, with its bound and where it was found.", ""]
+    if note:
+        lines += [note, ""]
     for label, summaries, command, run_commit in parts:
         lines += ecsm_section(label, summaries, f"The run `{command}`" + (f" at {run_commit}" if run_commit else ""))
     for label, summaries, command in probes:
