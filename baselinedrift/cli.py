@@ -163,15 +163,24 @@ def ecsm_report(arguments) -> int:
                                   "--run-commit or none for each --part")
     commits = arguments.run_commit or [None] * len(arguments.part)
     commands = iter(arguments.command)
-    parts = [(label, playback.load_results(configs.load(path)), next(commands), run_commit)
-             for (label, path), run_commit in zip(labelled(arguments.part, "--part"), commits)]
+    corners = {label: str(value) for label, value in labelled(arguments.part_corners, "--part-corners")}
+    parts = []
+    for (label, path), run_commit in zip(labelled(arguments.part, "--part"), commits):
+        config = configs.load(path)
+        select_corners(config, corners.pop(label, None))
+        parts.append((label, playback.load_results(config), next(commands), run_commit))
+    if corners:
+        raise configs.ConfigError(f"--part-corners names {', '.join(corners)}, which is no --part")
     probes = [(label, report.read_json(path, "playback probe results"), next(commands))
               for label, path in labelled(arguments.probe, "--probe")]
     Path(arguments.out).write_text(report.ecsm_report(parts, probes, arguments.note))
     print(f"wrote {arguments.out}")
     if arguments.samples:
         # from the last part, the whole library's run
-        config = configs.load(labelled(arguments.part, "--part")[-1][1])
+        label, path = labelled(arguments.part, "--part")[-1]
+        config = configs.load(path)
+        chosen = dict(labelled(arguments.part_corners, "--part-corners")).get(label)
+        select_corners(config, str(chosen) if chosen else None)
         written = report.samples(config, ["INVx1"], "R", Path(arguments.samples), commits[-1], "ecsm", "ecsm-report")
         print(f"wrote {len(written)} ECSM samples")
     return 0
@@ -311,6 +320,8 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("ecsm-report", help="write the ECSM playback report of finished runs")
     command.add_argument("--part", action="append", default=[], help="LABEL=CONFIG of one run's section")
+    command.add_argument("--part-corners", action="append", default=[],
+                         help="LABEL=CORNERS, the comma-separated corners of a part's run (default: its configuration's)")
     command.add_argument("--probe", action="append", default=[],
                          help="LABEL=PATH of a probe's results, as scripts/playback_first_cell.py writes them")
     command.add_argument("--command", action="append", default=[], help="the command of each part's and probe's run")
