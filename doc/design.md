@@ -59,7 +59,7 @@ Each time is the first crossing of its fraction after the input leaves its rail,
 
 For each timing group and output edge, `playback.py` takes two off-grid points, the geometric centres of the grid cell below the middle node and of the last grid cell, and interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the two circuits in one transient instead, because they share nothing but the ideal supply, which halves the points and gives both the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
 
-Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`).
+Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`). `scripts/playback_first_cell.py` plays back at the centre of the first grid cell instead, where the receiver is about half of the load. It gates nothing, and on the CI sample it found one figure past the bound, the same pin at ss_a10y (2.51 ps early against 2.09 ps), which stays in `sample_tests/` as an expected failure.
 
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound.
 
