@@ -429,6 +429,20 @@ def logic_report(item) -> str:
     return "\n".join(lines) + "\n"
 
 
+def passed_checks(config: Config, corner: str, flavour: str, cell: str) -> bool:
+    """Whether a cell passed its check points, so that its NLDM and ECSM files were written."""
+    summary_path = config.build_dir / "checks" / corner / flavour / f"{cell}.json"
+    try:
+        passed = json.loads(summary_path.read_text())["passed"]
+    except OSError:
+        raise CharacteriseError(f"{summary_path}: no check results for {cell} at {corner}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{summary_path}: garbled check results ({error})") from None
+    if passed is not True and passed is not False:
+        raise CharacteriseError(f"{summary_path}: 'passed' is {passed!r}, not true or false")
+    return passed
+
+
 def written_cells(config: Config, corner: str, flavour: str) -> list[Path]:
     """The per-cell libraries of the configured cells that passed, sorted by name.
 
@@ -437,16 +451,8 @@ def written_cells(config: Config, corner: str, flavour: str) -> list[Path]:
     paths = []
     for base in config.cells:
         cell = kits.full_name(base, flavour)
-        summary_path = config.build_dir / "checks" / corner / flavour / f"{cell}.json"
         lib_path = config.build_dir / "cells" / corner / flavour / f"{cell}.lib"
-        try:
-            passed = json.loads(summary_path.read_text())["passed"]
-        except OSError:
-            raise CharacteriseError(f"{summary_path}: no check results for {cell} at {corner}") from None
-        except (ValueError, KeyError, TypeError) as error:
-            raise CharacteriseError(f"{summary_path}: garbled check results ({error})") from None
-        if passed is not True and passed is not False:
-            raise CharacteriseError(f"{summary_path}: 'passed' is {passed!r}, not true or false")
+        passed = passed_checks(config, corner, flavour, cell)
         if passed and not lib_path.is_file():
             raise CharacteriseError(f"{cell} at {corner} passed its checks but {lib_path} is missing")
         if passed:

@@ -31,11 +31,15 @@ def characterise(arguments) -> int:
     return 0
 
 
+def listed(config, corner: str, flavour: str):
+    """The configuration, which must list the corner and the flavour."""
+    if corner not in config.corners or flavour not in config.flavours:
+        raise configs.ConfigError(f"{config.source} does not list corner {corner} with flavour {flavour}")
+    return config
+
+
 def merge(arguments) -> int:
-    config = configs.load(arguments.config)
-    if arguments.corner not in config.corners or arguments.flavour not in config.flavours:
-        raise configs.ConfigError(f"{config.source} does not list corner {arguments.corner} "
-                                  f"with flavour {arguments.flavour}")
+    config = listed(configs.load(arguments.config), arguments.corner, arguments.flavour)
     paths = flow.written_cells(config, arguments.corner, arguments.flavour)
     if not paths:
         print("merge: no configured cell passed its checks", file=sys.stderr)
@@ -49,10 +53,7 @@ def merge(arguments) -> int:
 
 def merge_ecsm(arguments) -> int:
     """The ECSM files of the cells that passed, without the waveform sets of groups that missed playback."""
-    config = configs.load(arguments.config)
-    if arguments.corner not in config.corners or arguments.flavour not in config.flavours:
-        raise configs.ConfigError(f"{config.source} does not list corner {arguments.corner} "
-                                  f"with flavour {arguments.flavour}")
+    config = listed(configs.load(arguments.config), arguments.corner, arguments.flavour)
     cells = flow.written_cells(config, arguments.corner, arguments.flavour)
     if not cells:
         print("merge-ecsm: no configured cell passed its checks", file=sys.stderr)

@@ -390,7 +390,7 @@ def jobs(config, plans, where=points) -> list[tuple[object, object, str, Playbac
     loads = {}
     for item in plans:
         corner, flavour = item.setting.corner, item.setting.flavour
-        if not written(config, item):
+        if not characterise.passed_checks(config, corner, flavour, item.cell):
             continue
         if (corner, flavour) not in receivers:
             raise PlaybackError(f"playback needs {RECEIVER} of flavour {flavour} at {corner} as its receiver, "
@@ -406,20 +406,6 @@ def jobs(config, plans, where=points) -> list[tuple[object, object, str, Playbac
                                   item.ports.order, item.ports.inputs, arc.output, edge, fractions, load, chosen)
                 found.append((item, arc, edge, job))
     return found
-
-
-def written(config, item) -> bool:
-    """Whether the cell passed its check points, so that its NLDM and ECSM files were written."""
-    path = config.build_dir / "checks" / item.setting.corner / item.setting.flavour / f"{item.cell}.json"
-    try:
-        passed = json.loads(path.read_text())["passed"]
-    except OSError:
-        raise PlaybackError(f"{path}: no check results for {item.key}") from None
-    except (ValueError, KeyError, TypeError) as error:
-        raise PlaybackError(f"{path}: garbled check results ({error})") from None
-    if passed is not True and passed is not False:
-        raise PlaybackError(f"{path}: 'passed' is {passed!r}")
-    return passed
 
 
 def digest(config, plans) -> str:
@@ -524,20 +510,11 @@ def verdict(summaries: list[dict], pending: dict[str, str], report=print) -> boo
 
 def load_results(config) -> list[dict]:
     """The result files of every configured corner, flavour and written cell; a missing one fails."""
-    plans_needed = []
-    for corner in config.corners:
-        for flavour in config.flavours:
-            for base in config.cells:
-                cell = kits.full_name(base, flavour)
-                checks = config.build_dir / "checks" / corner / flavour / f"{cell}.json"
-                plans_needed.append((corner, flavour, cell, checks))
+    cells = [(corner, flavour, kits.full_name(base, flavour)) for corner in config.corners
+             for flavour in config.flavours for base in config.cells]
     summaries = []
-    for corner, flavour, cell, checks in plans_needed:
-        try:
-            passed = json.loads(checks.read_text())["passed"]
-        except (OSError, ValueError, KeyError, TypeError):
-            raise PlaybackError(f"{checks}: no readable check results for {cell} at {corner}") from None
-        if not passed:
+    for corner, flavour, cell in cells:
+        if not characterise.passed_checks(config, corner, flavour, cell):
             continue
         path = result_path(config, corner, flavour, cell)
         try:

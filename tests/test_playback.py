@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from baselinedrift import arcs, config as configs, measure, playback
+from baselinedrift import arcs, characterise, config as configs, measure, playback
 from baselinedrift.logic import Arc, State
 from baselinedrift.netlist import Ports
 
@@ -295,7 +295,7 @@ def test_merge_without_readable_results_fails(tmp_path, results, message):
 
 def test_missing_check_results_fail(tmp_path):
     config = configs.Config(source="test", cells=["INVx1"], flavours=["R"], corners=["tt"], build_dir=tmp_path)
-    with pytest.raises(playback.PlaybackError, match="no readable check results"):
+    with pytest.raises(characterise.CharacteriseError, match="no check results"):
         playback.load_results(config)
 
 
@@ -309,13 +309,13 @@ def test_cell_left_out_by_its_checks_is_not_played(tmp_path):
     item.setting = type("Setting", (), {"corner": "tt", "flavour": "R"})()
     item.cell, item.key = "INVx1_ASAP7_75t_R", "tt/R/INVx1_ASAP7_75t_R"
     config = build(tmp_path, passed=False)
-    assert playback.written(config, item) is False
+    assert characterise.passed_checks(config, "tt", "R", item.cell) is False
     (tmp_path / "checks" / "tt" / "R" / "INVx1_ASAP7_75t_R.json").write_text(json.dumps({"passed": "yes"}))
-    with pytest.raises(playback.PlaybackError, match="'passed' is 'yes'"):
-        playback.written(config, item)
+    with pytest.raises(characterise.CharacteriseError, match="'passed' is 'yes'"):
+        playback.load_results(config)
     (tmp_path / "checks" / "tt" / "R" / "INVx1_ASAP7_75t_R.json").unlink()
-    with pytest.raises(playback.PlaybackError, match="no check results"):
-        playback.written(config, item)
+    with pytest.raises(characterise.CharacteriseError, match="no check results"):
+        playback.load_results(config)
 
 
 def test_first_cell_probe_point():
