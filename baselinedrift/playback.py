@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import copy
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -382,28 +381,26 @@ def state_delay(item, written, state: State, edge: str, slew: float, load: float
 
 def jobs(config, plans, where=points) -> list[tuple[object, object, str, PlaybackJob]]:
     """(plan, arc, edge, job) for every arc and edge of every cell that passed its checks."""
+    receiver_plans = {(item.setting.corner, item.setting.flavour): item for item in plans
+                      if item.cell == kits.full_name(RECEIVER, item.setting.flavour)}
     receivers = {}
-    for item in plans:
-        if item.cell == kits.full_name(RECEIVER, item.setting.flavour):
-            receivers[(item.setting.corner, item.setting.flavour)] = item
     found = []
-    loads = {}
     for item in plans:
         corner, flavour = item.setting.corner, item.setting.flavour
         if not characterise.passed_checks(config, corner, flavour, item.cell):
             continue
-        if (corner, flavour) not in receivers:
+        if (corner, flavour) not in receiver_plans:
             raise PlaybackError(f"playback needs {RECEIVER} of flavour {flavour} at {corner} as its receiver, "
                                 "and it is not configured")
-        if (corner, flavour) not in loads:
-            loads[(corner, flavour)] = receiver(config, receivers[(corner, flavour)])
-        load = loads[(corner, flavour)]
+        if (corner, flavour) not in receivers:
+            receivers[(corner, flavour)] = receiver(config, receiver_plans[(corner, flavour)])
         by_group = file_arcs(characterise.ecsm_path(config, corner, flavour, item.cell), item.cell)
         for position, arc in enumerate(item.arcs):
             for edge in EDGES:
                 fractions, chosen = cases(item, arc, by_group, edge, where)
                 job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}", item.setting, item.cell, item.netlist,
-                                  item.ports.order, item.ports.inputs, arc.output, edge, fractions, load, chosen)
+                                  item.ports.order, item.ports.inputs, arc.output, edge, fractions,
+                                  receivers[(corner, flavour)], chosen)
                 found.append((item, arc, edge, job))
     return found
 
