@@ -342,13 +342,11 @@ def cell_model(item, grids, caps) -> liberty.CellModel:
 
 def ecsm_model(item, measured, model: liberty.CellModel) -> liberty.CellModel:
     """The NLDM cell with an ECSM waveform set in each transition table of each arc."""
-    by_label = {arc.label(): arc for arc in item.arcs}
     arcs_out = []
     for arc, arc_model in zip(item.arcs, model.arcs):
         if (arc.related_pin, arc.output, arc.when) != (arc_model.related_pin, arc_model.output, arc_model.when):
             raise CharacteriseError(f"{item.cell}: arc models are not in the order of the arcs")
-        waveforms = {ecsm.TRANSITIONS[edge]: ecsm.arc_waveforms(item, measured, by_label[arc.label()], edge,
-                                                                  item.setting.fractions)
+        waveforms = {ecsm.TRANSITIONS[edge]: ecsm.arc_waveforms(item, measured, arc, edge, item.setting.fractions)
                      for edge in ("rise", "fall")}
         arcs_out.append(dataclasses.replace(arc_model, waveforms=waveforms))
     return dataclasses.replace(model, arcs=arcs_out)
