@@ -236,6 +236,14 @@ def run_options(command, config: str, run: str) -> None:
     command.add_argument("--run-commit", help="the commit or commits whose code made the run")
 
 
+def merge_options(command) -> None:
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--flavour", required=True)
+    command.add_argument("--name", required=True)
+    command.add_argument("--out", required=True)
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="baselinedrift")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -248,20 +256,12 @@ def main(argv=None) -> int:
     command.set_defaults(run=characterise)
 
     command = commands.add_parser("merge", help="merge the per-cell libraries of the configured cells that passed")
-    command.add_argument("--config", default="config/default.toml")
-    command.add_argument("--corner", required=True)
-    command.add_argument("--flavour", required=True)
-    command.add_argument("--name", required=True)
-    command.add_argument("--out", required=True)
+    merge_options(command)
     command.set_defaults(run=merge)
 
     command = commands.add_parser("merge-ecsm", help="merge the ECSM files of the cells that passed, leaving out "
                                   "the waveform sets that missed playback")
-    command.add_argument("--config", default="config/default.toml")
-    command.add_argument("--corner", required=True)
-    command.add_argument("--flavour", required=True)
-    command.add_argument("--name", required=True)
-    command.add_argument("--out", required=True)
+    merge_options(command)
     command.set_defaults(run=merge_ecsm)
 
     command = commands.add_parser("playback", help="ECSM playback against the real driver, at two off-grid points "

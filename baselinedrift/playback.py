@@ -505,6 +505,30 @@ def verdict(summaries: list[dict], pending: dict[str, str], report=print) -> boo
     return passed
 
 
+def read_results(config, corner: str, flavour: str, cell: str) -> dict:
+    """One cell's playback results; a missing or garbled file, or a group without its fields, fails."""
+    path = result_path(config, corner, flavour, cell)
+    try:
+        summary = json.loads(path.read_text())
+    except OSError:
+        raise PlaybackError(f"{path}: no playback results for {cell} at {corner}") from None
+    except ValueError as error:
+        raise PlaybackError(f"{path}: garbled playback results ({error})") from None
+    if not isinstance(summary, dict) or not isinstance(summary.get("groups"), list) or not summary["groups"]:
+        raise PlaybackError(f"{path}: playback results hold no timing group")
+    for group in summary["groups"]:
+        if not isinstance(group, dict):
+            raise PlaybackError(f"{path}: a timing group is not a table of fields")
+        for name in ("arc", "related_pin", "timing_sense", "when", "edge", "key", "points", "passed"):
+            if name not in group:
+                raise PlaybackError(f"{path}: a timing group lacks {name!r}")
+        if group["passed"] is not True and group["passed"] is not False:
+            raise PlaybackError(f"{path}: 'passed' is {group['passed']!r}")
+        if group["edge"] not in EDGES:
+            raise PlaybackError(f"{path}: edge {group['edge']!r} is neither rise nor fall")
+    return summary
+
+
 def load_results(config) -> list[dict]:
     """The result files of every configured corner, flavour and written cell; a missing one fails."""
     cells = [(corner, flavour, kits.full_name(base, flavour)) for corner in config.corners
@@ -513,38 +537,12 @@ def load_results(config) -> list[dict]:
     for corner, flavour, cell in cells:
         if not characterise.passed_checks(config, corner, flavour, cell):
             continue
-        path = result_path(config, corner, flavour, cell)
-        try:
-            summary = json.loads(path.read_text())
-        except OSError:
-            raise PlaybackError(f"{path}: no playback results for {cell} at {corner}") from None
-        except ValueError as error:
-            raise PlaybackError(f"{path}: garbled playback results ({error})") from None
-        if not isinstance(summary, dict) or not isinstance(summary.get("groups"), list) or not summary["groups"]:
-            raise PlaybackError(f"{path}: playback results hold no timing group")
-        for group in summary["groups"]:
-            for name in ("arc", "edge", "key", "points", "passed"):
-                if name not in group:
-                    raise PlaybackError(f"{path}: a timing group lacks {name!r}")
+        summary = read_results(config, corner, flavour, cell)
         summaries.append(summary)
     return summaries
 
 
 def missed_groups(config, corner: str, flavour: str, cell: str) -> set[tuple]:
     """(related pin, sense, when, transition table) of each timing group and edge of a cell that missed playback."""
-    path = result_path(config, corner, flavour, cell)
-    try:
-        summary = json.loads(path.read_text())
-        groups = summary["groups"]
-        missed = set()
-        for group in groups:
-            if group["passed"] is True:
-                continue
-            if group["passed"] is not False:
-                raise PlaybackError(f"{path}: 'passed' is {group['passed']!r}")
-            missed.add((group["related_pin"], group["timing_sense"], group["when"], ecsm.TRANSITIONS[group["edge"]]))
-    except OSError:
-        raise PlaybackError(f"{path}: no playback results for {cell} at {corner}, so its ECSM cannot be merged") from None
-    except (ValueError, KeyError, TypeError) as error:
-        raise PlaybackError(f"{path}: garbled playback results ({error})") from None
-    return missed
+    return {(group["related_pin"], group["timing_sense"], group["when"], ecsm.TRANSITIONS[group["edge"]])
+            for group in read_results(config, corner, flavour, cell)["groups"] if not group["passed"]}

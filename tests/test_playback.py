@@ -275,7 +275,10 @@ def test_cell_left_out_by_its_checks_needs_no_results(tmp_path):
     (None, "no playback results"),
     ("{ not json", "garbled"),
     (json.dumps({"groups": []}), "no timing group"),
-    (json.dumps({"groups": [{"arc": "A->Y", "edge": "rise"}]}), "lacks 'key'"),
+    (json.dumps({"groups": [{"arc": "A->Y", "edge": "rise"}]}), "lacks 'related_pin'"),
+    (json.dumps({"groups": [["A->Y", "rise"]]}), "not a table of fields"),
+    (json.dumps({"groups": [dict(group("k", True), edge="up")]}), "neither rise nor fall"),
+    (json.dumps({"groups": [dict(group("k", True), passed=1)]}), "'passed' is 1"),
 ])
 def test_missing_or_garbled_results_fail(tmp_path, results, message):
     with pytest.raises(playback.PlaybackError, match=message):
@@ -283,7 +286,7 @@ def test_missing_or_garbled_results_fail(tmp_path, results, message):
 
 
 @pytest.mark.parametrize("results, message", [
-    (None, "cannot be merged"),
+    (None, "no playback results"),
     ("[1, 2", "garbled"),
     (json.dumps({"groups": [dict(group("k", True), passed="yes")]}), "'passed' is"),
 ])
