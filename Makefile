@@ -3,7 +3,8 @@
 #   make test      unit tests, the CI sample from scratch, our checks, Yosys mapping and signoff
 
 PYTHON ?= python3
-SOURCES := $(wildcard baselinedrift/*.py baselinedrift/decks/*.sp)
+SOURCES := $(wildcard baselinedrift/*.py baselinedrift/liberty/*.py baselinedrift/decks/*.py \
+  baselinedrift/decks/*.sp baselinedrift/decks/*.tcl)
 
 LIBRARY_CONFIG := config/default.toml
 LIBRARY_BUILD := build

@@ -1,5 +1,6 @@
 """Transient jobs for arc tables and check points; the input capacitance job in capacitance.py shares the deck."""
 
+import copy
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -66,7 +67,7 @@ class Setting:
 
 @dataclass
 class Sweep:
-    """One transient point: a state driven at one slew into one load."""
+    """A state driven at one slew into one load: a rising and a falling input point."""
     state: State
     slew: float                 # ps
     load: float                 # fF
@@ -75,6 +76,12 @@ class Sweep:
 
 @dataclass
 class ArcJob(Job):
+    """Each input edge of a sweep is its own point, a transient from the operating point of the state.
+
+    A transient holding both edges would start its second edge while the internal nodes of a series stack
+    still carry the charge of the first, which they lose only by leakage over about 100 ns. NOR3x1_R pin C,
+    output rising at ss_a10y, 7.07 ps and 1.018 fF, gave 22.64 ps that way against 24.65 ps from rest.
+    """
     name: str
     setting: Setting
     cell: str
@@ -83,6 +90,7 @@ class ArcJob(Job):
     inputs: list[str]
     kind: str                   # arc-grid, arc-check or capacitance (capacitance.CapacitanceJob)
     sweeps: dict[int, Sweep] = field(default_factory=dict)
+    directions: dict[int, str] = field(default_factory=dict)    # the input edge of each point
     points: list[Point] = field(default_factory=list)
 
     def __post_init__(self):
@@ -90,22 +98,28 @@ class ArcJob(Job):
         self.init = [f"osdi {self.setting.osdi}", "set num_threads=1"]
 
     def add(self, sweep: Sweep) -> None:
-        index = len(self.points)
-        self.sweeps[index] = sweep
-        self.points.append(self.point(index, sweep))
+        for direction in measure.DIRECTIONS:
+            index = len(self.points)
+            # each edge widens its own window on a retry
+            self.sweeps[index] = copy.copy(sweep)
+            self.directions[index] = direction
+            self.points.append(self.point(index, self.sweeps[index]))
 
     def point(self, index: int, sweep: Sweep, attempt: int = 0) -> Point:
         window = sweep.window * PICO
         t1 = 0.1 * window
-        t2 = t1 + window
-        stop = t2 + window
+        stop = t1 + window
         step = window / self.setting.window_steps
-        params = {"slew": sweep.slew * PICO, "cload": sweep.load * FEMTO, "t1": t1, "t2": t2}
+        params = {"slew": sweep.slew * PICO, "cload": sweep.load * FEMTO, "t1": t1}
         side = dict(sweep.state.side)
         for pin in self.inputs:
-            toggling = pin == sweep.state.pin
-            params[f"base_{pin.lower()}"] = 0.0 if toggling else float(side[pin])
-            params[f"toggle_{pin.lower()}"] = 1.0 if toggling else 0.0
+            name = pin.lower()
+            if pin != sweep.state.pin:
+                params[f"base_{name}"], params[f"toggle_{name}"] = float(side[pin]), 0.0
+            elif self.directions[index] == "rise":
+                params[f"base_{name}"], params[f"toggle_{name}"] = 0.0, 1.0
+            else:
+                params[f"base_{name}"], params[f"toggle_{name}"] = 1.0, -1.0
         return Point(index=index, params=params, analysis=[f"tran {step!r} {stop!r} 0 {step!r}"],
                      vectors=self.vectors(sweep.state), stop=stop, attempt=attempt)
 
@@ -130,38 +144,37 @@ class ArcJob(Job):
             kind=self.kind, cell=self.cell, corner=f"{setting.corner} {setting.flavour}",
             model_card=setting.model_card, netlist=self.netlist.resolve(),
             temperature=f"{setting.temperature:g}", vdd=f"{setting.vdd:g}",
-            slew="1e-11", cload="1e-15", t1="1e-11", t2="1e-10",
+            slew="1e-11", cload="1e-15", t1="1e-11",
             levels=" ".join(levels), sources="\n".join(sources),
             nodes=" ".join(port.lower() for port in self.port_order), output=self.outputs()[0])
 
     def outputs(self) -> list[str]:
         return sorted({sweep.state.output.lower() for sweep in self.sweeps.values()})
 
-    def edges(self, point: Point, vectors: dict) -> list[tuple[float, float, str, str]]:
-        """The run's two input edges as (start, end, input direction, output direction).
+    def edge(self, point: Point, vectors: dict) -> tuple[float, float, str, str]:
+        """The point's edge as (start, end, input direction, output direction).
 
-        The output must sit at its rail before each edge and at the end of the run.
+        The output must sit at its starting rail when the input leaves its own, and at the other rail at
+        the end of the run.
         """
         state = self.sweeps[point.index].state
         time = vectors["time"]
         vout = vectors[f"v({state.output.lower()})"]
-        t1, t2 = point.params["t1"], point.params["t2"]
+        start = point.params["t1"]
         # the runner has checked the plot reaches its stop time; its last sample may sit an ulp short
-        stop = float(time[-1])
+        end = float(time[-1])
         vdd = self.setting.vdd
         tolerance = self.setting.settle_tolerance
 
-        first = "rise" if state.sense == "positive_unate" else "fall"
-        second = "fall" if first == "rise" else "rise"
-        start_rail = 0.0 if first == "rise" else vdd
-        end_rail = vdd - start_rail
-        if not measure.settled(time, vout, t1, start_rail, vdd, tolerance):
-            raise measure.MeasureError(f"{self.cell} {state.label()}: output is not at its rail before the first edge")
-        if not measure.settled(time, vout, t2, end_rail, vdd, tolerance):
-            raise Unsettled(f"output not within {tolerance:.0%} of its rail before the second edge")
-        if not measure.settled(time, vout, stop, start_rail, vdd, tolerance):
+        input_direction = self.directions[point.index]
+        output_direction = output_edge(state, input_direction)
+        start_rail = 0.0 if output_direction == "rise" else vdd
+        if not measure.settled(time, vout, start, start_rail, vdd, tolerance):
+            raise measure.MeasureError(f"{self.cell} {state.label()}: output is not at its rail before the "
+                                       f"{input_direction} input edge")
+        if not measure.settled(time, vout, end, vdd - start_rail, vdd, tolerance):
             raise Unsettled(f"output not within {tolerance:.0%} of its rail at the end")
-        return [(t1, t2, "rise", first), (t2, stop, "fall", second)]
+        return start, end, input_direction, output_direction
 
     def measure(self, point: Point, vectors: dict) -> dict:
         setting = self.setting
@@ -171,34 +184,34 @@ class ArcJob(Job):
         vout = vectors[f"v({state.output.lower()})"]
         vdd = setting.vdd
 
-        result = {}
-        for start, end, input_direction, output_direction in self.edges(point, vectors):
-            edge = measure.edge(time, vin, vout, vdd=vdd, start=start, end=end, input_direction=input_direction,
-                                output_direction=output_direction, thresholds=setting.thresholds)
-            delay, transition = TABLES[output_direction]
-            result[delay] = edge.delay
-            result[transition] = edge.transition
+        start, end, input_direction, output_direction = self.edge(point, vectors)
+        found = measure.edge(time, vin, vout, vdd=vdd, start=start, end=end, input_direction=input_direction,
+                             output_direction=output_direction, thresholds=setting.thresholds)
+        delay, transition = TABLES[output_direction]
 
-            # crossing times of the swing fractions, from the same run, for the ECSM waveforms
-            result[WAVEFORMS[output_direction]] = measure.fraction_times(
-                time, vout, vdd=vdd, start=start, output_direction=output_direction,
-                fractions=setting.fractions, reference=edge.input_time)
-        return result
+        # crossing times of the swing fractions, from the same run, for the ECSM waveforms
+        times = measure.fraction_times(time, vout, vdd=vdd, start=start, output_direction=output_direction,
+                                       fractions=setting.fractions, reference=found.input_time)
+        return {delay: found.delay, transition: found.transition, WAVEFORMS[output_direction]: times}
+
+
+def output_edge(state: State, input_direction: str) -> str:
+    """The output edge that an input edge makes in a unate state."""
+    if state.sense == "positive_unate":
+        return input_direction
+    if state.sense == "negative_unate":
+        return "fall" if input_direction == "rise" else "rise"
+    raise measure.MeasureError(f"state {state.label()} has sense {state.sense}, not a unate one")
 
 
 def source(pin: str, shape: Shape) -> str:
-    """A PWL input that makes the rising then the falling driver waveform edge."""
+    """A PWL input that holds base, or makes one driver waveform edge at t1 in the sense of toggle."""
     name = pin.lower()
     base, toggle = f"base_{name}", f"toggle_{name}"
     pairs = [f"0 {{vdd*{base}}}"]
-    for edge, start in (("rise", "t1"), ("fall", "t2")):
-        for time, voltage in zip(shape.times, shape.voltages):
-            level = voltage if edge == "rise" else 1 - voltage
-            pairs.append(f"{{{start}+slew*{time:.9g}}} {{vdd*({base}+{toggle}*{level:.9g})}}")
-    lines = [f"V{pin} {name} 0 pwl("]
-    lines.extend("+ " + pair for pair in pairs)
-    lines.append("+ )")
-    return "\n".join(lines)
+    for time, voltage in zip(shape.times, shape.voltages):
+        pairs.append(f"{{t1+slew*{time:.9g}}} {{vdd*({base}+{toggle}*{voltage:.9g})}}")
+    return "\n".join([f"V{pin} {name} 0 pwl("] + ["+ " + pair for pair in pairs] + ["+ )"])
 
 
 def expected(reference_arcs, slew: float, load: float) -> tuple[float, float]:

@@ -1,14 +1,13 @@
 """Input capacitance: the charge a pin draws while its input moves between the slew thresholds."""
 
-import copy
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 from . import arcs, measure
 from .logic import State
 from .measure import MeasureError
-from .spice import Point, Unsettled
+from .spice import Point
 
 # A near-step input, so that the cell's output has hardly moved while its input crosses the thresholds.
 # The charge between the thresholds grows with the slew, because more of the cell's Miller charge falls
@@ -96,58 +95,20 @@ def between_thresholds(time, vin, source_current, *, vdd, start, end, direction,
 
 @dataclass
 class CapacitanceJob(arcs.ArcJob):
-    """Each input edge from the operating point of its state: one point whose input rises, one whose input falls.
-
-    A run with both edges would start its second edge while the internal nodes of a stack still drift
-    (NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF
-    after 243 ps), so each point stops where the second edge would begin.
-    """
-    firsts: dict[int, str] = field(default_factory=dict)
-
-    def add(self, sweep: arcs.Sweep) -> None:
-        for direction in measure.DIRECTIONS:
-            index = len(self.points)
-            self.sweeps[index] = sweep if direction == "rise" else copy.copy(sweep)
-            self.firsts[index] = direction
-            self.points.append(self.point(index, self.sweeps[index]))
-
-    def point(self, index: int, sweep: arcs.Sweep, attempt: int = 0) -> Point:
-        point = super().point(index, sweep, attempt)
-        if self.firsts[index] == "fall":
-            pin = sweep.state.pin.lower()
-            point.params[f"base_{pin}"] = 1.0
-            point.params[f"toggle_{pin}"] = -1.0
-        step = sweep.window * arcs.PICO / self.setting.window_steps
-        point.stop = point.params["t2"]
-        point.analysis = [f"tran {step!r} {point.stop!r} 0 {step!r}"]
-        return point
+    """The arc deck's points, one per input edge from the operating point of its state, read for the charge."""
 
     def vectors(self, state: State) -> list[str]:
         return super().vectors(state) + [f"i(v{state.pin.lower()})"]
 
     def measure(self, point: Point, vectors: dict) -> dict:
-        setting = self.setting
         state = self.sweeps[point.index].state
-        direction = self.firsts[point.index]
         time = vectors["time"]
         vin = vectors[f"v({state.pin.lower()})"]
-        vout = vectors[f"v({state.output.lower()})"]
         current = vectors[f"i(v{state.pin.lower()})"]
-        start = point.params["t1"]
-        # the runner has checked the plot reaches its stop time; its last sample may sit an ulp short
-        end = float(time[-1])
-        vdd = setting.vdd
-        tolerance = setting.settle_tolerance
-
-        rises = (state.sense == "positive_unate") == (direction == "rise")
-        start_rail = 0.0 if rises else vdd
-        if not measure.settled(time, vout, start, start_rail, vdd, tolerance):
-            raise MeasureError(f"{self.cell} {state.label()}: output is not at its rail before the {direction} edge")
-        if not measure.settled(time, vout, end, vdd - start_rail, vdd, tolerance):
-            raise Unsettled(f"output not within {tolerance:.0%} of its rail at the end")
-
+        start, end, direction, _ = self.edge(point, vectors)
+        vdd = self.setting.vdd
         window = between_thresholds(time, vin, current, vdd=vdd, start=start, end=end, direction=direction,
-                                    thresholds=setting.thresholds)
+                                    thresholds=self.setting.thresholds)
         return {CAPACITANCES[direction]: window.capacitance,
                 WHOLE_EDGE[direction]: whole_edge(time, current, start, end, vdd, direction)}
 

@@ -194,8 +194,9 @@ def run_round(plans, round_index, config, key, report, tally, grid_points, check
         jobs = arc_jobs(item, "arc-grid", grid_points[item.key], round_index)
         jobs += arc_jobs(item, "arc-check", check_points[item.key], round_index)
         owned += [(item, job) for job in jobs]
+    # a rising and a falling input point per sweep, each with the tables of its output edge
     for item, sweep, value in run_owned(owned, config, key, report, tally):
-        item.measured[(sweep.state, sweep.slew, sweep.load)] = value
+        item.measured.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
 
 
 def run_owned(owned, config, key, report, tally):

@@ -92,6 +92,24 @@ def crossing(time, values, level, direction, start):
     The crossing is interpolated linearly between the two samples that bracket the level. A sample
     exactly at the level counts as reaching it.
     """
+    found = bracketed(time, values, level, direction, start)
+    if not found:
+        raise MeasureError(f"no {direction} crossing of {float(level):.6g} V at or after {float(start):.6g} s")
+    return found[0]
+
+
+def last_crossing(time, values, level, direction, start, stop):
+    """Time (s) of the last crossing of `level` (V) in `direction` between `start` and `stop` (s)."""
+    stop = check_number(stop, "stop")
+    found = [at for at in bracketed(time, values, level, direction, start) if at <= stop]
+    if not found:
+        raise MeasureError(f"no {direction} crossing of {float(level):.6g} V between {float(start):.6g} and "
+                           f"{stop:.6g} s")
+    return found[-1]
+
+
+def bracketed(time, values, level, direction, start) -> list[float]:
+    """Times (s) of every crossing of `level` (V) in `direction` at or after `start` (s), in order."""
     time, values = check_vectors(time, values)
     direction = check_direction(direction)
     level = check_number(level, "level")
@@ -110,13 +128,13 @@ def crossing(time, values, level, direction, start):
     else:
         bracket = (v0 > level) & (level >= v1)
 
+    found = []
     for index in np.flatnonzero(bracket):
         fraction = (level - v0[index]) / (v1[index] - v0[index])
         at = (1.0 - fraction) * t0[index] + fraction * t1[index]
         if at >= start:
-            return float(at)
-
-    raise MeasureError(f"no {direction} crossing of {level:.6g} V at or after {start:.6g} s")
+            found.append(float(at))
+    return found
 
 
 def crossings(time, values, level, start, end):
@@ -206,24 +224,40 @@ def settled(time, values, at, rail, vdd, tolerance):
 
 
 def fraction_times(time, vout, *, vdd, start, output_direction, fractions, reference):
-    """Times (s) at which the output first crosses each fraction of its swing after `start`, less `reference`.
+    """Times (s) at which the output's final transition crosses each fraction of its swing, less `reference`.
 
-    The reference is the input's threshold crossing, so the times are those of the ECSM waveform and
-    can be negative.
+    The final transition is the one that crosses half the swing first after `start`. A fraction below one
+    half takes its last crossing in the edge's direction before that, a fraction above one half its first
+    crossing after it. At the smallest slews an output can move with its input and be kicked past its rail
+    before it switches (XOR2xp5), and the first crossing of a low fraction would then time the kick. The
+    reference is the input's threshold crossing, so the times are those of the ECSM waveform and can be
+    negative.
     """
     vdd = check_supply(vdd)
     direction = check_direction(output_direction)
     reference = check_number(reference, "reference")
 
-    times = []
+    def level(fraction):
+        # A falling output counts its fractions down from vdd.
+        return fraction * vdd if direction == "rise" else (1.0 - fraction) * vdd
+
+    checked = []
     for fraction in fractions:
         fraction = check_number(fraction, "fraction")
         if not 0.0 < fraction < 1.0:
             raise MeasureError(f"voltage fraction {fraction} is outside (0, 1)")
+        checked.append(fraction)
 
-        # A falling output counts its fractions down from vdd.
-        level = fraction * vdd if direction == "rise" else (1.0 - fraction) * vdd
-        times.append(crossing(time, vout, level, direction, start) - reference)
+    middle = crossing(time, vout, level(0.5), direction, start)
+    times = []
+    for fraction in checked:
+        if fraction < 0.5:
+            at = last_crossing(time, vout, level(fraction), direction, start, middle)
+        elif fraction > 0.5:
+            at = crossing(time, vout, level(fraction), direction, middle)
+        else:
+            at = middle
+        times.append(at - reference)
     return times
 
 

@@ -250,7 +250,7 @@ class PlaybackJob(Job):
             vdd=f"{setting.vdd:g}", creceiver=f"{self.receiver.load * arcs.FEMTO!r}",
             levels=" ".join(f"base_{pin.lower()}=0 toggle_{pin.lower()}=0" for pin in self.inputs),
             times=" ".join(f"tp{position}={position + 1}e-12" for position in range(count)),
-            sources="\n".join(source(pin, setting.shape) for pin in self.inputs),
+            sources="\n".join(arcs.source(pin, setting.shape) for pin in self.inputs),
             nodes=" ".join(port.lower() for port in self.port_order), output=self.output.lower(),
             reference_receiver=instance("XR1", self.receiver, self.output.lower(), "ref_out"),
             playback_source="\n".join(playback),
@@ -301,16 +301,6 @@ def receiver_figures(time, wave, out, *, zero: float, edge: str, vdd: float, thr
     found = measure.edge(time, wave, out, vdd=vdd, start=0.0, end=end, input_direction=edge,
                          output_direction=other(edge), thresholds=thresholds)
     return found.delay, found.output_time - measure.check_number(zero, "zero")
-
-
-def source(pin: str, shape: arcs.Shape) -> str:
-    """A PWL input that holds base, or makes one driver waveform edge at t1 in the sense of toggle."""
-    name = pin.lower()
-    base, toggle = f"base_{name}", f"toggle_{name}"
-    pairs = [f"0 {{vdd*{base}}}"]
-    for time, voltage in zip(shape.times, shape.voltages):
-        pairs.append(f"{{t1+slew*{time:.9g}}} {{vdd*({base}+{toggle}*{voltage:.9g})}}")
-    return "\n".join([f"V{pin} {name} 0 pwl("] + ["+ " + pair for pair in pairs] + ["+ )"])
 
 
 def instance(name: str, receiver: Receiver, into: str, out: str) -> str:

@@ -13,6 +13,7 @@ from baselinedrift.measure import (
     crossings,
     edge,
     fraction_times,
+    last_crossing,
     monotonic,
     settled,
 )
@@ -402,3 +403,51 @@ def test_fraction_times_bad_fraction(fraction):
             TIME, vout, vdd=VDD, start=200 * PS, output_direction="rise",
             fractions=[0.5, fraction], reference=220 * PS,
         )
+
+
+# the final transition: an output kicked back past its rail before it switches (design review R20)
+
+KICK_TIME = np.arange(0, 5001) * 0.01 * PS
+KICK = np.interp(KICK_TIME, np.array([0, 2, 5, 10, 20, 40, 50]) * PS,
+                 np.array([0.0, 0.0, 0.06, -0.03, -0.03, 1.0, 1.0]) * VDD)
+# 20 ps + 20 ps * (fraction + 0.03) / 1.03, less the input's crossing at 5 ps
+KICK_TIMES = [15.970874, 16.553398, 25.291262, 34.611650]
+
+
+@pytest.mark.parametrize("direction, vout", [("rise", KICK), ("fall", VDD - KICK)])
+def test_fraction_times_on_the_final_transition(direction, vout):
+    times = fraction_times(KICK_TIME, vout, vdd=VDD, start=0.0, output_direction=direction,
+                           fractions=[0.02, 0.05, 0.5, 0.98], reference=5 * PS)
+    assert np.array(times) / PS == pytest.approx(KICK_TIMES, abs=1e-5)
+
+
+def test_the_first_crossings_would_time_the_kick():
+    # what the first crossing after the input starts gives, -2.0 and -0.5 ps
+    assert (crossing(KICK_TIME, KICK, 0.02 * VDD, "rise", 0.0) - 5 * PS) / PS == pytest.approx(-2.0)
+    assert (crossing(KICK_TIME, KICK, 0.05 * VDD, "rise", 0.0) - 5 * PS) / PS == pytest.approx(-0.5)
+
+
+def test_fraction_above_one_half_takes_the_first_crossing_after_it():
+    # an overshoot to 100% at 40 ps, a dip to 95% at 45 ps and a return to 100% at 50 ps
+    vout = np.interp(KICK_TIME, np.array([0, 20, 40, 45, 50]) * PS, np.array([0.0, 0.0, 1.0, 0.95, 1.0]) * VDD)
+    [time] = fraction_times(KICK_TIME, vout, vdd=VDD, start=0.0, output_direction="rise", fractions=[0.98],
+                            reference=0.0)
+    assert time / PS == pytest.approx(39.6)
+
+
+def test_last_crossing_before_its_stop():
+    assert last_crossing(KICK_TIME, KICK, 0.02 * VDD, "rise", 0.0, 30 * PS) / PS == pytest.approx(20.970874)
+    # just before the final transition crosses 2%, only the kick's crossing is left
+    assert last_crossing(KICK_TIME, KICK, 0.02 * VDD, "rise", 0.0, 20.97 * PS) / PS == pytest.approx(3.0)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        last_crossing(KICK_TIME, KICK, 0.02 * VDD, "rise", 0.0, 2.99 * PS)
+    with pytest.raises(MeasureError, match="stop"):
+        last_crossing(KICK_TIME, KICK, 0.02 * VDD, "rise", 0.0, "late")
+
+
+def test_fraction_times_without_a_final_transition_fail():
+    # the kick alone never reaches half the swing
+    vout = np.interp(KICK_TIME, np.array([0, 2, 5, 10]) * PS, np.array([0.0, 0.0, 0.06, -0.03]) * VDD)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        fraction_times(KICK_TIME, vout, vdd=VDD, start=0.0, output_direction="rise", fractions=[0.02],
+                       reference=0.0)
