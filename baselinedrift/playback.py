@@ -536,3 +536,18 @@ def missed_groups(config, corner: str, flavour: str, cell: str) -> set[tuple]:
     """(related pin, sense, when, transition table) of each timing group and edge of a cell that missed playback."""
     return {(group["related_pin"], group["timing_sense"], group["when"], ecsm.TRANSITIONS[group["edge"]])
             for group in read_results(config, corner, flavour, cell)["groups"] if not group["passed"]}
+
+
+def leave_out_missed(config, corner: str, flavour: str, cells: list[str]):
+    """The edit for liberty.merge of the cells' ECSM files that drops each waveform set that missed playback.
+
+    Every cell's results are read here, ahead of the merge. Gives the edit and the number of sets it drops.
+    """
+    missed = {cell: missed_groups(config, corner, flavour, cell) for cell in cells}
+
+    def edit(path: Path, text: str) -> str:
+        if path.stem not in missed:
+            raise PlaybackError(f"{path}: no playback results were read for {path.stem}")
+        return ecsm.leave_out(text, path.stem, missed[path.stem], str(path)) if missed[path.stem] else text
+
+    return edit, sum(len(groups) for groups in missed.values())

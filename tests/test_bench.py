@@ -13,7 +13,13 @@ def test_one_copy_cannot_remove_the_start_up(tmp_path):
         bench.grid_corners(setting(tmp_path), None, ["INVx1"], "tt", "R", copies=1)
 
 
-def test_performance_needs_a_timed_run_of_each_corner(tmp_path):
+def no_checkout():
+    raise report.ReportError("cannot name the commit: the folder is not a git checkout")
+
+
+def test_performance_needs_a_timed_run_of_each_corner(tmp_path, monkeypatch):
+    # the timing is read before the commit is named
+    monkeypatch.setattr(report, "commit", no_checkout)
     with pytest.raises(report.ReportError, match="no run timing"):
         report.performance(setting(tmp_path), [], tmp_path / "cache", "make library")
     (tmp_path / "build").mkdir()

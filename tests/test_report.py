@@ -1,4 +1,6 @@
 import json
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,6 +17,40 @@ def write(path, data):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(data if isinstance(data, str) else json.dumps(data))
     return path
+
+
+def no_checkout():
+    raise report.ReportError("cannot name the commit: the folder is not a git checkout")
+
+
+# naming the commit
+
+def git(folder, *arguments):
+    return subprocess.run(["git", "-c", "user.name=baselinedrift test", "-c", "user.email=test@example.invalid",
+                           "-c", "commit.gpgsign=false", *arguments], cwd=folder, check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+def test_commit_outside_a_checkout_says_so(tmp_path):
+    message = f"cannot name the commit: {re.escape(str(tmp_path.resolve()))} is not a git checkout"
+    with pytest.raises(report.ReportError, match=message):
+        report.commit(tmp_path)
+
+
+def test_commit_names_the_checkout_and_its_changes(tmp_path):
+    git(tmp_path, "init", "-q")
+    write(tmp_path / "code.py", "x = 1\n")
+    write(tmp_path / "reports/a.md", "old\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    name = git(tmp_path, "rev-parse", "--short", "HEAD")
+    assert report.commit(tmp_path) == name
+
+    # a rewritten report is no change to the code
+    write(tmp_path / "reports/a.md", "new\n")
+    assert report.commit(tmp_path) == name
+    write(tmp_path / "code.py", "x = 2\n")
+    assert report.commit(tmp_path) == name + " with uncommitted changes"
 
 
 def test_kit_medians_need_every_corner():
@@ -56,12 +92,14 @@ def test_ageing_increase_needs_a_common_node():
         report.increase(([5.0], [1.0], [[10.0]]), ([6.0], [1.0], [[12.0]]))
 
 
-def test_proof_report_reads_every_card_verdict(tmp_path):
+def test_proof_report_reads_every_card_verdict(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
     verdict = ("pass pmos_rvt_a10y against pmos_rvt (from build/netlist/tt_a10y/INVx1_ASAP7_75t_R.sp): "
                "worst deviation 0.0007 mV from 36.14 mV, bound 0.3614 mV")
     write(tmp_path / "build/proof/tt.txt", "* baselinedrift shift proof tt\nsupply 0.7 V\n"
           + verdict + "\npass shift proof tt: 1 cards, 0 failures, worst deviation 0.0007 mV\n")
     text = report.proof_report(setting(tmp_path), "make proof")
+    assert "at commit abc1234 from the run `make proof`" in text
     assert "| tt | pmos_rvt_a10y | pmos_rvt | 36.14 mV | 0.0007 mV | 0.3614 mV | pass |" in text
     write(tmp_path / "build/proof/tt.txt", "* baselinedrift shift proof tt\n" + verdict + "\n")
     with pytest.raises(report.ReportError, match="no card verdicts or no final line"):
@@ -78,7 +116,9 @@ def test_median():
         report.median([])
 
 
-def test_library_reports_need_their_inputs(tmp_path):
+def test_library_reports_need_their_inputs(tmp_path, monkeypatch):
+    # the inputs are checked before the commit is named
+    monkeypatch.setattr(report, "commit", no_checkout)
     with pytest.raises(report.ReportError, match="no logic report"):
         report.arc_report(setting(tmp_path), "make library")
     with pytest.raises(report.ReportError, match="no sign-off report"):
