@@ -1,11 +1,12 @@
 """Command line: characterise, merge, and our own checks."""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
-from . import (bench, chain as chains, characterise as flow, checks, config as configs, ecsm, kit as kits, liberty,
-               limits, mapping, playback, proof, report)
+from . import (bench, chain as chains, characterise as flow, checks, compare, config as configs, kit as kits,
+               liberty, limits, mapping, playback, proof, report)
 from .errors import BaselinedriftError
 
 
@@ -59,15 +60,11 @@ def merge_ecsm(arguments) -> int:
         print("merge-ecsm: no configured cell passed its checks", file=sys.stderr)
         return 1
     paths = [flow.ecsm_path(config, arguments.corner, arguments.flavour, path.stem) for path in cells]
-    missed = {path: playback.missed_groups(config, arguments.corner, arguments.flavour, path.stem) for path in paths}
-
-    def edit(path, text):
-        return ecsm.leave_out(text, path.stem, missed[path], str(path)) if missed[path] else text
+    edit, left = playback.leave_out_missed(config, arguments.corner, arguments.flavour, [path.stem for path in paths])
 
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     liberty.merge(paths, out, arguments.name, edit)
-    left = sum(len(groups) for groups in missed.values())
     print(f"merged {len(paths)} ECSM cells into {out}; {left} waveform sets left out after missing playback")
     return 0
 
@@ -124,12 +121,25 @@ def library_reports(arguments) -> int:
     kit = kits.Kit.from_environment()
     reports = Path(arguments.reports)
     reports.mkdir(parents=True, exist_ok=True)
-    (reports / "kit-accuracy.md").write_text(report.kit_accuracy(config, Path(arguments.signoff), arguments.command,
-                                                                 arguments.run_commit))
-    (reports / "arcs.md").write_text(report.arc_report(config, arguments.command, arguments.run_commit))
+    # an earlier build of the same library, to set the tables and their cost beside
+    sections = {"kit-accuracy.md": [], "arcs.md": [], "performance.md": []}
+    if arguments.before:
+        [(label, folder)] = labelled([arguments.before], "--before")
+        before = dataclasses.replace(config, build_dir=folder)
+        after = f"`{arguments.command}`" + (f" at {arguments.run_commit}" if arguments.run_commit else "")
+        for name, parts in (("kit-accuracy.md", (compare.kit_medians, compare.check_points)),
+                            ("arcs.md", (compare.table_changes, compare.ecsm_changes)),
+                            ("performance.md", (compare.run_cost,))):
+            for part in parts:
+                sections[name] += part(before, config, label, after)
+
+    kit_text = report.kit_accuracy(config, Path(arguments.signoff), arguments.command, arguments.run_commit)
+    arcs_text = report.arc_report(config, arguments.command, arguments.run_commit)
     rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
-    (reports / "performance.md").write_text(report.performance(config, rows, config.cache_dir, arguments.command,
-                                                               arguments.note, arguments.run_commit))
+    performance_text = report.performance(config, rows, config.cache_dir, arguments.command, arguments.note,
+                                          arguments.run_commit)
+    for name, text in (("kit-accuracy.md", kit_text), ("arcs.md", arcs_text), ("performance.md", performance_text)):
+        (reports / name).write_text("\n".join([text.rstrip("\n"), ""] + sections[name]))
     written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples),
                              arguments.run_commit)
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
@@ -309,6 +319,7 @@ def main(argv=None) -> int:
     command.add_argument("--samples", default="samples")
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
+    command.add_argument("--before", help="LABEL=BUILD of an earlier build of the same library to compare with")
     command.set_defaults(run=library_reports)
 
     command = commands.add_parser("capacitance-report", help="write the pin capacitance report of a finished run")
