@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
 and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
-findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. This table keeps each finding with the fix we built
+findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. The review of
+the measurement and playback repairs gave R19 to R27, of which R19, R20 and R27 are built so far. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -204,3 +205,38 @@ and the test or run in the project that covers it. A part that is not built yet 
        the CI sample at tt against ngspice's ``integ``); ``tests/test_chain.py`` (OpenSTA's chain on tables
        known by hand, the comparison just inside and past 10%); ``baselinedrift.cli chain`` in ``make checks``
        at every sample corner; ``reports/capacitance.md``.
+   * - R19
+     - Both edges of an arc point shared one transient, and the second edge started while the internal nodes
+       of a series stack still carried the charge of the first. NOR3x1_ASAP7_75t_R pin C, output rising, at
+       ss_a10y (7.07 ps, 1.018 fF) gave 22.64 ps where a run from the operating point gives 24.65 ps, and a
+       spot-check found the written table 2.31 ps fast at 30.13 ps and 1.898 fF.
+     - serious
+     - Each input edge of an arc, check-point and refinement point is its own transient from the operating
+       point of its state (``arcs.ArcJob``), with the window, settling and retry rules applied per edge. The
+       capacitance decks, which already did so, now share the arc job's points.
+     - ``tests/test_arcs.py::test_each_edge_starts_from_the_operating_point_of_its_state`` and
+       ``test_ideal_cell_delay_and_transition_by_hand``;
+       ``sample_tests/test_second_simulation.py``: ``test_nor3_pin_c_first_cell_from_the_operating_point``
+       (24.654 ps from ngspice's own ``.meas`` against 24.655 ps), ``..._differs_in_one_shared_transient``
+       (22.670 ps with the edges 100 ps apart), ``test_nor3_pin_c_spot_check_against_the_written_table`` at
+       ss_a10y and tt_a10y (0.13 and 0.19 ps now) and ``test_playback_of_nor3_pin_c_at_the_first_grid_cell``
+       (the arrival 0.53 ps early now, 2.51 ps before).
+   * - R20
+     - The ECSM fraction times below 10% came from the output's kick ahead of its transition (XOR2xp5 at the
+       smallest slews, up to 14 ps early), and no check could see it.
+     - moderate
+     - Each fraction time is taken on the output's final transition: below one half the last crossing in the
+       edge's direction before the output's 50% crossing, above one half the first crossing after it
+       (``measure.fraction_times``).
+     - ``tests/test_measure.py``: ``test_fraction_times_on_the_final_transition`` (the rising waveform of the
+       finding and its falling mirror against 15.97 and 16.55 ps), ``test_the_first_crossings_would_time_the_kick``
+       and ``test_last_crossing_before_its_stop``.
+   * - R27
+     - Touching a module of ``baselinedrift/liberty/`` left ``make library`` up to date, and the ECSM samples
+       in ``samples/`` were merged without the playback leave-out.
+     - moderate
+     - The Makefile's sources cover ``baselinedrift/liberty/*.py``, the deck loader and the Tcl templates.
+       ``report.samples`` drops the waveform sets that missed playback through the same function as
+       ``merge-ecsm`` (``playback.leave_out_missed``).
+     - ``tests/test_makefile.py`` (``make -n`` after touching a writer module, a deck or a Tcl template);
+       ``tests/test_samples.py``.

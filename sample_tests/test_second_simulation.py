@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import os
 import re
 import subprocess
@@ -9,17 +10,18 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import config as configs, kit as kits, liberty, playback
+from baselinedrift import config as configs, kit as kits, liberty, limits, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "sample"
 KIT = Path(os.environ["PDK_ROOT"]) / "asap7"
 VDD = 0.7
+TEMPERATURE = 25
 
 DECK = """* second simulation {title}
 .include "{card}"
 .include "{netlist}"
-.temp 25
+.temp {temperature}
 .option noinit
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -58,14 +60,23 @@ def waveform(lib, slew):
     return list(zip(times, voltages))
 
 
-def pwl(name, node, edge, start, pairs, level=None):
+def pwl(name, node, edge, start, pairs, level=None, vdd=VDD):
     if level is not None:
-        return f"V{name} {node} 0 {level * VDD}"
-    points = ["0 " + ("0" if edge == "rise" else f"{VDD}")]
+        return f"V{name} {node} 0 {level * vdd}"
+    points = ["0 " + ("0" if edge == "rise" else f"{vdd}")]
     for time, fraction in pairs:
         value = fraction if edge == "rise" else 1 - fraction
-        points.append(f"{start + time:.6f}p {value * VDD:.6f}")
+        points.append(f"{start + time:.6f}p {value * vdd:.6f}")
     return f"V{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def card(corner):
+    return KIT / "models" / "ngspice" / f"7nm_{corner.split('_')[0].upper()}.pm"
+
+
+def supply(lib):
+    """The written library's own vdd (V) and temperature (C)."""
+    return float(lib.attribute("nom_voltage")), float(lib.attribute("nom_temperature"))
 
 
 def run(tmp_path, text):
@@ -119,8 +130,8 @@ def test_inverter_check_point(tmp_path):
     ])
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
     values = run(tmp_path, DECK.format(title=cell, card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist,
-                                       vdd=VDD, sources=source, nodes="vss vdd a y", cell=cell, load=y,
-                                       stop=800, measures=measures))
+                                       vdd=VDD, temperature=TEMPERATURE, sources=source, nodes="vss vdd a y",
+                                       cell=cell, load=y, stop=800, measures=measures))
     assert values["rise_delay"] * 1e12 == pytest.approx(ours_rise, rel=0.005, abs=0.1)
     assert values["fall_delay"] * 1e12 == pytest.approx(ours_fall, rel=0.005, abs=0.1)
 
@@ -186,8 +197,9 @@ def test_pin_capacitance_against_ngspice_integ(cell, tmp_path):
                 folder = tmp_path / f"{name}{number}{edge}"
                 folder.mkdir()
                 values = run(folder, DECK.format(title=cell, card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist,
-                                                 vdd=VDD, sources="\n".join(sources), nodes=" ".join(ports).lower(),
-                                                 cell=cell, load=point["load"], stop=300, measures=measures))
+                                                 vdd=VDD, temperature=TEMPERATURE, sources="\n".join(sources),
+                                                 nodes=" ".join(ports).lower(), cell=cell, load=point["load"],
+                                                 stop=300, measures=measures))
                 # ngspice counts source current from the + node through the source: a rising input reads negative
                 sign = -1.0 if edge == "rise" else 1.0
                 measured[edge].append(sign * values["q"] / (upper - lower) * 1e15)
@@ -227,8 +239,8 @@ def test_chain_against_ngspice_meas(tmp_path):
         f"meas tran fall_launched trig v(n0) val={VDD / 2} fall=1 targ v(n7) val={VDD / 2} rise=1",
     ])
     text = DECK.format(title="chain", card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist, vdd=VDD,
-                       sources=source[:-1] + " " + fall + ")\n" + "\n".join(stages), nodes="vss vdd n8 n9",
-                       cell=cell, load=0.0, stop=800, measures=measures)
+                       temperature=TEMPERATURE, sources=source[:-1] + " " + fall + ")\n" + "\n".join(stages),
+                       nodes="vss vdd n8 n9", cell=cell, load=0.0, stop=800, measures=measures)
     values = run(tmp_path, text.replace("CL y 0 0.0f", ""))
     for edge in ("rise", "fall"):
         assert values[f"{edge}_launched"] * 1e12 == pytest.approx(row["ngspice"][f"{edge}_launched"], rel=0.005)
@@ -290,8 +302,9 @@ def test_playback_against_ngspice_meas(edge, tmp_path):
     ])
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
     values = run(tmp_path, DECK.format(title=f"playback {cell} {edge}", card=KIT / "models/ngspice/7nm_TT.pm",
-                                       netlist=netlist, vdd=VDD, sources="\n".join(lines), nodes="vss vdd a y",
-                                       cell=cell, load=load - receiver_capacitance, stop=600, measures=measures))
+                                       netlist=netlist, vdd=VDD, temperature=TEMPERATURE, sources="\n".join(lines),
+                                       nodes="vss vdd a y", cell=cell, load=load - receiver_capacitance, stop=600,
+                                       measures=measures))
     for run_name in ("reference", "playback"):
         for name in ("delay", "arrival"):
             ours = figures[name][f"{run_name}_ps"]
@@ -309,12 +322,8 @@ def test_playback_figures_tell_the_edges_apart():
     assert abs(arrivals["rise"] - arrivals["fall"]) > 0.02 * arrivals["fall"]
 
 
-MISS = ("a miss found by the first-cell probe (scripts/playback_first_cell.py at 207fac9 on the CI sample built at "
-        "dcdc172): at the centre of the first grid cell the playback arrival of NOR3x1_ASAP7_75t_R pin C rising at "
-        "ss_a10y is 2.51 ps (6.0%) early against a bound of 2.09 ps; the two points that playback gates lie within it")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)
+# The first-cell probe (scripts/playback_first_cell.py at 207fac9, on the CI sample built at dcdc172) found this
+# arrival 2.51 ps early against 2.09 ps while both edges of an arc point shared one transient (design review R19).
 def test_playback_of_nor3_pin_c_at_the_first_grid_cell(monkeypatch):
     monkeypatch.chdir(ROOT)
     config = configs.load("config/sample.toml")
@@ -324,3 +333,96 @@ def test_playback_of_nor3_pin_c_at_the_first_grid_cell(monkeypatch):
     found = [group for summary in summaries for group in summary["groups"] if group["key"] == key]
     assert len(found) == 1
     assert found[0]["passed"], playback.group_line(found[0])
+
+
+NOR3 = "NOR3x1_ASAP7_75t_R"
+# centre of the first grid cell, slew 5 to 10 ps and load 0.72 to 1.44 fF
+FIRST_CELL = (math.sqrt(5 * 10), math.sqrt(0.72 * 1.44))
+# the arc decks' window there before each edge had its own run: 1.33125 * slew + 2 * (delay + transition)
+OLD_WINDOW = 100.0
+SPOT = (30.13, 1.898)
+
+
+def nor3_pin_c_rise(folder, corner, slew, load, gap=None):
+    """ngspice's own delay (ps) of NOR3x1 pin C falling with A and B low, the output rising.
+
+    Without a gap the run starts from the operating point with C high. With one, C starts low, rises at 10 ps
+    and falls `gap` ps later in the same transient, as the arc decks did before each edge had its own run.
+    """
+    folder.mkdir()
+    lib = library(corner)
+    vdd, temperature = supply(lib)
+    pairs = waveform(lib, slew)
+    if gap is None:
+        source = pwl("C", "c", "fall", 10.0, pairs, vdd=vdd)
+    else:
+        fall = " ".join(f"{10 + gap + time:.6f}p {(1 - fraction) * vdd:.6f}" for time, fraction in pairs)
+        source = pwl("C", "c", "rise", 10.0, pairs, vdd=vdd)[:-1] + " " + fall + ")"
+    sources = [source] + [pwl(pin, pin.lower(), None, 0, None, level=0, vdd=vdd) for pin in "AB"]
+    netlist = ROOT / "build" / "netlist" / corner / f"{NOR3}.sp"
+    measure = f"meas tran rise_delay trig v(c) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1"
+    values = run(folder, DECK.format(title=f"{NOR3} {corner}", card=card(corner), netlist=netlist, vdd=vdd,
+                                     temperature=temperature, sources="\n".join(sources),
+                                     nodes=" ".join(subckt_ports(netlist, NOR3)).lower(), cell=NOR3, load=load,
+                                     stop=300 + (gap or 0), measures=measure))
+    return values["rise_delay"] * 1e12
+
+
+def written_table(lib, cell, pin, kind):
+    timings = [timing for timing in group(group(lib, "cell", cell), "pin", "Y").all("timing")
+               if timing.attribute("related_pin").strip('"') == pin]
+    assert len(timings) == 1, f"{cell}: {len(timings)} timing groups from pin {pin}"
+    table = timings[0].all(kind)[0]
+    return (liberty.numbers(table.attribute("index_1")), liberty.numbers(table.attribute("index_2")),
+            [liberty.numbers(row) for row in table.attribute("values")])
+
+
+@pytest.fixture(scope="module")
+def nor3_first_cell(tmp_path_factory):
+    slew, load = FIRST_CELL
+    return nor3_pin_c_rise(tmp_path_factory.mktemp("nor3") / "rest", "ss_a10y", slew, load)
+
+
+def test_nor3_pin_c_first_cell_from_the_operating_point(nor3_first_cell):
+    summary = json.loads((BUILD / "checks" / "ss_a10y" / "R" / f"{NOR3}.json").read_text())
+    entries = [entry for entry in summary["tables"]
+               if entry["arc"].split()[0] == "C->Y" and entry["table"] == "cell_rise"]
+    assert len(entries) == 1, [entry["arc"] for entry in entries]
+    slew, load = FIRST_CELL
+    rows = [row for row in entries[0]["results"]
+            if math.isclose(row[0], slew, rel_tol=1e-6) and math.isclose(row[1], load, rel_tol=1e-6)]
+    assert len(rows) == 1, f"no check point at slew {slew:.4f} ps, load {load:.4f} fF"
+    ours = {"simulated": rows[0][3]}
+
+    # a grid node after refinement also has its own run in the written table
+    grid = summary["grid"]
+    at_slew = [i for i, value in enumerate(grid["index_1"]) if math.isclose(value, slew, rel_tol=1e-6)]
+    at_load = [j for j, value in enumerate(grid["index_2"]) if math.isclose(value, load, rel_tol=1e-6)]
+    if at_slew and at_load:
+        index_1, index_2, values = written_table(library("ss_a10y"), NOR3, "C", "cell_rise")
+        assert index_1 == pytest.approx(grid["index_1"], rel=1e-4)
+        assert index_2 == pytest.approx(grid["index_2"], rel=1e-4)
+        ours["written"] = values[at_slew[0]][at_load[0]]
+
+    for name, figure in ours.items():
+        assert abs(figure - nor3_first_cell) <= 0.1, \
+            f"ngspice from the operating point {nor3_first_cell:.3f} ps, our {name} value {figure:.3f} ps"
+
+
+def test_nor3_pin_c_first_cell_differs_in_one_shared_transient(nor3_first_cell, tmp_path):
+    """Both edges in one run, the second an old window after the first, must read more than 1 ps away, so
+    that arc decks sharing one transient again would miss the comparison above."""
+    slew, load = FIRST_CELL
+    shared = nor3_pin_c_rise(tmp_path / "shared", "ss_a10y", slew, load, gap=OLD_WINDOW)
+    assert abs(shared - nor3_first_cell) > 1.0, \
+        f"both edges in one transient {shared:.3f} ps, from the operating point {nor3_first_cell:.3f} ps"
+
+
+@pytest.mark.parametrize("corner", ["ss_a10y", "tt_a10y"])
+def test_nor3_pin_c_spot_check_against_the_written_table(corner, tmp_path):
+    slew, load = SPOT
+    simulated = nor3_pin_c_rise(tmp_path / "rest", corner, slew, load)
+    table = bilinear(*written_table(library(corner), NOR3, "C", "cell_rise"), slew, load)
+    allowed = max(limits.CHECK_PERCENT / 100 * abs(simulated), limits.CHECK_FLOOR_PS)
+    assert abs(table - simulated) <= allowed, (f"written table {table:.3f} ps, ngspice from the operating point "
+                                               f"{simulated:.3f} ps, allowed {allowed:.3f} ps")

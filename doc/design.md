@@ -11,9 +11,9 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | job | template | points |
 |---|---|---|
 | logic | `logic.sp` | one transient per input vector, from zero initial conditions (`uic`), read when settled |
-| arc-grid | `arc.sp` | one sensitising state at every slew and load of the cell's grid |
-| arc-check | `arc.sp` | one state at the geometric centre of every grid cell |
-| capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point with a rising and one with a falling input, each stopping before the second edge |
+| arc-grid | `arc.sp` | one sensitising state at every slew and load of the cell's grid, one point with a rising and one with a falling input |
+| arc-check | `arc.sp` | one state at the geometric centre of every grid cell, one point per input edge |
+| capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point per input edge |
 | chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
 | playback | `playback.sp` | one timing group and output edge at its two off-grid points, the real driver and the played waveform side by side (`playback.py`) |
 
@@ -21,15 +21,17 @@ The arc decks hold one state each, so that the work spreads over the workers and
 
 Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which in a probe deck of five MAJx2 points was four to five times slower for delays equal to 0.1 fs.
 
-Each arc point returns its results under the Liberty table names (`cell_rise`, `rise_transition`, `cell_fall`, `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` and `ecsm_waveform_fall`. A capacitance point returns the figures of its input edge: `rise_capacitance` or `fall_capacitance`, and the whole-edge charge as `rise_capacitance_whole_edge` or `fall_capacitance_whole_edge`, which is only reported. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
+Each arc point returns the results of its output edge under the Liberty table names (`cell_rise` and `rise_transition`, or `cell_fall` and `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` or `ecsm_waveform_fall`, and `characterise` joins the two points of a slew and load. A capacitance point returns the figures of its input edge: `rise_capacitance` or `fall_capacitance`, and the whole-edge charge as `rise_capacitance_whole_edge` or `fall_capacitance_whole_edge`, which is only reported. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
 
 The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache. The measurement definition holds the thresholds, the settle tolerance, the window steps, the fractions and the source of `measure.py`, `arcs.py` and `logic.py`; that of the capacitance decks also holds the source of `capacitance.py`, so a change to the charge window reruns only the capacitance decks.
 
 ## One transient point
 
-Every input pin has a PWL source with two parameters, `base` and `toggle`. The pin under test toggles (it rises at `t1` and falls at `t2`), and the side pins sit at their sensitising levels. The edges are the shipped `normalized_driver_waveform`, which on this kit is one shape scaled by the slew. `arcs.shape` checks that and refuses a table whose rows are not scaled copies of each other, because only then can an off-grid slew be driven exactly.
+Every input pin has a PWL source with two parameters, `base` and `toggle`. The source sits at `base` and makes one edge at `t1` in the sense of `toggle`: the pin under test starts at the rail its edge leaves (base 0 and toggle 1 for a rising input, base 1 and toggle -1 for a falling one), and the side pins sit at their sensitising levels with toggle 0. The edge is the shipped `normalized_driver_waveform`, which on this kit is one shape scaled by the slew. `arcs.shape` checks that and refuses a table whose rows are not scaled copies of each other, because only then can an off-grid slew be driven exactly.
 
-The window of one edge is the input ramp (1.33125 times the slew) plus twice the delay and transition expected from the shipped reference arc. The first edge starts at a tenth of the window, the second one window later, and the run stops one window after that, with a largest step of the window over 500. An output that is not within 1% of its rail before the second edge or at the end raises `Unsettled`, and the runner reruns the point with the window doubled, at most three times.
+Each input edge is its own transient, started from the DC operating point of its state (no `uic`), so every slew and load of a state costs two points. We first ran both edges in one transient, the falling input about one window after the rising one. The internal nodes of a series stack then still carry the charge of the first edge, because they settle only by leakage over about 100 ns, and the second edge came out fast. For NOR3x1_ASAP7_75t_R pin C, output rising, at ss_a10y (7.07 ps, 1.018 fF) the shared transient gave 22.64 ps and the operating point 24.65 ps, and the delay grew with the gap (22.15 ps at 60 ps, 23.49 at 500 ps, 24.43 at 10 ns). A Liberty table stands for a cell whose inputs have been still for long, so every edge starts from rest, as the capacitance decks already did.
+
+The window of one edge is the input ramp (1.33125 times the slew) plus twice the delay and transition expected from the shipped reference arc. The edge starts at a tenth of the window and the run stops one window later, with a largest step of the window over 500. An output that is not at its starting rail when the edge starts fails the point. One that is not within 1% of its other rail at the end raises `Unsettled`, and the runner reruns that edge with its window doubled, at most three times.
 
 A point whose transient aborts with "Timestep too small" is also run again with its window doubled, within the same three retries, because where the step collapses depends on the step grid. Any other error line in the log fails the point. In the whole fresh library this happened once, to an AOI222xp33_R check point at ss (slew 14.1 ps, load 4.07 fF), and a probe run of that point alone at two and at four times its window gave delays 0.014 ps apart.
 
@@ -51,7 +53,7 @@ Input capacitance is the charge the source delivers between the input's lower an
 
 The ECSM file of a cell holds the NLDM cell and, in each `rise_transition` and `fall_transition` group, an `ecsm_waveform_set (ecsm_template_13)` whose `index_1` lists the 13 fractions and whose values hold one row of crossing times per grid point, slew outer and load inner, in ps from the input's 50% crossing. The Liberty writer writes it from the same model as the NLDM file, and the header gains a one-variable `lu_table_template (ecsm_template_13)` of `normalized_voltage`. A default arc takes at each grid point the waveform of the state with the largest delay of that output edge there, which is the state its pointwise-maximum table took (`ecsm.arc_waveforms`). The times must rise with the fraction. The writer checks that on the numbers as they are written, with seven digits, and the reader checks it again together with the count of fractions that the template name gives, their order, and one row for each point of the table.
 
-Each time is the first crossing of its fraction after the input leaves its rail, so the times of a waveform always rise. At the smallest slews the XOR2xp5 output first moves a few percent in the direction of its edge, is then kicked past its rail the other way and only then switches. Its 2% or 98% time therefore comes up to 14 ps ahead of its 5% or 95% time (XOR2xp5_ASAP7_75t_R pin A with B low at tt, slew 5 ps: -0.16 ps and 13.74 ps). We write that first crossing as measured. The kick never reaches 10% of the swing, which is what a receiver responds to, and an ECSM table holds one time per fraction and cannot describe a waveform that turns back.
+Each time is taken on the output's final transition, the one that crosses half the swing first after the input leaves its rail. A fraction below one half takes its last crossing in the edge's direction before that 50% crossing, a fraction above one half its first crossing after it (`measure.fraction_times`). At the smallest slews the XOR2xp5 output first moves a few percent with its input, is then kicked past its other rail and only then switches, so the first crossing of the 2% level came up to 14 ps ahead of the 5% time and timed the kick, not the transition. The times of a waveform still rise with the fraction, because after the last crossing of a low level the output stays above it until it reaches half the swing. The 10%, 50% and 90% levels must still be crossed exactly once, as for the delay and transition.
 
 `make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed (`ecsm.leave_out`). The group keeps its NLDM tables.
 
@@ -59,7 +61,7 @@ Each time is the first crossing of its fraction after the input leaves its rail,
 
 For each timing group and output edge, `playback.py` takes two off-grid points, the geometric centres of the grid cell below the middle node and of the last grid cell, and interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the two circuits in one transient instead, because they share nothing but the ideal supply, which halves the points and gives both the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
 
-Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`). `scripts/playback_first_cell.py` plays back at the centre of the first grid cell instead, where the receiver is about half of the load. It gates nothing, and on the CI sample it found one figure past the bound, the same pin at ss_a10y (2.51 ps early against 2.09 ps), which stays in `sample_tests/` as an expected failure.
+Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`). `scripts/playback_first_cell.py` plays back at the centre of the first grid cell instead, where the receiver is about half of the load. It gates nothing. On the CI sample it found one figure past the bound, the same pin at ss_a10y (2.51 ps early against 2.09 ps), while both edges of an arc point shared one transient. With each edge from the operating point of its state the arrival there is 0.53 ps early, and the case is an ordinary test in `sample_tests/`.
 
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound.
 
