@@ -142,6 +142,7 @@ def library_reports(arguments) -> int:
         (reports / name).write_text("\n".join([text.rstrip("\n"), ""] + sections[name]))
     written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples),
                              arguments.run_commit)
+    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), arguments.run_commit, "ecsm")
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
     return 0
 
@@ -186,14 +187,6 @@ def ecsm_report(arguments) -> int:
               for label, path in labelled(arguments.probe, "--probe")]
     Path(arguments.out).write_text(report.ecsm_report(parts, probes, arguments.note))
     print(f"wrote {arguments.out}")
-    if arguments.samples:
-        # from the last part, the whole library's run
-        label, path = labelled(arguments.part, "--part")[-1]
-        config = configs.load(path)
-        chosen = dict(labelled(arguments.part_corners, "--part-corners")).get(label)
-        select_corners(config, str(chosen) if chosen else None)
-        written = report.samples(config, ["INVx1"], "R", Path(arguments.samples), commits[-1], "ecsm", "ecsm-report")
-        print(f"wrote {len(written)} ECSM samples")
     return 0
 
 
@@ -339,7 +332,6 @@ def main(argv=None) -> int:
     command.add_argument("--command", action="append", default=[], help="the command of each part's and probe's run")
     command.add_argument("--run-commit", action="append", default=[], help="the commit of each part's run")
     command.add_argument("--out", default="reports/ecsm.md")
-    command.add_argument("--samples", help="also write a small ECSM library per corner of the last part here")
     command.add_argument("--note", default="", help="a paragraph on the runs and what they found")
     command.set_defaults(run=ecsm_report)
 

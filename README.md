@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 `.ci/run` calls `make test`.
 
-`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small libraries in `samples/` from the finished run. `python3 -m baselinedrift.cli chain --config config/default.toml --corners tt,ff,ss` times the INVx1 chain of every flavour at those corners, and `python3 -m baselinedrift.cli capacitance-report --chain LABEL=PATH` writes `reports/capacitance.md` from the finished run and the chain results it is given.
+`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small NLDM and ECSM libraries in `samples/` from the finished run. With `--before LABEL=BUILD` it also sets an earlier build of the same library beside this one: the largest change of every cell kind's tables per pin and edge, the ECSM points that moved, the kit medians, the worst check points and the cost of each corner (`baselinedrift/compare.py`). `python3 -m baselinedrift.cli chain --config config/default.toml --corners tt,ff,ss` times the INVx1 chain of every flavour at those corners, and `python3 -m baselinedrift.cli capacitance-report --chain LABEL=PATH` writes `reports/capacitance.md` from the finished run and the chain results it is given.
 
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
 
