@@ -52,7 +52,7 @@ Sign-off's rough comparison of pin capacitance takes the charge over the whole s
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `bench`, `errors`, `cli`) |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `compare`, `bench`, `errors`, `cli`) |
 | `baselinedrift/decks/` | SPICE deck templates (arc, logic, Id-Vgs, chain and playback), the Tcl template of the chain for OpenSTA, and their loader |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |
