@@ -45,7 +45,7 @@ Every table is then interpolated as OpenSTA does (bilinear, extrapolating from t
 
 Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at its geometric centre, as in the first round, the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
-Input capacitance is the charge the source delivers between the input's lower and upper slew thresholds, divided by the voltage between them, taken as the largest over the pin's sensitising states (`capacitance.between_thresholds`). The window opens and closes at the input's own crossings, found as the delay's crossings are, and a crossing that is missing or lies past the end of the run fails the point. Each input edge has its own point that starts from the operating point of its state and stops before the second edge of the source, because in a run with both edges the internal nodes of a stack are still drifting when the second edge comes: NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The input slew is 1 ps, a near-step, so that the cell's own output has hardly moved while its input crosses the thresholds. The charge grows with the slew, because more of the cell's Miller charge falls inside the window (INVx1_ASAP7_75t_R at tt: 0.44 fF at 1 ps, 0.46 at 5, 0.50 at 10, 0.57 at 20, 0.65 at 40), while a receiver draws that part only after its driver's output has crossed. At the grid's smallest slew (5 ps) OpenSTA timed the INVx1_ASAP7_75t_SL chain at ff 11% slower than ngspice, and at 1 ps every chain measured lies within 7% (`reports/capacitance.md`). The whole-edge charge, which was written before and is what sign-off's rough comparison takes, is still measured and only reported.
+Input capacitance is the charge the source delivers between the input's lower and upper slew thresholds, divided by the voltage between them, taken as the largest over the pin's sensitising states (`capacitance.between_thresholds`). The window opens and closes at the input's own crossings, found as the delay's crossings are, and a crossing that is missing or lies past the end of the run fails the point. The capacitance decks are arc decks read for the source current, so each input edge has its own point from the operating point of its state. In a run with both edges the internal nodes of a stack were still drifting when the second edge came: NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The input slew is 1 ps, a near-step, so that the cell's own output has hardly moved while its input crosses the thresholds. The charge grows with the slew, because more of the cell's Miller charge falls inside the window (INVx1_ASAP7_75t_R at tt: 0.44 fF at 1 ps, 0.46 at 5, 0.50 at 10, 0.57 at 20, 0.65 at 40), while a receiver draws that part only after its driver's output has crossed. At the grid's smallest slew (5 ps) OpenSTA timed the INVx1_ASAP7_75t_SL chain at ff 11% slower than ngspice, and at 1 ps every chain measured lies within 7% (`reports/capacitance.md`). The whole-edge charge, which was written before and is what sign-off's rough comparison takes, is still measured and only reported.
 
 `chain.py` checks what the pin capacitance does to a path. OpenSTA times seven INVx1 stages on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. Each launching edge's chain delay must agree within 10%.
 
