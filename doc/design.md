@@ -29,7 +29,7 @@ The results are cached by a key of the deck text, the included files, the ngspic
 
 Every input pin has a PWL source with two parameters, `base` and `toggle`. The source sits at `base` and makes one edge at `t1` in the sense of `toggle`: the pin under test starts at the rail its edge leaves (base 0 and toggle 1 for a rising input, base 1 and toggle -1 for a falling one), and the side pins sit at their sensitising levels with toggle 0. The edge is the shipped `normalized_driver_waveform`, which on this kit is one shape scaled by the slew. `arcs.shape` checks that and refuses a table whose rows are not scaled copies of each other, because only then can an off-grid slew be driven exactly.
 
-Each input edge is its own transient, started from the DC operating point of its state (no `uic`), so every slew and load of a state costs two points. We first ran both edges in one transient, the falling input about one window after the rising one. The internal nodes of a series stack then still carry the charge of the first edge, because they settle only by leakage over about 100 ns, and the second edge came out fast. For NOR3x1_ASAP7_75t_R pin C, output rising, at ss_a10y (7.07 ps, 1.018 fF) the shared transient gave 22.64 ps and the operating point 24.65 ps, and the delay grew with the gap (22.15 ps at 60 ps, 23.49 at 500 ps, 24.43 at 10 ns). A Liberty table stands for a cell whose inputs have been still for long, so every edge starts from rest, as the capacitance decks already did. Only the edge that used to come second moved, which is the rising output of an inverting cell and the falling output of MAJx2 and BUFx8. Over the whole fresh library the largest change was NOR3x1_ASAP7_75t_R pin C, output rising, +2.60 ps (+10.1%) at tt, and the falling outputs of the inverting cells did not move (`reports/arcs.md`, from `make library` at ce3cc78 against the same library at 5799728).
+Each input edge is its own transient, started from the DC operating point of its state (no `uic`), so every slew and load of a state costs two points. We first ran both edges in one transient, the falling input about one window after the rising one. The internal nodes of a series stack then still carry the charge of the first edge, because they settle only by leakage over about 100 ns, and the second edge came out fast. For NOR3x1_ASAP7_75t_R pin C, output rising, at ss_a10y (7.07 ps, 1.018 fF) the shared transient gave 22.64 ps and the operating point 24.65 ps, and the delay grew with the gap (22.15 ps at 60 ps, 23.49 at 500 ps, 24.43 at 10 ns). A Liberty table stands for a cell whose inputs have been still for long, so every edge starts from rest, as the capacitance decks already did. Only the edge that used to come second moved, which is the rising output of an inverting cell and the falling output of MAJx2 and BUFx8. Over the whole fresh library the largest change was NOR3x1_ASAP7_75t_R pin C, output rising, with +2.60 ps at tt (160 ps, 0.72 fF) and +10.1% at ff (80 ps, 0.72 fF), and the falling outputs of the inverting cells did not move (`reports/arcs.md`, from `make library` at ce3cc78 against the same library at 5799728).
 
 The window of one edge is the input ramp (1.33125 times the slew) plus twice the delay and transition expected from the shipped reference arc. The edge starts at a tenth of the window and the run stops one window later, with a largest step of the window over 500. An output that is not at its starting rail when the edge starts fails the point. One that is not within 1% of its other rail at the end raises `Unsettled`, and the runner reruns that edge with its window doubled, at most three times.
 
