@@ -2,11 +2,10 @@
 
 import dataclasses
 import json
-import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, checks, kit as kits, liberty, playback
+from . import characterise, checks, kit as kits, liberty, playback, report
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -292,14 +291,6 @@ def all_summaries(config: Config) -> list[dict]:
     return found
 
 
-def kit_median(found: list[dict], corner: str, flavour: str) -> float:
-    values = [abs(value) for entry in found if entry["corner"] == corner and entry["flavour"] == flavour
-              for row in entry["kit"] for value in row["percents"]]
-    if not values:
-        raise CompareError(f"no kit percentage at {corner}/{flavour}")
-    return statistics.median(values)
-
-
 def kit_medians(before: Config, after: Config, before_label: str, after_label: str) -> list[str]:
     """Our median error against the kit per corner and flavour, before and after."""
     same_library(before, after)
@@ -310,8 +301,8 @@ def kit_medians(before: Config, after: Config, before_label: str, after_label: s
              "| corner | flavour | before | after |", "|---|---|---|---|"]
     for corner in after.corners:
         for flavour in after.flavours:
-            lines.append(f"| {corner} | {flavour} | {kit_median(old, corner, flavour):.2f}% | "
-                         f"{kit_median(new, corner, flavour):.2f}% |")
+            lines.append(f"| {corner} | {flavour} | {report.kit_median(old, corner, flavour):.2f}% | "
+                         f"{report.kit_median(new, corner, flavour):.2f}% |")
     lines.append("")
     return lines
 

@@ -149,6 +149,15 @@ def median(values: list[float]) -> float:
     return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
 
 
+def kit_median(found: list[dict], corner: str, flavour: str) -> float:
+    """Our median error (%) against the kit over every table of one flavour at one corner."""
+    values = [abs(value) for summary in found if summary["corner"] == corner and summary["flavour"] == flavour
+              for row in summary["kit"] for value in row["percents"]]
+    if not values:
+        raise ReportError(f"no kit percentage at {corner}/{flavour}")
+    return median(values)
+
+
 def summaries(config: Config) -> list[dict]:
     found = []
     for corner in config.corners:
@@ -186,9 +195,7 @@ def kit_accuracy(config: Config, signoff_path: Path, command: str, run_commit: s
     for corner in config.corners:
         cells = []
         for flavour in config.flavours:
-            values = [abs(value) for summary in found if summary["corner"] == corner and summary["flavour"] == flavour
-                      for row in summary["kit"] for value in row["percents"]]
-            cells.append(f"{median(values):.2f}%")
+            cells.append(f"{kit_median(found, corner, flavour):.2f}%")
         lines.append(f"| {corner} | {medians[corner]:.2f}% | " + " | ".join(cells) + " |")
 
     lines += ["", "## Error against the kit per cell kind and arc class", "",
