@@ -27,20 +27,21 @@ all: library
 setup:
 	bash scripts/setup
 
-# one merged library per flavour and corner, from the configured cells that passed
+# one merged library per flavour and corner, from the configured cells that passed, after playback,
+# which may refine a grid and write a cell again
 define merge_rule
-$(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(4)
+$(1)/lib/$(2)/baselinedrift_$(3)_$(2).lib: $(4) signoff/pending
 	$$(PYTHON) -m baselinedrift.cli merge --config $(5) --corner $(2) --flavour $(3) --name baselinedrift_$(3)_$(2) --out $$@
 endef
 
 $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
-  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/characterised-$(corner),$(LIBRARY_CONFIG)))))
+  $(eval $(call merge_rule,$(LIBRARY_BUILD),$(corner),$(flavour),$(LIBRARY_BUILD)/played-$(corner),$(LIBRARY_CONFIG)))))
 $(foreach corner,$(SAMPLE_CORNERS),\
-  $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/characterised,$(SAMPLE_CONFIG))))
+  $(eval $(call merge_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/played,$(SAMPLE_CONFIG))))
 
 # one merged ECSM library per flavour and corner, without the waveform sets that missed playback
 define ecsm_rule
-$(1)/ecsm/$(2)/baselinedrift_$(3)_$(2)_ecsm.lib: $(4)
+$(1)/ecsm/$(2)/baselinedrift_$(3)_$(2)_ecsm.lib: $(4) signoff/pending
 	$$(PYTHON) -m baselinedrift.cli merge-ecsm --config $(5) --corner $(2) --flavour $(3) --name baselinedrift_$(3)_$(2)_ecsm --out $$@
 endef
 
@@ -49,7 +50,8 @@ $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
 $(foreach corner,$(SAMPLE_CORNERS),\
   $(eval $(call ecsm_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/played,$(SAMPLE_CONFIG))))
 
-# playback records its results here; its verdict comes from the same command without --record
+# playback records its results here and refines where a state-change cell misses; its verdict comes from
+# the same command without --record
 $(LIBRARY_BUILD)/played-%: $(LIBRARY_BUILD)/characterised-%
 	$(PYTHON) -m baselinedrift.cli playback --config $(LIBRARY_CONFIG) --corners $* --record
 	touch $@

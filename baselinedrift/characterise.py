@@ -8,8 +8,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, liberty, logic, measure,
-               netlist, spice, tables)
+from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, leftout, liberty, logic,
+               measure, netlist, spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -17,6 +17,8 @@ TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
              "rise_transition": "transition rise", "fall_transition": "transition fall"}
 FORMATS = ("liberty", "ecsm")
+# rounds of refinement, by check points and by playback together
+REFINE_ROUNDS = 2
 
 
 class CharacteriseError(BaselinedriftError):
@@ -243,8 +245,38 @@ def failing(checks) -> list[tuple[float, float]]:
     return sorted(points)
 
 
-def run_arcs(plans, config, key, report, tally=None, rounds=2):
-    """Grid and check points, then at most `rounds` rounds of refinement where a check point misses."""
+def extra_lines_path(config: Config, item) -> Path:
+    return config.build_dir / "grid" / item.setting.corner / item.setting.flavour / f"{item.cell}.json"
+
+
+def read_extra_lines(config: Config, item) -> list[list[tuple[float, float]]]:
+    """The points that playback made grid lines of, one list per round; none where playback made none."""
+    path = extra_lines_path(config, item)
+    if not path.exists():
+        return []
+    try:
+        rounds = json.loads(path.read_text())
+        found = [[(float(slew), float(load)) for slew, load in points] for points in rounds]
+    except (OSError, ValueError, TypeError) as error:
+        raise CharacteriseError(f"{path}: garbled grid lines from playback ({error})") from None
+    if len(found) > REFINE_ROUNDS or not all(found):
+        raise CharacteriseError(f"{path}: {len(found)} rounds of grid lines, at most {REFINE_ROUNDS} and none empty")
+    return found
+
+
+def write_extra_lines(config: Config, item, rounds) -> None:
+    path = extra_lines_path(config, item)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps([[list(point) for point in points] for points in rounds]) + "\n")
+
+
+def run_arcs(plans, config, key, report, tally=None, rounds=REFINE_ROUNDS, extra=None):
+    """Grid and check points, then at most `rounds` rounds of refinement where a check point misses.
+
+    `extra` gives, by plan key, the points that playback found missing in each round; they join that
+    round's missed check points.
+    """
+    extra = extra or {}
     grid_points, check_points = {}, {}
     for item in plans:
         item.checks = tables.check_points(item.index_1, item.index_2)
@@ -261,17 +293,20 @@ def run_arcs(plans, config, key, report, tally=None, rounds=2):
             grids, checks = judge(item, config.check_percent, config.check_floor_ps)
             outcome[item.key] = (grids, checks)
             misses = failing(checks)
-            if not misses or round_index > rounds:
+            played = extra.get(item.key, [])
+            from_playback = played[round_index - 1] if round_index <= min(rounds, len(played)) else []
+            if not misses and not from_playback or round_index > rounds:
                 continue
-            index_1, index_2, fresh = tables.refine(item.index_1, item.index_2, misses)
+            index_1, index_2, fresh = tables.refine(item.index_1, item.index_2,
+                                                    sorted(set(misses) | set(from_playback)))
             grid_points[item.key] = [(slew, load) for slew in index_1 for load in index_2
                                      if slew not in item.index_1 or load not in item.index_2]
             check_points[item.key] = fresh
             item.index_1, item.index_2 = index_1, index_2
             item.checks = item.checks + fresh
             item.rounds = round_index
-            report(f"{item.key}: {len(misses)} check points miss, refining to a "
-                   f"{len(index_1)} by {len(index_2)} grid (round {round_index})")
+            report(f"{item.key}: {len(misses)} check points and {len(from_playback)} playback points miss, "
+                   f"refining to a {len(index_1)} by {len(index_2)} grid (round {round_index})")
             again.append(item)
         if not again:
             break
@@ -442,11 +477,13 @@ def passed_checks(config: Config, corner: str, flavour: str, cell: str) -> bool:
     return passed
 
 
-def written_cells(config: Config, corner: str, flavour: str) -> list[Path]:
-    """The per-cell libraries of the configured cells that passed, sorted by name.
+def written_cells(config: Config, corner: str, flavour: str, pending: dict[str, str]) -> list[Path]:
+    """The per-cell libraries of the configured cells to merge, sorted by name.
 
-    A cell that is no longer configured is not merged, even where its file is still in the build.
+    These are the cells that passed their checks, less those a check-points row of the pending list
+    leaves out. A cell that is no longer configured is not merged, even where its file is still in the build.
     """
+    listed = leftout.listed_cells(pending, corner, flavour)
     paths = []
     for base in config.cells:
         cell = kits.full_name(base, flavour)
@@ -454,38 +491,55 @@ def written_cells(config: Config, corner: str, flavour: str) -> list[Path]:
         passed = passed_checks(config, corner, flavour, cell)
         if passed and not lib_path.is_file():
             raise CharacteriseError(f"{cell} at {corner} passed its checks but {lib_path} is missing")
-        if passed:
+        if passed and cell not in listed:
             paths.append(lib_path)
     return sorted(paths)
+
+
+def merged_path(config: Config, corner: str, flavour: str, kind: str) -> Path:
+    """The merged library of one corner and flavour, NLDM ("liberty") or ECSM, as the Makefile names it."""
+    if kind == "liberty":
+        return config.build_dir / "lib" / corner / f"baselinedrift_{flavour}_{corner}.lib"
+    if kind == "ecsm":
+        return config.build_dir / "ecsm" / corner / f"baselinedrift_{flavour}_{corner}_ecsm.lib"
+    raise CharacteriseError(f"no merged library of kind {kind!r}")
 
 
 def timing_path(config: Config) -> Path:
     return config.build_dir / f"run-{'-'.join(config.corners)}.json"
 
 
-def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS) -> list[dict]:
+def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None) -> list[dict]:
     """Characterises the configured cells and writes the per-cell files of the given formats.
 
     Without "liberty" only the ECSM files are written, and the check results, logic reports and NLDM
-    files of the build are left as they are.
+    files of the build are left as they are. `cells` narrows the run to some plan keys, as playback's
+    refinement needs, and such a run leaves the run's timing file as it is.
     """
     unknown = [name for name in formats if name not in FORMATS]
     if unknown or not formats:
         raise CharacteriseError(f"formats {list(formats)}: each must be one of {', '.join(FORMATS)}")
     plans = plan(config, kit)
-    key = digest(config, plans)
+    # the keys of the whole configuration, so that a narrowed run shares the cache
+    key, capacitance_key = digest(config, plans), digest(config, plans, "capacitance")
+    if cells is not None:
+        missing = set(cells) - {item.key for item in plans}
+        if missing:
+            raise CharacteriseError(f"no configured cell {sorted(missing)[0]}")
+        plans = [item for item in plans if item.key in cells]
     run_logic(plans, config, key, report)
     tally = {}
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    outcome = run_arcs(plans, config, key, report, tally)
-    run_capacitance(plans, config, digest(config, plans, "capacitance"), report, tally)
+    extra = {item.key: read_extra_lines(config, item) for item in plans}
+    outcome = run_arcs(plans, config, key, report, tally, extra=extra)
+    run_capacitance(plans, config, capacitance_key, report, tally)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
               "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
               "arc_wall_seconds": round(time.monotonic() - started, 2), "workers": config.worker_count()}
     config.build_dir.mkdir(parents=True, exist_ok=True)
-    if "liberty" in formats:
+    if "liberty" in formats and cells is None:
         timing_path(config).write_text(json.dumps(timing, indent=1) + "\n")
     report(f"arc points: {timing['arc_points_ran']} ran, {timing['arc_points_cached']} cached, "
            f"ngspice CPU {timing['arc_cpu_seconds']} s, wall {timing['arc_wall_seconds']} s, "

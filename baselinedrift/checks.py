@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import kit as kits
+from . import characterise, kit as kits, leftout, liberty
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -60,10 +60,6 @@ def pending_guard(path: Path) -> int:
     return 1 if accuracy else 0
 
 
-def present_key(cell: str, corner: str, name: str = "baselinedrift") -> str:
-    return f"{name}:liberty:{cell}/{corner}/present"
-
-
 def load_summary(path: Path) -> dict:
     try:
         summary = json.loads(path.read_text())
@@ -99,12 +95,26 @@ def worst_entry(entries: list[dict]) -> dict:
     return best
 
 
+def merged_cells(path: Path) -> set[str]:
+    """The cells of a merged library; a missing or unreadable one fails."""
+    if not path.is_file():
+        raise CheckError(f"{path}: no merged library to find the written cells in")
+    return {group.args[0] for group in liberty.read(path).all("cell")}
+
+
 def check_points(config: Config, pending_path: Path) -> int:
     pending = read_pending(pending_path)
     failures = 0
+    models = []
     by_class: dict[str, list[dict]] = {}
     for corner in config.corners:
         for flavour in config.flavours:
+            try:
+                merged = merged_cells(characterise.merged_path(config, corner, flavour, "liberty"))
+            except BaselinedriftError as error:
+                print(f"FAIL {corner}/{flavour}: {error}")
+                failures += 1
+                continue
             for base in config.cells:
                 cell = kits.full_name(base, flavour)
                 where = f"{corner}/{flavour}/{cell}"
@@ -115,7 +125,6 @@ def check_points(config: Config, pending_path: Path) -> int:
                     print(f"FAIL {where}: {error}")
                     failures += 1
                     continue
-                written = (config.build_dir / "cells" / corner / flavour / f"{cell}.lib").is_file()
                 passed = all(entry["failed"] == 0 for entry in summary["tables"])
                 for entry in summary["tables"]:
                     verdict = "pass" if entry["failed"] == 0 else f"FAIL {entry['failed']} of {entry['points']}"
@@ -124,18 +133,13 @@ def check_points(config: Config, pending_path: Path) -> int:
                 if passed != summary["passed"]:
                     print(f"FAIL {where}: the summary's verdict disagrees with its tables")
                     failures += 1
-                if passed and not written:
-                    print(f"FAIL {where}: every table passed but no Liberty was written")
-                    failures += 1
-                elif not passed and written:
-                    print(f"FAIL {where}: a table missed its bound but the cell was written")
-                    failures += 1
-                elif not passed and present_key(cell, corner) not in pending:
-                    print(f"FAIL {where}: left out of the library but not on the pending list "
-                          f"as {present_key(cell, corner)}")
-                    failures += 1
-                elif not passed:
-                    print(f"left out {where}: stands on the pending list")
+                missed = [entry for entry in summary["tables"] if entry["failed"]]
+                chosen = worst_entry(missed) if missed else None
+                error = (f"{chosen['arc']} {chosen['table']} {describe(chosen)}" if chosen
+                         else "every table within its bound")
+                models.append(leftout.Model("check-points", corner, flavour, cell, None, not passed,
+                                            cell in merged, error))
+    failures += leftout.judge(config, pending, "check-points", models)
 
     for name in sorted(by_class):
         entry = worst_entry(by_class[name])

@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import shutil
 import sys
 from pathlib import Path
 
@@ -25,6 +26,10 @@ def characterise(arguments) -> int:
     select_corners(config, arguments.corners)
     kit = kits.Kit.from_environment()
     formats = arguments.formats.split(",")
+    if "liberty" in formats:
+        # a whole characterisation starts without the grid lines an earlier playback added
+        for corner in config.corners:
+            shutil.rmtree(config.build_dir / "grid" / corner, ignore_errors=True)
     summaries = flow.run(config, kit, formats=formats)
     for summary in summaries:
         state = "written" if summary["passed"] else "left out, its tables miss the check-point bound"
@@ -41,7 +46,8 @@ def listed(config, corner: str, flavour: str):
 
 def merge(arguments) -> int:
     config = listed(configs.load(arguments.config), arguments.corner, arguments.flavour)
-    paths = flow.written_cells(config, arguments.corner, arguments.flavour)
+    pending = checks.read_pending(Path(arguments.pending))
+    paths = flow.written_cells(config, arguments.corner, arguments.flavour, pending)
     if not paths:
         print("merge: no configured cell passed its checks", file=sys.stderr)
         return 1
@@ -55,29 +61,34 @@ def merge(arguments) -> int:
 def merge_ecsm(arguments) -> int:
     """The ECSM files of the cells that passed, without the waveform sets of groups that missed playback."""
     config = listed(configs.load(arguments.config), arguments.corner, arguments.flavour)
-    cells = flow.written_cells(config, arguments.corner, arguments.flavour)
+    pending = checks.read_pending(Path(arguments.pending))
+    cells = flow.written_cells(config, arguments.corner, arguments.flavour, pending)
     if not cells:
         print("merge-ecsm: no configured cell passed its checks", file=sys.stderr)
         return 1
     paths = [flow.ecsm_path(config, arguments.corner, arguments.flavour, path.stem) for path in cells]
-    edit, left = playback.leave_out_missed(config, arguments.corner, arguments.flavour, [path.stem for path in paths])
+    edit, left = playback.leave_out_missed(config, arguments.corner, arguments.flavour, [path.stem for path in paths],
+                                           pending)
 
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     liberty.merge(paths, out, arguments.name, edit)
-    print(f"merged {len(paths)} ECSM cells into {out}; {left} waveform sets left out after missing playback")
+    print(f"merged {len(paths)} ECSM cells into {out}; {left} waveform sets left out, by a playback miss or a "
+          "pending row")
     return 0
 
 
 def play(arguments) -> int:
     config = configs.load(arguments.config)
     select_corners(config, arguments.corners)
-    summaries = playback.run(config, kits.Kit.from_environment())
-    passed = playback.verdict(summaries, checks.read_pending(Path(arguments.pending)))
+    pending = checks.read_pending(Path(arguments.pending))
+    # only the recording run of a build refines the grid; the verdict judges what was built
+    summaries = playback.run(config, kits.Kit.from_environment(), refine=arguments.record)
     if arguments.record:
-        print("playback: results recorded; the verdict above is that of a run without --record")
+        print(f"playback: results of {len(summaries)} cells recorded, ahead of the merge; the verdict comes from "
+              "the same command without --record")
         return 0
-    return 0 if passed else 1
+    return 0 if playback.verdict(config, summaries, pending) else 1
 
 
 def chain(arguments) -> int:
@@ -140,9 +151,10 @@ def library_reports(arguments) -> int:
                                           arguments.run_commit)
     for name, text in (("kit-accuracy.md", kit_text), ("arcs.md", arcs_text), ("performance.md", performance_text)):
         (reports / name).write_text("\n".join([text.rstrip("\n"), ""] + sections[name]))
-    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples),
+    pending = checks.read_pending(Path(arguments.pending))
+    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples), pending,
                              arguments.run_commit)
-    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), arguments.run_commit, "ecsm")
+    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), pending, arguments.run_commit, "ecsm")
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
     return 0
 
@@ -169,23 +181,19 @@ def capacitance_report(arguments) -> int:
 
 
 def ecsm_report(arguments) -> int:
-    if not arguments.part or len(arguments.command) != len(arguments.part) + len(arguments.probe) \
+    if not arguments.part or len(arguments.command) != len(arguments.part) \
             or len(arguments.run_commit) not in (0, len(arguments.part)):
-        raise configs.ConfigError("give one --command for each --part and --probe, parts first, and one "
-                                  "--run-commit or none for each --part")
+        raise configs.ConfigError("give one --command for each --part, and one --run-commit or none for each --part")
     commits = arguments.run_commit or [None] * len(arguments.part)
-    commands = iter(arguments.command)
     corners = {label: str(value) for label, value in labelled(arguments.part_corners, "--part-corners")}
     parts = []
-    for (label, path), run_commit in zip(labelled(arguments.part, "--part"), commits):
+    for (label, path), command, run_commit in zip(labelled(arguments.part, "--part"), arguments.command, commits):
         config = configs.load(path)
         select_corners(config, corners.pop(label, None))
-        parts.append((label, playback.load_results(config), next(commands), run_commit))
+        parts.append((label, playback.load_results(config), command, run_commit))
     if corners:
         raise configs.ConfigError(f"--part-corners names {', '.join(corners)}, which is no --part")
-    probes = [(label, report.read_json(path, "playback probe results"), next(commands))
-              for label, path in labelled(arguments.probe, "--probe")]
-    Path(arguments.out).write_text(report.ecsm_report(parts, probes, arguments.note))
+    Path(arguments.out).write_text(report.ecsm_report(parts, arguments.note))
     print(f"wrote {arguments.out}")
     return 0
 
@@ -241,6 +249,7 @@ def run_options(command, config: str, run: str) -> None:
 
 def merge_options(command) -> None:
     command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--corner", required=True)
     command.add_argument("--flavour", required=True)
     command.add_argument("--name", required=True)
@@ -267,14 +276,15 @@ def main(argv=None) -> int:
     merge_options(command)
     command.set_defaults(run=merge_ecsm)
 
-    command = commands.add_parser("playback", help="ECSM playback against the real driver, at two off-grid points "
-                                  "of every timing group and edge")
+    command = commands.add_parser("playback", help="ECSM playback against the real driver, at three off-grid points "
+                                  "of every timing group and edge and the state-change cells of default arcs")
     command.add_argument("--config", default="config/default.toml")
     command.add_argument("--corners", help="comma-separated subset of the configured corners")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--record", action="store_true",
-                         help="exit 0 once every group has run, whatever its figures, so that Make merges the "
-                              "ECSM files without the groups that missed")
+                         help="refine the grid where a state-change cell misses, and exit 0 once every group "
+                              "has run, whatever its figures, so that Make merges the ECSM files without the "
+                              "groups that missed")
     command.set_defaults(run=play)
 
     command = commands.add_parser("check-points", help="table check points against direct simulation")
@@ -313,6 +323,7 @@ def main(argv=None) -> int:
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
     command.add_argument("--before", help="LABEL=BUILD of an earlier build of the same library to compare with")
+    command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=library_reports)
 
     command = commands.add_parser("capacitance-report", help="write the pin capacitance report of a finished run")
@@ -327,9 +338,7 @@ def main(argv=None) -> int:
     command.add_argument("--part", action="append", default=[], help="LABEL=CONFIG of one run's section")
     command.add_argument("--part-corners", action="append", default=[],
                          help="LABEL=CORNERS, the comma-separated corners of a part's run (default: its configuration's)")
-    command.add_argument("--probe", action="append", default=[],
-                         help="LABEL=PATH of a probe's results, as scripts/playback_first_cell.py writes them")
-    command.add_argument("--command", action="append", default=[], help="the command of each part's and probe's run")
+    command.add_argument("--command", action="append", default=[], help="the command of each part's run")
     command.add_argument("--run-commit", action="append", default=[], help="the commit of each part's run")
     command.add_argument("--out", default="reports/ecsm.md")
     command.add_argument("--note", default="", help="a paragraph on the runs and what they found")

@@ -40,6 +40,10 @@ class Config:
     amplitude_mv: float = 25.0
     exponent: float = 0.16
     stress_years: list[float] = field(default_factory=lambda: [1.0, 10.0])
+    # cells that other checks need, which may not be left out
+    support_cells: list[str] = field(default_factory=list)
+    # the sign-off configurations that judge what this configuration writes
+    signoff: list[str] = field(default_factory=list)
 
     def worker_count(self) -> int:
         # the cores this process may run on, which taskset can narrow below os.cpu_count()
@@ -47,8 +51,9 @@ class Config:
 
 
 SECTIONS = {
-    "library": {"cells": list, "flavours": list, "corners": list},
-    "run": {"workers": int, "build_dir": str, "netlist_dir": str, "cache_dir": str, "keep_raw": bool},
+    "library": {"cells": list, "flavours": list, "corners": list, "support_cells": list},
+    "run": {"workers": int, "build_dir": str, "netlist_dir": str, "cache_dir": str, "keep_raw": bool,
+            "signoff": list},
     "ageing": {"amplitude_mv": (int, float), "exponent": (int, float), "stress_years": list},
     "measure": {"check_percent": (int, float), "check_floor_ps": (int, float),
                 "settle_tolerance": (int, float), "settle_retries": int,
@@ -93,6 +98,13 @@ def parse(data: dict, source: str) -> Config:
             raise ConfigError(f"{source}: library.{key} must be a list of names")
         if len(set(values[key])) != len(values[key]):
             raise ConfigError(f"{source}: library.{key} names an entry twice")
+
+    for section, key in (("library", "support_cells"), ("run", "signoff")):
+        if key in values and not all(isinstance(item, str) and item for item in values[key]):
+            raise ConfigError(f"{source}: {section}.{key} must be a list of names")
+    unknown = [cell for cell in values.get("support_cells", []) if cell not in values["cells"]]
+    if unknown:
+        raise ConfigError(f"{source}: library.support_cells names {', '.join(unknown)}, which library.cells lacks")
 
     for flavour in values["flavours"]:
         if flavour not in FLAVOURS:

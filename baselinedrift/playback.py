@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, cache, characterise, decks, ecsm, kit as kits, limits, liberty, measure, spice, tables
+from . import arcs, cache, characterise, decks, ecsm, kit as kits, leftout, limits, liberty, measure, spice, tables
 from .errors import BaselinedriftError
 from .logic import State
 from .spice import Job, Point, Unsettled
@@ -63,36 +63,55 @@ def worst(figures: list[Figure]) -> Figure:
     return chosen
 
 
-def points(index_1, index_2) -> list[tuple[str, float, float]]:
-    """The two off-grid points: inside the grid cell below the middle node, and inside the last grid cell.
+def centre(axis, upper: int) -> float:
+    """The geometric centre of the interval of `axis` that ends at position `upper`."""
+    return math.sqrt(axis[upper - 1] * axis[upper])
 
-    Each is the geometric centre of its cell in both axes.
+
+def points(index_1, index_2, receiver_capacitance: float) -> list[tuple[str, float, float]]:
+    """The three gated off-grid points, each the geometric centre of its grid cell in both axes.
+
+    The first lies in the first slew interval and in the first load interval whose centre is above the
+    receiver's own capacitance, the inner one in the grid cell below the middle node, the last one in
+    the last grid cell.
     """
-    chosen = []
+    for axis_name, axis in (("index_1", index_1), ("index_2", index_2)):
+        if len(axis) < 3:
+            raise PlaybackError(f"{axis_name} {list(axis)} has fewer than three values")
+    upper = next((upper for upper in range(1, len(index_2)) if centre(index_2, upper) > receiver_capacitance), None)
+    if upper is None:
+        raise PlaybackError(f"no load interval of {list(index_2)} centres above the receiver's "
+                            f"{receiver_capacitance:g} fF")
+    chosen = [("first", centre(index_1, 1), centre(index_2, upper))]
     for name, pick in (("inner", lambda axis: len(axis) // 2), ("last", lambda axis: len(axis) - 1)):
-        coordinates = []
-        for axis_name, axis in (("index_1", index_1), ("index_2", index_2)):
-            if len(axis) < 3:
-                raise PlaybackError(f"{axis_name} {list(axis)} has fewer than three values")
-            upper = pick(axis)
-            coordinates.append(math.sqrt(axis[upper - 1] * axis[upper]))
-        chosen.append((name, coordinates[0], coordinates[1]))
+        chosen.append((name, centre(index_1, pick(index_1)), centre(index_2, pick(index_2))))
     return chosen
 
 
-def first_cell(least_load: float):
-    """A point picker for probes: the centre of the first grid cell.
+def change_cells(index_1, index_2, state_tables) -> list[tuple[str, float, float]]:
+    """The centre of every grid cell whose four nodes do not all take their waveform from the same state.
 
-    Where the first load interval centres below `least_load` (fF), which must exceed the receiver's own
-    input capacitance, the first load interval above it is taken instead.
+    `state_tables` holds each state's delay table on the grid; a node takes the waveform of the state
+    whose delay is largest there, the first of equal ones, as the ECSM writer does.
     """
-    def where(index_1, index_2):
-        loads = [math.sqrt(low * high) for low, high in zip(index_2, index_2[1:])]
-        load = next((load for load in loads if load >= least_load), None)
-        if load is None:
-            raise PlaybackError(f"no load interval of {list(index_2)} centres above {least_load:g} fF")
-        return [("first", math.sqrt(index_1[0] * index_1[1]), load)]
-    return where
+    if len(state_tables) < 2:
+        raise PlaybackError(f"{len(state_tables)} state tables, a default arc of several states needs two or more")
+    stacked = [np.asarray(table, dtype=float) for table in state_tables]
+    for table in stacked:
+        if table.shape != (len(index_1), len(index_2)):
+            raise PlaybackError(f"state table of shape {table.shape} on a {len(index_1)} by {len(index_2)} grid")
+        if not np.all(np.isfinite(table)):
+            raise PlaybackError("a state table holds a value that is not a finite number")
+    chosen = [[ecsm.slowest([(state, float(table[row, column])) for state, table in enumerate(stacked)])
+               for column in range(len(index_2))] for row in range(len(index_1))]
+    found = []
+    for row in range(1, len(index_1)):
+        for column in range(1, len(index_2)):
+            corners = {chosen[row - 1][column - 1], chosen[row - 1][column], chosen[row][column - 1],
+                       chosen[row][column]}
+            if len(corners) > 1:
+                found.append((f"change {row - 1}/{column - 1}", centre(index_1, row), centre(index_2, column)))
+    return found
 
 
 def shape_time(shape: arcs.Shape, share: float) -> float:
@@ -128,6 +147,11 @@ class Receiver:
 
     def capacitance(self, edge: str) -> float:
         return self.rise_capacitance if measure.check_direction(edge) == "rise" else self.fall_capacitance
+
+    @property
+    def pin_capacitance(self) -> float:
+        """The pin's `capacitance`, the larger of its two."""
+        return max(self.rise_capacitance, self.fall_capacitance)
 
 
 def receiver(config, item) -> Receiver:
@@ -211,7 +235,8 @@ class PlaybackJob(Job):
         if not extra > 0.0:
             raise PlaybackError(f"{self.name} {case.name}: load {case.load:g} fF is not above the receiver's "
                                 f"{self.receiver.capacitance(self.edge):g} fF")
-        params = {"slew": case.slew * arcs.PICO, "t1": timing["t1"], "cextra": extra * arcs.FEMTO}
+        params = {"slew": case.slew * arcs.PICO, "t1": timing["t1"], "cextra": extra * arcs.FEMTO,
+                  "cload": case.load * arcs.FEMTO}
         direction = input_direction(case.state, self.edge)
         side = dict(case.state.side)
         for pin in self.inputs:
@@ -228,7 +253,8 @@ class PlaybackJob(Job):
                      vectors=self.vectors(), stop=stop, attempt=attempt)
 
     def vectors(self) -> list[str]:
-        return [f"v({self.pin.lower()})", f"v({self.output.lower()})", "v(play_in)", "v(ref_out)", "v(play_out)"]
+        return [f"v({self.pin.lower()})", f"v({self.output.lower()})", "v(play_in)", "v(ref_out)", "v(play_out)",
+                "v(cap_in)", "v(cap_out)"]
 
     def retry(self, point: Point) -> Point:
         self.cases[point.index].window *= 2
@@ -252,6 +278,8 @@ class PlaybackJob(Job):
             times=" ".join(f"tp{position}={position + 1}e-12" for position in range(count)),
             sources="\n".join(arcs.source(pin, setting.shape) for pin in self.inputs),
             nodes=" ".join(port.lower() for port in self.port_order), output=self.output.lower(),
+            capacitor_nodes=" ".join("cap_drive" if port == self.output else port.lower() for port in self.port_order),
+            capacitor_receiver=instance("XR3", self.receiver, "cap_in", "cap_out"),
             reference_receiver=instance("XR1", self.receiver, self.output.lower(), "ref_out"),
             playback_source="\n".join(playback),
             playback_receiver=instance("XR2", self.receiver, "play_in", "play_out"))
@@ -265,6 +293,7 @@ class PlaybackJob(Job):
         stop = float(time[-1])
         driven, driver_out = vectors[f"v({self.pin.lower()})"], vectors[f"v({self.output.lower()})"]
         played, reference_out, playback_out = vectors["v(play_in)"], vectors["v(ref_out)"], vectors["v(play_out)"]
+        copied, capacitor_out = vectors["v(cap_in)"], vectors["v(cap_out)"]
 
         # time zero is where the driver input crosses its threshold, and the run must agree
         direction = input_direction(case.state, self.edge)
@@ -276,15 +305,18 @@ class PlaybackJob(Job):
         start_rail = 0.0 if self.edge == "rise" else vdd
         tolerance = setting.settle_tolerance
         for name, vector, rail in (("driver output", driver_out, start_rail), ("played wave", played, start_rail),
+                                   ("driver into the capacitor", copied, start_rail),
                                    ("reference receiver", reference_out, vdd - start_rail),
-                                   ("playback receiver", playback_out, vdd - start_rail)):
+                                   ("playback receiver", playback_out, vdd - start_rail),
+                                   ("capacitor run's receiver", capacitor_out, vdd - start_rail)):
             if not measure.settled(time, vector, timing["quiet"], rail, vdd, tolerance):
                 raise measure.MeasureError(f"{self.name} {case.name}: {name} is not at its rail before the edge")
             if not measure.settled(time, vector, stop, vdd - rail, vdd, tolerance):
                 raise Unsettled(f"{name} not within {tolerance:.0%} of its rail at the end")
 
         result = {"zero": crossing}
-        for run, wave, out in (("reference", driver_out, reference_out), ("playback", played, playback_out)):
+        for run, wave, out in (("reference", driver_out, reference_out), ("playback", played, playback_out),
+                               ("capacitor", copied, capacitor_out)):
             result[f"{run}_delay"], result[f"{run}_arrival"] = receiver_figures(
                 time, wave, out, zero=crossing, edge=self.edge, vdd=vdd, thresholds=setting.thresholds, end=stop)
         return result
@@ -313,15 +345,14 @@ def instance(name: str, receiver: Receiver, into: str, out: str) -> str:
 
 # Jobs of a whole build
 
-def group_key(item, arc, edge: str) -> str:
+def group_name(arc, edge: str) -> str:
     """A timing group and output edge without spaces, as the pending list's keys need."""
     when = (arc.when or "default").replace(" ", "")
-    return (f"{item.setting.corner}/{item.setting.flavour}/{item.cell}/{arc.related_pin}->{arc.output}/"
-            f"{arc.timing_sense}/{when}/{edge}")
+    return f"{arc.related_pin}->{arc.output}/{arc.timing_sense}/{when}/{edge}"
 
 
-def pending_key(key: str) -> str:
-    return f"baselinedrift-own:check:playback:{key}"
+def group_key(item, arc, edge: str) -> str:
+    return leftout.model_name(item.setting.corner, item.setting.flavour, item.cell, group_name(arc, edge))
 
 
 def file_arcs(path: Path, cell: str) -> dict[tuple, liberty.Arc]:
@@ -337,8 +368,36 @@ def file_arcs(path: Path, cell: str) -> dict[tuple, liberty.Arc]:
     return found
 
 
-def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, where=points) -> tuple[list[float], list[Case]]:
-    """The fractions and the cases of one arc and edge, from the ECSM file, at the points that `where` picks."""
+def state_group(item, written, state: State) -> liberty.Arc:
+    group = written.get((state.pin, state.sense, state.when()))
+    if group is None:
+        raise PlaybackError(f"{item.key}: the ECSM file has no timing group for state {state.label()}")
+    return group
+
+
+def chosen_points(item, arc, written, edge: str, receiver_capacitance: float) -> list[tuple[str, float, float]]:
+    """The three gated points, and for a default arc of several states the centres of its state-change cells."""
+    table = written[(arc.related_pin, arc.timing_sense, arc.when)].tables[ecsm.TRANSITIONS[edge]]
+    found = points(table.index_1, table.index_2, receiver_capacitance)
+    if len(arc.states) > 1:
+        delays = []
+        for state in arc.states:
+            own = state_group(item, written, state).tables[ecsm.DELAYS[edge]]
+            if (own.index_1, own.index_2) != (table.index_1, table.index_2):
+                raise PlaybackError(f"{item.key}: state {state.label()} has a grid of its own")
+            delays.append(own.values)
+        # a gated point that is also a state-change cell is played once
+        gated = {(slew, load) for _, slew, load in found}
+        found += [point for point in change_cells(table.index_1, table.index_2, delays) if point[1:] not in gated]
+    return found
+
+
+def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver_capacitance: float,
+          where=None) -> tuple[list[float], list[Case]]:
+    """The fractions and the cases of one arc and edge, from the ECSM file.
+
+    The points are the gated ones, or those that `where` picks from the grid.
+    """
     group = written.get((arc.related_pin, arc.timing_sense, arc.when))
     if group is None:
         raise PlaybackError(f"{item.key}: the ECSM file has no timing group {arc.label()}")
@@ -347,8 +406,12 @@ def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, where=points)
     if waveforms is None:
         raise PlaybackError(f"{item.key} {arc.label()}: {kind} has no ECSM waveform set")
     table = group.tables[kind]
+    if where is None:
+        picked = chosen_points(item, arc, written, edge, receiver_capacitance)
+    else:
+        picked = where(table.index_1, table.index_2)
     found = []
-    for name, slew, load in where(table.index_1, table.index_2):
+    for name, slew, load in picked:
         state = arc.states[0]
         if len(arc.states) > 1:
             state = ecsm.slowest([(state, state_delay(item, written, state, edge, slew, load))
@@ -362,14 +425,11 @@ def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, where=points)
 
 def state_delay(item, written, state: State, edge: str, slew: float, load: float) -> float:
     """A state's delay (ps) at an off-grid point, from its own timing group in the file."""
-    group = written.get((state.pin, state.sense, state.when()))
-    if group is None:
-        raise PlaybackError(f"{item.key}: the ECSM file has no timing group for state {state.label()}")
-    table = group.tables[ecsm.DELAYS[edge]]
+    table = state_group(item, written, state).tables[ecsm.DELAYS[edge]]
     return tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
 
 
-def jobs(config, plans, where=points) -> list[tuple[object, object, str, PlaybackJob]]:
+def jobs(config, plans, where=None) -> list[tuple[object, object, str, PlaybackJob]]:
     """(plan, arc, edge, job) for every arc and edge of every cell that passed its checks."""
     receiver_plans = {(item.setting.corner, item.setting.flavour): item for item in plans
                       if item.cell == kits.full_name(RECEIVER, item.setting.flavour)}
@@ -384,13 +444,14 @@ def jobs(config, plans, where=points) -> list[tuple[object, object, str, Playbac
                                 "and it is not configured")
         if (corner, flavour) not in receivers:
             receivers[(corner, flavour)] = receiver(config, receiver_plans[(corner, flavour)])
+        chosen = receivers[(corner, flavour)]
         by_group = file_arcs(characterise.ecsm_path(config, corner, flavour, item.cell), item.cell)
         for position, arc in enumerate(item.arcs):
             for edge in EDGES:
-                fractions, chosen = cases(item, arc, by_group, edge, where)
+                fractions, found_cases = cases(item, arc, by_group, edge, chosen.pin_capacitance, where)
                 job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}", item.setting, item.cell, item.netlist,
-                                  item.ports.order, item.ports.inputs, arc.output, edge, fractions,
-                                  receivers[(corner, flavour)], chosen)
+                                  item.ports.order, item.ports.inputs, arc.output, edge, fractions, chosen,
+                                  found_cases)
                 found.append((item, arc, edge, job))
     return found
 
@@ -402,42 +463,158 @@ def digest(config, plans) -> str:
     return cache.definition_digest(definition, sources)
 
 
+RUNS = ("reference", "playback", "capacitor")
+
+
+def split(value: dict, where: str) -> dict[str, list[Figure]]:
+    """The figures of one point: playback against the reference, and that error in two parts.
+
+    The waveform's part is playback against the driver into a plain capacitor of the point's load, the
+    receiver's part is that capacitor run against the reference, and the two add up to the whole.
+    """
+    missing = [f"{run}_{name}" for run in RUNS for name in FIGURES if f"{run}_{name}" not in value]
+    if missing:
+        raise PlaybackError(f"{where} lacks {missing[0]}")
+    ps = {f"{run}_{name}": value[f"{run}_{name}"] / arcs.PICO for run in RUNS for name in FIGURES}
+    return {"figures": [compare(name, ps[f"reference_{name}"], ps[f"playback_{name}"]) for name in FIGURES],
+            "waveform": [compare(name, ps[f"capacitor_{name}"], ps[f"playback_{name}"]) for name in FIGURES],
+            "receiver": [compare(name, ps[f"reference_{name}"], ps[f"capacitor_{name}"]) for name in FIGURES]}
+
+
+def charge(figures: dict[str, list[Figure]]) -> str:
+    """Which model a point's error is charged to, "" where nothing is.
+
+    A receiver's part outside its bound is a miss of the receiver's capacitance, whatever the whole
+    error. Otherwise a miss of the whole error is the waveform's, where both parts lie inside their
+    bounds as well, because then only the ECSM set can be left out.
+    """
+    if not all(figure.passed for figure in figures["receiver"]):
+        return "receiver"
+    if not all(figure.passed for figure in figures["figures"]):
+        return "waveform"
+    return ""
+
+
+def point_kind(name: str) -> str:
+    return "change" if name.startswith("change") else name
+
+
 def judge(item, arc, edge, job, values) -> dict:
-    """The figures of one arc and edge at both points."""
+    """The figures of one arc and edge at each of its points, with the parts of each error."""
     rows = []
     for index, case in enumerate(job.cases):
         value = values.get(index)
         if value is None:
             raise PlaybackError(f"{job.name}: no result for point {index}")
-        missing = [f"{run}_{name}" for run in ("reference", "playback") for name in FIGURES
-                   if f"{run}_{name}" not in value]
-        if missing:
-            raise PlaybackError(f"{job.name}: point {index} lacks {missing[0]}")
-        figures = [compare(name, value[f"reference_{name}"] / arcs.PICO, value[f"playback_{name}"] / arcs.PICO)
-                   for name in FIGURES]
-        rows.append({"point": case.name, "slew": case.slew, "load": case.load, "state": case.state.label(),
-                     "figures": [asdict(figure) for figure in figures],
-                     "passed": all(figure.passed for figure in figures)})
+        figures = split(value, f"{job.name}: point {index}")
+        rows.append({"point": case.name, "kind": point_kind(case.name), "slew": case.slew, "load": case.load,
+                     "state": case.state.label(),
+                     **{part: [asdict(figure) for figure in found] for part, found in figures.items()},
+                     "passed": all(figure.passed for figure in figures["figures"]), "charge": charge(figures),
+                     "own_state": None})
+    charges = {row["charge"] for row in rows}
     return {"arc": arc.label(), "related_pin": arc.related_pin, "timing_sense": arc.timing_sense, "when": arc.when,
-            "edge": edge, "key": group_key(item, arc, edge), "points": rows,
-            "passed": all(row["passed"] for row in rows)}
+            "edge": edge, "group": group_name(arc, edge), "key": group_key(item, arc, edge), "points": rows,
+            "passed": all(row["passed"] for row in rows),
+            "charge": "receiver" if "receiver" in charges else "waveform" if "waveform" in charges else ""}
 
 
-def run(config, kit: kits.Kit, report=print, where=points, write=True) -> list[dict]:
-    """Plays back every arc and edge of every written cell, and writes one result file per cell."""
+def change_misses(group: dict) -> list[tuple[float, float]]:
+    """The slew and load of each state-change cell where the group missed and so did its state's own group.
+
+    Where the state's own group passes, the miss is the blend of two states' waveforms, which a finer
+    grid does not mend.
+    """
+    found = []
+    for row in group["points"]:
+        if row["kind"] != "change" or row["passed"]:
+            continue
+        if not row.get("own_state"):
+            raise PlaybackError(f"{group.get('key')}: {row['point']} missed, and its state's own group was not played")
+        if not row["own_state"]["passed"]:
+            found.append((row["slew"], row["load"]))
+    return found
+
+
+def run_found(config, plans, found, report) -> dict:
+    return spice.run_jobs([job for _, _, _, job in found], workers=config.worker_count(),
+                          cache_dir=config.cache_dir, digest=digest(config, plans), keep_raw=config.keep_raw,
+                          settle_retries=config.settle_retries, report=report)
+
+
+def own_states(config, plans, played, report) -> None:
+    """Plays each state-change cell that a default arc missed with the timing group of the state that sets
+    its delay there, and notes in the row whether that group passes."""
+    found = []
+    for item, arc, edge, job, group in played:
+        missed = [row for row in group["points"] if row["kind"] == "change" and not row["passed"]]
+        by_state = {}
+        for row in missed:
+            by_state.setdefault(row["state"], []).append(row)
+        for label, rows in by_state.items():
+            state = next((state for state in arc.states if state.label() == label), None)
+            position, own = next(((position, other) for position, other in enumerate(item.arcs)
+                                  if state is not None and other.states == [state]), (None, None))
+            if own is None:
+                raise PlaybackError(f"{item.key} {arc.label()}: no timing group of its own for state {label}")
+            picked = [(row["point"], row["slew"], row["load"]) for row in rows]
+            fractions, own_cases = cases(item, own, file_arcs(characterise.ecsm_path(
+                config, item.setting.corner, item.setting.flavour, item.cell), item.cell), edge,
+                job.receiver.pin_capacitance, lambda index_1, index_2: picked)
+            own_job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}/for-default", item.setting, item.cell,
+                                  item.netlist, item.ports.order, item.ports.inputs, own.output, edge, fractions,
+                                  job.receiver, own_cases)
+            found.append((item, own, edge, own_job, rows))
+    results = run_found(config, plans, [entry[:4] for entry in found], report) if found else {}
+    for item, own, edge, own_job, rows in found:
+        judged = judge(item, own, edge, own_job, results[own_job.name])
+        for row, own_row in zip(rows, judged["points"]):
+            row["own_state"] = {"group": judged["group"], "passed": own_row["passed"], "figures": own_row["figures"]}
+
+
+def play(config, plans, report, where=None) -> dict[str, tuple[object, list[dict]]]:
+    """Every arc and edge of every written cell, judged, by cell."""
+    found = jobs(config, plans, where)
+    results = run_found(config, plans, found, report)
+    played = [(item, arc, edge, job, judge(item, arc, edge, job, results[job.name])) for item, arc, edge, job in found]
+    if where is None:
+        own_states(config, plans, played, report)
+    by_cell = {}
+    for item, _, _, _, group in played:
+        by_cell.setdefault(item.key, (item, []))[1].append(group)
+    return by_cell
+
+
+def run(config, kit: kits.Kit, report=print, where=None, write=True, refine=True) -> list[dict]:
+    """Plays back every arc and edge of every written cell, and writes one result file per cell.
+
+    A default arc that misses in a state-change cell where the timing group of the state that sets its
+    delay misses too has that cell's slew and load added to its cell's grid, at most twice in all with
+    the refinement by check points. The cell is characterised again from the cache and every point is
+    played again.
+    """
     plans = characterise.plan(config, kit)
     characterise.run_logic(plans, config, characterise.digest(config, plans), lambda line: None)
-    found = jobs(config, plans, where)
-    results = spice.run_jobs([job for _, _, _, job in found], workers=config.worker_count(),
-                             cache_dir=config.cache_dir, digest=digest(config, plans), keep_raw=config.keep_raw,
-                             settle_retries=config.settle_retries, report=report)
-    by_cell = {}
-    for item, arc, edge, job in found:
-        by_cell.setdefault(item.key, (item, []))[1].append(judge(item, arc, edge, job, results[job.name]))
+    for _ in range(characterise.REFINE_ROUNDS + 1):
+        by_cell = play(config, plans, report, where)
+        again = {}
+        for key, (item, groups) in by_cell.items():
+            misses = sorted({point for group in groups for point in change_misses(group)})
+            lines = characterise.read_extra_lines(config, item)
+            if misses and refine and where is None and len(lines) < characterise.REFINE_ROUNDS:
+                again[key] = (item, lines + [misses])
+        if not again:
+            break
+        for key, (item, lines) in again.items():
+            report(f"{key}: {len(lines[-1])} state-change cells miss playback, with the state's own group too, "
+                   f"and their slews and loads become grid lines (playback round {len(lines)})")
+            characterise.write_extra_lines(config, item, lines)
+        characterise.run(config, kit, report, cells=list(again))
     summaries = []
     for key, (item, groups) in by_cell.items():
         summary = {"cell": item.cell, "corner": item.setting.corner, "flavour": item.setting.flavour,
-                   "passed": all(group["passed"] for group in groups), "groups": groups}
+                   "passed": all(group["passed"] for group in groups), "groups": groups,
+                   "playback_rounds": len(characterise.read_extra_lines(config, item))}
         if write:
             path = result_path(config, item.setting.corner, item.setting.flavour, item.cell)
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -452,47 +629,90 @@ def result_path(config, corner: str, flavour: str, cell: str) -> Path:
 
 # Verdict lines
 
+def describe(figure: dict) -> str:
+    name = "receiver delay" if figure["name"] == "delay" else "arrival"
+    return (f"{name} {figure['reference_ps']:.2f}/{figure['playback_ps']:.2f} ps ({figure['error_ps']:+.2f} ps, "
+            f"allowed {figure['allowed_ps']:.2f})")
+
+
 def group_line(group: dict) -> str:
     parts = []
     for row in group["points"]:
-        for figure in row["figures"]:
-            name = "receiver delay" if figure["name"] == "delay" else "arrival"
-            parts.append(f"{row['point']} {name} {figure['reference_ps']:.2f}/{figure['playback_ps']:.2f} ps "
-                         f"({figure['error_ps']:+.2f} ps, allowed {figure['allowed_ps']:.2f})")
+        parts += [f"{row['point']} {describe(figure)}" for figure in row["figures"]]
     line = f"{'pass' if group['passed'] else 'FAIL'} {group['key']}: " + ", ".join(parts)
-    return line if group["passed"] else line + "; a figure lies outside its bound"
+    if group["passed"]:
+        return line
+    missed = []
+    for row in group["points"]:
+        for figure, waveform, receiver_part in zip(row["figures"], row["waveform"], row["receiver"]):
+            if not figure["passed"]:
+                missed.append(f"{row['point']} {figure['name']} waveform part {waveform['error_ps']:+.2f} ps, "
+                              f"receiver part {receiver_part['error_ps']:+.2f} ps")
+    return f"{line}; a figure lies outside its bound ({'; '.join(missed)})"
 
 
-def verdict(summaries: list[dict], pending: dict[str, str], report=print) -> bool:
-    """One line per timing group and edge, the worst figure, and whether every group passed.
+def worst_miss(group: dict) -> str:
+    """The measured error of a group, as its pending row gives it."""
+    rows = [(Figure(**figure), row) for row in group["points"] for figure in row["figures"]]
+    chosen = worst([figure for figure, _ in rows])
+    row = next(row for figure, row in rows if figure is chosen)
+    return f"{row['point']} point at {row['slew']:.4g} ps, {row['load']:.4g} fF, {describe(asdict(chosen))}"
 
-    A group that misses must also stand on the pending list, and it fails either way.
+
+def written_sets(path: Path) -> dict[str, set[tuple]]:
+    """The waveform sets of a merged ECSM library, as (related pin, sense, when, transition table) by cell."""
+    if not path.is_file():
+        raise PlaybackError(f"{path}: no merged ECSM library to find the written waveform sets in")
+    library = liberty.read(path)
+    found = {}
+    for group in library.all("cell"):
+        cell = liberty.cell(library, group.args[0], str(path))
+        found[cell.name] = {(arc.related_pin, arc.timing_sense, arc.when, kind)
+                            for arc in cell.arcs for kind in arc.waveforms}
+    return found
+
+
+def verdict(config, summaries: list[dict], pending: dict[str, str], report=print) -> bool:
+    """One line per timing group and edge, the worst figure, and whether the left-out rule holds.
+
+    A group that missed must be left out of the merged ECSM library and stand on the pending list, a
+    group that stands there must be left out, and a miss charged to the receiver fails.
     """
     figures = []
-    passed = True
+    models = []
+    libraries = {}
     for summary in summaries:
+        corner, flavour = summary["corner"], summary["flavour"]
+        if (corner, flavour) not in libraries:
+            libraries[(corner, flavour)] = written_sets(characterise.merged_path(config, corner, flavour, "ecsm"))
+        written = libraries[(corner, flavour)].get(summary["cell"], set())
+        if summary["cell"] in leftout.listed_cells(pending, corner, flavour):
+            # its check-points row covers every group of a cell that is left out whole
+            report(f"left out {corner}/{flavour}/{summary['cell']}: the whole cell, by its check-points row")
+            continue
         for group in summary["groups"]:
             report(group_line(group))
             for row in group["points"]:
                 figures += [(Figure(**figure), group["key"], row["point"]) for figure in row["figures"]]
-            if not group["passed"]:
-                passed = False
-                if pending_key(group["key"]) not in pending:
-                    report(f"FAIL {group['key']}: its ECSM is left out, but it is not on the pending list as "
-                           f"{pending_key(group['key'])}")
+            present = (group["related_pin"], group["timing_sense"], group["when"],
+                       ecsm.TRANSITIONS[group["edge"]]) in written
+            models.append(leftout.Model("playback", corner, flavour, summary["cell"], group["group"],
+                                        not group["passed"], present, worst_miss(group), group["charge"]))
     if not figures:
         report("FAIL no playback figure was read")
         return False
+    failures = leftout.judge(config, pending, "playback", models, report)
     chosen = worst([figure for figure, _, _ in figures])
     key, point = next((key, point) for figure, key, point in figures if figure is chosen)
     name = "receiver delay" if chosen.name == "delay" else "receiver output arrival"
     report(f"worst playback error: {key} {point} point, {name} {chosen.error_ps:+.3f} ps "
            f"({chosen.error_pct:+.2f}%), allowed {chosen.allowed_ps:.3f} ps")
-    groups = sum(len(summary["groups"]) for summary in summaries)
-    failed = sum(not group["passed"] for summary in summaries for group in summary["groups"])
-    report(f"playback: {'pass' if passed else 'FAIL'}, {groups - failed} of {groups} timing groups and edges "
-           f"within {limits.CHECK_PERCENT:g}% or {limits.CHECK_FLOOR_PS:g} ps")
-    return passed
+    missed = sum(model.missed for model in models)
+    left = sum(not model.written for model in models)
+    report(f"playback: {'FAIL' if failures else 'pass'}, {len(models) - missed} of {len(models)} timing groups and "
+           f"edges within {limits.CHECK_PERCENT:g}% or {limits.CHECK_FLOOR_PS:g} ps, {left} left out, "
+           f"{failures} problems")
+    return failures == 0
 
 
 def read_results(config, corner: str, flavour: str, cell: str) -> dict:
@@ -509,7 +729,8 @@ def read_results(config, corner: str, flavour: str, cell: str) -> dict:
     for group in summary["groups"]:
         if not isinstance(group, dict):
             raise PlaybackError(f"{path}: a timing group is not a table of fields")
-        for name in ("arc", "related_pin", "timing_sense", "when", "edge", "key", "points", "passed"):
+        for name in ("arc", "related_pin", "timing_sense", "when", "edge", "group", "key", "points", "passed",
+                     "charge"):
             if name not in group:
                 raise PlaybackError(f"{path}: a timing group lacks {name!r}")
         if group["passed"] is not True and group["passed"] is not False:
@@ -532,18 +753,29 @@ def load_results(config) -> list[dict]:
     return summaries
 
 
-def missed_groups(config, corner: str, flavour: str, cell: str) -> set[tuple]:
-    """(related pin, sense, when, transition table) of each timing group and edge of a cell that missed playback."""
-    return {(group["related_pin"], group["timing_sense"], group["when"], ecsm.TRANSITIONS[group["edge"]])
-            for group in read_results(config, corner, flavour, cell)["groups"] if not group["passed"]}
+def missed_groups(config, corner: str, flavour: str, cell: str, pending: dict[str, str]) -> set[tuple]:
+    """(related pin, sense, when, transition table) of each timing group and edge of a cell to leave out.
+
+    These are the groups that missed playback and those that a pending row leaves out.
+    """
+    listed = leftout.listed_groups(pending, corner, flavour, cell)
+    found = set()
+    for group in read_results(config, corner, flavour, cell)["groups"]:
+        if not group["passed"] or group["group"] in listed:
+            found.add((group["related_pin"], group["timing_sense"], group["when"], ecsm.TRANSITIONS[group["edge"]]))
+            listed.discard(group["group"])
+    if listed:
+        name = leftout.model_name(corner, flavour, cell, sorted(listed)[0])
+        raise PlaybackError(f"{leftout.key('playback', name)} names no timing group of the playback results")
+    return found
 
 
-def leave_out_missed(config, corner: str, flavour: str, cells: list[str]):
-    """The edit for liberty.merge of the cells' ECSM files that drops each waveform set that missed playback.
+def leave_out_missed(config, corner: str, flavour: str, cells: list[str], pending: dict[str, str]):
+    """The edit for liberty.merge of the cells' ECSM files that drops each waveform set to leave out.
 
     Every cell's results are read here, ahead of the merge. Gives the edit and the number of sets it drops.
     """
-    missed = {cell: missed_groups(config, corner, flavour, cell) for cell in cells}
+    missed = {cell: missed_groups(config, corner, flavour, cell, pending) for cell in cells}
 
     def edit(path: Path, text: str) -> str:
         if path.stem not in missed:

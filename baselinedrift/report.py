@@ -2,11 +2,12 @@
 
 import dataclasses
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
 
-from . import characterise, checks, config as configs, kit as kits, liberty, playback
+from . import characterise, checks, config as configs, kit as kits, leftout, liberty, playback
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -307,11 +308,12 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
     return "\n".join(heading("Performance", command, None, run_commit=run_commit) + lines)
 
 
-def samples(config: Config, cells: list[str], flavour: str, folder: Path, run_commit: str | None = None,
-            kind: str = "cells", generator: str = "library-reports") -> list[Path]:
+def samples(config: Config, cells: list[str], flavour: str, folder: Path, pending: dict[str, str],
+            run_commit: str | None = None, kind: str = "cells", generator: str = "library-reports") -> list[Path]:
     """A small merged library per corner, from the per-cell NLDM files of the run, or its ECSM files.
 
-    The ECSM files lose the waveform sets that missed playback, as in merge-ecsm.
+    The ECSM files lose the waveform sets that missed playback or that a pending row leaves out, as in
+    merge-ecsm, and a cell that a pending row leaves out fails.
     """
     if kind not in ("cells", "ecsm"):
         raise ReportError(f"no per-cell files of kind {kind!r}")
@@ -321,19 +323,21 @@ def samples(config: Config, cells: list[str], flavour: str, folder: Path, run_co
     for corner in config.corners:
         paths = [config.build_dir / kind / corner / flavour / f"{name}.lib" for name in names]
         missing = [str(path) for path in paths if not path.is_file()]
-        if missing:
-            raise ReportError(f"cannot sample {corner}: {', '.join(missing)} not written")
-        edit = playback.leave_out_missed(config, corner, flavour, names)[0] if kind == "ecsm" else None
-        merges.append((corner, paths, edit))
+        listed = sorted(leftout.listed_cells(pending, corner, flavour) & set(names))
+        if missing or listed:
+            raise ReportError(f"cannot sample {corner}: {', '.join(missing + listed)} not written or left out")
+        edit, left = playback.leave_out_missed(config, corner, flavour, names, pending) if kind == "ecsm" else (None, 0)
+        merges.append((corner, paths, edit, left))
 
     named = commit()
     written = []
-    for corner, paths, edit in merges:
+    for corner, paths, edit, left in merges:
         out = folder / f"baselinedrift_{flavour}_{corner}{suffix}.lib"
         liberty.merge(paths, out, f"baselinedrift_{flavour}_{corner}{suffix}", edit)
+        dropped = f" {left} waveform sets are left out, as in merge-ecsm." if kind == "ecsm" else ""
         note = (f"/* Sample of the library written by make library ({run_commit or 'commit ' + named}); "
                 f"merged by python3 -m baselinedrift.cli {generator} at commit {named} from "
-                f"{', '.join(cells)}. */\n")
+                f"{', '.join(cells)}.{dropped} */\n")
         out.write_text(note + out.read_text())
         written.append(out)
     return written
@@ -564,77 +568,241 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
                              run_commit) + lines)
 
 
-def playback_worst(summaries: list[dict], corner: str, base: str, edge: str, name: str) -> tuple[dict, str]:
-    """The figure of one kind that uses most of its bound, over the flavours, groups and points of one cell kind."""
+POINT_KINDS = ("first", "inner", "last", "change")
+PLAYBACK_PARTS = ("figures", "waveform", "receiver")
+CHARGES = ("", "waveform", "receiver")
+SUM_TOLERANCE_PS = 1e-6
+
+
+def finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def table_text(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def played_figures(found, where: str) -> dict[str, playback.Figure]:
+    """One part of a point row, its receiver delay and arrival by name; a garbled figure fails."""
+    if not isinstance(found, list) or len(found) != len(playback.FIGURES):
+        raise ReportError(f"{where} does not hold a receiver delay and an arrival")
+    figures = {}
+    for entry in found:
+        try:
+            figure = playback.Figure(**entry)
+        except TypeError:
+            raise ReportError(f"{where}: a figure is not a table of its seven fields") from None
+        numbers = (figure.reference_ps, figure.playback_ps, figure.error_ps, figure.allowed_ps)
+        if not all(finite(number) for number in numbers) or figure.allowed_ps <= 0.0 \
+                or figure.passed is not (abs(figure.error_ps) <= figure.allowed_ps) \
+                or abs(figure.playback_ps - figure.reference_ps - figure.error_ps) > SUM_TOLERANCE_PS:
+            raise ReportError(f"{where}: garbled {figure.name} figure")
+        figures[figure.name] = figure
+    if sorted(figures) != sorted(playback.FIGURES):
+        raise ReportError(f"{where} names the figures {', '.join(map(str, figures))}")
+    return figures
+
+
+def played_row(row, where: str) -> dict[str, dict[str, playback.Figure]]:
+    """The three parts of one point row; a missing or garbled field, or parts that do not add up, fail."""
+    try:
+        where = f"{where} {row['point']} point"
+        parts = {part: played_figures(row[part], f"{where} {part}") for part in PLAYBACK_PARTS}
+        kind, slew, load, passed, charge = row["kind"], row["slew"], row["load"], row["passed"], row["charge"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{where}: a point row lacks a field") from None
+    if kind not in POINT_KINDS or not finite(slew) or not finite(load) or charge not in CHARGES \
+            or passed is not all(figure.passed for figure in parts["figures"].values()) \
+            or charge != playback.charge({part: list(found.values()) for part, found in parts.items()}):
+        raise ReportError(f"{where}: garbled point row")
+    for name, figure in parts["figures"].items():
+        if abs(parts["waveform"][name].error_ps + parts["receiver"][name].error_ps - figure.error_ps) \
+                > SUM_TOLERANCE_PS:
+            raise ReportError(f"{where}: the two parts of the {name} error do not add up to it")
+    return parts
+
+
+def played_points(label: str, summaries: list[dict]) -> list[dict]:
+    """Every point row of a run with its cell, group and figures; a missing or garbled field fails."""
+    if not summaries:
+        raise ReportError(f"{label}: no playback results")
     found = []
     for summary in summaries:
-        if summary["corner"] != corner or summary["cell"].split("_ASAP7")[0] != base:
-            continue
-        for group in summary["groups"]:
-            if group["edge"] != edge:
-                continue
-            for row in group["points"]:
-                found += [(figure, f"{summary['flavour']} {group['arc']}, {row['point']}")
-                          for figure in row["figures"] if figure["name"] == name]
-    if not found:
-        raise ReportError(f"no playback {name} of {base} {edge} at {corner}")
-    chosen = found[0]
-    for figure, where in found[1:]:
-        if abs(figure["error_ps"]) / figure["allowed_ps"] > abs(chosen[0]["error_ps"]) / chosen[0]["allowed_ps"]:
-            chosen = (figure, where)
-    return chosen
+        try:
+            cell, corner, flavour, groups = summary["cell"], summary["corner"], summary["flavour"], summary["groups"]
+            rounds = summary["playback_rounds"]
+        except (KeyError, TypeError):
+            raise ReportError(f"{label}: a cell's playback results lack a field") from None
+        suffix = f"_ASAP7_75t_{flavour}"
+        if not isinstance(cell, str) or not cell.endswith(suffix):
+            raise ReportError(f"{label}: cell {cell!r} is not of flavour {flavour}")
+        where = f"{label}: {cell} at {corner}"
+        if not isinstance(rounds, int) or isinstance(rounds, bool) or rounds < 0:
+            raise ReportError(f"{where} has playback_rounds {rounds!r}")
+        if not isinstance(groups, list) or not groups:
+            raise ReportError(f"{where} holds no timing group")
+
+        for group in groups:
+            try:
+                fields = {name: group[name] for name in ("group", "related_pin", "timing_sense", "when", "edge",
+                                                         "points", "passed", "charge")}
+            except (KeyError, TypeError):
+                raise ReportError(f"{where}: a timing group lacks a field") from None
+            named = f"{where} {fields['group']}"
+            if fields["edge"] not in playback.EDGES or fields["passed"] not in (True, False) \
+                    or fields["charge"] not in CHARGES or not isinstance(fields["points"], list):
+                raise ReportError(f"{named}: garbled timing group")
+            rows = [(row, played_row(row, named)) for row in fields["points"]]
+            if fields["passed"] is not all(row["passed"] for row, _ in rows):
+                raise ReportError(f"{named}: 'passed' disagrees with its points")
+            charges = {row["charge"] for row, _ in rows}
+            if fields["charge"] != ("receiver" if "receiver" in charges else "waveform" if "waveform" in charges
+                                    else ""):
+                raise ReportError(f"{named}: 'charge' disagrees with its points")
+            lacking = [kind for kind in POINT_KINDS[:3] if kind not in {row["kind"] for row, _ in rows}]
+            if lacking:
+                raise ReportError(f"{named} has no {lacking[0]} point")
+            found += [{"cell": cell, "base": cell[:-len(suffix)], "corner": corner, "flavour": flavour,
+                       "group": group, "row": row, "parts": parts} for row, parts in rows]
+    return found
 
 
-def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], probes: list[tuple[str, list[dict], str]] = (),
-                note: str = "") -> str:
-    """The worst playback figures of each run, by corner, cell kind and output edge.
+def worst_played(points: list[dict], part: str = "figures") -> tuple[playback.Figure, dict]:
+    """The figure of one part that uses most of its bound, as the playback verdict picks it, and its point."""
+    candidates = [(figure, point) for point in points for figure in point["parts"][part].values()]
+    chosen = playback.worst([figure for figure, _ in candidates])
+    return next((figure, point) for figure, point in candidates if figure is chosen)
 
-    `parts` holds (label, results, command, commit) of each gated run, `probes` (label, results, command) of runs
-    at other points, which gate nothing.
-    """
+
+def played_entry(figure: playback.Figure, point: dict) -> str:
+    parts, row = point["parts"], point["row"]
+    when = point["group"]["when"] or "default"
+    return table_text(f"{figure.name} {figure.error_ps:+.2f} of {figure.allowed_ps:.2f} ps (waveform "
+                      f"{parts['waveform'][figure.name].error_ps:+.2f}, receiver "
+                      f"{parts['receiver'][figure.name].error_ps:+.2f}), {point['flavour']} "
+                      f"{point['group']['related_pin']} {when}, {row['slew']:.4g} ps, {row['load']:.4g} fF")
+
+
+def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], note: str = "") -> str:
+    """The playback report of each run, `parts` holding its (label, results, command, commit)."""
+    if not parts:
+        raise ReportError("no playback run to report")
     sections = []
     for label, summaries, command, run_commit in parts:
         sections += ecsm_section(label, summaries, f"The run `{command}`" + (f" at {run_commit}" if run_commit else ""))
-    for label, summaries, command in probes:
-        sections += ecsm_section(label, summaries, f"A probe, which gates nothing, by `{command}`")
 
     lines = ["# ECSM playback", "",
              f"Generated by `python3 -m baselinedrift.cli ecsm-report` at commit {commit()} from the playback results "
              "of the runs named in each section.", "",
-             "Each timing group and output edge of every written cell is played back at two off-grid points, the "
-             "geometric centre of the grid cell below the middle node and that of the last grid cell. The ECSM "
-             "waveform interpolated there drives an INVx1 receiver of the same flavour and corner as a PWL source, "
-             "and the same receiver is driven by the real driver netlist with a capacitor that makes up the point's "
-             "load. The receiver delay (receiver input to output, 50% to 50%) and the receiver output arrival "
-             "(driver input to receiver output) of the two must agree within 5% or 2 ps, whichever is larger.", "",
-             "Each entry is the worst error of its kind, playback against the real driver, over the flavours, "
-             "groups and points of the cell kind, with its bound and where it was found.", ""]
+             "Each timing group and output edge of every written cell is played back at three off-grid points, each "
+             "the geometric centre of its grid cell in both axes. The first point lies in the first slew interval "
+             "and in the first load interval whose centre is above the receiver's own capacitance, the inner one in "
+             "the grid cell below the middle node, and the last one in the last grid cell. A default arc of a pin "
+             "with more than one state is also played back at the centre of every grid cell whose four nodes do not "
+             "all take their waveform from the same state (the state-change cells). The ECSM waveform interpolated "
+             "at a point drives an INVx1 receiver of the same flavour and corner as a PWL source, and the same "
+             "receiver is driven by the real driver netlist with a capacitor that makes up the point's load. The "
+             "receiver delay (receiver input to output, 50% to 50%) and the receiver output arrival (driver input to "
+             "receiver output) of the two must agree within 5% or 2 ps, whichever is larger.", "",
+             "The same transient also runs the driver into a plain capacitor of the point's load, which splits each "
+             "error into two parts that add up to it. The waveform part is playback against that capacitor run. The "
+             "receiver part is the capacitor run against the real receiver, so it shows how well INVx1's pin "
+             "capacitance stands for the receiver. A receiver part outside its bound is a miss of INVx1's "
+             "capacitance and fails CI, whatever the whole error. Any other miss is charged to the waveform, whose "
+             "set is then left out of the merged ECSM library.", "",
+             "Where a default arc misses at a state-change cell, the timing group of the state that sets its delay "
+             "there is played at the same point. Where that group misses too, the point's slew and load become grid "
+             "lines (at most twice, with the refinement by check points), and every point is played again. Where it "
+             "passes, the miss is the blend of two states' waveforms, which a finer grid does not mend, and the "
+             "group is left out as it stands.", "",
+             "Each table entry is the figure that uses most of its bound at its kind of point, over the flavours and "
+             "timing groups of the cell kind. It gives the error of playback against the real driver with its "
+             "bound, the waveform and receiver parts in ps, and where it was found (flavour, related pin, `when`, "
+             "slew and load).", ""]
     if note:
         lines += [note, ""]
     return "\n".join(lines + sections)
 
 
 def ecsm_section(label: str, summaries: list[dict], run_text: str) -> list[str]:
-    if not summaries:
-        raise ReportError(f"{label}: no playback results")
-    corners = list(dict.fromkeys(summary["corner"] for summary in summaries))
-    bases = list(dict.fromkeys(summary["cell"].split("_ASAP7")[0] for summary in summaries))
-    flavours = list(dict.fromkeys(summary["flavour"] for summary in summaries))
-    groups = [group for summary in summaries for group in summary["groups"]]
-    failed = sum(not group["passed"] for group in groups)
+    points = played_points(label, summaries)
+    corners = list(dict.fromkeys(point["corner"] for point in points))
+    bases = list(dict.fromkeys(point["base"] for point in points))
+    flavours = list(dict.fromkeys(point["flavour"] for point in points))
+    groups = [(summary, group) for summary in summaries for group in summary["groups"]]
+    missed = [(summary, group) for summary, group in groups if not group["passed"]]
+    left_out = {(summary["corner"], summary["cell"], group["related_pin"], group["timing_sense"], group["when"])
+                for summary, group in missed}
+    kinds = {kind: sum(point["row"]["kind"] == kind for point in points) for kind in POINT_KINDS}
+    rounds = {}
+    for summary in summaries:
+        if summary["playback_rounds"]:
+            rounds[summary["playback_rounds"]] = rounds.get(summary["playback_rounds"], 0) + 1
+    refined = str(sum(rounds.values()))
+    if rounds:
+        refined += " (" + ", ".join(f"{count} in {number} round{'s' if number > 1 else ''}"
+                                    for number, count in sorted(rounds.items())) + ")"
+
+    own = [point["row"]["own_state"] for point in points if point["row"]["kind"] == "change"
+           and not point["row"]["passed"]]
+    if any(not isinstance(verdict, dict) or not isinstance(verdict.get("passed"), bool) for verdict in own):
+        raise ReportError(f"{label}: a state-change cell that missed lacks the verdict of its state's own group")
+    blends = sum(verdict["passed"] for verdict in own)
+    refinable = len(own) - blends
+
+    # counts
     lines = [f"## {label}", "",
              f"{run_text} played back {len(groups)} timing groups and edges of {len(summaries)} cells in "
-             f"{', '.join(flavours)} at {', '.join(corners)}. {len(groups) - failed} passed and {failed} missed.", ""]
+             f"{', '.join(flavours)} at {', '.join(corners)}.", "",
+             "| played | count |", "|---|---|",
+             f"| timing groups and edges | {len(groups)} |",
+             f"| first points | {kinds['first']} |",
+             f"| inner points | {kinds['inner']} |",
+             f"| last points | {kinds['last']} |",
+             f"| state-change cells | {kinds['change']} |",
+             f"| timing groups and edges that missed, whose waveform sets are left out | {len(missed)} |",
+             f"| timing groups with a waveform set left out | {len(left_out)} |",
+             f"| state-change cells that missed where the state's own group passes (the blend) | {blends} |",
+             f"| state-change cells that missed where it misses too (refined) | {refinable} |",
+             f"| cells refined by playback | {refined} |", ""]
+
+    # worst receiver part
+    figure, point = worst_played(points, "receiver")
+    lines += [f"The largest receiver part used {playback.miss(figure):.0%} of its bound, the {figure.name} of "
+              f"{point['cell']} {point['group']['group']} at {point['corner']} ({point['row']['point']} point, "
+              f"{point['row']['slew']:.4g} ps, {point['row']['load']:.4g} fF), {figure.error_ps:+.2f} ps against "
+              f"{figure.allowed_ps:.2f} ps.", ""]
+
+    # worst figure per point kind
     for corner in corners:
         lines += [f"### {corner}", "",
-                  "| cell | output edge | receiver delay error | arrival error | worst receiver delay at | "
-                  "worst arrival at |", "|---|---|---|---|---|---|"]
+                  "| cell | output edge | first point | inner point | last point | state-change cells |",
+                  "|---|---|---|---|---|---|"]
         for base in bases:
             for edge in playback.EDGES:
-                delay, delay_at = playback_worst(summaries, corner, base, edge, "delay")
-                arrival, arrival_at = playback_worst(summaries, corner, base, edge, "arrival")
-                lines.append(f"| {base} | {edge} | {delay['error_ps']:+.2f} ps of {delay['allowed_ps']:.2f} | "
-                             f"{arrival['error_ps']:+.2f} ps of {arrival['allowed_ps']:.2f} | {delay_at} | "
-                             f"{arrival_at} |")
+                chosen = [point for point in points if point["corner"] == corner and point["base"] == base
+                          and point["group"]["edge"] == edge]
+                if not chosen:
+                    raise ReportError(f"{label}: no playback of {base} {edge} at {corner}")
+                entries = []
+                for kind in POINT_KINDS:
+                    of_kind = [point for point in chosen if point["row"]["kind"] == kind]
+                    entries.append(played_entry(*worst_played(of_kind)) if of_kind else "none")
+                lines.append(f"| {base} | {edge} | " + " | ".join(entries) + " |")
         lines.append("")
+
+    # misses
+    lines += ["### Timing groups that missed", ""]
+    if not missed:
+        return lines + ["Every timing group and edge passed.", ""]
+    lines += ["| corner | cell | timing group and edge | worst figure | waveform part | receiver part | charged to |",
+              "|---|---|---|---|---|---|---|"]
+    for summary, group in missed:
+        figure, point = worst_played([point for point in points if point["group"] is group])
+        row, parts = point["row"], point["parts"]
+        lines.append(f"| {summary['corner']} | {summary['cell']} | {table_text(group['group'])} | "
+                     f"{row['point']} {figure.name} {figure.error_ps:+.2f} of {figure.allowed_ps:.2f} ps at "
+                     f"{row['slew']:.4g} ps, {row['load']:.4g} fF | {parts['waveform'][figure.name].error_ps:+.2f} ps "
+                     f"| {parts['receiver'][figure.name].error_ps:+.2f} ps | {group['charge']} |")
+    lines.append("")
     return lines

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
 and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
 findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. The review of
-the measurement and playback repairs gave R19 to R27, of which R19, R20 and R27 are built so far. This table keeps each finding with the fix we built
+the measurement and playback repairs gave R19 to R27, all built. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -231,6 +231,64 @@ and the test or run in the project that covers it. A part that is not built yet 
      - ``tests/test_measure.py``: ``test_fraction_times_on_the_final_transition`` (the rising waveform of the
        finding and its falling mirror against 15.97 and 16.55 ps), ``test_the_first_crossings_would_time_the_kick``
        and ``test_last_crossing_before_its_stop``.
+   * - R21
+     - A default arc's ECSM is a blend of two states where its slowest state changes: XOR2xp5_ASAP7_75t_R pin B,
+       default, falling at ss_a10y (15.91 ps, 4.003 fF) played 30.00 ps against 25.78 ps, and no gated point lay
+       in such a grid cell.
+     - serious
+     - A default arc of several states is also played at the centre of every grid cell whose nodes take their
+       waveform from different states (``playback.change_cells``). Where it misses there, the group of the state
+       that sets the delay is played at the same point (``playback.own_states``). Only where that group misses too
+       do the point's slew and load become grid lines, at most twice. A trial of the plan's rule, which refines at
+       every such miss, rescued none of the 10 groups that missed on the CI sample, added 4 misses and took 5,016 s
+       of ngspice CPU, because the blend does not shrink with the grid cell (``doc/design.md``). A group that misses
+       is left out.
+     - ``tests/test_playback.py``: ``test_slowest_state_changes_in_one_grid_cell``,
+       ``..._that_never_changes_gives_no_cell``, ``test_own_state_decides_which_misses_refine``,
+       ``test_gated_point_in_a_state_change_cell_is_played_once``; ``tests/test_characterise.py`` (playback's grid
+       lines join the round's missed check points); ``sample_tests/test_second_simulation.py``:
+       ``test_xor2_pin_b_default_fall_where_its_slowest_state_changes``, a listed miss whose row names it.
+   * - R22
+     - A cell left out of the library failed sign-off, which judges every listed cell at every corner.
+     - serious
+     - A left-out cell needs its own row and sign-off's ``NAME:liberty:<cell>/<corner>/present`` for every
+       sign-off configuration that ``run.signoff`` names and that lists the cell and the corner
+       (``leftout.present_keys``); the check-point check reads what is written from the merged library.
+     - ``tests/test_leftout.py``; ``tests/test_checks.py`` (a cell removed from a copy of a merged library,
+       with and without each row).
+   * - R23
+     - A left-out INVx1 or NAND2xp5 stopped playback, the chain and the adder mapping.
+     - serious
+     - ``library.support_cells`` (INVx1 and NAND2xp5 in the CI sample) may not be left out: a check fails on
+       any left-out model of a support cell.
+     - ``tests/test_leftout.py``; ``tests/test_checks.py`` (INVx1 removed from a copy of a merged library
+       fails with every row present); ``tests/test_config.py``.
+   * - R24
+     - A probe's miss stayed in the written library with only an expected failure.
+     - moderate
+     - The merges leave out what a ``baselinedrift-own:left-out:`` row names, and the checks require the row
+       for every model that is not written and refuse it for a written one. The first-cell probe is gone: its
+       point is gated (R25).
+     - ``tests/test_samples.py`` (a sample without the set a row names); ``tests/test_playback.py`` (a passed
+       group left out by its row; a row naming a written group fails).
+   * - R25
+     - The first-cell probe skipped the first load interval of four cells.
+     - moderate
+     - The first gated point lies in the first load interval whose centre is above the receiver's pin
+       ``capacitance`` (``playback.points``).
+     - ``tests/test_playback.py``: the receiver at 0.437 fF and at 0.570 fF on a grid from 0.36 fF, and just
+       below and above an interval's centre.
+   * - R26
+     - A playback miss could be charged to the wrong model.
+     - serious
+     - Each point also runs the driver into a plain capacitor of the point's load, copied onto a third receiver,
+       and each error splits into the waveform's part and the receiver's part (``playback.split``), which
+       ``reports/ecsm.md`` gives. A receiver part outside its bound fails the check. The plan's wording (every
+       miss whose waveform part lies inside the bound) charged 12 of 14 sample misses to INVx1 while no receiver
+       part used more than 66% of its bound (``doc/design.md``).
+     - ``tests/test_playback.py`` (the split against a hand subtraction of the three circuits' crossings on both
+       edges, the charge just inside and past each bound); ``sample_tests/test_second_simulation.py``
+       (the capacitor run's receiver delay and arrival against ngspice's own ``.meas``).
    * - R27
      - Touching a module of ``baselinedrift/liberty/`` left ``make library`` up to date, and the ECSM samples
        in ``samples/`` were merged without the playback leave-out.

@@ -264,12 +264,12 @@ def ecsm_times(lib, cell, kind, slew, load):
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_playback_against_ngspice_meas(edge, tmp_path):
-    """Both runs of one INVx1 playback point at tt, written here and timed by ngspice's own .meas."""
+    """The three runs of one INVx1 playback point at tt, written here and timed by ngspice's own .meas."""
     cell = "INVx1_ASAP7_75t_R"
     results = json.loads((BUILD / "playback" / "tt" / "R" / f"{cell}.json").read_text())
     found = next(entry for entry in results["groups"] if entry["edge"] == edge)
     point = next(row for row in found["points"] if row["point"] == "inner")
-    figures = {figure["name"]: figure for figure in point["figures"]}
+    parts = {part: {figure["name"]: figure for figure in point[part]} for part in ("figures", "waveform", "receiver")}
     slew, load = point["slew"], point["load"]
 
     # the reference: the driver on the written driver waveform, input edge opposite to its output's
@@ -292,6 +292,10 @@ def test_playback_against_ngspice_meas(edge, tmp_path):
     lines = [pwl("A", "a", driven, start, pairs),
              f"XR1 vss vdd y ref_out {cell}", f"CR1 ref_out 0 {receiver_load}f",
              source, f"XR2 vss vdd play_in play_out {cell}", f"CR2 play_out 0 {receiver_load}f"]
+
+    # the capacitor run: a second driver into the point's whole load, copied onto a third receiver
+    lines += [f"X2 vss vdd a cap_drive {cell}", f"CC cap_drive 0 {load}f", "ECOPY cap_in 0 cap_drive 0 1",
+              f"XR3 vss vdd cap_in cap_out {cell}", f"CR3 cap_out 0 {receiver_load}f"]
     other = "fall" if edge == "rise" else "rise"
     half = VDD / 2
     measures = "\n".join([
@@ -299,16 +303,24 @@ def test_playback_against_ngspice_meas(edge, tmp_path):
         f"meas tran reference_arrival trig v(a) val={half} {driven}=1 targ v(ref_out) val={half} {other}=1",
         f"meas tran playback_delay trig v(play_in) val={half} {edge}=1 targ v(play_out) val={half} {other}=1",
         f"meas tran playback_arrival trig v(a) val={half} {driven}=1 targ v(play_out) val={half} {other}=1",
+        f"meas tran capacitor_delay trig v(cap_in) val={half} {edge}=1 targ v(cap_out) val={half} {other}=1",
+        f"meas tran capacitor_arrival trig v(a) val={half} {driven}=1 targ v(cap_out) val={half} {other}=1",
     ])
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
     values = run(tmp_path, DECK.format(title=f"playback {cell} {edge}", card=KIT / "models/ngspice/7nm_TT.pm",
                                        netlist=netlist, vdd=VDD, temperature=TEMPERATURE, sources="\n".join(lines),
                                        nodes="vss vdd a y", cell=cell, load=load - receiver_capacitance, stop=600,
                                        measures=measures))
-    for run_name in ("reference", "playback"):
-        for name in ("delay", "arrival"):
-            ours = figures[name][f"{run_name}_ps"]
-            assert values[f"{run_name}_{name}"] * 1e12 == pytest.approx(ours, rel=0.005, abs=0.1), (run_name, name)
+    for name in ("delay", "arrival"):
+        ours = {"reference": parts["figures"][name]["reference_ps"], "playback": parts["figures"][name]["playback_ps"],
+                "capacitor": parts["waveform"][name]["reference_ps"]}
+        for run_name, figure in ours.items():
+            assert values[f"{run_name}_{name}"] * 1e12 == pytest.approx(figure, rel=0.005, abs=0.1), (run_name, name)
+
+        # the waveform's part and the receiver's part add up to the whole error
+        whole = parts["figures"][name]["error_ps"]
+        total = parts["waveform"][name]["error_ps"] + parts["receiver"][name]["error_ps"]
+        assert abs(total - whole) <= 1e-9, (name, whole, total)
 
 
 def library_ecsm(corner="tt"):
@@ -324,15 +336,14 @@ def test_playback_figures_tell_the_edges_apart():
 
 # The first-cell probe (scripts/playback_first_cell.py at 207fac9, on the CI sample built at dcdc172) found this
 # arrival 2.51 ps early against 2.09 ps while both edges of an arc point shared one transient (design review R19).
-def test_playback_of_nor3_pin_c_at_the_first_grid_cell(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    config = configs.load("config/sample.toml")
-    config.cells, config.corners = ["NOR3x1", "INVx1"], ["ss_a10y"]
-    summaries = playback.run(config, kits.Kit.from_environment(), lambda line: None, playback.first_cell(0.7), False)
-    key = "ss_a10y/R/NOR3x1_ASAP7_75t_R/C->Y/negative_unate/default/rise"
-    found = [group for summary in summaries for group in summary["groups"] if group["key"] == key]
-    assert len(found) == 1
-    assert found[0]["passed"], playback.group_line(found[0])
+# The first grid cell is now the gated first point of every group.
+def test_playback_of_nor3_pin_c_at_the_first_grid_cell():
+    results = json.loads((BUILD / "playback" / "ss_a10y" / "R" / "NOR3x1_ASAP7_75t_R.json").read_text())
+    found = [group for group in results["groups"] if group["group"] == "C->Y/negative_unate/default/rise"]
+    assert len(found) == 1, [group["group"] for group in results["groups"]]
+    first = [row for row in found[0]["points"] if row["point"] == "first"]
+    assert len(first) == 1, [row["point"] for row in found[0]["points"]]
+    assert first[0]["passed"], playback.group_line(found[0])
 
 
 NOR3 = "NOR3x1_ASAP7_75t_R"
@@ -426,3 +437,38 @@ def test_nor3_pin_c_spot_check_against_the_written_table(corner, tmp_path):
     allowed = max(limits.CHECK_PERCENT / 100 * abs(simulated), limits.CHECK_FLOOR_PS)
     assert abs(table - simulated) <= allowed, (f"written table {table:.3f} ps, ngspice from the operating point "
                                                f"{simulated:.3f} ps, allowed {allowed:.3f} ps")
+
+
+XOR2 = "XOR2xp5_ASAP7_75t_R"
+# On the unrefined grid this lies in the cell from 10 to 20 ps and 2.88 to 5.76 fF, where the slowest state of
+# the B default is A = 0 at 2.88 fF and A = 1 at 5.76 fF, and a random playback found its receiver delay 16%
+# slow at ss_a10y (design review R21).
+STATE_CHANGE_POINT = ("R21", 15.91, 4.003)
+
+
+def split_line(group: dict) -> str:
+    parts = []
+    for row in group["points"]:
+        for waveform_part, receiver_part in zip(row["waveform"], row["receiver"]):
+            parts.append(f"{row['point']} {waveform_part['name']} waveform part {waveform_part['error_ps']:+.2f} ps, "
+                         f"receiver part {receiver_part['error_ps']:+.2f} ps")
+    return "; ".join(parts)
+
+
+# A listed miss, which signoff/pending names in the group's left-out row. The grid is not refined here, because the
+# group of the state that sets the delay passes at the group's state-change cells. On the CI sample built with the
+# commit that added this case, it gave the receiver delay 30.00 ps against 25.78 ps (waveform part +4.55 ps,
+# receiver part -0.34 ps) and the arrival 5.33 ps late, as design review R21 found.
+@pytest.mark.xfail(strict=True, reason="the played waveform is a blend of two states' shapes here: receiver delay "
+                   "30.00 against 25.78 ps, arrival 5.33 ps late; the group's ECSM set is left out")
+def test_xor2_pin_b_default_fall_where_its_slowest_state_changes(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    config = configs.load("config/sample.toml")
+    config.cells, config.corners = ["XOR2xp5", "INVx1"], ["ss_a10y"]
+    summaries = playback.run(config, kits.Kit.from_environment(), lambda line: None,
+                             where=lambda index_1, index_2: [STATE_CHANGE_POINT], write=False, refine=False)
+    found = [group for summary in summaries if summary["cell"] == XOR2 for group in summary["groups"]
+             if (group["related_pin"], group["timing_sense"], group["when"], group["edge"])
+             == ("B", "non_unate", None, "fall")]
+    assert len(found) == 1, [group["key"] for summary in summaries for group in summary["groups"]]
+    assert found[0]["passed"], f"{playback.group_line(found[0])}; {split_line(found[0])}"

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -159,3 +160,119 @@ def test_unknown_format_is_refused(formats):
     config = configs.parse({"library": {"cells": ["INVx1"], "flavours": ["R"], "corners": ["tt"]}}, "case")
     with pytest.raises(characterise.CharacteriseError, match="each must be one of liberty, ecsm"):
         characterise.run(config, None, formats=formats)
+
+
+def test_narrowed_run_of_an_unknown_cell_fails(monkeypatch):
+    config = configs.parse({"library": {"cells": ["INVx1"], "flavours": ["R"], "corners": ["tt"]}}, "case")
+    monkeypatch.setattr(characterise, "plan", lambda config, kit: [SimpleNamespace(key="tt/R/INVx1_ASAP7_75t_R")])
+    monkeypatch.setattr(characterise, "digest", lambda config, plans, kind="arcs": kind)
+    with pytest.raises(characterise.CharacteriseError, match="no configured cell tt/R/NOR3x1_ASAP7_75t_R"):
+        characterise.run(config, None, cells=["tt/R/INVx1_ASAP7_75t_R", "tt/R/NOR3x1_ASAP7_75t_R"])
+
+
+# grid lines from playback
+
+def grid_config(tmp_path):
+    return configs.Config(source="test", cells=["INVx1"], flavours=["R"], corners=["tt"], build_dir=tmp_path)
+
+
+INVERTER = SimpleNamespace(setting=SimpleNamespace(corner="tt", flavour="R"), cell="INVx1_ASAP7_75t_R")
+
+
+def test_no_grid_lines_from_playback(tmp_path):
+    assert characterise.read_extra_lines(grid_config(tmp_path), INVERTER) == []
+
+
+def test_grid_lines_from_playback_are_read_back(tmp_path):
+    config = grid_config(tmp_path)
+    rounds = [[(14.142, 2.828), (28.284, 5.657)], [(7.071, 1.414)]]
+    characterise.write_extra_lines(config, INVERTER, rounds)
+    assert characterise.extra_lines_path(config, INVERTER) == tmp_path / "grid" / "tt" / "R" / "INVx1_ASAP7_75t_R.json"
+    assert characterise.read_extra_lines(config, INVERTER) == rounds
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[[14.1, 2.8]", "garbled grid lines"),
+    ('[[["ten", 2.8]]]', "garbled grid lines"),
+    ("[[[14.1]]]", "garbled grid lines"),
+    ("[[[1, 2]], [[3, 4]], [[5, 6]]]", "3 rounds of grid lines, at most 2"),
+    ("[[[1, 2]], []]", "none empty"),
+])
+def test_garbled_or_too_many_grid_lines_fail(tmp_path, text, message):
+    config = grid_config(tmp_path)
+    path = characterise.extra_lines_path(config, INVERTER)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_extra_lines(config, INVERTER)
+
+
+STATE_ONLY = logic.State("A", "Y", (), "negative_unate")
+SLEWS = [5.0, 10.0, 20.0, 40.0]
+LOADS = [1.0, 2.0, 4.0, 8.0]
+# state-change cells of the first grid and of the grid after round 1
+FIRST = (math.sqrt(10.0 * 20.0), math.sqrt(2.0 * 4.0))
+SECOND = (math.sqrt(5.0 * 10.0), math.sqrt(4.0 * 8.0))
+THIRD = (math.sqrt(20.0 * 40.0), math.sqrt(1.0 * 2.0))
+
+
+def smooth(slew, load):
+    # linear in both axes, so that each bilinear interpolation is exact and no check point misses
+    return (3.0 + 0.5 * slew + 2.0 * load) * 1e-12
+
+
+def refinement_plan():
+    arc = logic.Arc("Y", "A", "negative_unate", None, [STATE_ONLY])
+    return SimpleNamespace(key="tt/R/INVx1_ASAP7_75t_R", cell="INVx1_ASAP7_75t_R", index_1=list(SLEWS),
+                           index_2=list(LOADS), states=[STATE_ONLY], arcs=[arc], measured={}, checks=[], rounds=0)
+
+
+def refine_with(monkeypatch, extra):
+    """The rounds that run_arcs runs with a made-up runner, as (round, grid points, check points), and the plan."""
+    rounds = []
+
+    def run_round(plans, round_index, config, key, report, tally, grid_points, check_points):
+        for item in plans:
+            rounds.append((round_index, list(grid_points[item.key]), list(check_points[item.key])))
+            for slew, load in grid_points[item.key] + check_points[item.key]:
+                for state in item.states:
+                    item.measured[(state, slew, load)] = {kind: smooth(slew, load)
+                                                          for kind in characterise.TABLE_KINDS}
+
+    monkeypatch.setattr(characterise, "run_round", run_round)
+    item = refinement_plan()
+    lines = []
+    config = configs.Config(source="test", cells=["INVx1"], flavours=["R"], corners=["tt"])
+    characterise.run_arcs([item], config, "key", lines.append, extra={item.key: extra})
+    return rounds, item, lines
+
+
+def test_smooth_tables_are_not_refined(monkeypatch):
+    rounds, item, lines = refine_with(monkeypatch, [])
+    assert [number for number, _, _ in rounds] == [0]
+    assert (item.index_1, item.index_2, item.rounds, lines) == (SLEWS, LOADS, 0, [])
+
+
+def test_playback_point_becomes_a_grid_line_in_both_axes(monkeypatch):
+    rounds, item, lines = refine_with(monkeypatch, [[FIRST]])
+    assert [number for number, _, _ in rounds] == [0, 1]
+    slew, load = FIRST
+    assert item.index_1 == sorted(SLEWS + [slew]) and item.index_2 == sorted(LOADS + [load])
+    # round 1 runs the new nodes on both lines
+    _, grid_points, _ = rounds[1]
+    assert sorted(grid_points) == sorted({(slew, other) for other in item.index_2}
+                                         | {(other, load) for other in item.index_1})
+    assert item.rounds == 1
+    assert lines == ["tt/R/INVx1_ASAP7_75t_R: 0 check points and 1 playback points miss, refining to a 5 by 5 grid "
+                     "(round 1)"]
+
+
+def test_second_round_point_joins_round_two_and_none_beyond(monkeypatch):
+    rounds, item, _ = refine_with(monkeypatch, [[FIRST], [SECOND], [THIRD]])
+    assert [number for number, _, _ in rounds] == [0, 1, 2]
+    assert SECOND[0] not in {slew for slew, _ in rounds[1][1]}
+    assert SECOND[0] in item.index_1 and SECOND[1] in item.index_2
+    assert THIRD[0] not in item.index_1 and THIRD[1] not in item.index_2
+    assert item.index_1 == sorted(SLEWS + [FIRST[0], SECOND[0]])
+    assert item.index_2 == sorted(LOADS + [FIRST[1], SECOND[1]])
+    assert item.rounds == 2

@@ -3,7 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import checks, config
+from baselinedrift import characterise, checks, config, liberty
+from baselinedrift.leftout import LeftOutError
+
+ROOT = Path(__file__).parent.parent
 
 ROWS = """\
 baselinedrift-own:unbuilt:rings  the ring oscillator checks are not built yet
@@ -62,8 +65,8 @@ def test_guard_fails_on_an_accuracy_row(tmp_path, capsys):
     assert "FAIL baselinedrift:reference" in capsys.readouterr().out
 
 
-def entry(error, allowed=2.0, failed=0):
-    return {"arc": "A->Y negative_unate default", "table": "cell_fall", "class": "delay fall", "points": 36,
+def entry(error, allowed=2.0, failed=0, table="cell_fall"):
+    return {"arc": "A->Y negative_unate default", "table": table, "class": "delay fall", "points": 36,
             "failed": failed, "error_ps": error, "error_pct": None, "allowed_ps": allowed,
             "slew": 7.07, "load": 1.02}
 
@@ -78,32 +81,183 @@ def test_worst_entry_in_both_orders():
         checks.worst_entry([])
 
 
-def build(tmp_path, passed, written, pending=ROWS):
-    setting = config.parse({"library": {"cells": ["INVx1"], "flavours": ["R"], "corners": ["tt"]},
-                            "run": {"build_dir": str(tmp_path / "build")}}, "case")
-    summary = {"cell": "INVx1_ASAP7_75t_R", "passed": passed, "classes": {},
-               "tables": [entry(0.4 if passed else 3.0, failed=0 if passed else 2)]}
-    write(tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json", json.dumps(summary))
-    if written:
-        write(tmp_path / "build/cells/tt/R/INVx1_ASAP7_75t_R.lib", "library (x) {}\n")
-    return setting, write(tmp_path / "pending", pending)
+# Check points against the merged library
+
+INV = "INVx1_ASAP7_75t_R"
+NOR3 = "NOR3x1_ASAP7_75t_R"
+SLEWS = [5.0, 20.0]
+LOADS = [1.0, 4.0]
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+SIGNOFF = ["tests/cases/leftout/sample.toml", "tests/cases/leftout/ecsm.toml"]
 
 
-def test_check_points_pass_and_fail(tmp_path):
-    assert checks.check_points(*build(tmp_path / "a", passed=True, written=True)) == 0
-    assert checks.check_points(*build(tmp_path / "b", passed=False, written=True)) == 1
-    assert checks.check_points(*build(tmp_path / "c", passed=True, written=False)) == 1
-    assert checks.check_points(*build(tmp_path / "d", passed=False, written=False)) == 0
-    unlisted = "baselinedrift-own:unbuilt:rings  not built\n"
-    assert checks.check_points(*build(tmp_path / "e", passed=False, written=False, pending=unlisted)) == 1
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    # sign-off files and their includes are named from the project root
+    monkeypatch.chdir(ROOT)
 
 
-def test_check_points_missing_and_garbled_results(tmp_path, capsys):
-    setting, pending = build(tmp_path, passed=True, written=True)
-    (tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json").write_text("{not json")
+def header():
+    thresholds = {f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")}
+    thresholds.update({f"slew_{end}_threshold_pct_{edge}": value for end, value in (("lower", 10.0), ("upper", 90.0))
+                       for edge in ("rise", "fall")})
+    waveform = liberty.DriverWaveform(SLEWS, [0.0, 0.5, 1.0], [[0.0, 3.1, 6.2], [0.0, 12.4, 24.8]])
+    return liberty.Header("case", "1ps", (1.0, "ff"), "1V", "1uA", "1kohm", "1pW", thresholds, 1.0, 0.7, 25.0, 1.0,
+                          [("VDD", 0.7), ("VSS", 0.0)], waveform)
+
+
+def cell_model(name, inputs, function):
+    arcs = []
+    for position, pin in enumerate(inputs):
+        tables = {kind: liberty.Table(SLEWS, LOADS, [[4.1 + position + index, 9.3 + position + index],
+                                                     [7.2 + position + index, 13.7 + position + index]])
+                  for index, kind in enumerate(TABLES)}
+        arcs.append(liberty.ArcModel("Y", pin, "negative_unate", None, tables))
+    pins = [liberty.PinModel(pin, "input", 0.5) for pin in inputs]
+    pins.append(liberty.PinModel("Y", "output", function=function))
+    return liberty.CellModel(name, 0.05, pins, arcs, f"delay_{name}", SLEWS, LOADS)
+
+
+@pytest.fixture(scope="module")
+def merged_text(tmp_path_factory):
+    """A merged library of INVx1 and NOR3x1 at tt, from made-up tables."""
+    folder = tmp_path_factory.mktemp("merged")
+    paths = []
+    for model in (cell_model(INV, ["A"], "!A"), cell_model(NOR3, ["A", "B", "C"], "!(A|B|C)")):
+        paths.append(folder / f"{model.name}.lib")
+        liberty.write_library(paths[-1], "baselinedrift_R_tt", header(), [model])
+    liberty.merge(paths, folder / "merged.lib", "baselinedrift_R_tt")
+    return (folder / "merged.lib").read_text()
+
+
+def left_out_rows(cell):
+    return [f"baselinedrift-own:left-out:check-points:tt/R/{cell}", f"sample:liberty:{cell}/tt/present",
+            f"sample_ecsm:liberty:{cell}/tt/present"]
+
+
+def build(tmp_path, merged_text, missed=(), removed=(), rows=(), support=("INVx1",), tables=None):
+    """A build of INVx1 and NOR3x1 at tt, whose merged library is a copy less the cells `removed`."""
+    setting = config.parse({"library": {"cells": ["INVx1", "NOR3x1"], "flavours": ["R"], "corners": ["tt"],
+                                        "support_cells": list(support)},
+                            "run": {"build_dir": str(tmp_path / "build"), "signoff": SIGNOFF}}, "case")
+    for cell in (INV, NOR3):
+        if cell in missed:
+            found = tables or [entry(3.0, failed=2)]
+        else:
+            found = [entry(0.4)]
+        summary = {"cell": cell, "passed": cell not in missed, "classes": {}, "tables": found}
+        write(tmp_path / "build/checks/tt/R" / f"{cell}.json", json.dumps(summary))
+    text = merged_text
+    for cell in removed:
+        text = text.replace(liberty.cell_text(text, cell), "")
+    write(characterise.merged_path(setting, "tt", "R", "liberty"), text)
+    return setting, write(tmp_path / "pending", "".join(f"{key}  misses its check points at tt\n" for key in rows))
+
+
+def test_copy_of_the_merged_library_loses_only_the_removed_cell(tmp_path, merged_text):
+    setting, _ = build(tmp_path, merged_text, removed=[INV])
+    assert checks.merged_cells(characterise.merged_path(setting, "tt", "R", "liberty")) == {NOR3}
+    setting, _ = build(tmp_path, merged_text)
+    assert checks.merged_cells(characterise.merged_path(setting, "tt", "R", "liberty")) == {INV, NOR3}
+
+
+def test_written_cells_within_bound_pass(tmp_path, merged_text, capsys):
+    assert checks.check_points(*build(tmp_path, merged_text)) == 0
+    assert "check points: pass" in capsys.readouterr().out
+
+
+def test_missed_cell_that_is_written_fails(tmp_path, merged_text, capsys):
+    assert checks.check_points(*build(tmp_path, merged_text, missed=[NOR3])) == 1
+    assert f"FAIL tt/R/{NOR3}: misses check-points" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rows, failures", [
+    (left_out_rows(NOR3), 0),
+    (left_out_rows(NOR3)[:1], 1),
+    (left_out_rows(NOR3)[1:], 1),
+    ([], 1),
+], ids=["all", "own", "signoff", "none"])
+def test_left_out_cell_with_and_without_its_rows(tmp_path, merged_text, capsys, rows, failures):
+    setting, pending = build(tmp_path, merged_text, missed=[NOR3], removed=[NOR3], rows=rows)
+    assert checks.check_points(setting, pending) == failures
+    out = capsys.readouterr().out
+    assert (f"left out tt/R/{NOR3}" in out) == (failures == 0)
+    assert ("the pending list lacks" in out) == (failures == 1)
+
+
+def test_left_out_support_cell_fails(tmp_path, merged_text, capsys):
+    setting, pending = build(tmp_path, merged_text, missed=[INV], removed=[INV], rows=left_out_rows(INV))
+    assert checks.check_points(setting, pending) == 1
+    assert f"{INV} is a support cell" in capsys.readouterr().out
+    setting, pending = build(tmp_path, merged_text, missed=[INV], removed=[INV], rows=left_out_rows(INV), support=())
+    assert checks.check_points(setting, pending) == 0
+
+
+def test_cell_within_bound_missing_from_the_library_fails(tmp_path, merged_text, capsys):
+    assert checks.check_points(*build(tmp_path, merged_text, removed=[NOR3])) == 1
+    assert f"FAIL tt/R/{NOR3}: is left out but the pending list lacks" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("row", left_out_rows(NOR3), ids=["own", "sample", "sample_ecsm"])
+def test_row_naming_a_written_cell_fails(tmp_path, merged_text, capsys, row):
+    assert checks.check_points(*build(tmp_path, merged_text, rows=[row])) == 1
+    assert f"stands on the pending list as {row}" in capsys.readouterr().out
+
+
+def test_row_for_a_cell_not_configured_is_ignored(tmp_path, merged_text):
+    rows = left_out_rows("BUFx8_ASAP7_75t_R")
+    assert checks.check_points(*build(tmp_path, merged_text, rows=rows)) == 0
+
+
+def test_garbled_row_fails(tmp_path, merged_text):
+    setting, pending = build(tmp_path, merged_text, rows=["baselinedrift-own:left-out:check-points:tt/R"])
+    with pytest.raises(LeftOutError, match="is not corner/flavour/cell"):
+        checks.check_points(setting, pending)
+
+
+def test_missing_signoff_configuration_fails(tmp_path, merged_text):
+    setting, pending = build(tmp_path, merged_text)
+    setting.signoff = SIGNOFF + ["tests/cases/leftout/absent.toml"]
+    with pytest.raises(LeftOutError, match="absent.toml: the sign-off configuration cannot be read"):
+        checks.check_points(setting, pending)
+
+
+def test_missing_and_garbled_merged_library_fail(tmp_path, merged_text, capsys):
+    setting, pending = build(tmp_path, merged_text)
+    path = characterise.merged_path(setting, "tt", "R", "liberty")
+    path.unlink()
+    assert checks.check_points(setting, pending) == 1
+    assert "no merged library" in capsys.readouterr().out
+    path.write_text(merged_text.rstrip()[:-1])
+    assert checks.check_points(setting, pending) == 1
+    assert "is not closed" in capsys.readouterr().out
+
+
+RISE = entry(3.0, failed=2, table="cell_rise")
+FALL = entry(-5.0, failed=3, table="cell_fall")
+
+
+@pytest.mark.parametrize("tables", [
+    [RISE, FALL],
+    [FALL, RISE],
+], ids=["worst-last", "worst-first"])
+def test_left_out_error_names_the_worst_table(tmp_path, merged_text, capsys, tables):
+    setting, pending = build(tmp_path, merged_text, missed=[NOR3], removed=[NOR3], rows=left_out_rows(NOR3),
+                             tables=tables)
+    assert checks.check_points(setting, pending) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("left out"))
+    assert "cell_fall -5.000 ps" in line and "cell_rise" not in line
+
+
+def test_check_points_missing_and_garbled_results(tmp_path, merged_text, capsys):
+    setting, pending = build(tmp_path, merged_text)
+    results = tmp_path / "build/checks/tt/R" / f"{INV}.json"
+    results.write_text("{not json")
     assert checks.check_points(setting, pending) == 1
     assert "garbled" in capsys.readouterr().out
-    (tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json").unlink()
+    results.unlink()
     assert checks.check_points(setting, pending) == 1
-    (tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json").write_text(json.dumps({"cell": "x", "passed": True}))
+    assert "no check-point results" in capsys.readouterr().out
+    results.write_text(json.dumps({"cell": "x", "passed": True}))
     assert checks.check_points(setting, pending) == 1
+    assert "lack 'tables'" in capsys.readouterr().out

@@ -20,8 +20,11 @@ def test_shipped_configurations_load():
     assert sample.cells == ["NOR3x1", "XOR2xp5", "INVx1", "NAND2xp5", "BUFx8"]
     assert sample.build_dir == Path("build/sample")
     assert sample.netlist_dir == Path("build/netlist")
+    assert sample.support_cells == ["INVx1", "NAND2xp5"]
+    assert sample.signoff == ["signoff/baselinedrift.toml", "signoff/ecsm.toml"]
     full = config.load(ROOT / "config" / "default.toml")
     assert len(full.cells) == 8 and full.flavours == ["R", "L", "SL"]
+    assert full.support_cells == []
 
 
 def test_missing_file_fails():
@@ -122,3 +125,36 @@ def test_cache_follows_build_dir():
     data = base()
     data["run"] = {"build_dir": "elsewhere"}
     assert config.parse(data, "case").cache_dir == Path("elsewhere/cache")
+
+
+def test_support_cells_and_signoff():
+    data = base()
+    data["library"]["support_cells"] = ["INVx1"]
+    data["run"] = {"signoff": ["signoff/baselinedrift.toml"]}
+    parsed = config.parse(data, "case")
+    assert (parsed.support_cells, parsed.signoff) == (["INVx1"], ["signoff/baselinedrift.toml"])
+    parsed = config.parse(base(), "case")
+    assert (parsed.support_cells, parsed.signoff) == ([], [])
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("library", "support_cells", ["INVx1", ""], "support_cells must be a list of names"),
+    ("library", "support_cells", [1], "support_cells must be a list of names"),
+    ("library", "support_cells", "INVx1", "library.support_cells has the wrong type"),
+    ("run", "signoff", [""], "signoff must be a list of names"),
+    ("run", "signoff", [["signoff/baselinedrift.toml"]], "signoff must be a list of names"),
+    ("run", "signoff", "signoff/baselinedrift.toml", "run.signoff has the wrong type"),
+])
+def test_support_cells_and_signoff_must_be_names(section, key, value, message):
+    data = base()
+    data.setdefault(section, {})[key] = value
+    with pytest.raises(config.ConfigError, match=message):
+        config.parse(data, "case")
+
+
+@pytest.mark.parametrize("cells", [["NAND2xp5"], ["INVx1", "NAND2xp5"], ["INVx1_ASAP7_75t_R"]])
+def test_support_cell_outside_library_cells_fails(cells):
+    data = base()
+    data["library"]["support_cells"] = cells
+    with pytest.raises(config.ConfigError, match=f"support_cells names {cells[-1]}, which library.cells lacks"):
+        config.parse(data, "case")

@@ -63,13 +63,13 @@ def test_merge_order_is_by_name_whatever_the_configuration_order(tmp_path):
 def test_passed_cell_without_its_library_fails(tmp_path):
     setup = build(tmp_path, ["INVx1"], {"INVx1": (True, False)})
     with pytest.raises(CharacteriseError, match="passed its checks but .* is missing"):
-        characterise.written_cells(setup, "tt", "R")
+        characterise.written_cells(setup, "tt", "R", {})
 
 
 def test_cell_without_check_results_fails(tmp_path):
     setup = build(tmp_path, ["INVx1", "NAND2xp5"], {"INVx1": (True, True)})
     with pytest.raises(CharacteriseError, match="no check results for NAND2xp5_ASAP7_75t_R"):
-        characterise.written_cells(setup, "tt", "R")
+        characterise.written_cells(setup, "tt", "R", {})
 
 
 @pytest.mark.parametrize("text", ["{", '{"cell": "INVx1_ASAP7_75t_R"}', '{"passed": "yes"}', "[]"])
@@ -77,7 +77,7 @@ def test_garbled_check_results_fail(tmp_path, text):
     setup = build(tmp_path, ["INVx1"], {"INVx1": (True, True)})
     (tmp_path / "build" / "checks" / "tt" / "R" / "INVx1_ASAP7_75t_R.json").write_text(text)
     with pytest.raises(CharacteriseError, match="garbled check results|'passed' is"):
-        characterise.written_cells(setup, "tt", "R")
+        characterise.written_cells(setup, "tt", "R", {})
 
 
 def test_merge_of_an_unlisted_corner_fails(tmp_path, capsys):

@@ -1,11 +1,13 @@
+import copy
 import json
 import re
 import subprocess
+from dataclasses import asdict
 from pathlib import Path
 
 import pytest
 
-from baselinedrift import cli, config, report
+from baselinedrift import cli, config, playback, report
 
 
 def setting(tmp_path):
@@ -177,24 +179,196 @@ def test_capacitance_ratio_extremes_need_rows():
 
 # playback report
 
-def played(cell, corner, edge, errors):
-    figures = [{"name": "arrival", "reference_ps": 40.0, "playback_ps": 40.0 + error, "error_ps": error,
-                "error_pct": error / 0.4, "allowed_ps": 2.0, "passed": abs(error) <= 2.0} for error in errors]
-    return {"cell": cell, "corner": corner, "flavour": "R",
-            "groups": [{"arc": "A->Y negative_unate default", "edge": edge, "passed": True,
-                        "points": [{"point": "inner", "figures": figures}]}]}
+def point_row(name, delay=(40.0, 40.0, 40.0), arrival=(60.0, 60.0, 60.0), slew=7.0, load=1.0):
+    """A made-up point row from the (reference, capacitor, playback) figures in ps."""
+    found = {"figures": [], "waveform": [], "receiver": []}
+    for figure, (reference, capacitor, played) in (("delay", delay), ("arrival", arrival)):
+        found["figures"].append(playback.compare(figure, reference, played))
+        found["waveform"].append(playback.compare(figure, capacitor, played))
+        found["receiver"].append(playback.compare(figure, reference, capacitor))
+    passed = all(figure.passed for figure in found["figures"])
+    kind = "change" if name.startswith("change") else name
+    # the state's own group passes at every missed state-change cell here
+    own = {"group": "", "passed": True, "figures": []} if kind == "change" and not passed else None
+    return {"point": name, "kind": kind, "slew": slew, "load": load, "state": "",
+            **{part: [asdict(figure) for figure in figures] for part, figures in found.items()},
+            "passed": passed, "charge": playback.charge(found), "own_state": own}
 
 
-def test_worst_playback_figure_in_both_orders():
-    for errors in ([0.5, -1.5], [-1.5, 0.5]):
-        figure, where = report.playback_worst([played("INVx1_ASAP7_75t_R", "tt", "rise", errors)], "tt", "INVx1",
-                                              "rise", "arrival")
-        assert figure["error_ps"] == -1.5
-        assert where == "R A->Y negative_unate default, inner"
+def timing_group(edge, rows, pin="A", when=None):
+    charges = {row["charge"] for row in rows}
+    return {"arc": f"{pin}->Y", "related_pin": pin, "timing_sense": "negative_unate", "when": when, "edge": edge,
+            "group": f"{pin}->Y/negative_unate/{when or 'default'}/{edge}", "key": "", "points": rows,
+            "passed": all(row["passed"] for row in rows),
+            "charge": "receiver" if "receiver" in charges else "waveform" if "waveform" in charges else ""}
 
 
-def test_worst_playback_figure_without_results_fails():
-    with pytest.raises(report.ReportError, match="no playback arrival of INVx1 fall at tt"):
-        report.playback_worst([played("INVx1_ASAP7_75t_R", "tt", "rise", [0.5])], "tt", "INVx1", "fall", "arrival")
+def played_cell(base="INVx1", flavour="R", corner="tt", rise=None, fall=None, rounds=0):
+    plain = [point_row(name) for name in ("first", "inner", "last")]
+    groups = [timing_group("rise", rise or plain), timing_group("fall", fall or plain)]
+    return {"cell": f"{base}_ASAP7_75t_{flavour}", "corner": corner, "flavour": flavour,
+            "passed": all(group["passed"] for group in groups), "groups": groups, "playback_rounds": rounds}
+
+
+def table_row(lines, base, edge, corner="tt"):
+    """The entries of one cell kind and edge in a corner's table, by column."""
+    start = lines.index(f"### {corner}")
+    row = next(line for line in lines[start:] if line.startswith(f"| {base} | {edge} | "))
+    names = ["cell", "edge", "first", "inner", "last", "change"]
+    return dict(zip(names, [entry.strip() for entry in row.strip("|").split(" | ")]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_playback_report_picks_the_worst_figure_in_both_orders(order):
+    # 3.0 ps of a 10 ps bound in L uses less of it than 1.5 ps of 2 ps in R
+    worse = [point_row("first"), point_row("inner", arrival=(40.0, 40.5, 38.5)), point_row("last")]
+    larger = [point_row("first"), point_row("inner", delay=(200.0, 201.0, 203.0)), point_row("last")]
+    cells = [played_cell(flavour="R", rise=worse), played_cell(flavour="L", rise=larger)][::order]
+    entry = table_row(report.ecsm_section("CI sample", cells, "The run"), "INVx1", "rise")["inner"]
+    assert entry == "arrival -1.50 of 2.00 ps (waveform -2.00, receiver +0.50), R A default, 7 ps, 1 fF"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_playback_report_picks_the_worse_of_delay_and_arrival(order):
+    figures = [(40.0, 40.0, 41.0), (60.0, 60.0, 58.0)][::order]
+    cells = [played_cell(rise=[point_row("first", *figures), point_row("inner"), point_row("last")])]
+    entry = table_row(report.ecsm_section("CI sample", cells, "The run"), "INVx1", "rise")["first"]
+    assert entry.startswith("arrival -2.00 of 3.00 ps" if order == 1 else "delay -2.00 of 3.00 ps")
+
+
+def test_playback_report_gives_state_changes_their_own_column():
+    rows = [point_row("first"), point_row("inner"), point_row("last"),
+            point_row("change 1/2", delay=(25.78, 25.5, 30.0), slew=15.91, load=4.003)]
+    cells = [played_cell("XOR2xp5", fall=rows), played_cell("INVx1")]
+    lines = report.ecsm_section("CI sample", cells, "The run")
+    entries = table_row(lines, "XOR2xp5", "fall")
+    assert entries["change"] == "delay +4.22 of 2.00 ps (waveform +4.50, receiver -0.28), R A default, 15.91 ps, " \
+                                "4.003 fF"
+    assert all(entries[kind].startswith("delay +0.00 of 2.00 ps") for kind in ("first", "inner", "last"))
+    assert table_row(lines, "XOR2xp5", "rise")["change"] == "none"
+    assert table_row(lines, "INVx1", "fall")["change"] == "none"
+    assert "| state-change cells | 1 |" in lines
+
+
+def test_playback_report_lists_misses_with_their_parts():
+    waveform_miss = [point_row("first", delay=(20.0, 20.5, 23.0)), point_row("inner"), point_row("last")]
+    receiver_miss = [point_row("first"), point_row("inner"), point_row("last", arrival=(60.0, 63.5, 64.0))]
+    cells = [played_cell(rise=waveform_miss, rounds=2), played_cell("NAND2xp5", fall=receiver_miss, rounds=1)]
+    lines = report.ecsm_section("CI sample", cells, "The run")
+    start = lines.index("### Timing groups that missed")
+    assert lines[start + 4:start + 6] == [
+        "| tt | INVx1_ASAP7_75t_R | A->Y/negative_unate/default/rise | first delay +3.00 of 2.00 ps at 7 ps, 1 fF "
+        "| +2.50 ps | +0.50 ps | waveform |",
+        "| tt | NAND2xp5_ASAP7_75t_R | A->Y/negative_unate/default/fall | last arrival +4.00 of 3.00 ps at 7 ps, "
+        "1 fF | +0.50 ps | +3.50 ps | receiver |"]
+    assert "The largest receiver part used 117% of its bound, the arrival of NAND2xp5_ASAP7_75t_R " \
+           "A->Y/negative_unate/default/fall at tt (last point, 7 ps, 1 fF), +3.50 ps against 3.00 ps." in lines
+    for count in ("| timing groups and edges | 4 |", "| first points | 4 |", "| state-change cells | 0 |",
+                  "| timing groups and edges that missed, whose waveform sets are left out | 2 |",
+                  "| timing groups with a waveform set left out | 2 |",
+                  "| cells refined by playback | 2 (1 in 1 round, 1 in 2 rounds) |"):
+        assert count in lines
+    passed = report.ecsm_section("CI sample", [played_cell()], "The run")
+    assert passed[passed.index("### Timing groups that missed") + 2] == "Every timing group and edge passed."
+
+
+def test_playback_report_names_its_runs(monkeypatch):
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    text = report.ecsm_report([("CI sample", [played_cell()], "bash .ci/run", "dcdc172"),
+                               ("Whole fresh library", [played_cell(corner="ss")], "make library", None)],
+                              "A note on the runs.")
+    assert "at commit abc1234" in text and "\nA note on the runs.\n" in text
+    assert "The run `bash .ci/run` at dcdc172 played back 2 timing groups and edges of 1 cells in R at tt." in text
+    assert "The run `make library` played back" in text and "## Whole fresh library" in text
+    with pytest.raises(report.ReportError, match="no playback run"):
+        report.ecsm_report([])
+
+
+def without(data, *path):
+    for name in path[:-1]:
+        data = data[name]
+    del data[path[-1]]
+
+
+def replace(data, value, *path):
+    for name in path[:-1]:
+        data = data[name]
+    data[path[-1]] = value
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda cell: without(cell, "playback_rounds"), "a cell's playback results lack a field"),
+    (lambda cell: replace(cell, "INVx1_ASAP7_75t_L", "cell"), "is not of flavour R"),
+    (lambda cell: replace(cell, [], "groups"), "holds no timing group"),
+    (lambda cell: without(cell, "groups", 0, "charge"), "a timing group lacks a field"),
+    (lambda cell: replace(cell, "up", "groups", 0, "edge"), "garbled timing group"),
+    (lambda cell: without(cell, "groups", 0, "points", 0), "has no first point"),
+    (lambda cell: without(cell, "groups", 1, "points", 1, "receiver"), "a point row lacks a field"),
+    (lambda cell: replace(cell, "middle", "groups", 0, "points", 1, "kind"), "garbled point row"),
+    (lambda cell: replace(cell, False, "groups", 0, "points", 1, "passed"), "garbled point row"),
+    (lambda cell: replace(cell, "0.5", "groups", 0, "points", 0, "figures", 0, "error_ps"), "garbled delay figure"),
+    (lambda cell: replace(cell, 0.0, "groups", 0, "points", 0, "waveform", 1, "allowed_ps"),
+     "garbled arrival figure"),
+    (lambda cell: without(cell, "groups", 0, "points", 0, "waveform", 1), "does not hold a receiver delay"),
+    (lambda cell: without(cell, "groups", 0, "points", 0, "waveform", 1, "passed"), "not a table of its seven"),
+    (lambda cell: replace(cell, "slew", "groups", 0, "points", 0, "figures", 1, "name"), "names the figures"),
+    (lambda cell: replace(cell, "[", "groups", 0, "points", 0, "figures"), "does not hold a receiver delay"),
+    (lambda cell: cell["groups"].pop(), "no playback of INVx1 fall at tt"),
+])
+def test_playback_report_missing_or_garbled_results_fail(spoil, message):
+    cell = played_cell(fall=[point_row("first"), point_row("inner"), point_row("last", delay=(40.0, 41.0, 40.5))])
+    report.ecsm_section("CI sample", [copy.deepcopy(cell)], "The run")
+    spoil(cell)
+    with pytest.raises(report.ReportError, match=message):
+        report.ecsm_section("CI sample", [cell], "The run")
     with pytest.raises(report.ReportError, match="no playback results"):
         report.ecsm_section("CI sample", [], "The run")
+
+
+def test_playback_report_parts_must_add_up():
+    cell = played_cell()
+    row = cell["groups"][0]["points"][2]
+    row["receiver"][0] = asdict(playback.compare("delay", 40.0, 40.5))
+    with pytest.raises(report.ReportError, match="the two parts of the delay error do not add up"):
+        report.ecsm_section("CI sample", [cell], "The run")
+    cell = played_cell()
+    cell["groups"][1]["passed"] = False
+    cell["groups"][1]["charge"] = "waveform"
+    with pytest.raises(report.ReportError, match="'passed' disagrees with its points"):
+        report.ecsm_section("CI sample", [cell], "The run")
+
+
+def test_ecsm_report_command_needs_a_command_per_part(tmp_path, capsys):
+    assert cli.main(["ecsm-report", "--part", f"sample={tmp_path / 'sample.toml'}", "--out",
+                     str(tmp_path / "ecsm.md")]) == 1
+    assert "give one --command for each --part" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["ecsm-report", "--part", "sample=config/sample.toml", "--probe", "first=first.json"])
+    assert not (tmp_path / "ecsm.md").exists()
+
+
+def test_playback_report_counts_the_blends_and_the_refined_cells():
+    blend = point_row("change 1/2", delay=(25.78, 25.5, 30.0), slew=15.91, load=4.003)
+    refinable = point_row("change 2/2", delay=(25.0, 25.0, 28.5), slew=30.0, load=4.003)
+    refinable["own_state"] = {"group": "B->Y/negative_unate/A/fall", "passed": False, "figures": []}
+    rows = [point_row("first"), point_row("inner"), point_row("last"), blend, refinable]
+    lines = report.ecsm_section("CI sample", [played_cell("XOR2xp5", fall=rows)], "The run")
+    assert "| state-change cells that missed where the state's own group passes (the blend) | 1 |" in lines
+    assert "| state-change cells that missed where it misses too (refined) | 1 |" in lines
+
+
+def test_playback_report_of_a_state_change_miss_without_its_own_group_fails():
+    missed = point_row("change 1/2", delay=(25.78, 25.5, 30.0))
+    missed["own_state"] = None
+    rows = [point_row("first"), point_row("inner"), point_row("last"), missed]
+    with pytest.raises(report.ReportError, match="lacks the verdict of its state's own group"):
+        report.ecsm_section("CI sample", [played_cell("XOR2xp5", fall=rows)], "The run")
+
+
+def test_playback_report_refuses_a_charge_its_figures_do_not_give():
+    row = point_row("first", arrival=(60.0, 63.5, 60.5))
+    assert (row["passed"], row["charge"]) == (True, "receiver")
+    row["charge"] = ""
+    with pytest.raises(report.ReportError, match="garbled point row"):
+        report.ecsm_section("CI sample", [played_cell("XOR2xp5", fall=[row, point_row("inner"), point_row("last")])],
+                            "The run")

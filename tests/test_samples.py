@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from baselinedrift import cli, config, liberty, playback, report
+from baselinedrift import cli, config, leftout, liberty, playback, report
 
 STORED = Path(__file__).parent / "cases" / "ecsm_small.lib"
 CELL = "INVx1_ASAP7_75t_R"
@@ -13,7 +13,9 @@ TRANSITIONS = {"rise": "rise_transition", "fall": "fall_transition"}
 
 def group(edge, passed):
     return {"arc": "A->Y negative_unate default", "related_pin": "A", "timing_sense": "negative_unate", "when": None,
-            "edge": edge, "key": f"tt/R/{CELL}/A->Y/negative_unate/default/{edge}", "points": [], "passed": passed}
+            "edge": edge, "group": f"A->Y/negative_unate/default/{edge}",
+            "key": f"tt/R/{CELL}/A->Y/negative_unate/default/{edge}", "points": [], "passed": passed,
+            "charge": "" if passed else "waveform"}
 
 
 def build(tmp_path, results):
@@ -37,9 +39,9 @@ def build(tmp_path, results):
     return setup
 
 
-def sample(setup, tmp_path, monkeypatch):
+def sample(setup, tmp_path, monkeypatch, pending=None):
     monkeypatch.setattr(report, "commit", lambda: "abc1234")
-    [path] = report.samples(setup, ["INVx1"], "R", tmp_path, "abc1234", "ecsm", "ecsm-report")
+    [path] = report.samples(setup, ["INVx1"], "R", tmp_path, pending or {}, "abc1234", "ecsm", "ecsm-report")
     return liberty.cell(liberty.read(path), CELL, str(path)).arcs[0]
 
 
@@ -56,6 +58,21 @@ def test_sample_lacks_the_set_that_missed_playback(tmp_path, monkeypatch, missed
     assert arc.tables == before.tables
 
 
+def test_sample_lacks_the_set_that_a_pending_row_leaves_out(tmp_path, monkeypatch):
+    setup = build(tmp_path, [group("rise", True), group("fall", True)])
+    row = leftout.key("playback", f"tt/R/{CELL}/A->Y/negative_unate/default/rise")
+    arc = sample(setup, tmp_path, monkeypatch, {row: "a probe's miss"})
+    assert set(arc.waveforms) == {"fall_transition"}
+    path = tmp_path / "baselinedrift_R_tt_ecsm.lib"
+    assert "1 waveform sets are left out, as in merge-ecsm." in path.read_text().splitlines()[0]
+
+
+def test_sample_of_a_cell_a_pending_row_leaves_out_fails(tmp_path, monkeypatch):
+    setup = build(tmp_path, [group("rise", True), group("fall", True)])
+    with pytest.raises(report.ReportError, match=f"{CELL} not written or left out"):
+        sample(setup, tmp_path, monkeypatch, {leftout.key("check-points", f"tt/R/{CELL}"): "a spot-check's miss"})
+
+
 def test_sample_keeps_every_set_when_nothing_missed(tmp_path, monkeypatch):
     setup = build(tmp_path, [group("rise", True), group("fall", True)])
     arc = sample(setup, tmp_path, monkeypatch)
@@ -67,10 +84,12 @@ def test_sample_keeps_every_set_when_nothing_missed(tmp_path, monkeypatch):
 def test_merge_ecsm_leaves_out_what_the_sample_leaves_out(tmp_path, monkeypatch, capsys):
     setup = build(tmp_path, [group("rise", False), group("fall", True)])
     out = tmp_path / "merged.lib"
+    pending = tmp_path / "pending"
+    pending.write_text("")
     status = cli.main(["merge-ecsm", "--config", str(setup.source), "--corner", "tt", "--flavour", "R",
-                       "--name", "baselinedrift_R_tt_ecsm", "--out", str(out)])
+                       "--name", "baselinedrift_R_tt_ecsm", "--out", str(out), "--pending", str(pending)])
     assert status == 0
-    assert "1 waveform sets left out after missing playback" in capsys.readouterr().out
+    assert "1 waveform sets left out, by a playback miss or a pending row" in capsys.readouterr().out
 
     merged = liberty.cell(liberty.read(out), CELL, str(out)).arcs[0]
     sampled = sample(setup, tmp_path, monkeypatch)
@@ -88,7 +107,7 @@ def test_sample_without_readable_playback_results_fails(tmp_path, monkeypatch, r
 
 def test_leave_out_counts_the_sets_and_refuses_an_unread_cell(tmp_path):
     setup = build(tmp_path, [group("rise", False), group("fall", True)])
-    edit, count = playback.leave_out_missed(setup, "tt", "R", [CELL])
+    edit, count = playback.leave_out_missed(setup, "tt", "R", [CELL], {})
     assert count == 1
     with pytest.raises(playback.PlaybackError, match="no playback results were read for NAND2xp5_ASAP7_75t_R"):
         edit(tmp_path / "NAND2xp5_ASAP7_75t_R.lib", STORED.read_text())

@@ -285,9 +285,9 @@ def cell(library: Group, name: str, source: str) -> Cell:
             inputs.append(pin_name)
             if pin.attribute("capacitance") is not None:
                 capacitance[pin_name] = _float(pin, "capacitance", source)
-            for name, found in (("rise_capacitance", rise_capacitance), ("fall_capacitance", fall_capacitance)):
-                if pin.attribute(name) is not None:
-                    found[pin_name] = _float(pin, name, source)
+            for attribute, found in (("rise_capacitance", rise_capacitance), ("fall_capacitance", fall_capacitance)):
+                if pin.attribute(attribute) is not None:
+                    found[pin_name] = _float(pin, attribute, source)
         elif direction == "output":
             outputs[pin_name] = _simple(pin, "function", source)
         else:

@@ -1,0 +1,4 @@
+include = "tests/cases/leftout/sample.limits.toml"
+
+[library]
+cells = "NOR3x1_ASAP7_75t_R"

@@ -7,10 +7,10 @@ The flow for one cell at one corner is:
 1. The cell's subcircuit and its parasitic subcircuits are cut from the kit's `.sp` netlist into `build/netlist/<corner>/<cell>.sp`. Transistor cards are renamed to start with `N` and lose their `W=`, which ngspice needs for OSDI devices. Nothing else changes.
 2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Each input edge is its own transient from the operating point of its state, because the internal nodes of a series stack keep the charge of an earlier edge for about 100 ns (NOR3x1_ASAP7_75t_R pin C, output rising at ss_a10y, was 2 ps fast with both edges in one transient). Delay and transition are measured at the header's thresholds.
-4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error.
+4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error, under its own left-out key and sign-off's `present` key of every sign-off configuration that lists it.
 5. Each input pin's `rise_capacitance` and `fall_capacitance` is the charge that the input source delivers between the input's lower and upper slew thresholds (10% and 90%), divided by the voltage between them, the largest over the pin's sensitising states, with `capacitance` the larger of the two. Each edge starts from the operating point of its state, with a near-step input (1 ps) and the output at the smallest load of the cell's grid, so that the cell's own output has hardly moved inside the window. This is the load that a receiver presents before its driver's output crosses: with the charge over the whole edge, OpenSTA timed a 7-stage INVx1 chain 13 to 16% slower than ngspice at the five sample corners, and with this definition 2 to 7% faster (`reports/capacitance.md`). `baselinedrift.cli chain` times that chain with OpenSTA on each library and simulates it with ngspice from the cell netlists; it must agree within 10%, the specification's bound for whole timed paths.
 6. Each written cell also gets an ECSM file, `build/ecsm/<corner>/<flavour>/<cell>.lib`: the same cell with an `ecsm_waveform_set (ecsm_template_13)` in every `rise_transition` and `fall_transition`, holding for every grid point the output's crossing times at 13 fractions of its swing (0.02 to 0.98) from the input's 50% crossing, in ps. They come from the same runs as the tables, and a default arc takes at each point the waveform of the state that sets its delay there. Each time is taken on the output's final transition: a fraction below one half at its last crossing before the output's 50% crossing, one above at its first crossing after it, so that an output kicked past its rail before it switches (XOR2xp5 at the smallest slews) is timed on its transition. The times must rise with the fraction, and a waveform whose times do not is an error naming its point. OpenSTA and Yosys read these groups without a warning and ignore them.
-7. `baselinedrift.cli playback` proves the waveforms. For each timing group and output edge, at the geometric centre of the grid cell below the middle node and at that of the last grid cell, the ECSM waveform interpolated there drives an INVx1 receiver of the same flavour and corner as a PWL source, beside the same receiver on the real driver netlist and a capacitor that makes up the point's load. The receiver delay and the receiver output arrival of the two must agree within 5% or 2 ps, whichever is larger. A group that misses loses its waveform sets in the merged ECSM library, must stand on `signoff/pending`, and fails the check.
+7. `baselinedrift.cli playback` proves the waveforms. For each timing group and output edge, at the geometric centre of the first grid cell whose load interval centres above the receiver's pin capacitance, of the grid cell below the middle node and of the last grid cell, and for a default arc of several states also at the centre of every grid cell whose nodes take their waveform from different states, the ECSM waveform interpolated there drives an INVx1 receiver of the same flavour and corner as a PWL source, beside the same receiver on the real driver netlist and a capacitor that makes up the point's load, and beside the driver into a plain capacitor of the point's load, whose copy drives a third receiver. The receiver delay and the receiver output arrival of the first two must agree within 5% or 2 ps, whichever is larger, and the third splits each error into the waveform's part and the receiver's part. A receiver part outside its bound fails the check. A group that misses loses its waveform sets in the merged ECSM library and must stand on `signoff/pending` under the left-out rule (`doc/design.md`). Where a default arc misses at a state-change cell and the group of the state that sets its delay there misses too, the recording run makes the point's slew and load grid lines and characterises the cell again.
 8. The per-cell files of the configured cells that passed are merged by Make into one NLDM library per flavour and corner, `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, and one ECSM library, `build/ecsm/<corner>/baselinedrift_<flavour>_<corner>_ecsm.lib`. Flows use the NLDM library.
 
 The request asked for one deck per cell and corner. We run one arc deck per sensitising state of a cell and corner instead (and one per state for the check points and for each refinement round). An interrupted run then resumes from whole states, and a large cell such as AOI222xp33 (54 states) spreads over every worker rather than holding one. The first reason for the split was convergence: before the arc decks carried `.option rshunt=1e12`, a deck whose side inputs changed between points did not converge for MAJx2_ASAP7_75t_R. A trial at commit 9486ce4 ran one deck holding all six states of MAJx2_ASAP7_75t_R over its 7 by 7 grid (294 points) at tt, ff and ss, and once at tt with the state changing at every point. Every point converged without a retry, and every delay and transition equalled the per-state decks' to the last digit. The CPU time of the two ways could not be told apart on a loaded machine. So a deck per cell and corner works again, and we keep the deck per state for resuming and load balance.
@@ -34,9 +34,9 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
 
-`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs. `scripts/playback_first_cell.py` plays back every group at the centre of the first grid cell instead, where the smallest slews and loads are and where XOR2xp5's output is kicked past its rail before it switches (see `doc/design.md`). That probe gates nothing.
+`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs.
 
-`make library` runs playback with `--record`, which writes the results and leaves the verdict to the run without it that follows, so that Make can merge the ECSM libraries without a group that missed. Playback reads the waveforms from the written ECSM files, so it proves what was written, and its decks go through the same runner and cache as the characterisation.
+`make library` runs playback with `--record`, which writes the results, refines a grid where a state-change cell asks for it, and leaves the verdict to the run without it that follows, so that Make can merge the libraries after it and the ECSM libraries without a group that missed. Playback reads the waveforms from the written ECSM files, so it proves what was written, and its decks go through the same runner and cache as the characterisation.
 
 Runs are cached in `build/cache` by a key made of the deck, the files it includes, the ngspice version and the measurement definition (the capacitance decks have their own, which also covers `baselinedrift/capacitance.py`, so that a change to the charge window reruns only them), so a second `make library` only merges. `run.cache_dir` in the configuration moves the cache out of the work tree, where a later session on the same machine finds it.
 
@@ -52,7 +52,7 @@ Sign-off's rough comparison of pin capacitance takes the charge over the whole s
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `limits`, `mapping`, `report`, `compare`, `bench`, `errors`, `cli`) |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `leftout`, `limits`, `mapping`, `report`, `compare`, `bench`, `errors`, `cli`) |
 | `baselinedrift/decks/` | SPICE deck templates (arc, logic, Id-Vgs, chain and playback), the Tcl template of the chain for OpenSTA, and their loader |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |

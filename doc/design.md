@@ -55,15 +55,27 @@ The ECSM file of a cell holds the NLDM cell and, in each `rise_transition` and `
 
 Each time is taken on the output's final transition, the one that crosses half the swing first after the input leaves its rail. A fraction below one half takes its last crossing in the edge's direction before that 50% crossing, a fraction above one half its first crossing after it (`measure.fraction_times`). At the smallest slews the XOR2xp5 output first moves a few percent with its input, is then kicked past its other rail and only then switches, so the first crossing of the 2% level came up to 14 ps ahead of the 5% time and timed the kick, not the transition. The times of a waveform still rise with the fraction, because after the last crossing of a low level the output stays above it until it reaches half the swing. The 10%, 50% and 90% levels must still be crossed exactly once, as for the delay and transition.
 
-`make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed (`ecsm.leave_out`). The group keeps its NLDM tables.
+`make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed or that a `baselinedrift-own:left-out:playback:` row of `signoff/pending` names (`ecsm.leave_out`). The group keeps its NLDM tables.
 
 ## Playback
 
-For each timing group and output edge, `playback.py` takes two off-grid points, the geometric centres of the grid cell below the middle node and of the last grid cell, and interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the two circuits in one transient instead, because they share nothing but the ideal supply, which halves the points and gives both the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
+For each timing group and output edge, `playback.py` takes three off-grid points, each the geometric centre of its grid cell in both axes: the first slew interval with the first load interval whose centre lies above the receiver's pin `capacitance` (the first interval, 0.509 fF, for the cells whose loads start at 0.36 fF, except where the receiver is above 0.509 fF, as at L and SL ff), the grid cell below the middle node, and the last grid cell. It interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the circuits in one transient instead, because they share nothing but the ideal supply, which gives them the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
 
-Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`. The PWL source is ideal and does not feel the receiver's Miller charge, while the real driver does, so playback runs early. The largest share of its bound that a sample figure took was 78%, the arrival of NOR3x1_ASAP7_75t_R pin C rising at tt_a10y (`reports/ecsm.md`). `scripts/playback_first_cell.py` plays back at the centre of the first grid cell instead, where the receiver is about half of the load. It gates nothing. On the CI sample it found one figure past the bound, the same pin at ss_a10y (2.51 ps early against 2.09 ps), while both edges of an arc point shared one transient. With each edge from the operating point of its state the arrival there is 0.53 ps early, and the case is an ordinary test in `sample_tests/`.
+Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`.
 
-Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound.
+The same transient holds a third circuit: a second instance of the driver into a plain capacitor equal to the point's load, whose output an ideal voltage-controlled source (`ECOPY`) copies onto a third receiver with the same output load. The copy lets the capacitor run drive a receiver without loading the driver with it. Each error then splits into two parts that add up to it exactly (`playback.split`): the waveform's part is playback against the capacitor run, and the receiver's part is the capacitor run against the reference, that is, the real receiver against its Liberty capacitance. In the CI sample the receiver's part is negative everywhere, -0.01 to -1.58 ps, and grows with the slew: the real INVx1 loads its driver more than its pin capacitance, measured at a 1 ps input, says, as its output starts to move inside a slow input edge (`reports/ecsm.md`).
+
+The plan charges to INVx1's capacitance every miss whose waveform part lies inside the bound. On the CI sample that charged 12 of the 14 groups that missed after refinement, while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So we charge a point to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and that fails the check written or not. Any other miss is charged to the waveform, and the group's ECSM set is left out.
+
+A default arc of a pin with more than one state takes at each grid node the waveform of the state that is slowest there, so it is also played back at the centre of every grid cell whose four nodes do not all take their waveform from the same state (`playback.change_cells`; a state-change cell that is also a gated point is played once). The plan refines the grid where such a point misses, as for a table check point. A trial of that rule on the CI sample, built from scratch with this issue's code before the test below was added, rescued no group and cost more than the whole characterisation. Played on the grids as written, the XOR2xp5 A and B defaults falling missed at every sample corner, 10 groups, each only at state-change cells. With the refinement the plan names, their slews and loads became grid lines in two rounds, the grid of XOR2xp5 at ss grew to 28 by 17, and 22,472 more arc points took 5,016 s of ngspice CPU (1,353 s and 3,663 s in the two rounds), against 2,170 s for the whole characterisation. All 10 groups still missed afterwards, and the A and B defaults rising at tt_a10y and ss_a10y missed too, in new state-change cells of the finer grid. Playback with refinement took 16 minutes on 8 cores where the characterisation took 6. The reason is in the blend itself. Where the slowest state changes, the two states have equal delays but waveforms of different shape, so the interpolated waveform is halfway between them however small the grid cell, and the error does not shrink. So at each state-change cell where a default arc misses, `playback.own_states` plays the timing group of the state that sets the delay there at the same point. Where that group misses too, the grid is too coarse for the state itself, and the point's slew and load become grid lines as the plan says (at most twice, counted with the refinement by check points, after which every point is played again from the cache). Where it passes, the miss is the blend, and the group is left out as it stands. In the CI sample every one of the 44 state-change misses was of the second kind, so no grid was refined.
+
+A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: the receiver delay is 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and the group's row names it.
+
+Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound. Only the recording run of a build (`playback --record`) refines a grid; the verdict run judges what was built.
+
+## The left-out rule
+
+A model that misses an accuracy check is left out of what is written and stands on `signoff/pending` under `baselinedrift-own:left-out:<check>:<corner>/<flavour>/<cell>[/<group>/<edge>]` with its measured error (`baselinedrift/leftout.py`). For the check points the model is the whole cell at one flavour and corner, which is then not merged, and it also needs sign-off's own key `NAME:liberty:<cell>/<corner>/present` for every sign-off configuration that `run.signoff` names and that lists the cell and the corner. For playback the model is one timing group and output edge, whose ECSM set is left out of the merged ECSM library. What is written is read back from the merged libraries. A check fails when a written model misses, when a left-out model lacks a row, when a row names a model that is written, or when a row names a model of the build that the check did not judge. The merges also leave out what a row names, so a probe's or a spot-check's miss in a written model goes through the same rule, with the case named in the row's reason. `library.support_cells` names the cells that other checks need (INVx1 and NAND2xp5 in `config/sample.toml`): a left-out support cell or group fails, because playback, the chain and the adder mapping could not run without them.
 
 ## Ageing
 
