@@ -388,8 +388,25 @@ def chosen_points(item, arc, written, edge: str, receiver_capacitance: float) ->
             delays.append(own.values)
         # a gated point that is also a state-change cell is played once
         gated = {(slew, load) for _, slew, load in found}
-        found += [point for point in change_cells(table.index_1, table.index_2, delays) if point[1:] not in gated]
+        for name, slew, load in change_cells(table.index_1, table.index_2, delays):
+            if (slew, load) not in gated:
+                found.append((name, slew, playable_load(table.index_2, load, receiver_capacitance, name)))
     return found
+
+
+def playable_load(index_2, load: float, receiver_capacitance: float, name: str) -> float:
+    """The load of a state-change cell, which must lie above the receiver's own capacitance.
+
+    Where the cell's centre does not, the point moves to the geometric centre of the part of its load
+    interval above the receiver, so that it stays inside the same grid cell.
+    """
+    if load > receiver_capacitance:
+        return load
+    upper = next(value for value in index_2 if value > load)
+    if not upper > receiver_capacitance:
+        raise PlaybackError(f"{name}: the load interval up to {upper:g} fF lies below the receiver's "
+                            f"{receiver_capacitance:g} fF, so no point of it can be played")
+    return math.sqrt(receiver_capacitance * upper)
 
 
 def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver_capacitance: float,

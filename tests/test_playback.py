@@ -756,3 +756,14 @@ def test_gated_point_in_a_state_change_cell_is_played_once():
     chosen = playback.chosen_points(item, default, written, "rise", 0.5)
     assert [name for name, _, _ in chosen] == ["first", "inner", "last", "change 0/2"]
     assert chosen[3][1:] == pytest.approx((math.sqrt(2.0), math.sqrt(32.0)))
+
+
+def test_state_change_cell_below_the_receiver_moves_up_its_load_interval():
+    loads = [0.36, 0.72, 1.44]
+    # the first interval's centre 0.509 fF lies below a receiver of 0.5295 fF
+    assert playback.playable_load(loads, math.sqrt(0.36 * 0.72), 0.5295, "change 5/0") == \
+        pytest.approx(math.sqrt(0.5295 * 0.72))
+    assert playback.playable_load(loads, math.sqrt(0.36 * 0.72), 0.5, "change 5/0") == \
+        pytest.approx(math.sqrt(0.36 * 0.72))
+    with pytest.raises(playback.PlaybackError, match="change 5/0: the load interval up to 0.72 fF lies below"):
+        playback.playable_load(loads, math.sqrt(0.36 * 0.72), 0.75, "change 5/0")
