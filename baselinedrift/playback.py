@@ -652,11 +652,13 @@ def describe(figure: dict) -> str:
             f"allowed {figure['allowed_ps']:.2f})")
 
 
-def group_line(group: dict) -> str:
+def group_line(group: dict, written: bool = True) -> str:
+    """A group's figures at every point; a miss of a group that is not written is marked as left out."""
     parts = []
     for row in group["points"]:
         parts += [f"{row['point']} {describe(figure)}" for figure in row["figures"]]
-    line = f"{'pass' if group['passed'] else 'FAIL'} {group['key']}: " + ", ".join(parts)
+    verdict = "pass" if group["passed"] else "FAIL" if written else "left out, missed"
+    line = f"{verdict} {group['key']}: " + ", ".join(parts)
     if group["passed"]:
         return line
     missed = []
@@ -708,11 +710,11 @@ def verdict(config, summaries: list[dict], pending: dict[str, str], report=print
             report(f"left out {corner}/{flavour}/{summary['cell']}: the whole cell, by its check-points row")
             continue
         for group in summary["groups"]:
-            report(group_line(group))
-            for row in group["points"]:
-                figures += [(Figure(**figure), group["key"], row["point"]) for figure in row["figures"]]
             present = (group["related_pin"], group["timing_sense"], group["when"],
                        ecsm.TRANSITIONS[group["edge"]]) in written
+            report(group_line(group, present))
+            for row in group["points"]:
+                figures += [(Figure(**figure), group["key"], row["point"]) for figure in row["figures"]]
             models.append(leftout.Model("playback", corner, flavour, summary["cell"], group["group"],
                                         not group["passed"], present, worst_miss(group), group["charge"]))
     if not figures:

@@ -767,3 +767,10 @@ def test_state_change_cell_below_the_receiver_moves_up_its_load_interval():
         pytest.approx(math.sqrt(0.36 * 0.72))
     with pytest.raises(playback.PlaybackError, match="change 5/0: the load interval up to 0.72 fF lies below"):
         playback.playable_load(loads, math.sqrt(0.36 * 0.72), 0.75, "change 5/0")
+
+
+def test_line_of_a_missed_group_tells_a_written_one_from_a_left_out_one():
+    missed = group("rise", 3.0)
+    assert playback.group_line(missed).startswith(f"FAIL {missed['key']}: ")
+    assert playback.group_line(missed, written=False).startswith(f"left out, missed {missed['key']}: ")
+    assert playback.group_line(group("rise"), written=False).startswith("pass ")
