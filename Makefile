@@ -50,6 +50,9 @@ $(foreach corner,$(LIBRARY_CORNERS),$(foreach flavour,$(LIBRARY_FLAVOURS),\
 $(foreach corner,$(SAMPLE_CORNERS),\
   $(eval $(call ecsm_rule,$(SAMPLE_BUILD),$(corner),R,$(SAMPLE_BUILD)/played,$(SAMPLE_CONFIG))))
 
+# the stamps of a library corner stay, so that a later make of the corner does not characterise it again
+.PRECIOUS: $(LIBRARY_BUILD)/characterised-% $(LIBRARY_BUILD)/played-%
+
 # playback records its results here and refines where a state-change cell misses; its verdict comes from
 # the same command without --record
 $(LIBRARY_BUILD)/played-%: $(LIBRARY_BUILD)/characterised-%

@@ -502,14 +502,17 @@ def charge(figures: dict[str, list[Figure]]) -> str:
     """Which model a point's error is charged to, "" where nothing is.
 
     A receiver's part outside its bound is a miss of the receiver's capacitance, whatever the whole
-    error. Otherwise a miss of the whole error is the waveform's, where both parts lie inside their
-    bounds as well, because then only the ECSM set can be left out.
+    error. A figure that misses is the receiver's where its receiver part uses at least as much of its
+    bound as its waveform part, and the waveform's otherwise; the receiver is charged if any figure is.
     """
     if not all(figure.passed for figure in figures["receiver"]):
         return "receiver"
-    if not all(figure.passed for figure in figures["figures"]):
-        return "waveform"
-    return ""
+    missed = [position for position, figure in enumerate(figures["figures"]) if not figure.passed]
+    if not missed:
+        return ""
+    if any(miss(figures["receiver"][position]) >= miss(figures["waveform"][position]) for position in missed):
+        return "receiver"
+    return "waveform"
 
 
 def point_kind(name: str) -> str:

@@ -708,8 +708,9 @@ def ecsm_report(parts: list[tuple[str, list[dict], str, str | None]], note: str 
              "error into two parts that add up to it. The waveform part is playback against that capacitor run. The "
              "receiver part is the capacitor run against the real receiver, so it shows how well INVx1's pin "
              "capacitance stands for the receiver. A receiver part outside its bound is a miss of INVx1's "
-             "capacitance and fails CI, whatever the whole error. Any other miss is charged to the waveform, whose "
-             "set is then left out of the merged ECSM library.", "",
+             "capacitance and fails the check, whatever the whole error, and so is a missed figure whose receiver "
+             "part uses at least as much of its bound as its waveform part. Any other miss is charged to the "
+             "waveform, whose set is then left out of the merged ECSM library.", "",
              "Where a default arc misses at a state-change cell, the timing group of the state that sets its delay "
              "there is played at the same point. Where that group misses too, the point's slew and load become grid "
              "lines (at most twice, with the refinement by check points), and every point is played again. Where it "

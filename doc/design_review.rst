@@ -283,9 +283,10 @@ and the test or run in the project that covers it. A part that is not built yet 
      - serious
      - Each point also runs the driver into a plain capacitor of the point's load, copied onto a third receiver,
        and each error splits into the waveform's part and the receiver's part (``playback.split``), which
-       ``reports/ecsm.md`` gives. A receiver part outside its bound fails the check. The plan's wording (every
-       miss whose waveform part lies inside the bound) charged 12 of 14 sample misses to INVx1 while no receiver
-       part used more than 66% of its bound (``doc/design.md``).
+       ``reports/ecsm.md`` gives. A receiver part outside its bound, or a miss whose receiver part uses at least
+       as much of its bound as its waveform part, is charged to INVx1 and fails the check. The plan's wording
+       (every miss whose waveform part lies inside the bound) charged 12 of 14 sample misses to INVx1 while no
+       receiver part used more than 66% of its bound (``doc/design.md``).
      - ``tests/test_playback.py`` (the split against a hand subtraction of the three circuits' crossings on both
        edges, the charge just inside and past each bound); ``sample_tests/test_second_simulation.py``
        (the capacitor run's receiver delay and arrival against ngspice's own ``.meas``).

@@ -401,16 +401,22 @@ def parts(delays, arrivals=(40.0, 40.0, 40.0)):
 
 
 @pytest.mark.parametrize("delays, charged", [
-    ((20.0, 18.5, 18.5 - 1.99), "waveform"),    # both parts inside, the whole error outside
+    ((20.0, 18.5, 18.5 - 1.99), "waveform"),    # both parts inside, the waveform's the larger
     ((20.0, 18.5, 18.5 - 2.01), "waveform"),    # the waveform's part just past the 2 ps floor
     ((20.0, 21.5, 21.5 + 1.99), "waveform"),
-    ((20.0, 17.99, 17.99 + 0.5), "receiver"),   # the receiver's part just past it, the whole error inside
+    ((20.0, 18.0, 18.0 - 0.6), "receiver"),     # both parts inside, the receiver's the larger
+    ((20.0, 18.9, 18.9 - 1.2), "waveform"),     # and the waveform's
+    ((20.0, 17.99, 17.99 + 0.5), "receiver"),   # the receiver's part just past its floor, the whole error inside
     ((20.0, 18.01, 18.01 + 0.5), ""),           # and just inside it
     ((20.0, 22.01, 22.01 - 0.5), "receiver"),
     ((20.0, 18.5, 19.5), ""),                   # 0.5 ps off, a pass
 ])
 def test_charge_of_a_point(delays, charged):
     assert playback.charge(parts(delays)) == charged
+
+
+def test_equal_parts_of_a_miss_are_the_receivers():
+    assert playback.charge(parts((20.0, 18.9, 17.8))) == "receiver"
 
 
 def test_receiver_is_charged_where_any_figure_is():

@@ -65,7 +65,7 @@ Both the receiver delay (its input's 50% to its output's 50%) and the receiver o
 
 The same transient holds a third circuit: a second instance of the driver into a plain capacitor equal to the point's load, whose output an ideal voltage-controlled source (`ECOPY`) copies onto a third receiver with the same output load. The copy lets the capacitor run drive a receiver without loading the driver with it. Each error then splits into two parts that add up to it exactly (`playback.split`): the waveform's part is playback against the capacitor run, and the receiver's part is the capacitor run against the reference, that is, the real receiver against its Liberty capacitance. In the CI sample the receiver's part is negative everywhere, -0.01 to -1.58 ps, and grows with the slew: the real INVx1 loads its driver more than its pin capacitance, measured at a 1 ps input, says, as its output starts to move inside a slow input edge (`reports/ecsm.md`).
 
-The plan charges to INVx1's capacitance every miss whose waveform part lies inside the bound. On the CI sample that charged 12 of the 14 groups that missed after refinement, while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So we charge a point to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and that fails the check written or not. Any other miss is charged to the waveform, and the group's ECSM set is left out.
+The plan charges to INVx1's capacitance every miss whose waveform part lies inside the bound. On the CI sample that charged 12 of the 14 groups that missed in the trial of the plan's refinement (below), while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So a point is charged to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and also when a figure misses with a receiver part that uses at least as much of its bound as the waveform part. Any other miss is charged to the waveform, and the group's ECSM set is left out. A receiver charge fails the check, written or not, because INVx1's capacitance can be neither left out nor mended by leaving out a waveform. In the CI sample every missed figure has the larger part in the waveform.
 
 A default arc of a pin with more than one state takes at each grid node the waveform of the state that is slowest there, so it is also played back at the centre of every grid cell whose four nodes do not all take their waveform from the same state (`playback.change_cells`; a state-change cell that is also a gated point is played once). A state-change cell in the first load interval whose centre lies below the receiver's own capacitance, as for AOI222xp33_ASAP7_75t_L at ff (0.509 fF against 0.530 fF), is played at the geometric centre of the part of that interval above the receiver, inside the same grid cell. The plan refines the grid where such a point misses, as for a table check point. A trial of that rule on the CI sample, built from scratch with this issue's code before the test below was added, rescued no group and cost more than the whole characterisation. Played on the grids as written, the XOR2xp5 A and B defaults falling missed at every sample corner, 10 groups, each only at state-change cells. With the refinement the plan names, their slews and loads became grid lines in two rounds, the grid of XOR2xp5 at ss grew to 28 by 17, and 22,472 more arc points took 5,016 s of ngspice CPU (1,353 s and 3,663 s in the two rounds), against 2,170 s for the whole characterisation. All 10 groups still missed afterwards, and the A and B defaults rising at tt_a10y and ss_a10y missed too, in new state-change cells of the finer grid. Playback with refinement took 16 minutes on 8 cores where the characterisation took 6. The reason is in the blend itself. Where the slowest state changes, the two states have equal delays but waveforms of different shape, so the interpolated waveform is halfway between them however small the grid cell, and the error does not shrink. So at each state-change cell where a default arc misses, `playback.own_states` plays the timing group of the state that sets the delay there at the same point. Where that group misses too, the grid is too coarse for the state itself, and the point's slew and load become grid lines as the plan says (at most twice, counted with the refinement by check points, after which every point is played again from the cache). Where it passes, the miss is the blend, and the group is left out as it stands. In the CI sample every one of the 44 state-change misses was of the second kind, so no grid was refined.
 
