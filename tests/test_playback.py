@@ -554,13 +554,13 @@ def test_receiver_part_outside_its_bound_fails(tmp_path):
     lines = []
     assert not playback.verdict(merged(tmp_path, edges=("fall",)), [summary(missed, group("fall"))],
                                 {row(missed): "3 ps over"}, lines.append)
-    assert any("the receiver's part lies outside its bound" in line for line in lines)
+    assert any("a miss of the receiver's capacitance" in line for line in lines)
     # a passed group whose parts cancel, written and without a row, fails too
     cancelled = group("rise", 0.0, receiver=2.5)
     assert cancelled["passed"] and cancelled["charge"] == "receiver"
     lines = []
     assert not playback.verdict(merged(tmp_path), [summary(cancelled, group("fall"))], {}, lines.append)
-    assert any("the receiver's part lies outside its bound" in line for line in lines)
+    assert any("a miss of the receiver's capacitance" in line for line in lines)
 
 
 def test_verdict_without_a_merged_library_fails(tmp_path):

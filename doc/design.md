@@ -71,6 +71,8 @@ A default arc of a pin with more than one state takes at each grid node the wave
 
 A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: the receiver delay is 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and the group's row names it.
 
+In the whole fresh library, played at a35e6d8 (`reports/ecsm.md`), 19 of the 1,674 timing groups and edges missed and are left out. Sixteen are XOR2xp5 defaults falling, the blend above. The other three are charged to INVx1's capacitance: AOI222xp33_ASAP7_75t_L pin A2 default falling at tt, and OAI31xp33 pin B default rising at ss in R and SL, all at slow inputs (113 to 293 ps) into loads of 0.42 to 0.51 fF, where the receiver is most of the load, with receiver parts of -1.35 to -2.21 ps. OAI31xp33_ASAP7_75t_R at ss is the one cell that playback refined (twice), because its state's own group missed there too. These three fail the whole library's playback check at tt and ss, which CI does not run, and since INVx1 may not be left out they stay open until INVx1's capacitance stands for what a receiver draws on a slow edge. Their pending rows say so.
+
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound. Only the recording run of a build (`playback --record`) refines a grid; the verdict run judges what was built.
 
 ## The left-out rule
