@@ -169,9 +169,10 @@ and the test or run in the project that covers it. A part that is not built yet 
        budget based on the measured corner. The CI budget is 50 min on 2 cores against the specification's
        60.
      - ``reports/ci-time.md`` (measured on 2 cores with playback, the ECSM sign-off and the ECSM fault) and
-       ``reports/performance.md``. Playback plays back 13 timing groups, two edges and two points at each of the
-       five sample corners, with the reference and the playback circuit in one transient per point. The ECSM
-       fault rewrites the tt ECSM files from the cache and plays back tt only.
+       ``reports/performance.md``. Playback plays back 13 timing groups, two edges and three points at each of the
+       five sample corners, and the state-change cells of the default arcs, with the reference, the playback and
+       the capacitor circuit in one transient per point. The ECSM fault rewrites the tt ECSM files from the cache
+       and plays back tt only.
    * - R16
      - The derived ``non_unate`` defaults of XOR2xp5 have no shipped default to compare with in every file
        but RVT FF.

@@ -15,7 +15,7 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | arc-check | `arc.sp` | one state at the geometric centre of every grid cell, one point per input edge |
 | capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point per input edge |
 | chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
-| playback | `playback.sp` | one timing group and output edge at its two off-grid points, the real driver and the played waveform side by side (`playback.py`) |
+| playback | `playback.sp` | one timing group and output edge at its off-grid points, the real driver, the played waveform and the driver into a plain capacitor side by side (`playback.py`) |
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
