@@ -566,8 +566,12 @@ def own_states(config, plans, played, report) -> None:
     """Plays each state-change cell that a default arc missed with the timing group of the state that sets
     its delay there, and notes in the row whether that group passes."""
     found = []
+    written = {}
     for item, arc, edge, job, group in played:
         missed = [row for row in group["points"] if row["kind"] == "change" and not row["passed"]]
+        if missed and item.key not in written:
+            written[item.key] = file_arcs(characterise.ecsm_path(config, item.setting.corner, item.setting.flavour,
+                                                                 item.cell), item.cell)
         by_state = {}
         for row in missed:
             by_state.setdefault(row["state"], []).append(row)
@@ -578,9 +582,8 @@ def own_states(config, plans, played, report) -> None:
             if own is None:
                 raise PlaybackError(f"{item.key} {arc.label()}: no timing group of its own for state {label}")
             picked = [(row["point"], row["slew"], row["load"]) for row in rows]
-            fractions, own_cases = cases(item, own, file_arcs(characterise.ecsm_path(
-                config, item.setting.corner, item.setting.flavour, item.cell), item.cell), edge,
-                job.receiver.pin_capacitance, lambda index_1, index_2: picked)
+            fractions, own_cases = cases(item, own, written[item.key], edge, job.receiver.pin_capacitance,
+                                         lambda index_1, index_2: picked)
             own_job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}/for-default", item.setting, item.cell,
                                   item.netlist, item.ports.order, item.ports.inputs, own.output, edge, fractions,
                                   job.receiver, own_cases)
