@@ -1,5 +1,6 @@
 # baselinedrift: characterise ASAP7 cells with ngspice and write Liberty and ECSM.
 #   make library   the whole library (config/default.toml) with its ECSM files and playback
+#   make findings  the kit's tables with the guard-band against the whole aged library
 #   make test      unit tests, the CI sample from scratch, our checks, Yosys mapping and signoff
 
 PYTHON ?= python3
@@ -20,7 +21,7 @@ SAMPLE_CORNERS := tt ff ss tt_a10y ss_a10y
 SAMPLE_LIBS := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/lib/$(corner)/baselinedrift_R_$(corner).lib)
 SAMPLE_ECSM := $(foreach corner,$(SAMPLE_CORNERS),$(SAMPLE_BUILD)/ecsm/$(corner)/baselinedrift_R_$(corner)_ecsm.lib)
 
-.PHONY: all setup library proof sample unit sample-tests checks map signoff test clean
+.PHONY: all setup library findings proof sample unit sample-tests checks map signoff test clean
 
 all: library
 
@@ -75,6 +76,11 @@ library: setup $(foreach corner,$(LIBRARY_RUN),$(foreach flavour,$(LIBRARY_FLAVO
   $(LIBRARY_BUILD)/lib/$(corner)/baselinedrift_$(flavour)_$(corner).lib \
   $(LIBRARY_BUILD)/ecsm/$(corner)/baselinedrift_$(flavour)_$(corner)_ecsm.lib))
 	$(foreach corner,$(LIBRARY_RUN),$(PYTHON) -m baselinedrift.cli playback --config $(LIBRARY_CONFIG) --corners $(corner) &&) true
+	$(if $(CORNER),,$(MAKE) findings)
+
+# needs every library corner, fresh and aged
+findings: setup
+	$(PYTHON) -m baselinedrift.cli findings --config $(LIBRARY_CONFIG)
 
 # netlists and shift proof of every corner and flavour of the whole library, without characterising
 proof: setup
@@ -91,6 +97,7 @@ checks: sample
 	$(PYTHON) -m baselinedrift.cli proof --config $(SAMPLE_CONFIG)
 	$(PYTHON) -m baselinedrift.cli chain --config $(SAMPLE_CONFIG)
 	$(PYTHON) -m baselinedrift.cli playback --config $(SAMPLE_CONFIG)
+	$(PYTHON) -m baselinedrift.cli findings --config $(SAMPLE_CONFIG)
 
 map: sample
 	$(foreach lib,$(SAMPLE_LIBS),$(PYTHON) -m baselinedrift.cli map --lib $(lib) --work $(SAMPLE_BUILD)/map &&) true

@@ -6,8 +6,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import (bench, chain as chains, characterise as flow, checks, compare, config as configs, kit as kits,
-               liberty, limits, mapping, playback, proof, report)
+from . import (bench, chain as chains, characterise as flow, checks, compare, config as configs, findings,
+               kit as kits, liberty, limits, mapping, playback, proof, report)
 from .errors import BaselinedriftError
 
 
@@ -233,6 +233,38 @@ def ageing_report(arguments) -> int:
     return 0
 
 
+def write_findings(arguments) -> int:
+    config = configs.load(arguments.config)
+    pending = checks.read_pending(Path(arguments.pending))
+    found = findings.collect(config, kits.Kit.from_environment(), pending)
+    out = Path(arguments.out) if arguments.out else config.build_dir / "findings" / "findings.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    header = [f"baselinedrift findings of {config.source}: the kit's delay tables with a flat guard-band of "
+              f"{config.guard_band_percent:g}% against our aged delays",
+              f"written by python3 -m baselinedrift.cli findings --config {arguments.config} at commit "
+              f"{report.commit()}"]
+    out.write_text(findings.text(found, header))
+    plots = findings.plots(found, out.parent)
+    for row in findings.summaries(found):
+        smallest = "n/a" if row.smallest_percent is None else f"{row.smallest_percent:+.2f}%"
+        print(f"findings {row.corner}/{row.flavour}: {row.uncovered} of {row.arcs} arcs and edges not covered at "
+              f"{config.guard_band_percent:g}%, smallest covering guard-band {smallest} ({row.set_by or 'n/a'}), "
+              f"{row.apart} uncovered points under 1 ps")
+    print(f"wrote {out} and {len(plots)} histograms")
+    return 0
+
+
+def findings_report(arguments) -> int:
+    config = configs.load(arguments.config)
+    pending = checks.read_pending(Path(arguments.pending))
+    found = findings.collect(config, kits.Kit.from_environment(), pending)
+    Path(arguments.out).write_text(findings.report(found, report.heading(
+        "Findings: the kit's tables with a flat guard-band against the aged library", arguments.command, None,
+        "findings-report", arguments.run_commit)))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
 def proof_report(arguments) -> int:
     config = configs.load(arguments.config)
     Path(arguments.out).write_text(report.proof_report(config, arguments.command, arguments.run_commit))
@@ -356,6 +388,19 @@ def main(argv=None) -> int:
     run_options(command, "config/sample.toml", "make test")
     command.add_argument("--out", default="reports/ageing.md")
     command.set_defaults(run=ageing_report)
+
+    command = commands.add_parser("findings", help="the kit's tables with the guard-band against our aged delays, "
+                                  "per arc and output edge, with histograms")
+    command.add_argument("--config", default="config/default.toml")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", help="the findings file (default: findings/findings.txt in the build)")
+    command.set_defaults(run=write_findings)
+
+    command = commands.add_parser("findings-report", help="write the findings report of a finished run")
+    run_options(command, "config/default.toml", "make library")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--out", default="reports/findings.md")
+    command.set_defaults(run=findings_report)
 
     command = commands.add_parser("proof-report", help="write the shift proof verdicts of a finished run")
     run_options(command, "config/default.toml", "make proof")

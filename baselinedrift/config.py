@@ -44,6 +44,8 @@ class Config:
     support_cells: list[str] = field(default_factory=list)
     # the sign-off configurations that judge what this configuration writes
     signoff: list[str] = field(default_factory=list)
+    # the flat late derate that today's sign-off puts on the kit's delays for ageing
+    guard_band_percent: float = 10.0
 
     def worker_count(self) -> int:
         # the cores this process may run on, which taskset can narrow below os.cpu_count()
@@ -55,6 +57,7 @@ SECTIONS = {
     "run": {"workers": int, "build_dir": str, "netlist_dir": str, "cache_dir": str, "keep_raw": bool,
             "signoff": list},
     "ageing": {"amplitude_mv": (int, float), "exponent": (int, float), "stress_years": list},
+    "findings": {"guard_band_percent": (int, float)},
     "measure": {"check_percent": (int, float), "check_floor_ps": (int, float),
                 "settle_tolerance": (int, float), "settle_retries": int,
                 "window_steps": int, "fractions": list},
@@ -146,6 +149,8 @@ def check(config: Config) -> None:
     if config.window_steps < 50:
         raise ConfigError(f"{source}: measure.window_steps must be at least 50")
     check_ageing(config)
+    if not 0 <= config.guard_band_percent <= 100:
+        raise ConfigError(f"{source}: findings.guard_band_percent must lie in [0, 100]")
     fractions = config.fractions
     if not fractions or any(not isinstance(value, (int, float)) or not 0 < value < 1 for value in fractions):
         raise ConfigError(f"{source}: measure.fractions must be numbers in (0, 1)")

@@ -152,8 +152,9 @@ and the test or run in the project that covers it. A part that is not built yet 
      - moderate
      - Coverage is judged as STA applies a late derate, with shortfalls in ps. The smallest covering
        guard-band is taken only over points whose shipped delay is at least 1 ps, and the other uncovered
-       points are listed apart in ps. Not built yet.
-     - Pending row ``baselinedrift-own:unbuilt:findings``.
+       points are listed apart in ps. Built in ``findings.cover``.
+     - ``tests/test_findings.py``: coverage just inside and just past its bound for an ordinary, a
+       near-zero and a negative shipped delay, and one entry against a hand calculation.
    * - R14
      - The independent aged ring includes the kit card, which defines ``pmos_rvt`` first, so a shifted card
        of the same name is dropped and the ring runs fresh.

@@ -12,6 +12,7 @@ The flow for one cell at one corner is:
 6. Each written cell also gets an ECSM file, `build/ecsm/<corner>/<flavour>/<cell>.lib`: the same cell with an `ecsm_waveform_set (ecsm_template_13)` in every `rise_transition` and `fall_transition`, holding for every grid point the output's crossing times at 13 fractions of its swing (0.02 to 0.98) from the input's 50% crossing, in ps. They come from the same runs as the tables, and a default arc takes at each point the waveform of the state that sets its delay there. Each time is taken on the output's final transition: a fraction below one half at its last crossing before the output's 50% crossing, one above at its first crossing after it, so that an output kicked past its rail before it switches (XOR2xp5 at the smallest slews) is timed on its transition. The times must rise with the fraction, and a waveform whose times do not is an error naming its point. OpenSTA and Yosys read these groups without a warning and ignore them.
 7. `baselinedrift.cli playback` proves the waveforms. For each timing group and output edge, at the geometric centre of the first grid cell whose load interval centres above the receiver's pin capacitance, of the grid cell below the middle node and of the last grid cell, and for a default arc of several states also at the centre of every grid cell whose nodes take their waveform from different states, the ECSM waveform interpolated there drives an INVx1 receiver of the same flavour and corner as a PWL source, beside the same receiver on the real driver netlist and a capacitor that makes up the point's load, and beside the driver into a plain capacitor of the point's load, whose copy drives a third receiver. The receiver delay and the receiver output arrival of the first two must agree within 5% or 2 ps, whichever is larger, and the third splits each error into the waveform's part and the receiver's part. A receiver part outside its bound fails the check. A group that misses loses its waveform sets in the merged ECSM library and must stand on `signoff/pending` under the left-out rule (`doc/design.md`). Where a default arc misses at a state-change cell and the group of the state that sets its delay there misses too, the recording run makes the point's slew and load grid lines and characterises the cell again.
 8. The per-cell files of the configured cells that passed are merged by Make into one NLDM library per flavour and corner, `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, and one ECSM library, `build/ecsm/<corner>/baselinedrift_<flavour>_<corner>_ecsm.lib`. Flows use the NLDM library.
+9. `baselinedrift.cli findings` answers the question the project is for: how far the kit's delay tables, with the flat guard-band that sign-off puts on them today (`findings.guard_band_percent`, 10% by default), are from our aged delays. `build/findings/findings.txt` holds one entry per timing arc, output edge, flavour and process corner, each under a key such as `baselinedrift-own:findings:ss/R/NOR3x1_ASAP7_75t_R/C->Y/negative_unate/default/rise`. An entry gives the shipped arc it is compared with, our fresh tables' error against it (median and worst over the shipped grid, in % and ps), our increase after each stress time, and whether our delay at the longest stress time stays within the shipped delay times (1 + guard-band) at every node of the shipped grid, as a late derate in STA would apply it. Where it does not, the entry gives the worst shortfall in ps and where it lies. Each entry also gives the smallest guard-band that covers the arc, over the nodes whose shipped delay is 1 ps or more, because a multiplicative guard-band cannot lift a delay near zero or below it. Uncovered nodes under 1 ps are listed apart in ps. The differences from the logic comparison come first, then the uncovered arcs with the largest shortfall first, then the covered ones. A summary gives the smallest flat guard-band per corner and flavour and the arc that sets it, and histograms of the kit error and the aged increase per arc class (delay or transition, rise or fall) follow as text, with PNG plots of them beside the file.
 
 The request asked for one deck per cell and corner. We run one arc deck per sensitising state of a cell and corner instead (and one per state for the check points and for each refinement round). An interrupted run then resumes from whole states, and a large cell such as AOI222xp33 (54 states) spreads over every worker rather than holding one. The first reason for the split was convergence: before the arc decks carried `.option rshunt=1e12`, a deck whose side inputs changed between points did not converge for MAJx2_ASAP7_75t_R. A trial at commit 9486ce4 ran one deck holding all six states of MAJx2_ASAP7_75t_R over its 7 by 7 grid (294 points) at tt, ff and ss, and once at tt with the state changing at every point. Every point converged without a retry, and every delay and transition equalled the per-state decks' to the last digit. The CPU time of the two ways could not be told apart on a loaded machine. So a deck per cell and corner works again, and we keep the deck per state for resuming and load balance.
 
@@ -25,16 +26,16 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 | command | what it does |
 |---|---|
-| `make library` | characterises the whole library of `config/default.toml` (eight cells in R, L and SL at tt, ff and ss, fresh and after 1 and 10 years) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib` and the ECSM libraries beside them, one library corner after the other, and plays back every timing group |
-| `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points, the shift proof, the INVx1 chain and ECSM playback at every sample corner), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its four planted faults, `signoff run signoff/ecsm.toml` on the sample's ECSM libraries, and the pending list |
+| `make library` | characterises the whole library of `config/default.toml` (eight cells in R, L and SL at tt, ff and ss, fresh and after 1 and 10 years) into `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib` and the ECSM libraries beside them, one library corner after the other, plays back every timing group and writes the findings |
+| `make test` | the unit tests, the CI sample (`config/sample.toml`: five cells at tt, ff, ss, tt_a10y and ss_a10y) characterised from scratch, our own checks (check points, the shift proof, the INVx1 chain and ECSM playback at every sample corner), the findings of the sample (tt and ss against tt_a10y and ss_a10y), the Yosys mapping of a 4-bit adder with each sample library, the post-build comparisons in `sample_tests/`, `signoff run signoff/baselinedrift.toml` with its four planted faults, `signoff run signoff/ecsm.toml` on the sample's ECSM libraries, and the pending list |
 
 `.ci/run` calls `make test`.
 
-`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took). `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small NLDM and ECSM libraries in `samples/` from the finished run. With `--before LABEL=BUILD` it also sets an earlier build of the same library beside this one: the largest change of every cell kind's tables per pin and edge, the ECSM points that moved, the kit medians, the worst check points and the cost of each corner (`baselinedrift/compare.py`). `python3 -m baselinedrift.cli chain --config config/default.toml --corners tt,ff,ss` times the INVx1 chain of every flavour at those corners, and `python3 -m baselinedrift.cli capacitance-report --chain LABEL=PATH` writes `reports/capacitance.md` from the finished run and the chain results it is given.
+`make library CORNER=ss` characterises one library corner (`reports/performance.md` gives the time each took), and `make findings` writes the findings once every corner is built. `make proof` writes the netlists of every corner and flavour and runs the shift proof on them, which takes a few minutes and needs no characterisation. The progress lines name each finished deck (one sensitising state of one cell) with its points and the running total. An interrupted run keeps every deck that had finished, so running the same command again resumes. `signoff run signoff/library.toml` signs off the whole library, and `python3 -m baselinedrift.cli library-reports` writes `reports/kit-accuracy.md`, `reports/arcs.md`, `reports/performance.md` and the small NLDM and ECSM libraries in `samples/` from the finished run. With `--before LABEL=BUILD` it also sets an earlier build of the same library beside this one: the largest change of every cell kind's tables per pin and edge, the ECSM points that moved, the kit medians, the worst check points and the cost of each corner (`baselinedrift/compare.py`). `python3 -m baselinedrift.cli chain --config config/default.toml --corners tt,ff,ss` times the INVx1 chain of every flavour at those corners, and `python3 -m baselinedrift.cli capacitance-report --chain LABEL=PATH` writes `reports/capacitance.md` from the finished run and the chain results it is given.
 
-The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs only NumPy and pytest, which `scripts/setup` installs from `requirements.txt` when they are missing.
+The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs NumPy, pytest and matplotlib (for the findings' histograms), which `scripts/setup` installs from `requirements.txt` when they are missing.
 
-`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs.
+`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs, `findings-report` writes `reports/findings.md` from a finished library, and `ageing-report --config config/default.toml` writes `reports/ageing.md`.
 
 `make library` runs playback with `--record`, which writes the results, refines a grid where a state-change cell asks for it, and leaves the verdict to the run without it that follows, so that Make can merge the libraries after it and the ECSM libraries without a group that missed. Playback reads the waveforms from the written ECSM files, so it proves what was written, and its decks go through the same runner and cache as the characterisation.
 
@@ -52,7 +53,7 @@ Sign-off's rough comparison of pin capacitance takes the charge over the whole s
 
 | path | contents |
 |---|---|
-| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `leftout`, `limits`, `mapping`, `report`, `compare`, `bench`, `errors`, `cli`) |
+| `baselinedrift/` | the package (`kit`, `netlist`, `logic`, `arcs`, `capacitance`, `chain`, `ecsm`, `playback`, `spice` with `rawfile` and `cache` beside it, `measure`, `tables`, `liberty/` with its syntax, reader, expressions, writer and merging, `ageing`, `proof`, `characterise`, `checks`, `leftout`, `limits`, `mapping`, `findings`, `report`, `compare`, `bench`, `errors`, `cli`) |
 | `baselinedrift/decks/` | SPICE deck templates (arc, logic, Id-Vgs, chain and playback), the Tcl template of the chain for OpenSTA, and their loader |
 | `yosys/` | the adder and the mapping script |
 | `config/` | the full-library and CI sample configurations |

@@ -92,3 +92,13 @@ The first three planted faults in `tests/faults/` listed in `signoff/baselinedri
 | `shift_on_nmos` | ages the nMOS cards instead of the pMOS ones | an nMOS must name a kit card |
 | `shift_sign_flipped` | raises `phig` instead of lowering it | the pMOS offset is 72.27 mV from the requested 36.14 mV |
 | `aged_netlist_keeps_kit_card` | writes the shifted cards but leaves the pMOS on the kit names | a pMOS of an aged netlist must name a shifted card |
+
+## Findings
+
+The findings (`findings.py`) set today's sign-off, the kit's tables with a flat late derate, against our aged delays. Everything is taken at the nodes of the shipped grid, which every table of ours holds, refined or not, so nothing is interpolated. For each arc of the logic report, `build/logic/<corner>/<flavour>/<cell>.txt`, the reference is the shipped arc named there, or for a derived default arc without a shipped default the slowest of its states' references at each node (design review R6). Our fresh tables are compared with the reference for the kit error, our aged tables with our fresh ones for the increase, and our delay at the longest stress time with the reference's delay times (1 + guard-band) for the cover.
+
+For example, at ss in the CI sample NOR3x1_ASAP7_75t_R pin C with the output rising has a shipped delay of 365.64 ps at 320 ps and 46.08 fF. A guard-band of 10% allows 402.20 ps there, and our delay after ten years is 455.69 ps, so the arc is not covered and falls 53.49 ps short at that node. The covering guard-band is set by another node (320 ps and 0.72 fF), where our aged delay is 79% above the shipped one. The figures come from the CI sample built at 6a9dc18.
+
+A guard-band is a factor, so it cannot cover a node whose shipped delay is near zero or negative. The LVT and SLVT FF files hold such delays at the largest slew and the smallest load. The smallest covering guard-band is therefore taken only over nodes whose shipped delay is 1 ps or more, and an uncovered node under that is listed apart with its shortfall in ps. Percentages of the kit error and of the increase are likewise taken only where the base value is 1 ps or more.
+
+A cell that is left out at a corner by its check points has no per-cell Liberty there and is named in a note rather than compared. A process corner with no aged corner in the configuration (ff in the CI sample) is named in a note too. Any other missing or garbled file fails the run.
