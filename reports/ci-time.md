@@ -14,3 +14,5 @@
 | `signoff run signoff/ecsm.toml` | SIGNOFF PASS in 20 s |
 
 The design's budget for the whole CI on 2 cores is 50 minutes, and the specification's CI limit is 60 minutes. The run at 207fac9, with both edges of an arc point in one transient and playback at 2 points, took 28 min 15 s. No grid of the CI sample was refined by playback in this run. The plan's refinement at every state-change miss, tried on the CI sample before the state's own group was played, took 16 minutes on 8 workers for playback and its two rounds of refinement, against 6 minutes for the whole characterisation, which by the ratio of workers is about an hour on 2 for playback alone (`doc/design.md`).
+
+The findings of the sample were added to `make checks` after this run, and the whole run has not been timed on 2 cores since. The step alone (`python3 -m baselinedrift.cli findings --config config/sample.toml`, on the CI build of 6a9dc18 with the code of f9be6e5) took 20 s on one core, most of it in reading the shipped Liberty files.
