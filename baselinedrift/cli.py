@@ -159,6 +159,18 @@ def library_reports(arguments) -> int:
     return 0
 
 
+def write_samples(arguments) -> int:
+    config = configs.load(arguments.config)
+    config.corners = arguments.corners.split(",")
+    pending = checks.read_pending(Path(arguments.pending))
+    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples), pending,
+                             arguments.run_commit, generator="samples")
+    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), pending, arguments.run_commit, "ecsm",
+                              generator="samples")
+    print(f"wrote {len(written)} samples")
+    return 0
+
+
 def labelled(entries: list[str], option: str) -> list[tuple[str, Path]]:
     """LABEL=PATH options as (label, path) pairs."""
     pairs = []
@@ -258,9 +270,11 @@ def findings_report(arguments) -> int:
     config = configs.load(arguments.config)
     pending = checks.read_pending(Path(arguments.pending))
     found = findings.collect(config, kits.Kit.from_environment(), pending)
-    Path(arguments.out).write_text(findings.report(found, report.heading(
-        "Findings: the kit's tables with a flat guard-band against the aged library", arguments.command, None,
-        "findings-report", arguments.run_commit)))
+    heading = report.heading("Findings: the kit's tables with a flat guard-band against the aged library",
+                             arguments.command, None, "findings-report", arguments.run_commit)
+    if arguments.note:
+        heading += [arguments.note, ""]
+    Path(arguments.out).write_text(findings.report(found, heading))
     print(f"wrote {arguments.out}")
     return 0
 
@@ -400,7 +414,15 @@ def main(argv=None) -> int:
     run_options(command, "config/default.toml", "make library")
     command.add_argument("--pending", default="signoff/pending")
     command.add_argument("--out", default="reports/findings.md")
+    command.add_argument("--note", default="", help="a paragraph on the runs")
     command.set_defaults(run=findings_report)
+
+    command = commands.add_parser("samples", help="write the small NLDM and ECSM samples of some library corners")
+    run_options(command, "config/default.toml", "make library")
+    command.add_argument("--corners", required=True, help="the library corners to sample, comma-separated")
+    command.add_argument("--samples", default="samples")
+    command.add_argument("--pending", default="signoff/pending")
+    command.set_defaults(run=write_samples)
 
     command = commands.add_parser("proof-report", help="write the shift proof verdicts of a finished run")
     run_options(command, "config/default.toml", "make proof")

@@ -111,3 +111,15 @@ def test_leave_out_counts_the_sets_and_refuses_an_unread_cell(tmp_path):
     assert count == 1
     with pytest.raises(playback.PlaybackError, match="no playback results were read for NAND2xp5_ASAP7_75t_R"):
         edit(tmp_path / "NAND2xp5_ASAP7_75t_R.lib", STORED.read_text())
+
+
+def test_samples_command_fails_where_a_sampled_cell_is_not_written(tmp_path, monkeypatch, capsys):
+    setup = build(tmp_path, [group("rise", True), group("fall", True)])
+    monkeypatch.chdir(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    status = cli.main(["samples", "--config", str(setup.source), "--corners", "tt", "--samples", str(tmp_path / "out"),
+                       "--pending", str(pending)])
+    assert status == 1
+    assert "NAND2xp5_ASAP7_75t_R.lib" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
