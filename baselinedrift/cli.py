@@ -399,7 +399,7 @@ def main(argv=None) -> int:
     command.set_defaults(run=shift_proof)
 
     command = commands.add_parser("ageing-report", help="write the aged delay increase of a finished run")
-    run_options(command, "config/sample.toml", "make test")
+    run_options(command, "config/default.toml", "make library")
     command.add_argument("--out", default="reports/ageing.md")
     command.set_defaults(run=ageing_report)
 

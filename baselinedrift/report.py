@@ -345,8 +345,16 @@ def samples(config: Config, cells: list[str], flavour: str, folder: Path, pendin
 
 # ageing
 
+CLASS_TABLES = dict(zip(CLASSES, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")))
+
+
+def arc_name(key: tuple) -> str:
+    pin, related, sense, when = key
+    return f"{related}->{pin}/{sense}/{when or 'default'}"
+
+
 def cell_tables(path: Path) -> dict[tuple, dict[str, tuple[list[float], list[float], list[list[float]]]]]:
-    """Every timing table of a one-cell library, by (related pin, sense, when)."""
+    """Every timing table of a one-cell library, by (output pin, related pin, sense, when)."""
     group = liberty.read(path)
     cells = group.all("cell")
     if len(cells) != 1:
@@ -354,13 +362,20 @@ def cell_tables(path: Path) -> dict[tuple, dict[str, tuple[list[float], list[flo
     found = {}
     for pin in cells[0].all("pin"):
         for timing in pin.all("timing"):
-            key = (timing.attribute("related_pin"), timing.attribute("timing_sense"), timing.attribute("when"))
+            key = (" ".join(pin.args), timing.attribute("related_pin"), timing.attribute("timing_sense"),
+                   timing.attribute("when"))
+            if key in found:
+                raise ReportError(f"{path}: two timing groups of {arc_name(key)}")
             found[key] = {}
             for kind in characterise.TABLE_KINDS:
-                table = timing.all(kind)[0]
-                found[key][kind] = (liberty.numbers(table.attribute("index_1")),
-                                    liberty.numbers(table.attribute("index_2")),
-                                    [liberty.numbers(row) for row in table.attribute("values")])
+                tables = timing.all(kind)
+                if len(tables) != 1:
+                    raise ReportError(f"{path}: {arc_name(key)} holds {len(tables)} {kind} tables")
+                index_1, index_2 = (liberty.numbers(tables[0].attribute(name)) for name in ("index_1", "index_2"))
+                values = [liberty.numbers(row) for row in tables[0].attribute("values") or []]
+                if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                    raise ReportError(f"{path}: the {kind} table of {arc_name(key)} does not fit its indices")
+                found[key][kind] = (index_1, index_2, values)
     return found
 
 
@@ -376,42 +391,69 @@ def increase(fresh, aged) -> tuple[float, float, float]:
                 differences.append(value - values[row][column])
                 if abs(values[row][column]) >= 1.0:
                     percents.append(100 * (value - values[row][column]) / abs(values[row][column]))
-    if not percents:
+    if not differences:
         raise ReportError("the fresh and aged grids share no node")
+    if not percents:
+        raise ReportError("every fresh value at the nodes both grids hold is under 1 ps")
     return median(percents), max(percents, key=abs), max(differences, key=abs)
+
+
+def aged_corners(config: Config) -> list[str]:
+    """The aged corners by process corner as the configuration lists them, then by stress time."""
+    processes = list(dict.fromkeys(configs.base_corner(corner) for corner in config.corners))
+    aged = [corner for corner in config.corners if configs.corner_age(corner) is not None]
+    return sorted(aged, key=lambda corner: (processes.index(configs.base_corner(corner)), configs.corner_age(corner)))
+
+
+def class_entries(config: Config, corner: str, flavour: str, base: str) -> list[str]:
+    """Median %, worst % and worst ps of every arc class of one aged cell, or "not written"."""
+    cell = kits.full_name(base, flavour)
+    fresh_path = config.build_dir / "cells" / configs.base_corner(corner) / flavour / f"{cell}.lib"
+    aged_path = config.build_dir / "cells" / corner / flavour / f"{cell}.lib"
+    if not fresh_path.is_file() or not aged_path.is_file():
+        return ["not written"] * len(CLASSES)
+    fresh, aged = cell_tables(fresh_path), cell_tables(aged_path)
+    if set(fresh) != set(aged):
+        raise ReportError(f"{cell} at {corner}: the fresh and aged arcs differ")
+    if not fresh:
+        raise ReportError(f"{cell} at {corner}: no timing arc to compare")
+
+    entries = []
+    for kind in CLASS_TABLES.values():
+        figures = []
+        for key in fresh:
+            try:
+                figures.append(increase(fresh[key][kind], aged[key][kind]))
+            except ReportError as error:
+                raise ReportError(f"{cell} at {corner}, {kind} of {arc_name(key)}: {error}") from None
+        middle = median([figure[0] for figure in figures])
+        worst = max((figure[1] for figure in figures), key=abs)
+        worst_ps = max((figure[2] for figure in figures), key=abs)
+        entries.append(f"{middle:+.2f}% / {worst:+.2f}% / {worst_ps:+.2f} ps")
+    return entries
 
 
 def ageing_report(config: Config, command: str, run_commit: str | None = None) -> str:
     lines = ["Every pMOS threshold of the cell is raised by the NBTI power law, ΔVth = A (t / 1 year)^n with "
              f"A = {config.amplitude_mv:g} mV and n = {config.exponent:g}, the static-stress worst case. Each row "
-             "compares the aged tables of one cell kind and arc class with our fresh ones at the same process "
-             "corner, over every arc of the cell at the grid nodes both tables hold: the median and the worst "
-             "increase in percent, and the worst in ps.", "",
-             "| corner | flavour | stress | shift | cell | arc class | median | worst | worst ps |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    aged_corners = [corner for corner in config.corners if configs.corner_age(corner) is not None]
-    if not aged_corners:
+             "compares the aged tables of one cell kind with our fresh ones at the same process corner, over every "
+             "arc of the cell at the grid nodes both tables hold. The entry of each arc class holds three figures, "
+             "the median and the worst increase in percent and the worst increase in ps, in that order. The median "
+             "is that of the arcs' own medians, fresh values under 1 ps are left out of the percentages, and a worst "
+             "is the change of largest magnitude with its sign.", "",
+             "| corner | stress | shift | flavour | cell | " + " | ".join(CLASSES) + " |",
+             "|---|---|---|---|---|" + "---|" * len(CLASSES)]
+    corners = aged_corners(config)
+    if not corners:
         raise ReportError(f"{config.source} names no aged corner")
-    for corner in aged_corners:
-        base_corner, years = configs.base_corner(corner), configs.corner_age(corner)
+    for corner in corners:
+        years = configs.corner_age(corner)
+        shift = f"{configs.shift_mv(config, years):.2f} mV"
         for flavour in config.flavours:
             for base in config.cells:
-                cell = kits.full_name(base, flavour)
-                fresh_path = config.build_dir / "cells" / base_corner / flavour / f"{cell}.lib"
-                aged_path = config.build_dir / "cells" / corner / flavour / f"{cell}.lib"
-                if not fresh_path.is_file() or not aged_path.is_file():
-                    lines.append(f"| {base_corner} | {flavour} | {years:g} y | | {base} | not written | | | |")
-                    continue
-                fresh, aged = cell_tables(fresh_path), cell_tables(aged_path)
-                if set(fresh) != set(aged):
-                    raise ReportError(f"{cell}: the fresh and aged arcs differ")
-                for name, kind in zip(CLASSES, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
-                    rows = [increase(fresh[key][kind], aged[key][kind]) for key in fresh]
-                    middle = median([row[0] for row in rows])
-                    worst = max((row[1] for row in rows), key=abs)
-                    worst_ps = max((row[2] for row in rows), key=abs)
-                    lines.append(f"| {base_corner} | {flavour} | {years:g} y | {configs.shift_mv(config, years):.2f} mV"
-                                 f" | {base} | {name} | {middle:+.2f}% | {worst:+.2f}% | {worst_ps:+.2f} |")
+                entries = class_entries(config, corner, flavour, base)
+                lines.append(f"| {configs.base_corner(corner)} | {years:g} y | {shift} | {flavour} | {base} | "
+                             + " | ".join(entries) + " |")
     lines.append("")
     return "\n".join(heading("Aged delay increase", command, None, "ageing-report", run_commit) + lines)
 

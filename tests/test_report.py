@@ -94,6 +94,92 @@ def test_ageing_increase_needs_a_common_node():
         report.increase(([5.0], [1.0], [[10.0]]), ([6.0], [1.0], [[12.0]]))
 
 
+def test_ageing_increase_against_a_hand_calculation():
+    fresh = ([10.0, 20.0], [1.0, 2.0, 4.0], [[10.0, 20.0, 40.0], [16.0, 25.0, 50.0]])
+    # the aged slew line at 15 ps is not on the fresh grid
+    aged = ([10.0, 15.0, 20.0], [1.0, 2.0, 4.0], [[11.0, 23.0, 46.0], [90.0, 91.0, 92.0], [15.0, 30.0, 51.0]])
+    # +10, +15, +15, -6.25, +20, +2% and +1, +3, +6, -1, +5, +1 ps
+    assert report.increase(fresh, aged) == pytest.approx((12.5, 20.0, 6.0))
+
+
+@pytest.mark.parametrize("aged_values, worst", [([6.0, 12.0], (-40.0, -4.0)), ([12.0, 6.0], (-40.0, -4.0)),
+                                                ([14.0, 8.0], (40.0, 4.0)), ([8.0, 14.0], (40.0, 4.0))])
+def test_ageing_increase_worst_is_the_largest_magnitude_in_both_orders(aged_values, worst):
+    fresh = ([10.0], [1.0, 2.0], [[10.0, 10.0]])
+    _, worst_percent, worst_ps = report.increase(fresh, ([10.0], [1.0, 2.0], [aged_values]))
+    assert (worst_percent, worst_ps) == pytest.approx(worst)
+
+
+def test_ageing_increase_leaves_fresh_values_under_1_ps_out_of_the_percentages():
+    # 0.99 ps is just under the limit, 1 ps on it
+    fresh = ([10.0], [1.0, 2.0, 4.0], [[0.99, 1.0, 10.0]])
+    aged = ([10.0], [1.0, 2.0, 4.0], [[2.99, 1.5, 11.0]])
+    assert report.increase(fresh, aged) == pytest.approx((30.0, 50.0, 2.0))
+    with pytest.raises(report.ReportError, match="under 1 ps"):
+        report.increase(([10.0], [1.0], [[0.5]]), ([10.0], [1.0], [[0.7]]))
+
+
+def test_ageing_increase_of_grids_without_a_common_load_fails():
+    fresh = ([10.0, 20.0], [1.0, 2.0], [[10.0, 20.0], [30.0, 40.0]])
+    aged = ([10.0, 20.0], [1.5, 3.0], [[11.0, 21.0], [31.0, 41.0]])
+    with pytest.raises(report.ReportError, match="share no node"):
+        report.increase(fresh, aged)
+
+
+AGEING_CASES = Path(__file__).parent / "cases" / "ageing_report"
+AGED_FILE = "build/cells/tt_a10y/R/INVx1_ASAP7_75t_R.lib"
+
+
+def aged_setting(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "commit", lambda: "abc1234")
+    for corner in ("tt", "tt_a10y"):
+        write(tmp_path / f"build/cells/{corner}/R/INVx1_ASAP7_75t_R.lib", (AGEING_CASES / f"{corner}.lib").read_text())
+    return config.parse({"library": {"cells": ["INVx1"], "flavours": ["R"], "corners": ["tt", "tt_a10y"]},
+                         "run": {"build_dir": str(tmp_path / "build")}}, "case")
+
+
+def test_ageing_report_row_against_a_hand_calculation(tmp_path, monkeypatch):
+    lines = report.ageing_report(aged_setting(tmp_path, monkeypatch), "make library").splitlines()
+    header = ("| corner | stress | shift | flavour | cell | delay rise | delay fall | transition rise "
+              "| transition fall |")
+    # at the four fresh nodes, the aged slew line at 20 ps skipped
+    # delay rise +20, +15, +12.5, +25% and +2, +3, +2, +10 ps
+    # delay fall -12.5, +4, +5, -10% and -1, +0.6, +0.6, -3 ps
+    # transition rise +20, +15, +10, +12% and +1, +2.1, +1.1, +3 ps
+    # transition fall +5, -1, +2, +3% and +0.2, -0.09, +0.14, +0.54 ps
+    assert lines[lines.index(header) + 2:] == [
+        "| tt | 10 y | 36.14 mV | R | INVx1 | +17.50% / +25.00% / +10.00 ps | -3.00% / -12.50% / -3.00 ps "
+        "| +13.50% / +20.00% / +3.00 ps | +2.50% / +5.00% / +0.54 ps |"]
+
+
+def test_ageing_report_marks_a_missing_aged_cell_not_written(tmp_path, monkeypatch):
+    case = aged_setting(tmp_path, monkeypatch)
+    (tmp_path / AGED_FILE).unlink()
+    lines = report.ageing_report(case, "make library").splitlines()
+    assert lines[-1] == "| tt | 10 y | 36.14 mV | R | INVx1 | not written | not written | not written | not written |"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("negative_unate", "positive_unate", "INVx1_ASAP7_75t_R at tt_a10y: the fresh and aged arcs differ"),
+    ('index_2 ("1, 4")', 'index_2 ("2, 8")', "cell_rise of A->Y/negative_unate/default: .* share no node"),
+    ('"12, 23", \\\n', "", "the cell_rise table of A->Y/negative_unate/default does not fit its indices"),
+    ("cell_fall (grid)", "cell_fell (grid)", "A->Y/negative_unate/default holds 0 cell_fall tables"),
+])
+def test_ageing_report_of_differing_or_garbled_tables_fails(tmp_path, monkeypatch, old, new, message):
+    case = aged_setting(tmp_path, monkeypatch)
+    aged = tmp_path / AGED_FILE
+    assert old in aged.read_text()
+    aged.write_text(aged.read_text().replace(old, new))
+    with pytest.raises(report.ReportError, match=message):
+        report.ageing_report(case, "make library")
+
+
+def test_aged_corners_by_process_corner_then_stress_time():
+    case = config.parse({"library": {"cells": ["INVx1"], "flavours": ["R"],
+                                     "corners": ["ss", "tt_a10y", "ss_a10y", "tt", "tt_a1y", "ss_a1y"]}}, "case")
+    assert report.aged_corners(case) == ["ss_a1y", "ss_a10y", "tt_a1y", "tt_a10y"]
+
+
 def test_proof_report_reads_every_card_verdict(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "commit", lambda: "abc1234")
     verdict = ("pass pmos_rvt_a10y against pmos_rvt (from build/netlist/tt_a10y/INVx1_ASAP7_75t_R.sp): "
