@@ -106,6 +106,7 @@ class Entry:
     kit: dict[str, Spread]
     aged: list[tuple[float, dict[str, Increase]]]
     cover: Cover
+    source: str = ""
     kit_percents: dict[str, list[float]] = field(default_factory=dict)
     aged_percents: dict[float, dict[str, list[float]]] = field(default_factory=dict)
 
@@ -334,7 +335,7 @@ def cell_entries(corner: str, flavour: str, cell: str, logic_report: tuple[list[
             kit, fresh_delay, aged_delay = grids["delay"]
             entries.append(Entry(
                 key=key(corner, flavour, cell, group_name(arc, edge)), corner=corner, flavour=flavour, cell=cell,
-                arc=label, edge=edge, reference=description,
+                arc=label, edge=edge, reference=description, source=shipped_source,
                 kit={quantity: kit_error(grids[quantity][1], grids[quantity][0]) for quantity in QUANTITIES},
                 aged=[(years, {quantity: increase(grids[quantity][1], grids[quantity][2][years])
                                for quantity in QUANTITIES}) for years in sorted(aged)],
@@ -483,7 +484,7 @@ def entry_text(entry: Entry, longest: float) -> list[str]:
                 else f"{found.smallest_percent:+.2f}%, set at {found.smallest_at.text()}")
     lines = [entry.key,
              f"  arc          {entry.cell} {entry.arc}, output {entry.edge}, {entry.corner}, {entry.flavour}",
-             f"  reference    {entry.reference}",
+             f"  reference    {entry.reference}, in {entry.source}",
              f"  kit error    delay {spread_text(entry.kit['delay'])}",
              f"               transition {spread_text(entry.kit['transition'])}"]
     for years, found_increase in entry.aged:
