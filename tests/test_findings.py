@@ -1,8 +1,10 @@
+import re
+from functools import cache
 from pathlib import Path
 
 import pytest
 
-from baselinedrift import config, findings, liberty
+from baselinedrift import config, findings, kit as kits, leftout, liberty, logic
 from baselinedrift.config import ConfigError
 from baselinedrift.findings import FindingsError, Grid, Point
 
@@ -382,6 +384,151 @@ def test_function_difference_keys_name_their_output():
         "baselinedrift-own:findings:tt/R/MAJ_T/function/Y"
     assert findings.difference_key("tt", "R", "MAJ_T", "output Z is not in the shipped cell") == \
         "baselinedrift-own:findings:tt/R/MAJ_T/function/Z"
+
+
+# a whole build of INVx1 against the shipped cell
+
+INVERTER = "INVx1_ASAP7_75t_R"
+INVERTER_ARC = "A->Y negative_unate default"
+INVERTER_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+@cache
+def shipped_inverter():
+    return kits.shipped(kits.Kit.from_environment(), "R", "tt", ["INVx1"]).cells[INVERTER]
+
+
+def made_up(row, column, scale=1.0):
+    return scale * (10 + row * 7 + column * 3)
+
+
+def inverter_liberty(scale):
+    """Our one-cell Liberty of INVx1 on the shipped grid, with made-up values."""
+    shipped = shipped_inverter().arcs[0].tables["cell_rise"]
+    index_1, index_2 = (", ".join(f"{value:g}" for value in index) for index in (shipped.index_1, shipped.index_2))
+    rows = ", ".join('"' + ", ".join(f"{made_up(row, column, scale):g}" for column in range(len(shipped.index_2)))
+                     + '"' for row in range(len(shipped.index_1)))
+    tables = "".join(f"        {kind} (shipped_grid) {{\n          values ({rows});\n        }}\n"
+                     for kind in INVERTER_KINDS)
+    return f"""library (inverter_test) {{
+  delay_model : table_lookup;
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,ff);
+
+  lu_table_template (shipped_grid) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{index_1}");
+    index_2 ("{index_2}");
+  }}
+
+  cell ({INVERTER}) {{
+    area : 0.04374;
+    pin (A) {{
+      direction : input;
+      capacitance : 0.62;
+    }}
+    pin (Y) {{
+      direction : output;
+      function : "!A";
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+{tables}      }}
+    }}
+  }}
+}}
+"""
+
+
+def inverter_setting(tmp_path, corners=("tt", "tt_a10y"), cells=("INVx1",)):
+    return config.parse({"library": {"cells": list(cells), "flavours": ["R"], "corners": list(corners)},
+                         "ageing": {"stress_years": [10]},
+                         "run": {"build_dir": str(tmp_path / "build")}}, "case")
+
+
+def inverter_path(tmp_path, corner):
+    return tmp_path / "build" / "cells" / corner / "R" / f"{INVERTER}.lib"
+
+
+def inverter_build(tmp_path):
+    """The logic report at tt and our Liberty at tt and tt_a10y, the aged values 1.2 times the fresh."""
+    report = tmp_path / "build" / "logic" / "tt" / "R" / f"{INVERTER}.txt"
+    report.parent.mkdir(parents=True)
+    report.write_text(f"cell {INVERTER} at tt, flavour R\ninputs A, output Y\n\n"
+                      f"arc {INVERTER_ARC}: reference {INVERTER_ARC}\n\nno difference in function or arcs\n")
+    for corner, scale in (("tt", 1.0), ("tt_a10y", 1.2)):
+        path = inverter_path(tmp_path, corner)
+        path.parent.mkdir(parents=True)
+        path.write_text(inverter_liberty(scale))
+
+
+def test_shipped_inverter_reads_as_the_logic_report():
+    assert [logic.describe(arc) for arc in shipped_inverter().arcs] == [INVERTER_ARC]
+
+
+def test_collect_inverter(tmp_path):
+    inverter_build(tmp_path)
+    found = findings.collect(inverter_setting(tmp_path), kits.Kit.from_environment(), {})
+    group = f"baselinedrift-own:findings:tt/R/{INVERTER}/A->Y/negative_unate/default"
+    assert [entry.key for entry in found.entries] == [f"{group}/rise", f"{group}/fall"]
+    assert found.notes == [] and found.differences == []
+
+    # the worst shortfall is aged - 1.1 * shipped at the node it names
+    rise = found.entries[0]
+    shipped = shipped_inverter().arcs[0].tables["cell_rise"]
+    worst = rise.cover.worst
+    row, column = shipped.index_1.index(worst.at.slew), shipped.index_2.index(worst.at.load)
+    assert worst.aged == pytest.approx(made_up(row, column, 1.2))
+    assert worst.ps == pytest.approx(made_up(row, column, 1.2) - 1.1 * shipped.values[row][column])
+
+    # the largest increase is 0.2 times the fresh value at the last node
+    [(years, increase)] = rise.aged
+    last = Point(shipped.index_1[-1], shipped.index_2[-1])
+    assert years == 10.0
+    assert increase["delay"].worst_ps == pytest.approx(made_up(len(shipped.index_1) - 1, len(shipped.index_2) - 1, 0.2))
+    assert increase["delay"].worst_ps_at == last
+
+
+def test_collect_left_out_aged_cell_gives_a_note(tmp_path):
+    inverter_build(tmp_path)
+    inverter_path(tmp_path, "tt_a10y").unlink()
+    pending = {leftout.key("check-points", f"tt_a10y/R/{INVERTER}"): "misses a check point"}
+    found = findings.collect(inverter_setting(tmp_path), kits.Kit.from_environment(), pending)
+    assert found.entries == []
+    [note] = found.notes
+    assert INVERTER in note and "tt_a10y" in note
+
+
+def test_collect_missing_aged_liberty_names_path(tmp_path):
+    inverter_build(tmp_path)
+    path = inverter_path(tmp_path, "tt_a10y")
+    path.unlink()
+    with pytest.raises(FindingsError, match=re.escape(f"{path}: missing")):
+        findings.collect(inverter_setting(tmp_path), kits.Kit.from_environment(), {})
+
+
+def test_collect_corner_without_aged_corner_gives_a_note(tmp_path):
+    inverter_build(tmp_path)
+    found = findings.collect(inverter_setting(tmp_path, ("tt", "ss", "tt_a10y")), kits.Kit.from_environment(), {})
+    assert found.notes == ["ss is not in the findings, because the configuration lists no aged corner at it"]
+    assert {entry.corner for entry in found.entries} == {"tt"}
+
+
+def test_collect_garbled_fresh_liberty(tmp_path):
+    inverter_build(tmp_path)
+    path = inverter_path(tmp_path, "tt")
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(FindingsError, match="garbled"):
+        findings.collect(inverter_setting(tmp_path), kits.Kit.from_environment(), {})
+
+
+def test_collect_cell_not_in_kit(tmp_path):
+    with pytest.raises(FindingsError, match="shipped Liberty of R at tt: nokit_ASAP7_75t_R not found"):
+        findings.collect(inverter_setting(tmp_path, cells=("nokit",)), kits.Kit.from_environment(), {})
 
 
 if __name__ == "__main__":
