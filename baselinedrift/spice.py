@@ -20,6 +20,10 @@ from .errors import SpiceError
 MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
 FAILURE = re.compile(r"aborted|Error|ERROR|too small")
 TIMESTEP = re.compile(r"Timestep too small")
+OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated")
+# Two copies of OAI31xp33_R in one playback deck at ff_a10y fail ngspice's gmin stepping at the default
+# gmin of 1e-12 S, and converge at a smaller one, which only makes the device conductances more exact.
+OPERATING_POINT_OPTIONS = ("gmin=1e-15",)
 TAIL_LINES = 20
 STOP_ABSOLUTE = 1e-15
 STOP_RELATIVE = 1e-9
@@ -39,6 +43,8 @@ class Point:
     vectors: list[str]
     stop: float | None
     attempt: int = 0
+    # ngspice options of this point alone, set after its reset
+    options: tuple[str, ...] = ()
 
 
 class Job:
@@ -112,6 +118,7 @@ def deck_text(job: Job, points: list[Point], raw_name: str = "out.raw") -> str:
         control.append(f"echo baselinedrift point {point.index}")
         control.extend(f"alterparam {name}={number(value)}" for name, value in point.params.items())
         control.append("reset")
+        control.extend(f"option {option}" for option in point.options)
         control.extend(point.analysis)
         if point.stop is None:
             control.append(f"let point_index = {point.index}")
@@ -341,6 +348,13 @@ def run_job(job: Job, key: str, context: Context) -> None:
             shutil.rmtree(run_folder, ignore_errors=True)
 
 
+def retried(job: Job, point: Point) -> Point:
+    """The job's retry of a point, which keeps the point's own options."""
+    again = job.retry(point)
+    again.options = point.options
+    return again
+
+
 def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
     results = {}
     failures = {}
@@ -374,7 +388,7 @@ def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
                                          point_tail(deck.log, point.index))
             else:
                 try:
-                    again = job.retry(point)
+                    again = retried(job, point)
                 except Exception as error:
                     reason = f"not settled ({value}), and the retry failed: {type(error).__name__}: {error}"
                     failures[point.index] = (reason, point_tail(deck.log, point.index))
@@ -389,9 +403,20 @@ def run_points(job: Job, run_folder: Path, decks: list[Deck], context: Context):
         if failure is not None:
             index, reason = failure
             point = next(point for point in pending if point.index == index)
-            if TIMESTEP.search(reason) and point.attempt < context.settle_retries:
+            if OPERATING_POINT.search(reason) and not point.options and point.attempt < context.settle_retries:
                 try:
-                    following.append(job.retry(point))
+                    again = retried(job, point)
+                    again.options = OPERATING_POINT_OPTIONS
+                    following.append(again)
+                except Exception as error:
+                    failures[index] = (f"{reason}, and the retry failed: {type(error).__name__}: {error}",
+                                       point_tail(deck.log, index))
+            elif OPERATING_POINT.search(reason) and point.options:
+                failures[index] = (f"{reason} (also with option {' '.join(point.options)})",
+                                   point_tail(deck.log, index))
+            elif TIMESTEP.search(reason) and point.attempt < context.settle_retries:
+                try:
+                    following.append(retried(job, point))
                 except Exception as error:
                     failures[index] = (f"{reason}, and the retry failed: {type(error).__name__}: {error}",
                                        point_tail(deck.log, index))

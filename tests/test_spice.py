@@ -273,6 +273,17 @@ def test_deck_text_runs_each_point_in_order():
     assert control[-2:] == [".endc", ".end"]
 
 
+def test_deck_text_sets_a_point_option_after_its_reset_only():
+    points = [Point(0, {"r": 1.0}, ["op"], ["v(a)"], None, options=("gmin=1e-15",)),
+              Point(1, {"r": 2.0}, ["op"], ["v(a)"], None)]
+    control = spice.deck_text(TextJob(), points).splitlines()
+    first = control.index("echo baselinedrift point 0")
+    assert control[first + 2:first + 5] == ["reset", "option gmin=1e-15", "op"]
+    second = control.index("echo baselinedrift point 1")
+    assert control[second + 2:second + 4] == ["reset", "op"]
+    assert sum(line.startswith("option") for line in control) == 1
+
+
 def test_deck_text_values_read_back_exactly():
     for value in (0.1 + 0.2, 1 / 3, 2.5e-12, 7.123456789012345e-15, 1e300):
         assert float(spice.number(value)) == value
@@ -536,6 +547,41 @@ def test_a_collapsed_time_step_is_tried_again_with_a_wider_window(tmp_path):
     assert results["rc/collapse"][1]["attempt"] == 1
     assert results["rc/collapse"][1]["end"] == 2 * STOP
     assert results["rc/collapse"][0]["attempt"] == 0 and results["rc/collapse"][2]["attempt"] == 0
+
+
+OPERATING_POINT_FAILURE = "echo Error: Transient op failed, timestep too small"
+
+
+class FirstTryFailsItsOperatingPoint(RcJob):
+    """Point 1 reports a failed operating point on its first try only, as ngspice logs it."""
+
+    def point(self, index, resistance, stop, attempt=0):
+        point = super().point(index, resistance, stop, attempt)
+        if index == 1 and attempt == 0:
+            point.analysis = [OPERATING_POINT_FAILURE] + point.analysis
+        return point
+
+
+def test_a_failed_operating_point_is_tried_again_with_a_smaller_gmin(tmp_path):
+    job = FirstTryFailsItsOperatingPoint("rc/op", [1e3, 2e3, 4e3])
+    results = spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet)
+    assert results["rc/op"][1]["attempt"] == 1
+    assert results["rc/op"][1]["delay"] == pytest.approx(ramp_delay(2e3), rel=0.01)
+    assert results["rc/op"][0]["attempt"] == 0 and results["rc/op"][2]["attempt"] == 0
+
+
+def test_a_retry_keeps_the_options_of_its_point():
+    job = RcJob("rc/keep", [1e3])
+    point = job.points[0]
+    point.options = spice.OPERATING_POINT_OPTIONS
+    assert spice.retried(job, point).options == spice.OPERATING_POINT_OPTIONS
+    assert spice.retried(job, job.point(0, 1e3, STOP)).options == ()
+
+
+def test_an_operating_point_that_fails_with_the_smaller_gmin_too_fails(tmp_path):
+    job = RcJob("rc/op", [1e3], analysis={0: OPERATING_POINT_FAILURE})
+    with pytest.raises(SpiceError, match=r"Transient op failed.*also with option gmin=1e-15"):
+        spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet, settle_retries=3)
 
 
 def test_a_time_step_that_keeps_collapsing_fails_after_the_retries(tmp_path):
