@@ -21,9 +21,10 @@ MARKER = re.compile(r"^baselinedrift point (\d+)\s*$")
 FAILURE = re.compile(r"aborted|Error|ERROR|too small")
 TIMESTEP = re.compile(r"Timestep too small")
 OPERATING_POINT = re.compile(r"Transient op failed|operating point could not be simulated")
-# Two copies of OAI31xp33_R in one playback deck at ff_a10y fail ngspice's gmin stepping at the default
-# gmin of 1e-12 S, and converge at a smaller one, which only makes the device conductances more exact.
-OPERATING_POINT_OPTIONS = ("gmin=1e-15",)
+# Two copies of OAI31xp33_R in one playback deck at ff_a10y fail every stepping of ngspice's operating point
+# with the decks' shunt of 1e12 ohm and converge with 1e10, which makes the cell's output cross 0.05 to
+# 0.07 ps later in the decks that converge either way.
+OPERATING_POINT_OPTIONS = ("rshunt=1e10",)
 TAIL_LINES = 20
 STOP_ABSOLUTE = 1e-15
 STOP_RELATIVE = 1e-9

@@ -274,11 +274,11 @@ def test_deck_text_runs_each_point_in_order():
 
 
 def test_deck_text_sets_a_point_option_after_its_reset_only():
-    points = [Point(0, {"r": 1.0}, ["op"], ["v(a)"], None, options=("gmin=1e-15",)),
+    points = [Point(0, {"r": 1.0}, ["op"], ["v(a)"], None, options=("rshunt=1e10",)),
               Point(1, {"r": 2.0}, ["op"], ["v(a)"], None)]
     control = spice.deck_text(TextJob(), points).splitlines()
     first = control.index("echo baselinedrift point 0")
-    assert control[first + 2:first + 5] == ["reset", "option gmin=1e-15", "op"]
+    assert control[first + 2:first + 5] == ["reset", "option rshunt=1e10", "op"]
     second = control.index("echo baselinedrift point 1")
     assert control[second + 2:second + 4] == ["reset", "op"]
     assert sum(line.startswith("option") for line in control) == 1
@@ -562,7 +562,7 @@ class FirstTryFailsItsOperatingPoint(RcJob):
         return point
 
 
-def test_a_failed_operating_point_is_tried_again_with_a_smaller_gmin(tmp_path):
+def test_a_failed_operating_point_is_tried_again_with_a_smaller_shunt(tmp_path):
     job = FirstTryFailsItsOperatingPoint("rc/op", [1e3, 2e3, 4e3])
     results = spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet)
     assert results["rc/op"][1]["attempt"] == 1
@@ -578,9 +578,9 @@ def test_a_retry_keeps_the_options_of_its_point():
     assert spice.retried(job, job.point(0, 1e3, STOP)).options == ()
 
 
-def test_an_operating_point_that_fails_with_the_smaller_gmin_too_fails(tmp_path):
+def test_an_operating_point_that_fails_with_the_smaller_shunt_too_fails(tmp_path):
     job = RcJob("rc/op", [1e3], analysis={0: OPERATING_POINT_FAILURE})
-    with pytest.raises(SpiceError, match=r"Transient op failed.*also with option gmin=1e-15"):
+    with pytest.raises(SpiceError, match=r"Transient op failed.*also with option rshunt=1e10"):
         spice.run_jobs([job], workers=1, cache_dir=tmp_path, digest="d", report=quiet, settle_retries=3)
 
 

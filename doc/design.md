@@ -21,7 +21,7 @@ The arc decks hold one state each, so that the work spreads over the workers and
 
 Two things here differ from a textbook flow because ngspice 45 with BSIM-CMG needs them. The logic decks do not use a DC operating point, because the one of MAJx2_ASAP7_75t_R fails to converge after a `reset` (gmin and source stepping fail, and the transient fallback runs for minutes). A transient from zero that must be flat over its last fifth gives the same truth table in about a second. The arc decks keep their operating point, which is the right starting state for a delay, but carry `.option rshunt=1e12`, so that the floating nodes of a stack that is off have a DC path. The shunt draws 0.7 pA at the supply. Every deck also sets `.option klu`, because after a `reset` ngspice 45 otherwise falls back to its SPARSE solver, which in a probe deck of five MAJx2 points was four to five times slower for delays equal to 0.1 fs.
 
-A point whose operating point fails (`Transient op failed`) is run once more with a wider window and `option gmin=1e-15` after its own `reset`, so that the option holds for that point alone and every other point keeps ngspice's default of 1e-12 S. The playback decks of OAI31xp33_ASAP7_75t_R at ff_a10y, which hold two copies of the cell, failed dynamic and true gmin stepping and source stepping at the default (`singular matrix` at the gate node `n_m6_g` of the cell's netlist) and converge at the smaller value. A point that fails again with the option fails its deck.
+A point whose operating point fails (`Transient op failed`) is run once more with a wider window and `option rshunt=1e10` after its own `reset`, so that the option holds for that point alone and every other point keeps the decks' shunt of 1e12 ohm. The playback decks of OAI31xp33_ASAP7_75t_R at ff_a10y, which hold two copies of the cell, failed dynamic and true gmin stepping and source stepping (`singular matrix` at the gate node `n_m6_g` of the cell's netlist), with the default gmin and with gmin at 1e-15 S. With the shunt at 1e10 ohm every one of them converges. In a deck of the same cell that converges either way (pin A3 rising, at its three points), the cell's output crossed 0.05 to 0.07 ps later with the smaller shunt, and the played receiver's output moved by under 0.01 ps, so a retried playback point is biased by about 0.07 ps against a bound of at least 2 ps. A point that fails again with the option fails its deck.
 
 Each arc point returns the results of its output edge under the Liberty table names (`cell_rise` and `rise_transition`, or `cell_fall` and `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` or `ecsm_waveform_fall`, and `characterise` joins the two points of a slew and load. A capacitance point returns the figures of its input edge: `rise_capacitance` or `fall_capacitance`, and the whole-edge charge as `rise_capacitance_whole_edge` or `fall_capacitance_whole_edge`, which is only reported. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
 
