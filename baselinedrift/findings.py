@@ -564,6 +564,19 @@ def plots(findings: Findings, folder: Path) -> list[Path]:
 
 # the committed report
 
+REPORT_LOW = -50.0
+REPORT_HIGH = 100.0
+
+
+def report_bins(values: list[float]) -> list[tuple[str, int]]:
+    """The non-empty bins, with the tails below REPORT_LOW and from REPORT_HIGH up in one row each."""
+    low = sum(value < REPORT_LOW for value in values)
+    high = sum(value >= REPORT_HIGH for value in values)
+    rows = [(f"{edge:+.1f}%", count) for edge, count in histogram(values)
+            if count and REPORT_LOW <= edge < REPORT_HIGH]
+    return ([(f"below {REPORT_LOW:+g}%", low)] if low else []) + rows + (
+        [(f"{REPORT_HIGH:+g}% and up", high)] if high else [])
+
 def report(findings: Findings, heading: list[str], largest: int = 20) -> str:
     band = f"{findings.guard_band_percent:g}%"
     lines = list(heading)
@@ -601,9 +614,10 @@ def report(findings: Findings, heading: list[str], largest: int = 20) -> str:
     lines += ["", "## Histograms", "",
               f"Percentages over every node of every arc, in bins of {BIN_PERCENT:g}% named by their lower edge, "
               f"over the nodes whose base value (shipped for the kit error, fresh for the increase) is {FLOOR_PS:g} "
-              "ps or more."]
+              f"ps or more. Empty bins are left out, and the nodes below {REPORT_LOW:+g}% and from "
+              f"{REPORT_HIGH:+g}% up are counted in one row each. `build/findings/findings.txt` holds every bin."]
     for name, what, values in class_values(findings):
         lines += ["", f"### {name}, {what} ({len(values)} nodes)", "", "| bin | nodes |", "|---|---|"]
-        lines += [f"| {edge:+.0f}% | {count} |" for edge, count in histogram(values)]
+        lines += [f"| {label} | {count} |" for label, count in report_bins(values)]
     lines.append("")
     return "\n".join(lines)

@@ -531,5 +531,12 @@ def test_collect_cell_not_in_kit(tmp_path):
         findings.collect(inverter_setting(tmp_path, cells=("nokit",)), kits.Kit.from_environment(), {})
 
 
+
+def test_report_bins_fold_the_tails_and_drop_empty_bins():
+    values = [-60.0, -50.0, -49.9, 1.0, 12.0, 99.9, 100.0, 350.0]
+    assert findings.report_bins(values) == [
+        ("below -50%", 1), ("-50.0%", 2), ("+0.0%", 1), ("+10.0%", 1), ("+97.5%", 1), ("+100% and up", 2)]
+    assert findings.report_bins([]) == []
+
 if __name__ == "__main__":
     (CASES / "expected.txt").write_text(findings.text(case_findings(), EXPECTED_HEADER))
