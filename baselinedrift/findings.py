@@ -591,8 +591,8 @@ def report(findings: Findings, heading: list[str], largest: int = 20) -> str:
     for row in summaries(findings):
         smallest = "n/a" if row.smallest_percent is None else f"{row.smallest_percent:+.2f}%"
         setter = row.set_by[len(PREFIX) + 1:] if row.set_by else "n/a"
-        lines.append(f"| {row.corner} | {row.flavour} | {row.arcs} | {row.uncovered} | {smallest} | "
-                     f"{setter.replace('|', chr(92) + '|')} | {row.apart} |")
+        lines.append(f"| {row.corner} | {row.flavour} | {row.arcs} | {row.uncovered} | {smallest} | `{setter}` | "
+                     f"{row.apart} |")
     for note in findings.notes:
         lines += ["", f"Note: {note}."]
 
@@ -603,13 +603,14 @@ def report(findings: Findings, heading: list[str], largest: int = 20) -> str:
     for entry in uncovered[:largest]:
         worst = entry.cover.worst
         smallest = "n/a" if entry.cover.smallest_percent is None else f"{entry.cover.smallest_percent:+.2f}%"
-        lines.append(f"| {entry.key[len(PREFIX) + 1:]} | {entry.reference} | {worst.ps:+.2f} ps | {worst.at.text()} | "
+        lines.append(f"| `{entry.key[len(PREFIX) + 1:]}` | `{entry.reference}` | {worst.ps:+.2f} ps | {worst.at.text()} | "
                      f"{worst.aged:.2f} ps | {worst.shipped:.2f} ps | {worst.allowed:.2f} ps | {smallest} |")
     if not uncovered:
         lines.append("| none | | | | | | | |")
 
     lines += ["", "## Differences from the logic comparison", ""]
-    lines += [f"- {item.key[len(PREFIX) + 1:]}: {item.text}" for item in findings.differences] or ["None."]
+    lines += [f"- `{item.key[len(PREFIX) + 1:]}`: {item.text.replace('*', chr(92) + '*')}"
+              for item in findings.differences] or ["None."]
 
     lines += ["", "## Histograms", "",
               f"Percentages over every node of every arc, in bins of {BIN_PERCENT:g}% named by their lower edge, "
