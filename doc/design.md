@@ -75,6 +75,8 @@ A group that misses is left out under the left-out rule (below). The fixed case 
 
 In the whole fresh library, played at a35e6d8 (`reports/ecsm.md`), 19 of the 1,674 timing groups and edges missed and are left out. Sixteen are XOR2xp5 defaults falling, the blend above. The other three are charged to INVx1's capacitance: AOI222xp33_ASAP7_75t_L pin A2 default falling at tt, and OAI31xp33 pin B default rising at ss in R and SL, all at slow inputs (113 to 293 ps) into loads of 0.42 to 0.51 fF, where the receiver is most of the load, with receiver parts of -1.35 to -2.21 ps. OAI31xp33_ASAP7_75t_R at ss is the one cell that playback refined (twice), because its state's own group missed there too. These three fail the whole library's playback check at tt and ss, which CI does not run, and since INVx1 may not be left out they stay open until INVx1's capacitance stands for what a receiver draws on a slow edge. Their pending rows say so.
 
+
+The six aged corners of the whole library, characterised and played at 6a9dc18 (ff_a10y played again at bc89a9c), left out 43 of their 3,348 timing groups and edges: 7 at tt_a10y, 7 at ss_a10y, 7 at ff_a10y, 8 at tt_a1y, 9 at ss_a1y and 5 at ff_a1y. Thirty-seven are the blend of two states' waveforms in a default arc, 35 of them XOR2xp5 defaults (one of them rising, XOR2xp5_ASAP7_75t_R pin B at tt_a1y) and 2 OAI31xp33_ASAP7_75t_R pin B default rising, at tt_a10y and tt_a1y. Six are charged to INVx1's capacitance, as at tt and ss fresh: OAI31xp33 pin B default rising at ss_a10y (R) and ss_a1y (R, L and SL), and AOI222xp33_ASAP7_75t_L pin A1 default falling at ff_a10y and ff_a1y. So the whole library's playback check passes at ff, tt_a10y and tt_a1y and fails at tt, ss, ss_a10y, ff_a10y, ss_a1y and ff_a1y, with every missed group on `signoff/pending`.
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound. Only the recording run of a build (`playback --record`) refines a grid; the verdict run judges what was built.
 
 ## The left-out rule
@@ -100,6 +102,8 @@ The first three planted faults in `tests/faults/` listed in `signoff/baselinedri
 The findings (`findings.py`) set today's sign-off, the kit's tables with a flat late derate, against our aged delays. Everything is taken at the nodes of the shipped grid, which every table of ours holds, refined or not, so nothing is interpolated. For each arc of the logic report, `build/logic/<corner>/<flavour>/<cell>.txt`, the reference is the shipped arc named there, or for a derived default arc without a shipped default the slowest of its states' references at each node (design review R6). Our fresh tables are compared with the reference for the kit error, our aged tables with our fresh ones for the increase, and our delay at the longest stress time with the reference's delay times (1 + guard-band) for the cover.
 
 For example, at ss in the CI sample NOR3x1_ASAP7_75t_R pin C with the output rising has a shipped delay of 365.64 ps at 320 ps and 46.08 fF. A guard-band of 10% allows 402.20 ps there, and our delay after ten years is 455.69 ps, so the arc is not covered and falls 53.49 ps short at that node. The covering guard-band is set by another node (320 ps and 0.72 fF), where our aged delay is 79% above the shipped one. The figures come from the CI sample built at 6a9dc18.
+
+Over the whole library (`reports/findings.md`, built at a35e6d8 for the fresh corners and 6a9dc18 for the aged ones) a flat 10% leaves 97 to 150 of the 186 arcs and edges of each corner and flavour uncovered at ten years. The smallest flat guard-band that covers every arc is 79% to 217% in R and L and 303% to 561% in SL. Every one of the nine is set at the largest slew of the grid (320 ps) and a load of 0.36 to 2.88 fF, eight of them by NOR3x1 pin C with the output rising and one (ff, R) by XOR2xp5 pin A's default falling, so a percentage guard-band is ruled by the nodes with the smallest shipped delays. The largest shortfalls in ps are those of AOI222xp33 and OAI31xp33 at ss in R, up to 74 ps at 320 ps and 23.04 fF.
 
 A guard-band is a factor, so it cannot cover a node whose shipped delay is near zero or negative. The LVT and SLVT FF files hold such delays at the largest slew and the smallest load. The smallest covering guard-band is therefore taken only over nodes whose shipped delay is 1 ps or more, and an uncovered node under that is listed apart with its shortfall in ps. Percentages of the kit error and of the increase are likewise taken only where the base value is 1 ps or more.
 
