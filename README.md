@@ -43,7 +43,7 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `signoff/baselinedrift.toml` signs off the sample's NLDM libraries with the planted faults, `signoff/ecsm.toml` the sample's ECSM libraries at the same five corners, so that every Liberty file that CI writes is read by OpenSTA and Yosys and simulated again, and `signoff/library.toml` and `signoff/library-ecsm.toml` the whole library's NLDM and ECSM libraries. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+`signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `signoff/baselinedrift.toml` signs off the sample's NLDM libraries with the planted faults, `signoff/ecsm.toml` the sample's ECSM libraries at the same five corners, so that every Liberty file that CI writes is read by OpenSTA and Yosys and simulated again, and `signoff/library.toml` and `signoff/library-ecsm.toml` the whole library's NLDM and ECSM libraries at all nine library corners, the aged ones with `unlike_kit` naming their shift. On the whole library built at a35e6d8 (fresh) and 6a9dc18 (aged), both ended in `SIGNOFF PASS` at c70bfb7, with 20,094 arc items simulated again in each. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
 Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.70 fF between the thresholds against 1.29 fF over the whole edge). Every sign-off configuration therefore declares our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%.
 
