@@ -152,21 +152,23 @@ def library_reports(arguments) -> int:
     for name, text in (("kit-accuracy.md", kit_text), ("arcs.md", arcs_text), ("performance.md", performance_text)):
         (reports / name).write_text("\n".join([text.rstrip("\n"), ""] + sections[name]))
     pending = checks.read_pending(Path(arguments.pending))
-    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples), pending,
-                             arguments.run_commit)
-    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), pending, arguments.run_commit, "ecsm")
+    written = sample_files(config, Path(arguments.samples), pending, arguments.run_commit, "library-reports")
     print(f"wrote {reports}/kit-accuracy.md, arcs.md, performance.md and {len(written)} samples")
     return 0
+
+
+def sample_files(config, folder: Path, pending: dict[str, str], run_commit: str | None, generator: str) -> list[Path]:
+    """The small NLDM sample of three R cells and the ECSM sample of INVx1, per corner."""
+    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", folder, pending, run_commit,
+                             generator=generator)
+    return written + report.samples(config, ["INVx1"], "R", folder, pending, run_commit, "ecsm", generator)
 
 
 def write_samples(arguments) -> int:
     config = configs.load(arguments.config)
     config.corners = arguments.corners.split(",")
     pending = checks.read_pending(Path(arguments.pending))
-    written = report.samples(config, ["INVx1", "NAND2xp5", "XOR2xp5"], "R", Path(arguments.samples), pending,
-                             arguments.run_commit, generator="samples")
-    written += report.samples(config, ["INVx1"], "R", Path(arguments.samples), pending, arguments.run_commit, "ecsm",
-                              generator="samples")
+    written = sample_files(config, Path(arguments.samples), pending, arguments.run_commit, "samples")
     print(f"wrote {len(written)} samples")
     return 0
 

@@ -11,7 +11,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import config as configs, kit as kits, leftout, liberty, logic
+from . import config as configs, kit as kits, leftout, liberty, logic, tables
+from .report import median
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -127,12 +128,6 @@ class Findings:
 
 # figures over a grid
 
-def median(values: list[float]) -> float:
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
-
-
 def largest_magnitude(pairs: list[tuple[Point, float]]) -> tuple[Point, float]:
     return max(pairs, key=lambda pair: abs(pair[1]))
 
@@ -199,10 +194,8 @@ def at_nodes(table: liberty.Table, index_1: list[float], index_2: list[float], w
 
 
 def slowest(grids: list[Grid]) -> Grid:
-    first = grids[0]
-    values = tuple(tuple(max(grid.values[row][column] for grid in grids) for column in range(len(first.index_2)))
-                   for row in range(len(first.index_1)))
-    return Grid(first.index_1, first.index_2, values)
+    values = tables.pointwise_max([grid.values for grid in grids])
+    return Grid(grids[0].index_1, grids[0].index_2, tuple(tuple(row) for row in values))
 
 
 # inputs

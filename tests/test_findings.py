@@ -538,5 +538,11 @@ def test_report_bins_fold_the_tails_and_drop_empty_bins():
         ("below -50%", 1), ("-50.0%", 2), ("+0.0%", 1), ("+10.0%", 1), ("+97.5%", 1), ("+100% and up", 2)]
     assert findings.report_bins([]) == []
 
+
+def test_slowest_reference_takes_the_larger_value_at_each_node_in_both_orders():
+    first, second = grid(10.0, 25.0, -3.0), grid(12.0, 20.0, -4.0)
+    for grids in ([first, second], [second, first]):
+        assert findings.slowest(grids).values == ((12.0, 25.0, -3.0),)
+
 if __name__ == "__main__":
     (CASES / "expected.txt").write_text(findings.text(case_findings(), EXPECTED_HEADER))
