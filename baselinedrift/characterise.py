@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, leftout, liberty, logic,
-               measure, netlist, spice, tables)
+               measure, netlist, receiver, spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -19,6 +19,11 @@ ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
 FORMATS = ("liberty", "ecsm")
 # rounds of refinement, by check points and by playback together
 REFINE_ROUNDS = 2
+
+
+RECEIVER_COMMENT = ("ECSM receiver models: each input pin's capacitance by input transition, from the start of the "
+                    "edge to the delay threshold and from there to the upper slew threshold, the largest over its "
+                    "sensitising states, at the smallest load of the cell's grid")
 
 
 class CharacteriseError(BaselinedriftError):
@@ -44,6 +49,7 @@ class CellPlan:
     function: str = ""
     measured: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
+    receiver: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
     rounds: int = 0
 
@@ -138,10 +144,11 @@ def write_netlists(config: Config, kit: kits.Kit) -> list[Path]:
 
 
 def digest(config: Config, plans: list[CellPlan], kind: str = "arcs") -> str:
-    """The measurement definition in the cache key: of the logic and arc decks, or of the capacitance decks.
+    """The measurement definition in the cache key: of the logic and arc decks, of the capacitance decks, or
+    of the receiver decks.
 
-    The capacitance decks alone also hash capacitance.py, so that a change to the charge window reruns
-    only them.
+    The capacitance decks also hash capacitance.py, and the receiver decks capacitance.py and receiver.py, so
+    that a change to a charge window reruns only the decks that read it.
     """
     definition = {
         "thresholds": {f"{item.setting.corner}/{item.setting.flavour}": vars(item.setting.thresholds)
@@ -153,6 +160,8 @@ def digest(config: Config, plans: list[CellPlan], kind: str = "arcs") -> str:
     sources = [Path(measure.__file__), Path(arcs.__file__), Path(logic.__file__)]
     if kind == "capacitance":
         sources.append(Path(capacitance.__file__))
+    elif kind == "receiver":
+        sources += [Path(capacitance.__file__), Path(receiver.__file__)]
     elif kind != "arcs":
         raise CharacteriseError(f"no measurement definition for {kind!r} decks")
     return cache.definition_digest(definition, sources)
@@ -227,6 +236,51 @@ def run_capacitance(plans, config, key, report, tally):
     # a rising and a falling point per state, each with the figures of its edge
     for item, sweep, value in run_owned(owned, config, key, report, tally):
         item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+
+
+def receiver_slews(item) -> list[float]:
+    """The input transitions of the receiver model: the cell's shipped slew grid, whatever refinement adds."""
+    return shipped_grid(item.shipped)[0]
+
+
+def run_receiver(plans, config, key, report, tally):
+    """One receiver deck per sensitising state, at every slew of the shipped grid and the smallest load."""
+    owned = []
+    for item in plans:
+        for number, state in enumerate(item.states):
+            owned.append((item, receiver.job(f"{item.key}/receiver/s{number}", item.setting, item.cell, item.netlist,
+                                             item.ports, state, item.references, receiver_slews(item),
+                                             item.index_2[0])))
+    # a rising and a falling point per slew and state, each with the two parts of its edge
+    for item, sweep, value in run_owned(owned, config, key, report, tally):
+        item.receiver.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+
+
+def receiver_models(item) -> dict[str, dict[str, liberty.Receiver]]:
+    """ECSM's receiver model of each input pin and edge, each part at each slew the largest over the pin's
+    sensitising states (fF)."""
+    slews = receiver_slews(item)
+    models = {}
+    for pin in item.ports.inputs:
+        states = [state for state in item.states if state.pin == pin]
+        if not states:
+            raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
+        models[pin] = {}
+        for edge, name in receiver.RESULTS.items():
+            rows = []
+            for slew in slews:
+                found = []
+                for state in states:
+                    value = item.receiver.get((state, slew, item.index_2[0]), {}).get(name)
+                    if not isinstance(value, list) or len(value) != 2:
+                        raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has no {edge} receiver "
+                                                f"point at {slew:g} ps")
+                    found.append(value)
+                rows.append([max(value[part] for value in found) / arcs.FEMTO for part in (0, 1)])
+            shares = receiver.ends(item.setting.thresholds, edge)
+            models[pin][edge] = liberty.Receiver([100.0 * share for share in shares], slews,
+                                                 [[row[part] for row in rows] for part in (0, 1)])
+    return models
 
 
 def judge(item, percent, floor):
@@ -376,8 +430,11 @@ def cell_model(item, grids, caps) -> liberty.CellModel:
                              item.index_1, item.index_2)
 
 
-def ecsm_model(item, measured, model: liberty.CellModel) -> liberty.CellModel:
-    """The NLDM cell with an ECSM waveform set in each transition table of each arc."""
+def ecsm_model(item, measured, model: liberty.CellModel, receivers) -> liberty.CellModel:
+    """The NLDM cell with an ECSM waveform set in each transition table of each arc, and ECSM's receiver model
+    on each input pin."""
+    pins = [dataclasses.replace(pin, receivers=receivers[pin.name]) if pin.direction == "input" else pin
+            for pin in model.pins]
     arcs_out = []
     for arc, arc_model in zip(item.arcs, model.arcs):
         if (arc.related_pin, arc.output, arc.when) != (arc_model.related_pin, arc_model.output, arc_model.when):
@@ -385,7 +442,7 @@ def ecsm_model(item, measured, model: liberty.CellModel) -> liberty.CellModel:
         waveforms = {ecsm.TRANSITIONS[edge]: ecsm.arc_waveforms(item, measured, arc, edge, item.setting.fractions)
                      for edge in ("rise", "fall")}
         arcs_out.append(dataclasses.replace(arc_model, waveforms=waveforms))
-    return dataclasses.replace(model, arcs=arcs_out)
+    return dataclasses.replace(model, pins=pins, arcs=arcs_out)
 
 
 def ecsm_path(config: Config, corner: str, flavour: str, cell: str) -> Path:
@@ -435,6 +492,10 @@ def kit_errors(item, grids) -> list[dict]:
                          "worst_ps": max(differences, key=abs), "worst_pct": max(percents, key=abs),
                          "percents": [round(value, 4) for value in percents]})
     return rows
+
+
+def cpu_seconds(before, after) -> float:
+    return round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2)
 
 
 def result_fields(result: tables.CheckResult) -> dict:
@@ -522,6 +583,7 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
     plans = plan(config, kit)
     # the keys of the whole configuration, so that a narrowed run shares the cache
     key, capacitance_key = digest(config, plans), digest(config, plans, "capacitance")
+    receiver_key = digest(config, plans, "receiver")
     if cells is not None:
         missing = set(cells) - {item.key for item in plans}
         if missing:
@@ -535,15 +597,25 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
     outcome = run_arcs(plans, config, key, report, tally, extra=extra)
     run_capacitance(plans, config, capacitance_key, report, tally)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    arc_wall = time.monotonic() - started
+    receiver_tally = {}
+    run_receiver(plans, config, receiver_key, report, receiver_tally)
+    last = resource.getrusage(resource.RUSAGE_CHILDREN)
     timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
-              "arc_cpu_seconds": round((after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 2),
-              "arc_wall_seconds": round(time.monotonic() - started, 2), "workers": config.worker_count()}
+              "arc_cpu_seconds": cpu_seconds(before, after), "arc_wall_seconds": round(arc_wall, 2),
+              "receiver_points_ran": receiver_tally.get("ran", 0),
+              "receiver_points_cached": receiver_tally.get("cached", 0),
+              "receiver_cpu_seconds": cpu_seconds(after, last),
+              "receiver_wall_seconds": round(time.monotonic() - started - arc_wall, 2),
+              "workers": config.worker_count()}
     config.build_dir.mkdir(parents=True, exist_ok=True)
     if "liberty" in formats and cells is None:
         timing_path(config).write_text(json.dumps(timing, indent=1) + "\n")
     report(f"arc points: {timing['arc_points_ran']} ran, {timing['arc_points_cached']} cached, "
            f"ngspice CPU {timing['arc_cpu_seconds']} s, wall {timing['arc_wall_seconds']} s, "
            f"{timing['workers']} workers")
+    report(f"receiver points: {timing['receiver_points_ran']} ran, {timing['receiver_points_cached']} cached, "
+           f"ngspice CPU {timing['receiver_cpu_seconds']} s, wall {timing['receiver_wall_seconds']} s")
 
     summaries = []
     for item in plans:
@@ -558,6 +630,10 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
         summary["capacitance_whole_edge"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in whole.items()}
         slew, load = capacitance_point(item)
         summary["capacitance_point"] = {"slew": slew, "load": load}
+        receivers = receiver_models(item)
+        summary["receiver"] = {"load": item.index_2[0], "pins": {
+            pin: {edge: {"thresholds": model.thresholds, "slews": model.index_1, "values": model.values}
+                  for edge, model in by_edge.items()} for pin, by_edge in receivers.items()}}
         summaries.append(summary)
 
         lib_path = config.build_dir / "cells" / corner / flavour / f"{item.cell}.lib"
@@ -582,7 +658,8 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
             waveform_comment = (f"ECSM waveforms: the output's crossing times at {len(item.setting.fractions)} "
                                 "fractions of its swing, from the input's threshold crossing")
             liberty.write_library(ecsm_file, f"baselinedrift_{flavour}_{corner}_ecsm", item.header,
-                                  [ecsm_model(item, item.measured, model)], comments=[comment, waveform_comment])
+                                  [ecsm_model(item, item.measured, model, receivers)],
+                                  comments=[comment, waveform_comment, RECEIVER_COMMENT])
         elif "ecsm" in formats and ecsm_file.exists():
             ecsm_file.unlink()
     return summaries

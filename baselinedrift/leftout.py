@@ -107,7 +107,7 @@ class Model:
     missed: bool            # it missed its check
     written: bool           # what was written holds it
     error: str              # the measured error
-    charged: str = ""       # "receiver" where playback charges a point to the receiver's capacitance
+    charged: str = ""       # "receiver" where playback charges a point to the receiver's ECSM receiver model
 
     @property
     def name(self) -> str:
@@ -123,7 +123,7 @@ def judge(config, pending: dict[str, str], check: str, models: list[Model], repo
 
     A written model may not miss nor stand on the list. A model that is not written needs its row, and a
     whole cell also sign-off's key in every sign-off configuration that lists it. A support cell may not be
-    left out, and a playback point charged to the receiver's capacitance fails, written or not. A
+    left out, and a playback point charged to the receiver's ECSM receiver model fails, written or not. A
     row that names a model of this build that the check did not judge fails too.
     """
     own = rows(pending, check)
@@ -144,7 +144,7 @@ def judge(config, pending: dict[str, str], check: str, models: list[Model], repo
         signoff = present_keys(config.signoff, model.cell, model.corner) if model.group is None else []
         if model.charged == "receiver":
             fail(f"{model.name}: the miss is charged to the receiver (a receiver part outside its bound, or the "
-                 "larger share of a missed figure), a miss of the receiver's capacitance")
+                 "larger share of a missed figure), a miss of the receiver's ECSM receiver model")
         if model.written:
             if model.missed:
                 fail(f"{model.name}: misses {check} ({model.error}) but is written")

@@ -19,6 +19,10 @@ EDGES = ("rise", "fall")            # the driver's output edge
 FIGURES = ("delay", "arrival")      # receiver delay, and receiver output arrival from the driver input
 WINDOW_FLOOR_PS = 50.0
 ZERO_TOLERANCE_PS = 0.01            # the driver input's measured threshold crossing against time zero
+# the reader's upper load and the moved points settle when a round changes them by less than this share
+LOAD_TOLERANCE = 1e-3
+LOAD_ROUNDS = 20
+NLDM_KEY = "baselinedrift-own:unmet:nldm-receiver"
 
 
 class PlaybackError(BaselinedriftError):
@@ -68,24 +72,48 @@ def centre(axis, upper: int) -> float:
     return math.sqrt(axis[upper - 1] * axis[upper])
 
 
-def points(index_1, index_2, receiver_capacitance: float) -> list[tuple[str, float, float]]:
+def points(index_1, index_2, first_value) -> list[tuple[str, float, float]]:
     """The three gated off-grid points, each the geometric centre of its grid cell in both axes.
 
-    The first lies in the first slew interval and in the first load interval whose centre is above the
-    receiver's own capacitance, the inner one in the grid cell below the middle node, the last one in
-    the last grid cell.
+    The first lies in the first slew and the first load interval, the inner one in the grid cell below the
+    middle node, the last one in the last grid cell. `first_value(slew, load)` is the receiver's first
+    ECSM value (fF) at a point, and where the first load interval centres below it the first point moves
+    to the centre of the part of the interval above it, so that the interval that holds one receiver pin is
+    always played.
     """
     for axis_name, axis in (("index_1", index_1), ("index_2", index_2)):
         if len(axis) < 3:
             raise PlaybackError(f"{axis_name} {list(axis)} has fewer than three values")
-    upper = next((upper for upper in range(1, len(index_2)) if centre(index_2, upper) > receiver_capacitance), None)
-    if upper is None:
-        raise PlaybackError(f"no load interval of {list(index_2)} centres above the receiver's "
-                            f"{receiver_capacitance:g} fF")
-    chosen = [("first", centre(index_1, 1), centre(index_2, upper))]
+    slew = centre(index_1, 1)
+    chosen = [("first", slew, playable_load(index_2, 1, slew, first_value, "first"))]
     for name, pick in (("inner", lambda axis: len(axis) // 2), ("last", lambda axis: len(axis) - 1)):
         chosen.append((name, centre(index_1, pick(index_1)), centre(index_2, pick(index_2))))
     return chosen
+
+
+def playable_load(index_2, upper: int, slew: float, first_value, name: str) -> float:
+    """The load of a point in the load interval that ends at position `upper`: its geometric centre, or
+    where that lies at or below the receiver's first value, the centre of the part of the interval above
+    that value, which stays inside the same grid cell.
+
+    The first value depends on the load through the transition that reaches the receiver, so a moved point
+    is found again from its own first value until it moves by less than LOAD_TOLERANCE.
+    """
+    top = index_2[upper]
+    load = centre(index_2, upper)
+    value = first_value(slew, load)
+    if load > value:
+        return load
+    for _ in range(LOAD_ROUNDS):
+        if not top > value:
+            raise PlaybackError(f"{name}: the load interval up to {top:g} fF lies below the receiver's first "
+                                f"value {value:g} fF, so no point of it can be played")
+        moved = math.sqrt(value * top)
+        value = first_value(slew, moved)
+        if abs(moved - load) <= LOAD_TOLERANCE * moved and moved > value:
+            return moved
+        load = moved
+    raise PlaybackError(f"{name}: the point above the receiver's first value did not settle in {LOAD_ROUNDS} rounds")
 
 
 def change_cells(index_1, index_2, state_tables) -> list[tuple[str, float, float]]:
@@ -141,22 +169,33 @@ class Receiver:
     cell: str
     netlist: Path
     ports: object
-    rise_capacitance: float     # fF, of its input pin as our Liberty writes it
+    rise_capacitance: float     # fF, of its input pin as our NLDM Liberty writes it
     fall_capacitance: float
     load: float                 # fF, the smallest load of its grid
+    models: dict                # ECSM's receiver model of its input pin by edge, from our ECSM file
 
     def capacitance(self, edge: str) -> float:
         return self.rise_capacitance if measure.check_direction(edge) == "rise" else self.fall_capacitance
 
-    @property
-    def pin_capacitance(self) -> float:
-        """The pin's `capacitance`, the larger of its two."""
-        return max(self.rise_capacitance, self.fall_capacitance)
+    def parts(self, edge: str, transition: float) -> tuple[float, float]:
+        """The first and second ECSM value (fF) of an input edge at the transition (ps) that reaches the pin."""
+        model = self.models[measure.check_direction(edge)]
+        first, second = (tables.interpolate_1d(model.index_1, row, transition) for row in model.values)
+        if not first > 0.0 or not second > 0.0:
+            raise PlaybackError(f"{self.cell}: the {edge} receiver model at {transition:g} ps gives {first:g} and "
+                                f"{second:g} fF, not two positive capacitances")
+        return first, second
+
+    def share(self, edge: str) -> float:
+        """The share of the swing at which the first part ends, the receiver's delay threshold."""
+        return self.models[measure.check_direction(edge)].thresholds[0] / 100.0
 
 
 def receiver(config, item) -> Receiver:
-    """The INVx1 of the flavour and corner, with its pin capacitance and grid from our own Liberty file."""
-    path = config.build_dir / "cells" / item.setting.corner / item.setting.flavour / f"{item.cell}.lib"
+    """The INVx1 of the flavour and corner: its NLDM pin capacitance and grid from our own Liberty file, and its
+    ECSM receiver model from our own ECSM file."""
+    corner, flavour = item.setting.corner, item.setting.flavour
+    path = config.build_dir / "cells" / corner / flavour / f"{item.cell}.lib"
     if not path.is_file():
         raise PlaybackError(f"{path}: no Liberty of the receiver {item.cell}, whose pin capacitance playback needs")
     cell = liberty.cell(liberty.read(path), item.cell, str(path))
@@ -168,8 +207,71 @@ def receiver(config, item) -> Receiver:
     grids = {tuple(table.index_2) for arc in cell.arcs for table in arc.tables.values()}
     if len(grids) != 1:
         raise PlaybackError(f"{path}: the receiver's tables use {len(grids)} load grids, expected one")
+
+    ecsm_file = characterise.ecsm_path(config, corner, flavour, item.cell)
+    if not ecsm_file.is_file():
+        raise PlaybackError(f"{ecsm_file}: no ECSM file of the receiver {item.cell}, whose receiver model playback "
+                            "needs")
+    models = liberty.cell(liberty.read(ecsm_file), item.cell, str(ecsm_file)).receivers.get(pin, {})
+    for edge in EDGES:
+        if edge not in models or len(models[edge].thresholds) != 2:
+            raise PlaybackError(f"{ecsm_file}: pin {pin} of the receiver {item.cell} has no {edge} ecsm_capacitance "
+                                "of two parts")
     return Receiver(item.cell, item.netlist, item.ports, cell.rise_capacitance[pin], cell.fall_capacitance[pin],
-                    grids.pop()[0])
+                    grids.pop()[0], models)
+
+
+@dataclass(frozen=True)
+class Loads:
+    """What an ECSM reader makes of one point's load with its receiver, in fF and ps.
+
+    The make-up capacitor is the point's load less the receiver's first value, so the fractions up to the
+    receiver's delay threshold are read at the point's load itself, and those above it at the make-up
+    capacitor plus the receiver's second value.
+    """
+    transition: float           # arriving at the point's load
+    first: float
+    makeup: float
+    second: float
+    upper: float
+    upper_transition: float     # arriving at the upper load
+
+
+def reader_loads(transition_at, receiver: Receiver, edge: str, load: float, where: str) -> Loads:
+    """The loads an ECSM reader takes at one point; `transition_at(load)` is the driver's output transition (ps).
+
+    The upper load is found again from the transition it gives until it moves by less than LOAD_TOLERANCE.
+    """
+    arriving = transition_at(load)
+    first, second = receiver.parts(edge, arriving)
+    makeup = load - first
+    if not makeup > 0.0:
+        raise PlaybackError(f"{where}: load {load:g} fF is not above the receiver's first value {first:g} fF, so the "
+                            "reader's load would fall below its receiver")
+    upper = makeup + second
+    for _ in range(LOAD_ROUNDS):
+        transition = transition_at(upper)
+        second = receiver.parts(edge, transition)[1]
+        moved = makeup + second
+        if abs(moved - upper) <= LOAD_TOLERANCE * moved:
+            return Loads(arriving, first, makeup, second, moved, transition)
+        upper = moved
+    raise PlaybackError(f"{where}: the reader's upper load did not settle within {LOAD_TOLERANCE:.1%} in "
+                        f"{LOAD_ROUNDS} rounds")
+
+
+def join(fractions, lower: list[float], upper: list[float], share: float) -> list[float]:
+    """The waveform an ECSM reader plays: the times (ps) up to the receiver's delay threshold from the lower load,
+    and those above it from the upper load, shifted to meet the lower part at the threshold."""
+    matched = [position for position, fraction in enumerate(fractions) if math.isclose(fraction, share, abs_tol=1e-9)]
+    if len(matched) != 1:
+        raise PlaybackError(f"the fractions {list(fractions)} do not hold the receiver's delay threshold {share:g} "
+                            "once")
+    if not len(lower) == len(upper) == len(fractions):
+        raise PlaybackError(f"{len(lower)} and {len(upper)} times for {len(fractions)} fractions")
+    middle = matched[0]
+    shift = lower[middle] - upper[middle]
+    return list(lower[:middle + 1]) + [time + shift for time in upper[middle + 1:]]
 
 
 # One deck per arc, corner and edge
@@ -181,8 +283,10 @@ class Case:
     state: State
     slew: float                 # ps
     load: float                 # fF, the whole load of the driver output
-    times: list[float]          # ps, the interpolated waveform from the input's threshold crossing
+    times: list[float]          # ps, the waveform the reader plays, from the input's threshold crossing
     window: float               # ps, after the driver input's threshold crossing
+    loads: Loads
+    moved: bool = False         # moved off its grid cell's centre to lie above the receiver's first value
 
 
 @dataclass
@@ -231,12 +335,10 @@ class PlaybackJob(Job):
     def point(self, index: int, attempt: int = 0) -> Point:
         case = self.cases[index]
         timing = self.timing(case)
-        extra = case.load - self.receiver.capacitance(self.edge)
-        if not extra > 0.0:
-            raise PlaybackError(f"{self.name} {case.name}: load {case.load:g} fF is not above the receiver's "
-                                f"{self.receiver.capacitance(self.edge):g} fF")
-        params = {"slew": case.slew * arcs.PICO, "t1": timing["t1"], "cextra": extra * arcs.FEMTO,
-                  "cload": case.load * arcs.FEMTO}
+        loads = case.loads
+        params = {"slew": case.slew * arcs.PICO, "t1": timing["t1"], "cextra": loads.makeup * arcs.FEMTO,
+                  "cfirst": loads.first * arcs.FEMTO, "csecond": loads.second * arcs.FEMTO,
+                  "cnldm": self.receiver.capacitance(self.edge) * arcs.FEMTO}
         direction = input_direction(case.state, self.edge)
         side = dict(case.state.side)
         for pin in self.inputs:
@@ -254,7 +356,7 @@ class PlaybackJob(Job):
 
     def vectors(self) -> list[str]:
         return [f"v({self.pin.lower()})", f"v({self.output.lower()})", "v(play_in)", "v(ref_out)", "v(play_out)",
-                "v(cap_in)", "v(cap_out)"]
+                "v(cap_in)", "v(cap_out)", "v(nldm_in)", "v(nldm_out)"]
 
     def retry(self, point: Point) -> Point:
         self.cases[point.index].window *= 2
@@ -270,6 +372,12 @@ class PlaybackJob(Job):
             playback.append(f"+ {{tp{position}}} {{vdd*{share:.9g}}}")
         playback.append("+ )")
         includes = [f'.include "{path.resolve()}"' for path in self.includes[1:-1]]
+        # the receiver model: the first value on the side of the delay threshold that the edge leaves
+        share = self.receiver.share(self.edge)
+        threshold = setting.vdd * (share if self.edge == "rise" else 1.0 - share)
+        before = "<" if self.edge == "rise" else ">"
+        charge = (f"v(cap_drive) {before} {threshold!r} ? cfirst*(v(cap_drive)-{threshold!r}) : "
+                  f"csecond*(v(cap_drive)-{threshold!r})")
         return decks.template("playback").substitute(
             cell=self.cell, corner=f"{setting.corner} {setting.flavour}", edge=self.edge,
             model_card=setting.model_card, includes="\n".join(includes), temperature=f"{setting.temperature:g}",
@@ -279,7 +387,9 @@ class PlaybackJob(Job):
             sources="\n".join(arcs.source(pin, setting.shape) for pin in self.inputs),
             nodes=" ".join(port.lower() for port in self.port_order), output=self.output.lower(),
             capacitor_nodes=" ".join("cap_drive" if port == self.output else port.lower() for port in self.port_order),
-            capacitor_receiver=instance("XR3", self.receiver, "cap_in", "cap_out"),
+            capacitor_receiver=instance("XR3", self.receiver, "cap_in", "cap_out"), receiver_model=charge,
+            nldm_nodes=" ".join("nldm_drive" if port == self.output else port.lower() for port in self.port_order),
+            nldm_receiver=instance("XR4", self.receiver, "nldm_in", "nldm_out"),
             reference_receiver=instance("XR1", self.receiver, self.output.lower(), "ref_out"),
             playback_source="\n".join(playback),
             playback_receiver=instance("XR2", self.receiver, "play_in", "play_out"))
@@ -294,6 +404,7 @@ class PlaybackJob(Job):
         driven, driver_out = vectors[f"v({self.pin.lower()})"], vectors[f"v({self.output.lower()})"]
         played, reference_out, playback_out = vectors["v(play_in)"], vectors["v(ref_out)"], vectors["v(play_out)"]
         copied, capacitor_out = vectors["v(cap_in)"], vectors["v(cap_out)"]
+        nldm_copied, nldm_out = vectors["v(nldm_in)"], vectors["v(nldm_out)"]
 
         # time zero is where the driver input crosses its threshold, and the run must agree
         direction = input_direction(case.state, self.edge)
@@ -305,10 +416,12 @@ class PlaybackJob(Job):
         start_rail = 0.0 if self.edge == "rise" else vdd
         tolerance = setting.settle_tolerance
         for name, vector, rail in (("driver output", driver_out, start_rail), ("played wave", played, start_rail),
-                                   ("driver into the capacitor", copied, start_rail),
+                                   ("driver into the receiver model", copied, start_rail),
+                                   ("driver into the NLDM capacitance", nldm_copied, start_rail),
                                    ("reference receiver", reference_out, vdd - start_rail),
                                    ("playback receiver", playback_out, vdd - start_rail),
-                                   ("capacitor run's receiver", capacitor_out, vdd - start_rail)):
+                                   ("capacitor run's receiver", capacitor_out, vdd - start_rail),
+                                   ("NLDM run's receiver", nldm_out, vdd - start_rail)):
             if not measure.settled(time, vector, timing["quiet"], rail, vdd, tolerance):
                 raise measure.MeasureError(f"{self.name} {case.name}: {name} is not at its rail before the edge")
             if not measure.settled(time, vector, stop, vdd - rail, vdd, tolerance):
@@ -316,7 +429,7 @@ class PlaybackJob(Job):
 
         result = {"zero": crossing}
         for run, wave, out in (("reference", driver_out, reference_out), ("playback", played, playback_out),
-                               ("capacitor", copied, capacitor_out)):
+                               ("capacitor", copied, capacitor_out), ("nldm", nldm_copied, nldm_out)):
             result[f"{run}_delay"], result[f"{run}_arrival"] = receiver_figures(
                 time, wave, out, zero=crossing, edge=self.edge, vdd=vdd, thresholds=setting.thresholds, end=stop)
         return result
@@ -375,10 +488,10 @@ def state_group(item, written, state: State) -> liberty.Arc:
     return group
 
 
-def chosen_points(item, arc, written, edge: str, receiver_capacitance: float) -> list[tuple[str, float, float]]:
+def chosen_points(item, arc, written, edge: str, first_value) -> list[tuple[str, float, float]]:
     """The three gated points, and for a default arc of several states the centres of its state-change cells."""
     table = written[(arc.related_pin, arc.timing_sense, arc.when)].tables[ecsm.TRANSITIONS[edge]]
-    found = points(table.index_1, table.index_2, receiver_capacitance)
+    found = points(table.index_1, table.index_2, first_value)
     if len(arc.states) > 1:
         delays = []
         for state in arc.states:
@@ -390,30 +503,17 @@ def chosen_points(item, arc, written, edge: str, receiver_capacitance: float) ->
         gated = {(slew, load) for _, slew, load in found}
         for name, slew, load in change_cells(table.index_1, table.index_2, delays):
             if (slew, load) not in gated:
-                found.append((name, slew, playable_load(table.index_2, load, receiver_capacitance, name)))
+                upper = next(position for position, value in enumerate(table.index_2) if value > load)
+                found.append((name, slew, playable_load(table.index_2, upper, slew, first_value, name)))
     return found
 
 
-def playable_load(index_2, load: float, receiver_capacitance: float, name: str) -> float:
-    """The load of a state-change cell, which must lie above the receiver's own capacitance.
-
-    Where the cell's centre does not, the point moves to the geometric centre of the part of its load
-    interval above the receiver, so that it stays inside the same grid cell.
-    """
-    if load > receiver_capacitance:
-        return load
-    upper = next(value for value in index_2 if value > load)
-    if not upper > receiver_capacitance:
-        raise PlaybackError(f"{name}: the load interval up to {upper:g} fF lies below the receiver's "
-                            f"{receiver_capacitance:g} fF, so no point of it can be played")
-    return math.sqrt(receiver_capacitance * upper)
-
-
-def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver_capacitance: float,
+def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver: Receiver,
           where=None) -> tuple[list[float], list[Case]]:
     """The fractions and the cases of one arc and edge, from the ECSM file.
 
-    The points are the gated ones, or those that `where` picks from the grid.
+    The points are the gated ones, or those that `where` picks from the grid. Each plays the waveform an ECSM
+    reader builds for the receiver (`reader_loads`, `join`).
     """
     group = written.get((arc.related_pin, arc.timing_sense, arc.when))
     if group is None:
@@ -423,8 +523,15 @@ def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver_capa
     if waveforms is None:
         raise PlaybackError(f"{item.key} {arc.label()}: {kind} has no ECSM waveform set")
     table = group.tables[kind]
+
+    def transition_at(slew):
+        return lambda load: tables.interpolate(table.index_1, table.index_2, table.values, slew, load)
+
+    def first_value(slew, load):
+        return receiver.parts(edge, transition_at(slew)(load))[0]
+
     if where is None:
-        picked = chosen_points(item, arc, written, edge, receiver_capacitance)
+        picked = chosen_points(item, arc, written, edge, first_value)
     else:
         picked = where(table.index_1, table.index_2)
     found = []
@@ -433,10 +540,16 @@ def cases(item, arc, written: dict[tuple, liberty.Arc], edge: str, receiver_capa
         if len(arc.states) > 1:
             state = ecsm.slowest([(state, state_delay(item, written, state, edge, slew, load))
                                   for state in arc.states])
-        times = ecsm.interpolate(waveforms, table.index_1, table.index_2, slew, load)
+        loads = reader_loads(transition_at(slew), receiver, edge, load, f"{item.key} {arc.label()} {edge} {name}")
+        lower = ecsm.interpolate(waveforms, table.index_1, table.index_2, slew, load)
+        upper = ecsm.interpolate(waveforms, table.index_1, table.index_2, slew, loads.upper)
+        times = join(waveforms.fractions, lower, upper, receiver.share(edge))
         span = ecsm.pwl(waveforms.fractions, times, edge, 1.0, 0.0)
         window = max(2.0 * span[-1][0] / arcs.PICO, 0.0) + WINDOW_FLOOR_PS
-        found.append(Case(name, state, slew, load, times, window))
+        upper_position = next((position for position, value in enumerate(table.index_2) if value > load), None)
+        moved = where is None and upper_position not in (None, 0) \
+            and not math.isclose(load, centre(table.index_2, upper_position), rel_tol=1e-9)
+        found.append(Case(name, state, slew, load, times, window, loads, moved))
     return waveforms.fractions, found
 
 
@@ -465,7 +578,7 @@ def jobs(config, plans, where=None) -> list[tuple[object, object, str, PlaybackJ
         by_group = file_arcs(characterise.ecsm_path(config, corner, flavour, item.cell), item.cell)
         for position, arc in enumerate(item.arcs):
             for edge in EDGES:
-                fractions, found_cases = cases(item, arc, by_group, edge, chosen.pin_capacitance, where)
+                fractions, found_cases = cases(item, arc, by_group, edge, chosen, where)
                 job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}", item.setting, item.cell, item.netlist,
                                   item.ports.order, item.ports.inputs, arc.output, edge, fractions, chosen,
                                   found_cases)
@@ -480,14 +593,17 @@ def digest(config, plans) -> str:
     return cache.definition_digest(definition, sources)
 
 
-RUNS = ("reference", "playback", "capacitor")
+RUNS = ("reference", "playback", "capacitor", "nldm")
 
 
 def split(value: dict, where: str) -> dict[str, list[Figure]]:
-    """The figures of one point: playback against the reference, and that error in two parts.
+    """The figures of one point: playback against the reference, that error in two parts, and the NLDM
+    capacitance's own receiver part.
 
-    The waveform's part is playback against the driver into a plain capacitor of the point's load, the
-    receiver's part is that capacitor run against the reference, and the two add up to the whole.
+    The waveform's part is playback against the capacitor run, the driver into the make-up capacitor and the
+    receiver model. The receiver's part is that run against the reference, and the two add up to the whole.
+    The NLDM part is the reference against the driver into the make-up capacitor and INVx1's NLDM pin
+    capacitance, which is reported and gates nothing.
     """
     missing = [f"{run}_{name}" for run in RUNS for name in FIGURES if f"{run}_{name}" not in value]
     if missing:
@@ -495,13 +611,14 @@ def split(value: dict, where: str) -> dict[str, list[Figure]]:
     ps = {f"{run}_{name}": value[f"{run}_{name}"] / arcs.PICO for run in RUNS for name in FIGURES}
     return {"figures": [compare(name, ps[f"reference_{name}"], ps[f"playback_{name}"]) for name in FIGURES],
             "waveform": [compare(name, ps[f"capacitor_{name}"], ps[f"playback_{name}"]) for name in FIGURES],
-            "receiver": [compare(name, ps[f"reference_{name}"], ps[f"capacitor_{name}"]) for name in FIGURES]}
+            "receiver": [compare(name, ps[f"reference_{name}"], ps[f"capacitor_{name}"]) for name in FIGURES],
+            "nldm": [compare(name, ps[f"reference_{name}"], ps[f"nldm_{name}"]) for name in FIGURES]}
 
 
 def charge(figures: dict[str, list[Figure]]) -> str:
     """Which model a point's error is charged to, "" where nothing is.
 
-    A receiver's part outside its bound is a miss of the receiver's capacitance, whatever the whole
+    A receiver's part outside its bound is a miss of the ECSM receiver model, whatever the whole
     error. A figure that misses is the receiver's where its receiver part uses at least as much of its
     bound as its waveform part, and the waveform's otherwise; the receiver is charged if any figure is.
     """
@@ -528,7 +645,7 @@ def judge(item, arc, edge, job, values) -> dict:
             raise PlaybackError(f"{job.name}: no result for point {index}")
         figures = split(value, f"{job.name}: point {index}")
         rows.append({"point": case.name, "kind": point_kind(case.name), "slew": case.slew, "load": case.load,
-                     "state": case.state.label(),
+                     "state": case.state.label(), "reader": asdict(case.loads), "moved": case.moved,
                      **{part: [asdict(figure) for figure in found] for part, found in figures.items()},
                      "passed": all(figure.passed for figure in figures["figures"]), "charge": charge(figures),
                      "own_state": None})
@@ -582,7 +699,7 @@ def own_states(config, plans, played, report) -> None:
             if own is None:
                 raise PlaybackError(f"{item.key} {arc.label()}: no timing group of its own for state {label}")
             picked = [(row["point"], row["slew"], row["load"]) for row in rows]
-            fractions, own_cases = cases(item, own, written[item.key], edge, job.receiver.pin_capacitance,
+            fractions, own_cases = cases(item, own, written[item.key], edge, job.receiver,
                                          lambda index_1, index_2: picked)
             own_job = PlaybackJob(f"{item.key}/playback/a{position}/{edge}/for-default", item.setting, item.cell,
                                   item.netlist, item.ports.order, item.ports.inputs, own.output, edge, fractions,
@@ -727,6 +844,7 @@ def verdict(config, summaries: list[dict], pending: dict[str, str], report=print
         report("FAIL no playback figure was read")
         return False
     failures = leftout.judge(config, pending, "playback", models, report)
+    failures += nldm_verdict(summaries, pending, report)
     chosen = worst([figure for figure, _, _ in figures])
     key, point = next((key, point) for figure, key, point in figures if figure is chosen)
     name = "receiver delay" if chosen.name == "delay" else "receiver output arrival"
@@ -738,6 +856,42 @@ def verdict(config, summaries: list[dict], pending: dict[str, str], report=print
            f"edges within {limits.CHECK_PERCENT:g}% or {limits.CHECK_FLOOR_PS:g} ps, {left} left out, "
            f"{failures} problems")
     return failures == 0
+
+
+def nldm_verdict(summaries: list[dict], pending: dict[str, str], report=print) -> int:
+    """The NLDM capacitance's own receiver part, worst per corner and flavour, and the problems it finds.
+
+    The figure gates nothing, because the NLDM capacitance is gated on whole timed paths, but where it lies
+    outside its bound at a corner it is an unmet figure of the NLDM format and must stand on the pending list
+    under its corner's row.
+    """
+    found = {}
+    for summary in summaries:
+        place = (summary["corner"], summary["flavour"])
+        for group in summary["groups"]:
+            for row in group["points"]:
+                if not isinstance(row.get("nldm"), list) or not row["nldm"]:
+                    raise PlaybackError(f"{group['key']}: the {row['point']} point has no NLDM figures")
+                found.setdefault(place, []).extend((Figure(**figure), group["key"], row) for figure in row["nldm"])
+    missed = set()
+    for (corner, flavour), entries in found.items():
+        chosen = worst([figure for figure, _, _ in entries])
+        key, row = next((key, row) for figure, key, row in entries if figure is chosen)
+        report(f"NLDM receiver part {corner}/{flavour}: worst {key} {row['point']} point at {row['slew']:.4g} ps, "
+               f"{row['load']:.4g} fF, {describe(asdict(chosen))}, "
+               f"{'within its bound' if chosen.passed else 'outside its bound'}")
+        if not chosen.passed:
+            missed.add(corner)
+    failures = 0
+    for corner in sorted(missed):
+        row_key = f"{NLDM_KEY}:{corner}"
+        if row_key in pending:
+            report(f"unmet {row_key}: {pending[row_key]}")
+        else:
+            report(f"FAIL the NLDM capacitance's receiver part lies outside its bound at {corner}, and the pending list "
+                   f"lacks {row_key}")
+            failures += 1
+    return failures
 
 
 def read_results(config, corner: str, flavour: str, cell: str) -> dict:

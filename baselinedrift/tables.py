@@ -34,6 +34,12 @@ def interpolate(index_1, index_2, values, x, y):
     )
 
 
+def interpolate_1d(index, values, x):
+    """A table of one variable, linear between its points and extrapolated from its end intervals, by the same
+    rule as `interpolate`."""
+    return interpolate(index, [0.0], [[value] for value in values], x, 0.0)
+
+
 def _position(axis, value):
     # Intervals are clamped to the first and last as OpenSTA does, so outside points extrapolate.
     if len(axis) == 1:

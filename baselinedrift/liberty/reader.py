@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -59,6 +60,37 @@ class WaveformSet:
                     raise LibertyError(f"waveform row {number}: time {later:g} at fraction "
                                        f"{self.fractions[position]:g} does not rise above {earlier:g} at "
                                        f"{self.fractions[position - 1]:g}")
+
+
+@dataclass
+class Receiver:
+    """ECSM's receiver model of one input edge: the pin's capacitance by input transition, one row per part.
+
+    The first part runs from the start of the edge to its first threshold, each later part from the threshold
+    before it to its own. A threshold is the share of the swing in percent (ECSM's `threshold_pct`).
+    """
+    thresholds: list[float]
+    index_1: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        if not self.thresholds:
+            raise LibertyError("receiver model has no part")
+        if any(not 0.0 < threshold < 100.0 for threshold in self.thresholds) \
+                or any(later <= earlier for earlier, later in zip(self.thresholds, self.thresholds[1:])):
+            raise LibertyError(f"receiver thresholds {self.thresholds} do not rise inside (0, 100)")
+        if not self.index_1 or any(later <= earlier for earlier, later in zip(self.index_1, self.index_1[1:])):
+            raise LibertyError(f"receiver index_1 {self.index_1} is empty or not strictly increasing")
+        if self.index_1[0] <= 0.0:
+            raise LibertyError(f"receiver index_1 starts at {self.index_1[0]:g}, not a transition")
+        if len(self.values) != len(self.thresholds):
+            raise LibertyError(f"receiver model has {len(self.values)} rows for {len(self.thresholds)} thresholds")
+        for threshold, row in zip(self.thresholds, self.values):
+            if len(row) != len(self.index_1):
+                raise LibertyError(f"receiver row at {threshold:g}% has {len(row)} values for {len(self.index_1)} "
+                                   "transitions")
+            if any(not math.isfinite(value) or value <= 0.0 for value in row):
+                raise LibertyError(f"receiver row at {threshold:g}% holds a value that is not a positive capacitance")
 
 
 @dataclass
@@ -259,6 +291,8 @@ class Cell:
     arcs: list[Arc]
     rise_capacitance: dict[str, float] = field(default_factory=dict)
     fall_capacitance: dict[str, float] = field(default_factory=dict)
+    # ECSM receiver models by pin and input edge
+    receivers: dict[str, dict[str, Receiver]] = field(default_factory=dict)
 
 
 def cell(library: Group, name: str, source: str) -> Cell:
@@ -275,7 +309,7 @@ def cell(library: Group, name: str, source: str) -> Cell:
     templates = _templates(library)
 
     inputs, outputs, capacitance, arcs = [], {}, {}, []
-    rise_capacitance, fall_capacitance = {}, {}
+    rise_capacitance, fall_capacitance, receivers = {}, {}, {}
     for pin in group.all("pin"):
         if len(pin.args) != 1:
             raise _fail(source, pin.line, f"cell {name}: pin group needs one name")
@@ -288,10 +322,14 @@ def cell(library: Group, name: str, source: str) -> Cell:
             for attribute, found in (("rise_capacitance", rise_capacitance), ("fall_capacitance", fall_capacitance)):
                 if pin.attribute(attribute) is not None:
                     found[pin_name] = _float(pin, attribute, source)
+            if pin.all("ecsm_capacitance"):
+                receivers[pin_name] = _receivers(pin, f"cell {name} pin {pin_name}", source)
         elif direction == "output":
             outputs[pin_name] = _simple(pin, "function", source)
         else:
             raise _fail(source, pin.line, f"cell {name} pin {pin_name}: direction {direction} is not supported")
+        if direction != "input" and pin.all("ecsm_capacitance"):
+            raise _fail(source, pin.line, f"cell {name} pin {pin_name}: ecsm_capacitance on an output")
 
         for timing in pin.all("timing"):
             if direction != "output":
@@ -329,7 +367,49 @@ def cell(library: Group, name: str, source: str) -> Cell:
         raise _fail(source, group.line, f"cell {name}: area {error}") from None
     if len(area) != 1:
         raise _fail(source, group.line, f"cell {name}: area must be one number")
-    return Cell(name, area[0], inputs, outputs, capacitance, arcs, rise_capacitance, fall_capacitance)
+    return Cell(name, area[0], inputs, outputs, capacitance, arcs, rise_capacitance, fall_capacitance, receivers)
+
+
+_EDGES = ("rise", "fall")
+
+
+def _receivers(pin: Group, where: str, source: str) -> dict[str, Receiver]:
+    """The pin-level `ecsm_capacitance` groups of an input pin, one receiver model per input edge.
+
+    Each group names its edge and carries one part: its `threshold_pct`, the input transitions in `index_1`
+    and one capacitance per transition in `values`. An edge needs its parts on one index.
+    """
+    parts: dict[str, list[tuple[float, list[float], list[float]]]] = {}
+    for group in pin.all("ecsm_capacitance"):
+        try:
+            if len(group.args) != 1 or group.args[0] not in _EDGES:
+                raise LibertyError(f"ecsm_capacitance ({', '.join(group.args)}) names no edge, rise or fall")
+            found = []
+            for attribute in ("threshold_pct", "index_1", "values"):
+                value = group.attribute(attribute)
+                if value is None:
+                    raise LibertyError(f"ecsm_capacitance ({group.args[0]}) has no {attribute}")
+                if isinstance(value, list):
+                    value = ", ".join(value)
+                found.append(numbers(value))
+            threshold, index_1, values = found
+            if len(threshold) != 1:
+                raise LibertyError(f"ecsm_capacitance ({group.args[0]}) threshold_pct is not one number")
+        except LibertyError as error:
+            raise _fail(source, group.line, f"{where}: {error}") from None
+        parts.setdefault(group.args[0], []).append((threshold[0], index_1, values))
+
+    models = {}
+    for edge, found in parts.items():
+        found.sort(key=lambda part: part[0])
+        try:
+            if any(index_1 != found[0][1] for _, index_1, _ in found):
+                raise LibertyError("its parts use different index_1")
+            models[edge] = Receiver([threshold for threshold, _, _ in found], found[0][1],
+                                    [values for _, _, values in found])
+        except LibertyError as error:
+            raise _fail(source, pin.line, f"{where}: {edge} ecsm_capacitance: {error}") from None
+    return models
 
 
 # Text spans

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .errors import LibertyError
 from .expressions import expression
-from .reader import _SENSES, _TABLES, _THRESHOLDS, _TRANSITIONS, _UNITS, Header, Table, WaveformSet
+from .reader import _EDGES, _SENSES, _TABLES, _THRESHOLDS, _TRANSITIONS, _UNITS, Header, Receiver, Table, WaveformSet
 from .syntax import parse
 
 
@@ -24,6 +24,8 @@ class PinModel:
     function: str | None = None
     max_capacitance: float | None = None
     max_transition: float | None = None
+    # ECSM receiver models by input edge; an NLDM file has none
+    receivers: dict[str, Receiver] = field(default_factory=dict)
 
 
 @dataclass
@@ -156,6 +158,31 @@ def _header_lines(name: str, header: Header, comments) -> list[str]:
     return lines
 
 
+# The groups that ECSM adds at pin level, declared as ECSM libraries declare them.
+_RECEIVER_DEFINES = ["  define_group (ecsm_capacitance, pin);",
+                     "  define (threshold_pct, ecsm_capacitance, float);",
+                     "  define (index_1, ecsm_capacitance, string);",
+                     "  define (values, ecsm_capacitance, string);"]
+
+
+def _receiver_lines(receivers: dict[str, Receiver], where: str) -> list[str]:
+    lines = []
+    for edge, model in receivers.items():
+        if edge not in _EDGES:
+            raise LibertyError(f"{where}: receiver model of edge {edge!r}")
+        # checked as written, because seven digits can make two thresholds or transitions equal
+        Receiver([float(_number(value)) for value in model.thresholds],
+                 [float(_number(value)) for value in model.index_1],
+                 [[float(_number(value)) for value in row] for row in model.values])
+        for threshold, row in zip(model.thresholds, model.values):
+            lines += [f"      ecsm_capacitance ({edge}) {{",
+                      f"        threshold_pct : {_number(threshold)};",
+                      f"        index_1 : {_list(model.index_1)};",
+                      f"        values : {_list(row)};",
+                      "      }"]
+    return lines
+
+
 def _templates_lines(templates: dict[str, tuple], header: Header, fractions) -> list[str]:
     lines = []
     for template, (index_1, index_2) in templates.items():
@@ -256,6 +283,9 @@ def _pin_lines(model: CellModel, pin: PinModel, inputs: list[str]) -> list[str]:
         value = getattr(pin, attribute)
         if value is not None:
             lines.append(f"      {attribute} : {_number(value)};")
+    if pin.receivers and pin.direction != "input":
+        raise LibertyError(f"cell {model.name} pin {pin.name}: a receiver model on an {pin.direction}")
+    lines += _receiver_lines(pin.receivers, f"cell {model.name} pin {pin.name}")
 
     for arc in model.arcs:
         if arc.output == pin.name:
@@ -318,6 +348,8 @@ def write_library(path, name: str, header: Header, cells: list[CellModel], comme
         raise LibertyError(f"library {name}: template name {ecsm_template(fractions)} is reserved")
 
     lines = _header_lines(name, header, comments)
+    if any(pin.receivers for model in cells for pin in model.pins):
+        lines += _RECEIVER_DEFINES
     lines += _templates_lines(templates, header, fractions)
     for model in cells:
         lines += _cell_lines(model)
