@@ -238,6 +238,11 @@ def run_capacitance(plans, config, key, report, tally):
         item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
 
 
+def capacitance_value(value) -> bool:
+    """Whether a measured value, as the cache gives it back, is a positive finite capacitance."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0.0
+
+
 def receiver_slews(item) -> list[float]:
     """The input transitions of the receiver model: the cell's shipped slew grid, whatever refinement adds."""
     return shipped_grid(item.shipped)[0]
@@ -275,6 +280,9 @@ def receiver_models(item) -> dict[str, dict[str, liberty.Receiver]]:
                     if not isinstance(value, list) or len(value) != 2:
                         raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has no {edge} receiver "
                                                 f"point at {slew:g} ps")
+                    if not all(capacitance_value(part) for part in value):
+                        raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has the {edge} receiver "
+                                                f"point {value} at {slew:g} ps, not two positive capacitances")
                     found.append(value)
                 rows.append([max(value[part] for value in found) / arcs.FEMTO for part in (0, 1)])
             shares = receiver.ends(item.setting.thresholds, edge)
@@ -406,6 +414,10 @@ def capacitances(item, measured, names=capacitance.CAPACITANCES) -> dict[str, tu
             missing = [name for name in names.values() if name not in value]
             if missing:
                 raise CharacteriseError(f"{item.cell}: pin {pin} has a capacitance point without {missing[0]}")
+            garbled = [name for name in names.values() if not capacitance_value(value[name])]
+            if garbled:
+                raise CharacteriseError(f"{item.cell}: pin {pin} has the capacitance point {garbled[0]} = "
+                                        f"{value[garbled[0]]!r}, not a positive capacitance")
         rise = max(value[names["rise"]] for value in values) / arcs.FEMTO
         fall = max(value[names["fall"]] for value in values) / arcs.FEMTO
         result[pin] = (rise, fall)

@@ -148,7 +148,7 @@ def library_reports(arguments) -> int:
     arcs_text = report.arc_report(config, arguments.command, arguments.run_commit)
     rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
     performance_text = report.performance(config, rows, config.cache_dir, arguments.command, arguments.note,
-                                          arguments.run_commit)
+                                          arguments.run_commit, [Path(folder) for folder in arguments.timing])
     for name, text in (("kit-accuracy.md", kit_text), ("arcs.md", arcs_text), ("performance.md", performance_text)):
         (reports / name).write_text("\n".join([text.rstrip("\n"), ""] + sections[name]))
     pending = checks.read_pending(Path(arguments.pending))
@@ -371,6 +371,9 @@ def main(argv=None) -> int:
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--note", default="", help="a sentence on the conditions of the run")
     command.add_argument("--before", help="LABEL=BUILD of an earlier build of the same library to compare with")
+    command.add_argument("--timing", action="append", default=[],
+                         help="a folder of run-<corner>.json files to take each corner's first simulated arc and "
+                              "receiver decks from, searched in order (default: the build)")
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=library_reports)
 

@@ -375,9 +375,7 @@ class PlaybackJob(Job):
         # the receiver model: the first value on the side of the delay threshold that the edge leaves
         share = self.receiver.share(self.edge)
         threshold = setting.vdd * (share if self.edge == "rise" else 1.0 - share)
-        before = "<" if self.edge == "rise" else ">"
-        charge = (f"v(cap_drive) {before} {threshold!r} ? cfirst*(v(cap_drive)-{threshold!r}) : "
-                  f"csecond*(v(cap_drive)-{threshold!r})")
+        below, above = ("cfirst", "csecond") if self.edge == "rise" else ("csecond", "cfirst")
         return decks.template("playback").substitute(
             cell=self.cell, corner=f"{setting.corner} {setting.flavour}", edge=self.edge,
             model_card=setting.model_card, includes="\n".join(includes), temperature=f"{setting.temperature:g}",
@@ -387,7 +385,8 @@ class PlaybackJob(Job):
             sources="\n".join(arcs.source(pin, setting.shape) for pin in self.inputs),
             nodes=" ".join(port.lower() for port in self.port_order), output=self.output.lower(),
             capacitor_nodes=" ".join("cap_drive" if port == self.output else port.lower() for port in self.port_order),
-            capacitor_receiver=instance("XR3", self.receiver, "cap_in", "cap_out"), receiver_model=charge,
+            capacitor_receiver=instance("XR3", self.receiver, "cap_in", "cap_out"), below=below, above=above,
+            threshold=repr(threshold),
             nldm_nodes=" ".join("nldm_drive" if port == self.output else port.lower() for port in self.port_order),
             nldm_receiver=instance("XR4", self.receiver, "nldm_in", "nldm_out"),
             reference_receiver=instance("XR1", self.receiver, self.output.lower(), "ref_out"),
@@ -502,9 +501,10 @@ def chosen_points(item, arc, written, edge: str, first_value) -> list[tuple[str,
         # a gated point that is also a state-change cell is played once
         gated = {(slew, load) for _, slew, load in found}
         for name, slew, load in change_cells(table.index_1, table.index_2, delays):
+            upper = next(position for position, value in enumerate(table.index_2) if value > load)
+            load = playable_load(table.index_2, upper, slew, first_value, name)
             if (slew, load) not in gated:
-                upper = next(position for position, value in enumerate(table.index_2) if value > load)
-                found.append((name, slew, playable_load(table.index_2, upper, slew, first_value, name)))
+                found.append((name, slew, load))
     return found
 
 

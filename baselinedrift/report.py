@@ -276,8 +276,25 @@ def arc_report(config: Config, command: str, run_commit: str | None = None) -> s
     return "\n".join(heading("Derived arcs against the shipped arcs", command, None, run_commit=run_commit) + lines)
 
 
+# the receiver model's share of the full library's budget, 2.5 CPU h over nine library corners
+RECEIVER_BUDGET_S = 2.5 * 3600 / 9
+
+
+def corner_timing(config: Config, corner: str, folders: list[Path], kind: str) -> tuple[dict, Path]:
+    """The timing of the first run of a corner, in the folders given, whose `kind` decks (arc or receiver)
+    were simulated and not all taken from the cache, and the file it came from."""
+    for folder in folders:
+        path = folder / characterise.timing_path(dataclasses.replace(config, corners=[corner])).name
+        if path.is_file():
+            timing = read_json(path, "run timing")
+            if timing.get(f"{kind}_points_ran"):
+                return timing, path
+    raise ReportError(f"no run of {corner} in {', '.join(map(str, folders))} simulated its {kind} decks; every "
+                      "one took them from the cache or is missing")
+
+
 def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command: str, note: str = "",
-                run_commit: str | None = None) -> str:
+                run_commit: str | None = None, timings: list[Path] | None = None) -> str:
     lines = ["## CPU time per point at the grid corners", "",
              "One state of each cell at tt in the R flavour. A point is one slew and load, a rising and a falling "
              "input transient. Each figure is the CPU time of an ngspice run of four equal points less that of one "
@@ -291,14 +308,27 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
               "arc, check-point and capacitance decks, refinement included. Each input edge counts as a point.", "",
               "| corner | transients simulated | ngspice CPU | CPU per point | wall time | workers |",
               "|---|---|---|---|---|---|"]
+    folders = timings or [config.build_dir]
     for corner in config.corners:
-        local = dataclasses.replace(config, corners=[corner])
-        timing = read_json(characterise.timing_path(local), "run timing")
-        if not timing.get("arc_points_ran"):
-            raise ReportError(f"the {corner} run took every point from the cache")
+        timing, _ = corner_timing(config, corner, folders, "arc")
         lines.append(f"| {corner} | {timing['arc_points_ran']} | {timing['arc_cpu_seconds']:.0f} s | "
                      f"{timing['arc_cpu_seconds'] / timing['arc_points_ran']:.3f} s | "
                      f"{timing['arc_wall_seconds'] / 60:.1f} min | {timing['workers']} |")
+    lines += ["", "## Receiver decks", "",
+              "The decks of ECSM's receiver model, one per sensitising state, at every slew of the shipped grid and "
+              "the smallest load, each input edge a transient, in the same run as the arcs or in a later one where "
+              f"the arcs came from the cache. The budget is 2.5 CPU h for the full library, "
+              f"{RECEIVER_BUDGET_S:.0f} s a library corner.", "",
+              "| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
+              "|---|---|---|---|---|---|"]
+    total = 0.0
+    for corner in config.corners:
+        timing, path = corner_timing(config, corner, folders, "receiver")
+        total += timing["receiver_cpu_seconds"]
+        lines.append(f"| {corner} | {timing['receiver_points_ran']} | {timing['receiver_cpu_seconds']:.0f} s | "
+                     f"{timing['receiver_cpu_seconds'] / timing['receiver_points_ran']:.3f} s | "
+                     f"{timing['receiver_cpu_seconds'] / RECEIVER_BUDGET_S:.0%} | `{path}` |")
+    lines.append(f"| total | | {total:.0f} s | | {total / (RECEIVER_BUDGET_S * len(config.corners)):.0%} | |")
     size = sum(path.stat().st_size for path in cache_dir.rglob("*") if path.is_file())
     entries = sum(1 for _ in cache_dir.glob("??/*.json"))
     lines += ["", f"The cache in `{cache_dir}` holds {entries} entries in {size / 1e6:.1f} MB "
@@ -605,9 +635,62 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
                 cells += [f"{row['thresholds'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
                           for row in ratio_extremes(rows, key)]
             lines.append(f"| {flavour} | " + " | ".join(cells) + " |")
+    lines += receiver_section(config)
     lines.append("")
     return "\n".join(heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
                              run_commit) + lines)
+
+
+def receiver_pins(config: Config, corner: str, flavour: str) -> list[dict]:
+    """Per cell kind, the ECSM receiver model of the pin whose second value is largest at the middle slew."""
+    rows = []
+    for base in config.cells:
+        cell = kits.full_name(base, flavour)
+        summary = checks.load_summary(config.build_dir / "checks" / corner / flavour / f"{cell}.json")
+        try:
+            pins = summary["receiver"]["pins"]
+            middle = len(next(iter(next(iter(pins.values())).values()))["slews"]) // 2
+
+            def second(pin):
+                return max(pins[pin][edge]["values"][1][middle] for edge in ("rise", "fall"))
+
+            pin = max(sorted(pins), key=second)
+            for edge in ("rise", "fall"):
+                model = pins[pin][edge]
+                if len(model["values"]) != 2 or any(len(row) != len(model["slews"]) for row in model["values"]):
+                    raise ReportError(f"{cell} at {corner}: garbled {edge} receiver model of pin {pin}")
+                rows.append({"cell": base, "pin": pin, "edge": edge, "slews": model["slews"],
+                             "values": model["values"]})
+        except (KeyError, TypeError, StopIteration, IndexError):
+            raise ReportError(f"{cell} at {corner}: the check results hold no receiver model") from None
+    return rows
+
+
+def receiver_section(config: Config) -> list[str]:
+    lines = ["", "## ECSM receiver model", "",
+             "The `ecsm_capacitance` of the ECSM files: for each input edge from the operating point of each "
+             "sensitising state, at every slew of the cell's shipped grid and the smallest load of its grid, the "
+             "charge from the start of the edge to the input's 50% crossing over that voltage (first value) and "
+             "from there to 90% of the swing over that voltage (second value), the largest over the states. Each "
+             "entry is first / second in fF, for the pin of the cell kind whose second value is largest at the "
+             "middle slew."]
+    for corner in config.corners:
+        rows = [dict(row, flavour=flavour) for flavour in config.flavours
+                for row in receiver_pins(config, corner, flavour)]
+        slews = rows[0]["slews"]
+        lines += ["", f"### {corner}", "",
+                  "| cell | pin | edge | flavour | " + " | ".join(f"{slew:g} ps" for slew in slews) + " |",
+                  "|---|---|---|---|" + "---|" * len(slews)]
+        for row in sorted(rows, key=lambda row: (config.cells.index(row["cell"]), row["edge"] != "rise",
+                                                 config.flavours.index(row["flavour"]))):
+            if row["slews"] != slews:
+                lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['flavour']} | " + " | ".join(
+                    f"{slew:g} ps: {first:.3f} / {second:.3f}" for slew, first, second in
+                    zip(row["slews"], *row["values"])) + " |")
+                continue
+            lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['flavour']} | " + " | ".join(
+                f"{first:.3f} / {second:.3f}" for first, second in zip(*row["values"])) + " |")
+    return lines
 
 
 POINT_KINDS = ("first", "inner", "last", "change")
@@ -655,7 +738,7 @@ def played_row(row, where: str) -> dict[str, dict[str, playback.Figure]]:
     except (KeyError, TypeError):
         raise ReportError(f"{where}: a point row lacks a field") from None
     if kind not in POINT_KINDS or not finite(slew) or not finite(load) or charge not in CHARGES \
-            or moved not in (True, False) \
+            or (moved is not True and moved is not False) \
             or passed is not all(figure.passed for figure in parts["figures"].values()) \
             or charge != playback.charge({part: list(found.values()) for part, found in parts.items()}):
         raise ReportError(f"{where}: garbled point row")
@@ -693,7 +776,7 @@ def played_points(label: str, summaries: list[dict]) -> list[dict]:
             except (KeyError, TypeError):
                 raise ReportError(f"{where}: a timing group lacks a field") from None
             named = f"{where} {fields['group']}"
-            if fields["edge"] not in playback.EDGES or fields["passed"] not in (True, False) \
+            if fields["edge"] not in playback.EDGES or (fields["passed"] is not True and fields["passed"] is not False) \
                     or fields["charge"] not in CHARGES or not isinstance(fields["points"], list):
                 raise ReportError(f"{named}: garbled timing group")
             rows = [(row, played_row(row, named)) for row in fields["points"]]

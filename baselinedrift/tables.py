@@ -37,7 +37,8 @@ def interpolate(index_1, index_2, values, x, y):
 def interpolate_1d(index, values, x):
     """A table of one variable, linear between its points and extrapolated from its end intervals, by the same
     rule as `interpolate`."""
-    return interpolate(index, [0.0], [[value] for value in values], x, 0.0)
+    row = _table([values], None, "values")[0]
+    return interpolate(index, [0.0], [[value] for value in row], x, 0.0)
 
 
 def _position(axis, value):

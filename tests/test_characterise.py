@@ -1,10 +1,14 @@
 import math
+import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from baselinedrift import characterise, config as configs, liberty, logic, netlist, tables
+from baselinedrift import (capacitance, characterise, config as configs, liberty, logic, measure, netlist, receiver,
+                           tables)
+from baselinedrift.errors import BaselinedriftError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -153,6 +157,125 @@ def test_capacitance_decks_have_their_own_definition():
     assert characterise.digest(config, [], "capacitance") != arcs_key
     with pytest.raises(characterise.CharacteriseError, match="no measurement definition for 'nokind'"):
         characterise.digest(config, [], "nokind")
+
+
+def test_receiver_decks_have_their_own_definition():
+    config = configs.load(ROOT / "config" / "sample.toml")
+    key = characterise.digest(config, [], "receiver")
+    assert key not in (characterise.digest(config, [], "arcs"), characterise.digest(config, [], "capacitance"))
+
+
+@pytest.mark.parametrize("module", [receiver, capacitance])
+def test_receiver_definition_follows_its_sources(module, monkeypatch, tmp_path):
+    config = configs.load(ROOT / "config" / "sample.toml")
+    keys = {kind: characterise.digest(config, [], kind) for kind in ("arcs", "capacitance", "receiver")}
+
+    # a copy of the same text keeps every key
+    copy = tmp_path / Path(module.__file__).name
+    shutil.copyfile(module.__file__, copy)
+    monkeypatch.setattr(module, "__file__", str(copy))
+    assert {kind: characterise.digest(config, [], kind) for kind in keys} == keys
+
+    # a changed source reruns the decks that read it
+    copy.write_text(copy.read_text() + "\n# changed\n")
+    changed = {kind: characterise.digest(config, [], kind) for kind in keys}
+    assert changed["arcs"] == keys["arcs"]
+    assert changed["receiver"] != keys["receiver"]
+    assert (changed["capacitance"] != keys["capacitance"]) is (module is capacitance)
+
+
+# receiver models
+
+STATE_B = logic.State("B", "Y", (("A", 1),), "negative_unate")
+# the grid after a refinement round, on the shipped slews 5 and 10 ps
+REFINED = [5.0, 7.0710678118654755, 10.0]
+RECEIVER_THRESHOLDS = measure.Thresholds(input_rise=0.4, input_fall=0.7, output_rise=0.45, output_fall=0.55,
+                                         slew_lower_rise=0.1, slew_upper_rise=0.8, slew_lower_fall=0.15,
+                                         slew_upper_fall=0.9, derate=1.0)
+# fF by edge and slew: in one state the first part is the larger, in the other the second
+FIRST_LARGER = {"rise": {5.0: [0.62, 0.81], 10.0: [0.71, 1.02]}, "fall": {5.0: [0.47, 0.70], 10.0: [0.53, 0.88]}}
+SECOND_LARGER = {"rise": {5.0: [0.55, 0.93], 10.0: [0.66, 1.11]}, "fall": {5.0: [0.41, 0.76], 10.0: [0.50, 0.95]}}
+FEMTO = 1e-15
+
+
+def receiver_plan(low, high):
+    """A two-input plan whose pin A has two states measured with `low` and `high`, and pin B one state."""
+    shipped = liberty.Cell("XOR2xp5_ASAP7_75t_R", 0.13122, ["A", "B"], {"Y": "A ^ B"}, {}, [
+        liberty.Arc("Y", "A", "non_unate", "combinational", None,
+                    {"cell_rise": table([[1, 2], [3, 4]]), "cell_fall": table([[1, 2], [3, 4]])})])
+    item = plan_with([STATE_LOW, STATE_HIGH, STATE_B])
+    item.shipped = shipped
+    item.index_1 = REFINED
+    item.setting = SimpleNamespace(thresholds=RECEIVER_THRESHOLDS)
+    item.receiver = {}
+    for state, values in ((STATE_LOW, low), (STATE_HIGH, high), (STATE_B, FIRST_LARGER)):
+        for slew in INDEX_1:
+            item.receiver[(state, slew, INDEX_2[0])] = {
+                receiver.RESULTS[edge]: [value * FEMTO for value in values[edge][slew]] for edge in ("rise", "fall")}
+    return item
+
+
+@pytest.mark.parametrize("low, high", [(FIRST_LARGER, SECOND_LARGER), (SECOND_LARGER, FIRST_LARGER)])
+def test_receiver_model_takes_each_part_at_its_largest(low, high):
+    models = characterise.receiver_models(receiver_plan(low, high))
+    assert list(models) == ["A", "B"]
+    expected = {"rise": [[0.62, 0.71], [0.93, 1.11]], "fall": [[0.47, 0.53], [0.76, 0.95]]}
+    for edge in ("rise", "fall"):
+        model = models["A"][edge]
+        assert model.index_1 == INDEX_1
+        assert model.thresholds == [100.0 * share for share in receiver.ends(RECEIVER_THRESHOLDS, edge)]
+        assert len(model.values) == 2
+        for row, written in zip(expected[edge], model.values):
+            assert written == pytest.approx(row, rel=1e-12)
+    assert models["A"]["rise"].thresholds == pytest.approx([40.0, 80.0])
+    assert models["A"]["fall"].thresholds == pytest.approx([30.0, 85.0])
+    for part, row in enumerate([[0.62, 0.71], [0.81, 1.02]]):
+        assert models["B"]["rise"].values[part] == pytest.approx(row, rel=1e-12)
+
+
+def test_receiver_slews_are_the_shipped_grid():
+    item = receiver_plan(FIRST_LARGER, SECOND_LARGER)
+    assert characterise.receiver_slews(item) == INDEX_1
+    assert item.index_1 == REFINED
+
+
+def test_receiver_model_without_a_point_fails():
+    item = receiver_plan(FIRST_LARGER, SECOND_LARGER)
+    del item.receiver[(STATE_HIGH, 10.0, INDEX_2[0])]
+    message = f"XOR2xp5_ASAP7_75t_R: pin A state {STATE_HIGH.label()} has no rise receiver point at 10 ps"
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.receiver_models(item)
+
+
+def test_receiver_model_without_an_edge_fails():
+    item = receiver_plan(FIRST_LARGER, SECOND_LARGER)
+    del item.receiver[(STATE_B, 5.0, INDEX_2[0])][receiver.RESULTS["fall"]]
+    message = f"pin B state {STATE_B.label()} has no fall receiver point at 5 ps"
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.receiver_models(item)
+
+
+@pytest.mark.parametrize("value", [[0.5e-15], [0.5e-15, 0.6e-15, 0.7e-15], 0.5e-15, (0.5e-15, 0.6e-15)])
+def test_receiver_value_that_is_not_a_pair_fails(value):
+    item = receiver_plan(FIRST_LARGER, SECOND_LARGER)
+    item.receiver[(STATE_LOW, 5.0, INDEX_2[0])][receiver.RESULTS["fall"]] = value
+    message = f"pin A state {STATE_LOW.label()} has no fall receiver point at 5 ps"
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.receiver_models(item)
+
+
+@pytest.mark.parametrize("bad, first", [
+    (math.nan, True),
+    (math.nan, False),
+    (-0.5, True),
+    (-0.5, False),
+])
+def test_receiver_value_that_is_not_a_capacitance_fails(bad, first):
+    item = receiver_plan(FIRST_LARGER, SECOND_LARGER)
+    state = STATE_LOW if first else STATE_HIGH
+    item.receiver[(state, 5.0, INDEX_2[0])][receiver.RESULTS["rise"]][0] = bad * FEMTO
+    with pytest.raises(BaselinedriftError):
+        characterise.receiver_models(item)
 
 
 @pytest.mark.parametrize("formats", [(), ("nldm",), ("liberty", "verilog")])

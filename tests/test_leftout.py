@@ -210,7 +210,7 @@ def test_support_cell_of_each_flavour():
 def test_playback_miss_charged_to_the_receiver_fails():
     model = group(charged="receiver")
     failures, text = judged(pending(row(model)), "playback", [model])
-    assert failures == 1 and "a miss of the receiver's capacitance" in text
+    assert failures == 1 and "a miss of the receiver's ECSM receiver model" in text
     assert judged(pending(row(model)), "playback", [group(charged="waveform")])[0] == 0
 
 

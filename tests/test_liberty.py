@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from baselinedrift.liberty import (
-    ArcModel, CellModel, LibertyError, PinModel, Table,
+    ArcModel, CellModel, LibertyError, PinModel, Receiver, Table,
     cell, cell_text, equivalent, expression, header, header_text, merge, numbers, parse, read, read_text,
     write_library,
 )
@@ -603,3 +603,227 @@ def test_merge_refuses_garbled_and_missing(tmp_path):
     with pytest.raises(LibertyError):
         merge([], tmp_path / "merged.lib", "merged")
 
+
+# Receiver models
+
+RECEIVER_DEFINES = ["  define_group (ecsm_capacitance, pin);",
+                    "  define (threshold_pct, ecsm_capacitance, float);",
+                    "  define (index_1, ecsm_capacitance, string);",
+                    "  define (values, ecsm_capacitance, string);"]
+
+
+def receivers(offset: float = 0.0, slews=SLEWS) -> dict[str, Receiver]:
+    # unequal thresholds by edge, and digits beyond the seven written
+    first = [0.412345678 + offset + 0.0312345678 * column for column in range(len(slews))]
+    second = [0.612345678 + offset + 0.0712345678 * column for column in range(len(slews))]
+    return {"rise": Receiver([50.0, 90.0], list(slews), [first, second]),
+            "fall": Receiver([40.0, 85.0], list(slews), [[value - 0.05 for value in first],
+                                                         [value - 0.02 for value in second]])}
+
+
+def as_written(model: Receiver) -> Receiver:
+    def seven(values):
+        return [float(format(value, ".7g")) for value in values]
+    return Receiver(seven(model.thresholds), seven(model.index_1), [seven(row) for row in model.values])
+
+
+def with_receivers(model: CellModel, offset: float = 0.0) -> CellModel:
+    for number, pin in enumerate(model.pins):
+        if pin.direction == "input":
+            pin.receivers = receivers(offset + 0.1 * number, model.index_1)
+    return model
+
+
+def test_receivers_round_trip(tmp_path):
+    path = tmp_path / "ecsm.lib"
+    models = [with_receivers(nand_model()), with_receivers(xor_model(), 0.5)]
+    write_library(path, "baselinedrift_R_tt", small_header(), models, ["fresh state"])
+    library = read(path)
+    for model in models:
+        result = cell(library, model.name, str(path))
+        expected = {pin.name: {edge: as_written(found) for edge, found in pin.receivers.items()}
+                    for pin in model.pins if pin.direction == "input"}
+        assert result.receivers == expected
+        assert result.receivers["A"]["rise"].thresholds == [50.0, 90.0]
+        assert result.receivers["A"]["fall"].thresholds == [40.0, 85.0]
+        assert result.receivers["B"]["fall"].index_1 == SLEWS
+        assert result.receivers["A"]["rise"] != result.receivers["B"]["rise"]
+
+
+def test_receiver_defines_once_ahead_of_the_templates(tmp_path):
+    path = tmp_path / "ecsm.lib"
+    write_library(path, "baselinedrift_R_tt", small_header(), [with_receivers(nand_model()),
+                                                              with_receivers(xor_model())])
+    lines = path.read_text().splitlines()
+    assert [lines.count(line) for line in RECEIVER_DEFINES] == [1, 1, 1, 1]
+    first = lines.index(RECEIVER_DEFINES[0])
+    assert lines[first:first + 4] == RECEIVER_DEFINES
+    assert lines[first - 1] == "  default_operating_conditions : PVT_0P7V_25C;"
+    assert first < min(number for number, line in enumerate(lines) if "lu_table_template" in line)
+
+
+def test_library_without_receivers_has_no_defines(tmp_path):
+    path = tmp_path / "nldm.lib"
+    write_library(path, "baselinedrift_R_tt", small_header(), [nand_model(), xor_model()])
+    text = path.read_text()
+    assert "define" not in text and "ecsm_capacitance" not in text
+    assert cell(read(path), "NAND2_W", str(path)).receivers == {}
+
+
+def test_receiver_groups_of_one_pin_as_written(tmp_path):
+    inverter = stored_models()[0]
+    inverter.pins[0].receivers = {
+        "rise": Receiver([50.0, 90.0], GRID_SLEWS, [[0.41234567, 0.45], [0.6, 12.3456789]]),
+        "fall": Receiver([40.0, 85.0], GRID_SLEWS, [[0.38, 0.41], [0.57, 0.7]])}
+    path = tmp_path / "inverter.lib"
+    write_library(path, "receiver_case", small_header(), [inverter])
+    text = path.read_text()
+    start = text.index("    pin (A) {\n")
+    stop = text.index("\n    }\n", start) + len("\n    }\n")
+    assert text[start:stop] == (CASES / "receiver" / "inverter_pin_a.txt").read_text()
+
+
+# Receiver checks, each just past its limit
+
+GOOD_VALUES = [[0.4, 0.45], [0.8, 0.9]]
+
+
+@pytest.mark.parametrize("thresholds, index_1, values, message", [
+    ([], [10.0, 40.0], [], "no part"),
+    ([90.0, 50.0], [10.0, 40.0], GOOD_VALUES, "do not rise"),
+    ([50.0, 50.0], [10.0, 40.0], GOOD_VALUES, "do not rise"),
+    ([0.0, 90.0], [10.0, 40.0], GOOD_VALUES, "inside"),
+    ([50.0, 100.0], [10.0, 40.0], GOOD_VALUES, "inside"),
+    ([50.0, 90.0], [], [[], []], "empty or not strictly increasing"),
+    ([50.0, 90.0], [40.0, 10.0], GOOD_VALUES, "empty or not strictly increasing"),
+    ([50.0, 90.0], [10.0, 10.0], GOOD_VALUES, "empty or not strictly increasing"),
+    ([50.0, 90.0], [0.0, 40.0], GOOD_VALUES, "starts at 0, not a transition"),
+    ([50.0, 90.0], [-5.0, 40.0], GOOD_VALUES, "starts at -5, not a transition"),
+    ([50.0, 90.0], [10.0, 40.0], GOOD_VALUES[:1], "1 rows for 2 thresholds"),
+    ([50.0, 90.0], [10.0, 40.0], GOOD_VALUES + [[1.0, 1.1]], "3 rows for 2 thresholds"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4], [0.8, 0.9]], "row at 50% has 1 values for 2"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, 0.45], [0.8, 0.9, 1.0]], "row at 90% has 3 values for 2"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, 0.0], [0.8, 0.9]], "row at 50% holds a value"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, 0.45], [-0.8, 0.9]], "row at 90% holds a value"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, float("nan")], [0.8, 0.9]], "not a positive capacitance"),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, 0.45], [0.8, float("inf")]], "not a positive capacitance"),
+])
+def test_receiver_refused(thresholds, index_1, values, message):
+    with pytest.raises(LibertyError, match=message):
+        Receiver(thresholds, index_1, values)
+
+
+@pytest.mark.parametrize("thresholds, index_1, values", [
+    ([50.0, 50.001], [10.0, 40.0], GOOD_VALUES),
+    ([0.001, 90.0], [10.0, 40.0], GOOD_VALUES),
+    ([50.0, 99.999], [10.0, 40.0], GOOD_VALUES),
+    ([50.0, 90.0], [10.0, 10.001], GOOD_VALUES),
+    ([50.0, 90.0], [0.001, 40.0], GOOD_VALUES),
+    ([50.0, 90.0], [10.0, 40.0], [[0.4, 1e-9], [0.8, 0.9]]),
+    ([50.0], [10.0], [[0.4]]),
+])
+def test_receiver_just_inside(thresholds, index_1, values):
+    assert Receiver(thresholds, index_1, values).values == values
+
+
+# Reader refusals
+
+def nth(text: str, old: str, new: str, number: int = 0) -> str:
+    """`text` with the number-th occurrence of `old` replaced."""
+    position = -1
+    for _ in range(number + 1):
+        position = text.index(old, position + 1)
+    return text[:position] + new + text[position + len(old):]
+
+
+def receiver_text(tmp_path) -> str:
+    path = tmp_path / "ecsm.lib"
+    write_library(path, "baselinedrift_R_tt", small_header(), [with_receivers(nand_model())])
+    return path.read_text()
+
+
+GROUP = "      ecsm_capacitance (rise) {\n"
+OUTPUT_GROUP = ('      function : "!(A * B)";\n      ecsm_capacitance (rise) {\n        threshold_pct : 50;\n'
+                '        index_1 : "5, 17.5, 80";\n        values : "0.4, 0.5, 0.6";\n      }\n')
+
+
+@pytest.mark.parametrize("change, pin, message", [
+    (lambda text: nth(text, GROUP, "      ecsm_capacitance (rising) {\n"), "A", r"\(rising\) names no edge"),
+    (lambda text: nth(text, GROUP, "      ecsm_capacitance () {\n"), "A", r"\(\) names no edge"),
+    (lambda text: nth(text, GROUP, "      ecsm_capacitance (rise, fall) {\n"), "A", "names no edge"),
+    (lambda text: nth(text, "        threshold_pct : 50;\n", ""), "A", r"\(rise\) has no threshold_pct"),
+    (lambda text: nth(text, "        index_1 : ", "        index_2 : ", 3), "A", r"\(fall\) has no index_1"),
+    (lambda text: nth(text, "        values : ", "        value : ", 5), "B", r"\(rise\) has no values"),
+    (lambda text: nth(text, "threshold_pct : 50;", 'threshold_pct : "50, 60";'), "A", "is not one number"),
+    (lambda text: nth(text, "threshold_pct : 50;", "threshold_pct : fifty;"), "A", "fifty"),
+    (lambda text: nth(text, 'index_1 : "5, 17.5, 80";', 'index_1 : "5, 17.6, 80";', 1), "A",
+     "rise ecsm_capacitance: its parts use different index_1"),
+    (lambda text: nth(text, "threshold_pct : 40;", "threshold_pct : 85;", 1), "B",
+     "fall ecsm_capacitance: receiver thresholds"),
+    (lambda text: nth(text, '        values : "', '        values : "1, ', 2), "A",
+     "fall ecsm_capacitance: receiver row at 40% has 4 values for 3"),
+    (lambda text: text.replace('      function : "!(A * B)";\n', OUTPUT_GROUP), "Y", "ecsm_capacitance on an output"),
+])
+def test_reader_refuses_garbled_receiver(tmp_path, change, pin, message):
+    text = receiver_text(tmp_path)
+    changed = change(text)
+    assert changed != text
+    library = parse(changed, "ecsm.lib")
+    with pytest.raises(LibertyError, match=rf"ecsm.lib:\d+: cell NAND2_W pin {pin}: .*{message}"):
+        cell(library, "NAND2_W", "ecsm.lib")
+
+
+# Writer refusals
+
+@pytest.mark.parametrize("change, message", [
+    (lambda model: setattr(model.pins[2], "receivers", receivers()), "pin Y: a receiver model on an output"),
+    (lambda model: model.pins[0].receivers.update(rising=receivers()["rise"]),
+     "pin A: receiver model of edge 'rising'"),
+    (lambda model: model.pins[1].receivers.update(fall=Receiver([50.0, 50.000001], SLEWS, receivers()["fall"].values)),
+     r"receiver thresholds \[50.0, 50.0\]"),
+    (lambda model: model.pins[1].receivers.update(fall=Receiver([50.0, 90.0], [5.0, 5.00000001, 80.0],
+                                                                receivers()["fall"].values)),
+     r"receiver index_1 \[5.0, 5.0, 80.0\]"),
+])
+def test_writer_refuses_bad_receivers(tmp_path, change, message):
+    model = with_receivers(nand_model())
+    change(model)
+    path = tmp_path / "bad.lib"
+    with pytest.raises(LibertyError, match=message):
+        write_library(path, "bad", small_header(), [model])
+    assert not path.exists()
+
+
+def test_writer_keeps_receivers_apart_at_seven_digits(tmp_path):
+    model = with_receivers(nand_model())
+    model.pins[1].receivers["fall"] = Receiver([50.0, 50.00001], [5.0, 5.000001, 80.0], receivers()["fall"].values)
+    path = tmp_path / "apart.lib"
+    write_library(path, "apart", small_header(), [model])
+    found = cell(read(path), "NAND2_W", str(path)).receivers["B"]["fall"]
+    assert (found.thresholds, found.index_1) == ([50.0, 50.00001], [5.0, 5.000001, 80.0])
+
+
+# Receivers in the merge and in the tools
+
+def test_merge_keeps_the_receiver_defines_once(tmp_path):
+    first = write_single(tmp_path / "nand.lib", with_receivers(nand_model()))
+    second = write_single(tmp_path / "xor.lib", with_receivers(xor_model(), 0.5))
+    out = tmp_path / "merged.lib"
+    merge([first, second], out, "baselinedrift_R_tt_ecsm")
+    lines = out.read_text().splitlines()
+    assert [lines.count(line) for line in RECEIVER_DEFINES] == [1, 1, 1, 1]
+    assert lines.index(RECEIVER_DEFINES[0]) < min(number for number, line in enumerate(lines)
+                                                  if "lu_table_template" in line)
+    library = read(out)
+    for path, name in ((first, "NAND2_W"), (second, "XOR2_W")):
+        assert cell(library, name, str(out)).receivers == cell(read(path), name, str(path)).receivers
+
+
+def test_receivers_read_by_sta_and_yosys(tmp_path):
+    path = tmp_path / "ecsm.lib"
+    write_library(path, "baselinedrift_R_tt_ecsm", small_header(), [with_receivers(nand_model()),
+                                                                    with_receivers(xor_model(), 0.5)])
+    assert "ecsm_capacitance (fall)" in path.read_text()
+    for output in (run_sta(path, tmp_path), run_yosys(path)):
+        assert not [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()], \
+            output

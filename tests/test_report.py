@@ -265,19 +265,25 @@ def test_capacitance_ratio_extremes_need_rows():
 
 # playback report
 
-def point_row(name, delay=(40.0, 40.0, 40.0), arrival=(60.0, 60.0, 60.0), slew=7.0, load=1.0):
-    """A made-up point row from the (reference, capacitor, playback) figures in ps."""
-    found = {"figures": [], "waveform": [], "receiver": []}
-    for figure, (reference, capacitor, played) in (("delay", delay), ("arrival", arrival)):
+def point_row(name, delay=(40.0, 40.0, 40.0), arrival=(60.0, 60.0, 60.0), slew=7.0, load=1.0, nldm=None,
+              moved=False):
+    """A made-up point row from the (reference, capacitor, playback) figures in ps, and the NLDM run's delay and
+    arrival, the reference's unless given."""
+    found = {"figures": [], "waveform": [], "receiver": [], "nldm": []}
+    for figure, (reference, capacitor, played), other in zip(("delay", "arrival"), (delay, arrival),
+                                                              nldm or (delay[0], arrival[0])):
         found["figures"].append(playback.compare(figure, reference, played))
         found["waveform"].append(playback.compare(figure, capacitor, played))
         found["receiver"].append(playback.compare(figure, reference, capacitor))
+        found["nldm"].append(playback.compare(figure, reference, other))
     passed = all(figure.passed for figure in found["figures"])
     kind = "change" if name.startswith("change") else name
     # the state's own group passes at every missed state-change cell here
     own = {"group": "", "passed": True, "figures": []} if kind == "change" and not passed else None
-    return {"point": name, "kind": kind, "slew": slew, "load": load, "state": "",
-            **{part: [asdict(figure) for figure in figures] for part, figures in found.items()},
+    reader = playback.Loads(transition=9.0, first=0.5, makeup=load - 0.5, second=0.7, upper=load + 0.2,
+                            upper_transition=9.5)
+    return {"point": name, "kind": kind, "slew": slew, "load": load, "state": "", "reader": asdict(reader),
+            "moved": moved, **{part: [asdict(figure) for figure in figures] for part, figures in found.items()},
             "passed": passed, "charge": playback.charge(found), "own_state": own}
 
 
@@ -390,6 +396,12 @@ def replace(data, value, *path):
     (lambda cell: replace(cell, "up", "groups", 0, "edge"), "garbled timing group"),
     (lambda cell: without(cell, "groups", 0, "points", 0), "has no first point"),
     (lambda cell: without(cell, "groups", 1, "points", 1, "receiver"), "a point row lacks a field"),
+    (lambda cell: without(cell, "groups", 1, "points", 0, "nldm"), "a point row lacks a field"),
+    (lambda cell: without(cell, "groups", 0, "points", 2, "moved"), "a point row lacks a field"),
+    (lambda cell: replace(cell, "yes", "groups", 0, "points", 1, "moved"), "garbled point row"),
+    (lambda cell: replace(cell, None, "groups", 1, "points", 0, "moved"), "garbled point row"),
+    (lambda cell: without(cell, "groups", 0, "points", 0, "nldm", 1), "nldm does not hold a receiver delay"),
+    (lambda cell: replace(cell, 0.0, "groups", 1, "points", 2, "nldm", 0, "allowed_ps"), "nldm: garbled delay figure"),
     (lambda cell: replace(cell, "middle", "groups", 0, "points", 1, "kind"), "garbled point row"),
     (lambda cell: replace(cell, False, "groups", 0, "points", 1, "passed"), "garbled point row"),
     (lambda cell: replace(cell, "0.5", "groups", 0, "points", 0, "figures", 0, "error_ps"), "garbled delay figure"),
@@ -409,6 +421,57 @@ def test_playback_report_missing_or_garbled_results_fail(spoil, message):
         report.ecsm_section("CI sample", [cell], "The run")
     with pytest.raises(report.ReportError, match="no playback results"):
         report.ecsm_section("CI sample", [], "The run")
+
+
+def test_playback_report_refuses_a_moved_flag_that_is_not_true_or_false():
+    cell = played_cell()
+    cell["groups"][0]["points"][0]["moved"] = 1
+    with pytest.raises(report.ReportError, match="garbled point row"):
+        report.ecsm_section("CI sample", [cell], "The run")
+
+
+def receiver_table(lines):
+    """The rows of the table of the worst receiver and NLDM parts."""
+    start = lines.index("| corner | flavour | receiver part, ECSM receiver model | NLDM part, NLDM pin capacitance |")
+    return lines[start + 2:lines.index("", start)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_playback_report_names_the_worst_receiver_and_nldm_parts_per_corner_and_flavour(order):
+    # R at tt: receiver parts of +1.2 of 2 ps and +1.5 of 3 ps, NLDM parts of +1.6 of 2 ps and +2.7 of 3 ps
+    r_rise = [point_row("first", delay=(40.0, 41.2, 41.2)), point_row("inner", nldm=(41.6, 60.0)),
+              point_row("last")]
+    r_fall = [point_row("first"), point_row("inner"), point_row("last", arrival=(60.0, 61.5, 61.5),
+                                                                nldm=(40.0, 62.7))]
+    # L at tt: a receiver part of +0.4 ps, NLDM parts of -1 of 2 ps and +1.2 of 3 ps
+    l_rise = [point_row("first"), point_row("inner", delay=(40.0, 40.4, 40.4)), point_row("last", nldm=(39.0, 60.0))]
+    l_fall = [point_row("first", nldm=(40.0, 61.2)), point_row("inner"), point_row("last")]
+    # R at ss: a receiver part of -0.9 of 3 ps and an NLDM part of +0.5 of 2 ps
+    s_rise = [point_row("first", nldm=(40.5, 60.0)), point_row("inner"), point_row("last")]
+    s_fall = [point_row("first"), point_row("inner", arrival=(60.0, 59.1, 59.1)), point_row("last")]
+    cells = [played_cell(rise=r_rise, fall=r_fall), played_cell(flavour="L", rise=l_rise, fall=l_fall),
+             played_cell(corner="ss", rise=s_rise, fall=s_fall)]
+    for cell in cells:
+        cell["groups"] = cell["groups"][::order]
+    rows = receiver_table(report.ecsm_section("CI sample", cells[::order], "The run"))
+    group = "INVx1 A->Y/negative_unate/default"
+    assert sorted(rows) == sorted([
+        f"| tt | R | delay +1.20 of 2.00 ps (60%), {group}/rise, first point, 7 ps, 1 fF | arrival +2.70 of 3.00 ps "
+        f"(90%), {group}/fall, last point, 7 ps, 1 fF |",
+        f"| tt | L | delay +0.40 of 2.00 ps (20%), {group}/rise, inner point, 7 ps, 1 fF | delay -1.00 of 2.00 ps "
+        f"(50%), {group}/rise, last point, 7 ps, 1 fF |",
+        f"| ss | R | arrival -0.90 of 3.00 ps (30%), {group}/fall, inner point, 7 ps, 1 fF | delay +0.50 of 2.00 ps "
+        f"(25%), {group}/rise, first point, 7 ps, 1 fF |"])
+
+
+def test_playback_report_counts_the_moved_points():
+    inverter = played_cell(rise=[point_row("first", moved=True), point_row("inner"), point_row("last")])
+    changes = [point_row("first"), point_row("inner"), point_row("last"), point_row("change 0/1", moved=True),
+               point_row("change 0/2", moved=True), point_row("change 3/4")]
+    lines = report.ecsm_section("CI sample", [inverter, played_cell("XOR2xp5", fall=changes)], "The run")
+    for count in ("| first points | 4 |", "| first points moved above the receiver's first value | 1 |",
+                  "| state-change cells | 3 |", "| state-change cells moved above the receiver's first value | 2 |"):
+        assert count in lines
 
 
 def test_playback_report_parts_must_add_up():

@@ -12,6 +12,7 @@ from baselinedrift.tables import (
     check,
     check_points,
     interpolate,
+    interpolate_1d,
     off_grid,
     pointwise_max,
     refine,
@@ -115,6 +116,55 @@ def test_interpolate_wrong_shape_or_garbled(values):
 def test_interpolate_bad_point(x, y):
     with pytest.raises(TableError):
         interpolate(SLEW, LOAD, DELAY, x, y)
+
+
+# interpolate_1d
+
+# every interval has its own slope: 0.2, 0.4 and 0.05
+TRANSITION = [5.0, 10.0, 20.0, 40.0]
+PART = [2.0, 3.0, 7.0, 8.0]
+
+
+def test_interpolate_1d_grid_points_are_exact():
+    for x, value in zip(TRANSITION, PART):
+        assert interpolate_1d(TRANSITION, PART, x) == value
+
+
+@pytest.mark.parametrize("x, expected", [
+    (7.0, 2.0 + 0.2 * 2.0),
+    (15.0, 3.0 + 0.4 * 5.0),
+    # last interval
+    (30.0, 7.0 + 0.05 * 10.0),
+    # beyond both ends, from the end intervals
+    (2.5, 2.0 - 0.2 * 2.5),
+    (60.0, 8.0 + 0.05 * 20.0),
+])
+def test_interpolate_1d_off_the_grid(x, expected):
+    assert interpolate_1d(TRANSITION, PART, x) == pytest.approx(expected, rel=1e-14)
+
+
+@pytest.mark.parametrize("index, values", [
+    ([5.0, 10.0, 10.0, 40.0], PART),
+    ([5.0, 20.0, 10.0, 40.0], PART),
+    ([], []),
+    ([5.0, float("nan"), 20.0, 40.0], PART),
+    (TRANSITION, PART[:3]),
+    (TRANSITION, PART + [9.0]),
+    (TRANSITION, [2.0, 3.0, float("inf"), 8.0]),
+    (TRANSITION, [2.0, 3.0, "fast", 8.0]),
+    (TRANSITION, [[2.0, 3.0], [7.0, 8.0]]),
+    (TRANSITION, None),
+    (TRANSITION, 5.0),
+])
+def test_interpolate_1d_garbled_table(index, values):
+    with pytest.raises(TableError):
+        interpolate_1d(index, values, 7.0)
+
+
+@pytest.mark.parametrize("x", [float("nan"), None, "seven"])
+def test_interpolate_1d_bad_point(x):
+    with pytest.raises(TableError):
+        interpolate_1d(TRANSITION, PART, x)
 
 
 # centres and check points

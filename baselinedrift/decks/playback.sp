@@ -22,7 +22,13 @@ CR2 play_out 0 {creceiver}
 * third receiver; the model holds the first ECSM value up to the delay threshold and the second past it
 X2 ${capacitor_nodes} ${cell}
 CC cap_drive 0 {cextra}
-CM cap_drive 0 Q='${receiver_model}'
+* Each part of the model is a capacitor to a copy of the node clamped at the threshold, so that it draws current on
+* its own side only. A capacitor given by its charge (Q=) crossed the threshold 0.12 ps early against a plain
+* capacitor of the first value, and under klu once left the copied receiver's output at -4e15 V.
+CMB cap_drive cap_below {${below}}
+BMB cap_below 0 V=max(v(cap_drive), ${threshold})
+CMA cap_drive cap_above {${above}}
+BMA cap_above 0 V=min(v(cap_drive), ${threshold})
 ECOPY cap_in 0 cap_drive 0 1
 ${capacitor_receiver}
 CR3 cap_out 0 {creceiver}

@@ -4,7 +4,7 @@ These notes describe how the characteriser is built today, as a guide to the cod
 
 ## Runs
 
-`characterise.run` plans every cell, flavour and corner of a configuration, writes the netlists, and hands the decks to `spice.run_jobs` in batches: the DC logic decks first, because the arcs come out of the logic, then the arc decks of each refinement round, then the capacitance decks. Each batch runs on a pool of worker threads that drive one ngspice process each (`set num_threads=1`).
+`characterise.run` plans every cell, flavour and corner of a configuration, writes the netlists, and hands the decks to `spice.run_jobs` in batches: the DC logic decks first, because the arcs come out of the logic, then the arc decks of each refinement round, then the capacitance decks and the receiver decks. Each batch runs on a pool of worker threads that drive one ngspice process each (`set num_threads=1`).
 
 A job is one deck. Its points are written into one `.control` block, where each point sets its parameters with `alterparam`, calls `reset`, runs its analysis and writes one plot to the binary raw file. The circuit part of each deck comes from a template in `baselinedrift/decks/`.
 
@@ -14,8 +14,9 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | arc-grid | `arc.sp` | one sensitising state at every slew and load of the cell's grid, one point with a rising and one with a falling input |
 | arc-check | `arc.sp` | one state at the geometric centre of every grid cell, one point per input edge |
 | capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point per input edge |
+| receiver | `arc.sp` | one state at every slew of the cell's shipped grid and the smallest load of the grid, one point per input edge (`receiver.py`) |
 | chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
-| playback | `playback.sp` | one timing group and output edge at its off-grid points, the real driver, the played waveform and the driver into a plain capacitor side by side (`playback.py`) |
+| playback | `playback.sp` | one timing group and output edge at its off-grid points: the real driver, the played waveform, the driver into the receiver model and the driver into the NLDM pin capacitance side by side (`playback.py`) |
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
 
@@ -25,7 +26,7 @@ A point whose operating point fails (`Transient op failed`) is run once more wit
 
 Each arc point returns the results of its output edge under the Liberty table names (`cell_rise` and `rise_transition`, or `cell_fall` and `fall_transition`), with the crossing times of the swing fractions as `ecsm_waveform_rise` or `ecsm_waveform_fall`, and `characterise` joins the two points of a slew and load. A capacitance point returns the figures of its input edge: `rise_capacitance` or `fall_capacitance`, and the whole-edge charge as `rise_capacitance_whole_edge` or `fall_capacitance_whole_edge`, which is only reported. The runner is `spice.py`. The binary raw reader is `rawfile.py` and the run cache `cache.py`.
 
-The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache. The measurement definition holds the thresholds, the settle tolerance, the window steps, the fractions and the source of `measure.py`, `arcs.py` and `logic.py`; that of the capacitance decks also holds the source of `capacitance.py`, so a change to the charge window reruns only the capacitance decks.
+The results are cached by a key of the deck text, the included files, the ngspice version and the measurement definition, so a rerun that changes none of them reads the cache. The measurement definition holds the thresholds, the settle tolerance, the window steps, the fractions and the source of `measure.py`, `arcs.py` and `logic.py`; that of the capacitance decks also holds the source of `capacitance.py`, and that of the receiver decks the source of `capacitance.py` and `receiver.py`, so a change to a charge window reruns only the decks that read it. The run's timing file, `build/run-<corners>.json`, gives the CPU time of the arc and capacitance decks and that of the receiver decks apart.
 
 ## One transient point
 
@@ -57,17 +58,21 @@ The ECSM file of a cell holds the NLDM cell and, in each `rise_transition` and `
 
 Each time is taken on the output's final transition, the one that crosses half the swing first after the input leaves its rail. A fraction below one half takes its last crossing in the edge's direction before that 50% crossing, a fraction above one half its first crossing after it (`measure.fraction_times`). At the smallest slews the XOR2xp5 output first moves a few percent with its input, is then kicked past its other rail and only then switches, so the first crossing of the 2% level came up to 14 ps ahead of the 5% time and timed the kick, not the transition. The times of a waveform still rise with the fraction, because after the last crossing of a low level the output stays above it until it reaches half the swing. The 10%, 50% and 90% levels must still be crossed exactly once, as for the delay and transition.
 
+Each input pin of the ECSM file also carries ECSM's receiver model, which a reader uses in place of the pin capacitance: two `ecsm_capacitance (rise)` and two `ecsm_capacitance (fall)` groups at pin level, each with its `threshold_pct`, the input transitions in `index_1` and one capacitance per transition in `values`. The first part (`threshold_pct : 50`) is the charge the input source delivers from the start of the edge, where the input leaves its rail, to its 50% crossing, over that voltage change. The second (`threshold_pct : 90`) is the charge from the 50% crossing to the crossing that completes 90% of the swing (90% of vdd on a rising input, 10% on a falling one), over that voltage change (`receiver.parts`). The receiver decks are arc decks read for the source current, one per sensitising state, at every slew of the cell's shipped grid with the output at the smallest load of its grid, each edge from the operating point of its state, and each value is the largest over the pin's states at each slew (`characterise.receiver_models`). The grid's refinement does not reach them, so the index is always the shipped slew grid. The split at 50% is there because a receiver's output moves only after its input has passed its own threshold, so on a slow edge its Miller charge falls into the second part: INVx1_ASAP7_75t_R at tt, rising, draws 0.430 and 0.492 fF at 5 ps and 0.468 and 0.833 fF at 80 ps, where its NLDM pin capacitance is 0.437 fF. A header with receiver models declares the groups as ECSM libraries do (`define_group (ecsm_capacitance, pin)` and `define` lines for `threshold_pct`, `index_1` and `values`). OpenSTA 3.1.0 and Yosys read such a library without a warning and ignore the groups, so the NLDM library, which flows use, keeps its own pin capacitance and does not change.
+
 `make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed or that a `baselinedrift-own:left-out:playback:` row of `signoff/pending` names (`ecsm.leave_out`). The group keeps its NLDM tables.
 
 ## Playback
 
-For each timing group and output edge, `playback.py` takes three off-grid points, each the geometric centre of its grid cell in both axes: the first slew interval with the first load interval whose centre lies above the receiver's pin `capacitance` (the first interval, 0.509 fF, for the cells whose loads start at 0.36 fF, except where the receiver is above 0.509 fF, as at L and SL ff), the grid cell below the middle node, and the last grid cell. It interpolates the 13 times there with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes the load up to the point's load. The receiver's input capacitance for that edge comes from our own INVx1 Liberty, and its output carries the smallest load of its grid. The plan has two ngspice runs per point. We simulate the circuits in one transient instead, because they share nothing but the ideal supply, which gives them the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
+For each timing group and output edge, `playback.py` takes three off-grid points, each the geometric centre of its grid cell in both axes: the first slew and the first load interval, the grid cell below the middle node, and the last grid cell. The first load interval is always played, because it holds one receiver pin, as on the adder's outputs. Where its centre lies at or below the receiver's first ECSM value there (0.509 fF for the cells whose loads start at 0.36 fF), the point moves to the geometric centre of the part of the interval above that value, found again from the first value at the moved load until it moves by less than 0.1% (`playback.playable_load`). It interpolates the 13 times with `tables.interpolate`, one fraction at a time. The waveform runs on at the slope of its first and last segment to the rails and stays flat beyond them. It drives an INVx1 receiver as a PWL source whose time zero is the driver input's 50% crossing. Beside it, in the same deck, the real driver is driven by the shipped driver waveform at the point's slew in the state that sets the arc's delay there (for a default arc, the state whose own table is largest at the point), and drives the same receiver with a capacitor that makes up the load. The receiver's output carries the smallest load of its grid, the load its receiver model was measured at. The plan has two ngspice runs per point. We simulate the circuits in one transient instead, because they share nothing but the ideal supply, which gives them the same time steps. The run fails when the driver input does not cross its threshold at time zero within 0.01 ps.
+
+The waveform played is the one an ECSM reader builds for that receiver (`playback.reader_loads` and `playback.join`). The make-up capacitor is the point's load less the receiver's first value, so the fractions up to the receiver's delay threshold (50%) are interpolated at the point's load itself. The fractions above it are interpolated at the make-up capacitor plus the receiver's second value, and shifted in time to meet the lower part at 50%, as OpenSTA's CCS delay calculator joins its regions. Each value is read from the receiver model at the transition that the driver's own transition table gives at that load, so the upper load is found again from its own transition until it moves by less than 0.1%, in at most 20 rounds. The receiver model is read from our own INVx1 ECSM file, and a missing or garbled `ecsm_capacitance` fails playback with the pin's name.
 
 Both the receiver delay (its input's 50% to its output's 50%) and the receiver output arrival (time zero to the receiver output's 50%) must agree within 5% or 2 ps, whichever is larger, the bound of `limits.py`.
 
-The same transient holds a third circuit: a second instance of the driver into a plain capacitor equal to the point's load, whose output an ideal voltage-controlled source (`ECOPY`) copies onto a third receiver with the same output load. The copy lets the capacitor run drive a receiver without loading the driver with it. Each error then splits into two parts that add up to it exactly (`playback.split`): the waveform's part is playback against the capacitor run, and the receiver's part is the capacitor run against the reference, that is, the real receiver against its Liberty capacitance. In the CI sample the receiver's part is negative everywhere, -0.01 to -1.58 ps, and grows with the slew: the real INVx1 loads its driver more than its pin capacitance, measured at a 1 ps input, says, as its output starts to move inside a slow input edge (`reports/ecsm.md`).
+The same transient holds two more circuits, each a further instance of the driver whose output an ideal voltage-controlled source (`ECOPY`, `ENLDM`) copies onto a further receiver with the same output load. The copy lets each run drive a receiver without loading the driver with it. The capacitor run drives the make-up capacitor and the receiver model itself: two capacitors of the first and the second value, each from the driver's node to a copy of that node clamped at the receiver's delay threshold (`max` or `min` of the node and the threshold in a B source), so that each draws current only on its own side of the threshold. Each error then splits into two parts that add up to it exactly (`playback.split`): the waveform's part is playback against the capacitor run, and the receiver's part is the capacitor run against the reference, that is, the real receiver against its ECSM receiver model. The model was first one capacitor given by its charge (`C ... Q='...'`), and then a B source of the charge's time derivative. On the CI sample the first crossed the threshold 0.12 ps early against a plain capacitor of the first value (XOR2xp5_ASAP7_75t_R pin B default falling at ss_a10y, 226.3 ps and 2.036 fF: 240.038 ps against 240.161 ps), where the two clamped capacitors give 240.179 ps, and under `.option klu` it once left the copied receiver's output at -4e15 V after gmin stepping. The second made the driver's output ring about the threshold, so that ten points of the sample failed, six as non-monotonic edges and four with "Timestep too small". The NLDM run drives the make-up capacitor plus INVx1's NLDM pin capacitance of the edge. Its figures against the reference are the NLDM part, the receiver part that the NLDM capacitance alone would give a reader. The NLDM part gates nothing, because the NLDM capacitance is gated on whole timed paths (design review R36), but where it lies outside its bound at a corner it is an unmet figure of the NLDM format, and `playback.nldm_verdict` fails unless the corner stands on `signoff/pending` as `baselinedrift-own:unmet:nldm-receiver:<corner>`.
 
-The plan charges to INVx1's capacitance every miss whose waveform part lies inside the bound. On the CI sample that charged 12 of the 14 groups that missed in the trial of the plan's refinement (below), while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So a point is charged to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and also when a figure misses with a receiver part that uses at least as much of its bound as the waveform part. Any other miss is charged to the waveform, and the group's ECSM set is left out. A receiver charge fails the check, written or not, because INVx1's capacitance can be neither left out nor mended by leaving out a waveform. In the CI sample every missed figure has the larger part in the waveform.
+The plan charges to the receiver every miss whose waveform part lies inside the bound. On the CI sample built with INVx1's pin capacitance as the receiver, that charged 12 of the 14 groups that missed in the trial of the plan's refinement (below), while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So a point is charged to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and also when a figure misses with a receiver part that uses at least as much of its bound as the waveform part. Any other miss is charged to the waveform, and the group's ECSM set is left out. A receiver charge fails the check, written or not, because INVx1's receiver model can be neither left out nor mended by leaving out a waveform.
 
 A default arc of a pin with more than one state takes at each grid node the waveform of the state that is slowest there, so it is also played back at the centre of every grid cell whose four nodes do not all take their waveform from the same state (`playback.change_cells`; a state-change cell that is also a gated point is played once). A state-change cell in the first load interval whose centre lies below the receiver's own capacitance, as for AOI222xp33_ASAP7_75t_L at ff (0.509 fF against 0.530 fF), is played at the geometric centre of the part of that interval above the receiver, inside the same grid cell. The plan refines the grid where such a point misses, as for a table check point. A trial of that rule on the CI sample, built from scratch with this issue's code before the test below was added, rescued no group and cost more than the whole characterisation. Played on the grids as written, the XOR2xp5 A and B defaults falling missed at every sample corner, 10 groups, each only at state-change cells. With the refinement the plan names, their slews and loads became grid lines in two rounds, the grid of XOR2xp5 at ss grew to 28 by 17, and 22,472 more arc points took 5,016 s of ngspice CPU (1,353 s and 3,663 s in the two rounds), against 2,170 s for the whole characterisation. All 10 groups still missed afterwards, and the A and B defaults rising at tt_a10y and ss_a10y missed too, in new state-change cells of the finer grid. Playback with refinement took 16 minutes on 8 cores where the characterisation took 6. The reason is in the blend itself. Where the slowest state changes, the two states have equal delays but waveforms of different shape, so the interpolated waveform is halfway between them however small the grid cell, and the error does not shrink. So at each state-change cell where a default arc misses, `playback.own_states` plays the timing group of the state that sets the delay there at the same point. Where that group misses too, the grid is too coarse for the state itself, and the point's slew and load become grid lines as the plan says (at most twice, counted with the refinement by check points, after which every point is played again from the cache). Where it passes, the miss is the blend, and the group is left out as it stands. In the CI sample every one of the 44 state-change misses was of the second kind, so no grid was refined.
 
