@@ -8,8 +8,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, leftout, liberty, logic,
-               measure, netlist, receiver, spice, tables)
+from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, leftout, liberty, limits,
+               logic, measure, netlist, receiver, spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -19,6 +19,11 @@ ARC_CLASS = {"cell_rise": "delay rise", "cell_fall": "delay fall",
 FORMATS = ("liberty", "ecsm")
 # rounds of refinement, by check points and by playback together
 REFINE_ROUNDS = 2
+# The receiver model's index is refined to half its bound, because a second simulation integrates the charge
+# on other time steps and differed from ours by up to 0.4% on the CI sample; a bend where the largest state
+# changes needed a third round at 1%.
+RECEIVER_REFINE_PERCENT = limits.RECEIVER_PERCENT / 2
+RECEIVER_ROUNDS = 4
 
 
 RECEIVER_COMMENT = ("ECSM receiver models: each input pin's capacitance by input transition, from the start of the "
@@ -50,6 +55,9 @@ class CellPlan:
     measured: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     receiver: dict = field(default_factory=dict)
+    receiver_index: list = field(default_factory=list)
+    receiver_checks: list = field(default_factory=list)
+    receiver_rounds: int = 0
     checks: list = field(default_factory=list)
     rounds: int = 0
 
@@ -244,51 +252,103 @@ def capacitance_value(value) -> bool:
 
 
 def receiver_slews(item) -> list[float]:
-    """The input transitions of the receiver model: the cell's shipped slew grid, whatever refinement adds."""
+    """The input transitions the receiver model starts from: the cell's shipped slew grid."""
     return shipped_grid(item.shipped)[0]
 
 
-def run_receiver(plans, config, key, report, tally):
-    """One receiver deck per sensitising state, at every slew of the shipped grid and the smallest load."""
-    owned = []
+def run_receiver(plans, config, key, report, tally, rounds=RECEIVER_ROUNDS, percent=RECEIVER_REFINE_PERCENT):
+    """The receiver decks, one per sensitising state and round, at the smallest load of the grid.
+
+    The model starts on the shipped slews and is checked at the geometric centre of every interval. Where
+    linear interpolation misses the direct simulation there by more than `percent`, in any pin, edge or part,
+    that slew joins the cell's index and the centres of the new intervals are checked too, at most `rounds`
+    times. Earlier check slews that are not nodes are judged again each round.
+    """
     for item in plans:
-        for number, state in enumerate(item.states):
-            owned.append((item, receiver.job(f"{item.key}/receiver/s{number}", item.setting, item.cell, item.netlist,
-                                             item.ports, state, item.references, receiver_slews(item),
-                                             item.index_2[0])))
-    # a rising and a falling point per slew and state, each with the two parts of its edge
-    for item, sweep, value in run_owned(owned, config, key, report, tally):
-        item.receiver.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+        item.receiver_index = receiver_slews(item)
+        item.receiver_checks = tables.centres(item.receiver_index)
+        item.receiver_rounds = 0
+    todo = plans
+    for round_index in range(rounds + 1):
+        owned = []
+        for item in todo:
+            for number, state in enumerate(item.states):
+                slews = sorted(slew for slew in set(item.receiver_index) | set(item.receiver_checks)
+                               if (state, slew, item.index_2[0]) not in item.receiver)
+                if slews:
+                    owned.append((item, receiver.job(f"{item.key}/receiver/r{round_index}/s{number}", item.setting,
+                                                     item.cell, item.netlist, item.ports, state, item.references,
+                                                     slews, item.index_2[0])))
+        # a rising and a falling point per slew and state, each with the two parts of its edge
+        for item, sweep, value in run_owned(owned, config, key, report, tally):
+            item.receiver.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+
+        again = []
+        for item in todo:
+            missed = sorted({check["slew"] for check in receiver_checks(item, percent) if not check["passed"]})
+            if not missed or round_index == rounds:
+                continue
+            index = sorted(set(item.receiver_index) | set(missed))
+            fresh = [centre for low, high, centre in zip(index, index[1:], tables.centres(index))
+                     if (low, high) not in set(zip(item.receiver_index, item.receiver_index[1:]))]
+            report(f"{item.key}: the receiver model misses {len(missed)} check slews, refining its index to "
+                   f"{len(index)} slews (round {round_index + 1})")
+            item.receiver_index, item.receiver_checks = index, item.receiver_checks + fresh
+            item.receiver_rounds = round_index + 1
+            again.append(item)
+        if not again:
+            break
+        todo = again
+
+
+def receiver_value(item, pin: str, edge: str, slew: float) -> list[float]:
+    """Both parts of one pin and input edge at one slew (fF), each the largest over the pin's sensitising states."""
+    states = [state for state in item.states if state.pin == pin]
+    if not states:
+        raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
+    name = receiver.RESULTS[edge]
+    found = []
+    for state in states:
+        value = item.receiver.get((state, slew, item.index_2[0]), {}).get(name)
+        if not isinstance(value, list) or len(value) != 2:
+            raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has no {edge} receiver "
+                                    f"point at {slew:g} ps")
+        if not all(capacitance_value(part) for part in value):
+            raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has the {edge} receiver "
+                                    f"point {value} at {slew:g} ps, not two positive capacitances")
+        found.append(value)
+    return [max(value[part] for value in found) / arcs.FEMTO for part in (0, 1)]
 
 
 def receiver_models(item) -> dict[str, dict[str, liberty.Receiver]]:
-    """ECSM's receiver model of each input pin and edge, each part at each slew the largest over the pin's
-    sensitising states (fF)."""
-    slews = receiver_slews(item)
+    """ECSM's receiver model of each input pin and edge on the cell's receiver index, each part at each slew the
+    largest over the pin's sensitising states (fF)."""
     models = {}
     for pin in item.ports.inputs:
-        states = [state for state in item.states if state.pin == pin]
-        if not states:
-            raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
         models[pin] = {}
-        for edge, name in receiver.RESULTS.items():
-            rows = []
-            for slew in slews:
-                found = []
-                for state in states:
-                    value = item.receiver.get((state, slew, item.index_2[0]), {}).get(name)
-                    if not isinstance(value, list) or len(value) != 2:
-                        raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has no {edge} receiver "
-                                                f"point at {slew:g} ps")
-                    if not all(capacitance_value(part) for part in value):
-                        raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has the {edge} receiver "
-                                                f"point {value} at {slew:g} ps, not two positive capacitances")
-                    found.append(value)
-                rows.append([max(value[part] for value in found) / arcs.FEMTO for part in (0, 1)])
+        for edge in receiver.RESULTS:
+            rows = [receiver_value(item, pin, edge, slew) for slew in item.receiver_index]
             shares = receiver.ends(item.setting.thresholds, edge)
-            models[pin][edge] = liberty.Receiver([100.0 * share for share in shares], slews,
+            models[pin][edge] = liberty.Receiver([100.0 * share for share in shares], list(item.receiver_index),
                                                  [[row[part] for row in rows] for part in (0, 1)])
     return models
+
+
+def receiver_checks(item, percent=limits.RECEIVER_PERCENT) -> list[dict]:
+    """The receiver model, interpolated linearly between the slews of its index, against the direct simulation at
+    every check slew that is not a node, for every pin, edge and part."""
+    results = []
+    active = [slew for slew in item.receiver_checks if slew not in item.receiver_index]
+    for pin, by_edge in receiver_models(item).items():
+        for edge, model in by_edge.items():
+            for slew in active:
+                simulated = receiver_value(item, pin, edge, slew)
+                for part, (row, value) in enumerate(zip(model.values, simulated)):
+                    written = tables.interpolate_1d(model.index_1, row, slew)
+                    error = 100.0 * (written - value) / value
+                    results.append({"pin": pin, "edge": edge, "part": part, "slew": slew, "written": written,
+                                    "simulated": value, "error_pct": error, "passed": abs(error) <= percent})
+    return results
 
 
 def judge(item, percent, floor):
@@ -643,9 +703,12 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
         slew, load = capacitance_point(item)
         summary["capacitance_point"] = {"slew": slew, "load": load}
         receivers = receiver_models(item)
-        summary["receiver"] = {"load": item.index_2[0], "pins": {
-            pin: {edge: {"thresholds": model.thresholds, "slews": model.index_1, "values": model.values}
-                  for edge, model in by_edge.items()} for pin, by_edge in receivers.items()}}
+        checked = receiver_checks(item)
+        summary["receiver"] = {
+            "load": item.index_2[0], "rounds": item.receiver_rounds, "passed": all(row["passed"] for row in checked),
+            "pins": {pin: {edge: {"thresholds": model.thresholds, "slews": model.index_1, "values": model.values}
+                           for edge, model in by_edge.items()} for pin, by_edge in receivers.items()},
+            "checks": checked}
         summaries.append(summary)
 
         lib_path = config.build_dir / "cells" / corner / flavour / f"{item.cell}.lib"

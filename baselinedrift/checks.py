@@ -3,14 +3,14 @@
 import json
 from pathlib import Path
 
-from . import characterise, kit as kits, leftout, liberty
+from . import characterise, kit as kits, leftout, liberty, limits
 from .config import Config
 from .errors import BaselinedriftError
 
 # rows that would excuse a missed accuracy figure, which must never be pending
 SIGNOFF_ACCURACY = ("arcs", "reference")
 OWN_ACCURACY = ("check-points", "kit-median", "playback", "ring-ratio", "ring-drift", "ring-period",
-                "mapped-path", "chain", "capacitance")
+                "mapped-path", "chain", "capacitance", "receiver-model")
 
 
 class CheckError(BaselinedriftError):
@@ -95,6 +95,32 @@ def worst_entry(entries: list[dict]) -> dict:
     return best
 
 
+def describe_receiver(check: dict) -> str:
+    return (f"{check['where']} pin {check['pin']} {check['edge']} part {check['part'] + 1} at {check['slew']:.4g} ps, "
+            f"{check['written']:.4f} fF interpolated against {check['simulated']:.4f} fF, "
+            f"{check['error_pct']:+.2f}% (allowed {limits.RECEIVER_PERCENT:g}%)")
+
+
+def receiver_model(summary: dict, where: str, found: list[dict]) -> int:
+    """The ECSM receiver model of one cell against its check slews: a missing section or a check outside its
+    bound fails. Adds the cell's checks to `found`."""
+    try:
+        model = summary["receiver"]
+        checks = [dict(check, where=where) for check in model["checks"]]
+        for check in checks:
+            if check["passed"] is not (abs(check["error_pct"]) <= limits.RECEIVER_PERCENT):
+                raise TypeError("a check's verdict disagrees with its error")
+    except (KeyError, TypeError) as error:
+        print(f"FAIL {where}: the check results hold no readable receiver model ({error})")
+        return 1
+    found += checks
+    missed = [check for check in checks if not check["passed"]]
+    for check in missed:
+        print(f"FAIL {where}: the receiver model misses a check slew after {model.get('rounds')} rounds: "
+              f"{describe_receiver(check)}")
+    return len(missed)
+
+
 def merged_cells(path: Path) -> set[str]:
     """The cells of a merged library; a missing or unreadable one fails."""
     if not path.is_file():
@@ -106,6 +132,7 @@ def check_points(config: Config, pending_path: Path) -> int:
     pending = read_pending(pending_path)
     failures = 0
     models = []
+    receivers: list[dict] = []
     by_class: dict[str, list[dict]] = {}
     for corner in config.corners:
         for flavour in config.flavours:
@@ -133,6 +160,7 @@ def check_points(config: Config, pending_path: Path) -> int:
                 if passed != summary["passed"]:
                     print(f"FAIL {where}: the summary's verdict disagrees with its tables")
                     failures += 1
+                failures += receiver_model(summary, where, receivers)
                 missed = [entry for entry in summary["tables"] if entry["failed"]]
                 chosen = worst_entry(missed) if missed else None
                 error = (f"{chosen['arc']} {chosen['table']} {describe(chosen)}" if chosen
@@ -147,5 +175,8 @@ def check_points(config: Config, pending_path: Path) -> int:
     if not by_class:
         print("FAIL no check-point result was read")
         failures += 1
+    if receivers:
+        worst = max(receivers, key=lambda check: abs(check["error_pct"]))
+        print(f"worst receiver model check: {describe_receiver(worst)}")
     print(f"check points: {'FAIL' if failures else 'pass'}, {failures} problems")
     return 1 if failures else 0

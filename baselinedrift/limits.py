@@ -4,6 +4,9 @@
 CHECK_PERCENT = 5.0
 CHECK_FLOOR_PS = 2.0
 
+# ECSM receiver model between the slews of its index, against direct simulation, in percent
+RECEIVER_PERCENT = 1.0
+
 # rings and whole timed paths
 PATH_PERCENT = 10.0
 

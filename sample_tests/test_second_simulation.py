@@ -101,6 +101,25 @@ def bilinear(index_1, index_2, values, x, y):
         / ((x2 - x1) * (y2 - y1))
 
 
+def linear(index, values, x):
+    """One row of a table at x, linear in its interval, the end intervals extended past the grid."""
+    k = max([0] + [k for k in range(len(index) - 1) if index[k] <= x])
+    return values[k] + (x - index[k]) * (values[k + 1] - values[k]) / (index[k + 1] - index[k])
+
+
+def test_interpolation_by_hand():
+    index_1, index_2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    values = [[1.0, 2.0, 4.0], [3.0, 5.0, 8.0], [6.0, 9.0, 15.0]]
+    # off the grid in both axes, in the first and in the last grid cell
+    assert bilinear(index_1, index_2, values, 1.25, 12.0) == pytest.approx(1.75)
+    assert bilinear(index_1, index_2, values, 3.5, 25.0) == pytest.approx(9.3125)
+    # off the grid, in the last interval, and past both ends
+    assert linear([5.0, 10.0, 20.0], [1.0, 3.0, 4.0], 7.0) == pytest.approx(1.8)
+    assert linear([5.0, 10.0, 20.0], [1.0, 3.0, 4.0], 15.0) == pytest.approx(3.5)
+    assert linear([5.0, 10.0, 20.0], [1.0, 3.0, 4.0], 4.0) == pytest.approx(0.6)
+    assert linear([5.0, 10.0, 20.0], [1.0, 3.0, 4.0], 25.0) == pytest.approx(4.5)
+
+
 def test_inverter_check_point(tmp_path):
     cell = "INVx1_ASAP7_75t_R"
     summary = json.loads((BUILD / "checks" / "tt" / "R" / f"{cell}.json").read_text())
@@ -220,6 +239,260 @@ def test_capacitance_check_tells_the_edges_apart():
     assert len(apart) >= 3, apart
 
 
+CORNERS = ["tt", "ff", "ss", "tt_a10y", "ss_a10y"]
+RECEIVER_PARTS = (50.0, 90.0)
+# the start of an edge, where the input has left its rail by this share of the swing
+LEAVE_SHARE = 1e-6
+EDGE_START = 10.0
+
+RECEIVER_DECK = """* second simulation {title}
+.include "{card}"
+.include "{netlist}"
+.temp {temperature}
+.option noinit
+VDD vdd 0 {vdd}
+VSS vss 0 0
+{sources}
+X1 {nodes} {cell}
+CL {output} 0 {load}f
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+
+def receiver_models(pin):
+    """The written ecsm_capacitance groups of one input pin, by edge: the transitions and one row per part."""
+    found = {}
+    for entry in pin.all("ecsm_capacitance"):
+        assert len(entry.args) == 1 and entry.args[0] in ("rise", "fall"), entry.args
+        found.setdefault(entry.args[0], []).append((float(entry.attribute("threshold_pct")),
+                                                    liberty.numbers(entry.attribute("index_1")),
+                                                    liberty.numbers(entry.attribute("values"))))
+    models = {}
+    for edge in ("rise", "fall"):
+        parts = sorted(found.get(edge, []))
+        assert [threshold for threshold, _, _ in parts] == list(RECEIVER_PARTS), (pin.args[0], edge, parts)
+        index_1 = parts[0][1]
+        assert all(part[1] == index_1 and len(part[2]) == len(index_1) for part in parts), (pin.args[0], edge)
+        models[edge] = (index_1, {threshold: values for threshold, _, values in parts})
+    return models
+
+
+def smallest_load(lib, written_cell):
+    """The smallest load (fF) of the lu_table_template that the cell's timing tables name."""
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    names = {table.args[0] for pin in written_cell.all("pin") for timing in pin.all("timing")
+             for table in timing.groups if table.kind in kinds}
+    assert len(names) == 1, names
+    return min(liberty.numbers(group(lib, "lu_table_template", names.pop()).attribute("index_2")))
+
+
+def off_grid_slew(index_1):
+    """The geometric centre of the slew interval below the middle slew."""
+    middle = len(index_1) // 2
+    return math.sqrt(index_1[middle - 1] * index_1[middle]), middle
+
+
+def receiver_runs(node, edge, slews, lib, vdd):
+    """One transient per slew from the operating point, the input edge at EDGE_START ps, each with ngspice's own
+    crossings and charges of the two parts."""
+    rise = edge == "rise"
+    levels = [share * vdd if rise else (1 - share) * vdd
+              for share in (LEAVE_SHARE, RECEIVER_PARTS[0] / 100, RECEIVER_PARTS[1] / 100)]
+    lines = []
+    for number, slew in enumerate(slews):
+        pairs = waveform(lib, slew)
+        points = [0.0, 0.0 if rise else vdd]
+        for time, fraction in pairs:
+            points += [(EDGE_START + time) * 1e-12, (fraction if rise else 1 - fraction) * vdd]
+        step = slew / 500
+        stop = EDGE_START + pairs[-1][0] + 1.0
+        lines += [f"alter @v{node}[pwl] = [ " + " ".join(f"{value:.9e}" for value in points) + " ]",
+                  f"tran {step:.6g}p {stop:.6g}p 0 {step:.6g}p"]
+        for name, level in zip(("open", "middle", "close"), levels):
+            lines.append(f"meas tran {name}{number} when v({node})={level:.9g} {edge}=1")
+        lines += [f"meas tran first{number} integ i(v{node}) from=$&open{number} to=$&middle{number}",
+                  f"meas tran second{number} integ i(v{node}) from=$&middle{number} to=$&close{number}"]
+    return "\n".join(lines), [abs(b - a) for a, b in zip(levels, levels[1:])]
+
+
+def receiver_second_simulation(folder, corner, cell):
+    """ngspice's charge over voltage (fF) of each input pin, edge and part in every sensitising state, at the
+    written slews and one off the grid, beside the written values."""
+    lib = library_ecsm(corner)
+    vdd, temperature = supply(lib)
+    written_cell = group(lib, "cell", cell)
+    pins = [pin for pin in written_cell.all("pin") if pin.attribute("direction") == "input"]
+    output = next(pin for pin in written_cell.all("pin") if pin.attribute("direction") == "output")
+    function = output.attribute("function").strip('"')
+    load = smallest_load(lib, written_cell)
+    netlist = ROOT / "build" / "netlist" / corner / f"{cell}.sp"
+    ports = [port.lower() for port in subckt_ports(netlist, cell)]
+    assert output.args[0].lower() in ports, (output.args[0], ports)
+    names = [pin.args[0] for pin in pins]
+
+    # the written thresholds are the library's delay and upper slew thresholds
+    assert float(lib.attribute("input_threshold_pct_rise")) == RECEIVER_PARTS[0]
+    assert float(lib.attribute("input_threshold_pct_fall")) == RECEIVER_PARTS[0]
+    assert float(lib.attribute("slew_upper_threshold_pct_rise")) == RECEIVER_PARTS[1]
+    assert float(lib.attribute("slew_lower_threshold_pct_fall")) == 100 - RECEIVER_PARTS[1]
+
+    entries = []
+    for pin in pins:
+        name = pin.args[0]
+        node = name.lower()
+        states = sensitising(function, names, name)
+        assert states, (cell, name)
+        for edge, (index_1, written) in receiver_models(pin).items():
+            off, middle = off_grid_slew(index_1)
+            slews = list(index_1) + [off]
+            runs, swings = receiver_runs(node, edge, slews, lib, vdd)
+            measured = []
+            for number, state in enumerate(states):
+                sources = [pwl(name, node, edge, EDGE_START, waveform(lib, slews[0]), vdd=vdd)]
+                sources += [pwl(other, other.lower(), None, 0, None, level=level, vdd=vdd)
+                            for other, level in state.items()]
+                deck = folder / f"{name}{number}{edge}"
+                deck.mkdir()
+                values = run(deck, RECEIVER_DECK.format(
+                    title=f"{cell} {corner} {name} {edge}", card=card(corner), netlist=netlist, vdd=vdd,
+                    temperature=temperature, sources="\n".join(sources), nodes=" ".join(ports), cell=cell,
+                    output=output.args[0].lower(), load=load, runs=runs))
+                # ngspice counts source current from the + node through the source: a rising input reads negative
+                sign = -1.0 if edge == "rise" else 1.0
+                measured.append({(part, position): sign * values[f"{result}{position}"] / swing * 1e15
+                                 for part, result, swing in zip(RECEIVER_PARTS, ("first", "second"), swings)
+                                 for position in range(len(slews))})
+            for part in RECEIVER_PARTS:
+                for position, slew in enumerate(slews):
+                    if position < len(index_1):
+                        expected = written[part][position]
+                    else:
+                        expected = linear(index_1[middle - 1:middle + 1], written[part][middle - 1:middle + 1], off)
+                    found = [values[(part, position)] for values in measured]
+                    largest = max(found)
+                    state = states[found.index(largest)]
+                    entries.append({"pin": name, "edge": edge, "part": part, "slew": slew,
+                                    "grid": position < len(index_1), "written": expected, "ngspice": largest,
+                                    "state": " ".join(f"{other}={level}" for other, level in state.items()) or "-"})
+    return entries
+
+
+@pytest.fixture(scope="module")
+def receiver_figures(tmp_path_factory):
+    found = {}
+
+    def figures(corner, cell):
+        if (corner, cell) not in found:
+            found[corner, cell] = receiver_second_simulation(tmp_path_factory.mktemp(f"receiver_{corner}_{cell}"),
+                                                             corner, cell)
+        return found[corner, cell]
+    return figures
+
+
+def receiver_misses(entries, grid):
+    lines = []
+    for entry in entries:
+        if entry["grid"] != grid:
+            continue
+        error = entry["ngspice"] / entry["written"] - 1
+        line = (f"{entry['pin']} {entry['edge']} {entry['part']:g}% at {entry['slew']:.4g} ps: ngspice "
+                f"{entry['ngspice']:.4f} fF ({entry['state']}), written {entry['written']:.4f} fF, {100 * error:+.2f}%")
+        print(line)
+        if abs(error) > CAPACITANCE_TOLERANCE:
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("cell", SAMPLE_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_receiver_model_against_ngspice_integ(corner, cell, receiver_figures):
+    """Each written ecsm_capacitance value at its grid slews against ngspice's own integ of the source current
+    from the start of the input edge to its 50% crossing and on to 90% of its swing, crossings by ngspice's
+    own when, the largest over the sensitising states, the output at the smallest load of the cell's grid."""
+    misses = receiver_misses(receiver_figures(corner, cell), grid=True)
+    assert not misses, "; ".join(misses)
+
+
+# In the CI sample's ECSM files characterised at 1ab5d41 the second part is far from linear in slew between the 20
+# and 40 ps grid slews, so the written values read linearly miss ngspice at 28.28 ps by up to 8.5%, while every
+# grid slew agrees within 0.4%. The figures are ngspice's largest over the states against the written values
+# interpolated, in fF.
+OFF_GRID_MISSES = {
+    ("tt", "NOR3x1_ASAP7_75t_R"): "B fall 1.4063 against 1.4294, A rise 1.4779 against 1.4573",
+    ("tt", "XOR2xp5_ASAP7_75t_R"): "A rise 1.0453 against 1.0313, B rise 1.1286 against 1.0587, B fall 0.9653 "
+                                   "against 0.9378",
+    ("tt", "INVx1_ASAP7_75t_R"): "A rise 0.7872 against 0.7542, A fall 0.7194 against 0.7047",
+    ("tt", "NAND2xp5_ASAP7_75t_R"): "A rise 0.6380 against 0.6199, A fall 0.5055 against 0.4987, B rise 0.6458 "
+                                    "against 0.6151, B fall 0.6115 against 0.5967",
+    ("ff", "NOR3x1_ASAP7_75t_R"): "C fall 1.7903 against 1.7660, B rise 1.4302 against 1.4000, B fall 1.7160 "
+                                  "against 1.6685, A rise 1.8155 against 1.7400, A fall 1.7894 against 1.6981",
+    ("ff", "XOR2xp5_ASAP7_75t_R"): "A rise 1.2029 against 1.1762, B rise 1.0746 against 1.1744, B fall 1.0574 "
+                                   "against 1.0436",
+    ("ff", "INVx1_ASAP7_75t_R"): "A rise 0.9057 against 0.8868, A fall 0.8784 against 0.8489",
+    ("ff", "NAND2xp5_ASAP7_75t_R"): "A rise 0.7084 against 0.6967, A fall 0.6110 against 0.5922, B rise 0.7814 "
+                                    "against 0.7498, B fall 0.7415 against 0.7172",
+    ("ff", "BUFx8_ASAP7_75t_R"): "A rise 0.9518 against 0.9408, A fall 0.8986 against 0.8889",
+    ("tt_a10y", "NOR3x1_ASAP7_75t_R"): "A rise 1.4479 against 1.4267",
+    ("tt_a10y", "XOR2xp5_ASAP7_75t_R"): "A rise 1.0264 against 1.0119, B rise 1.1263 against 1.0555, B fall 0.9104 "
+                                        "against 0.8996",
+    ("tt_a10y", "INVx1_ASAP7_75t_R"): "A rise 0.7795 against 0.7460",
+    ("tt_a10y", "NAND2xp5_ASAP7_75t_R"): "A rise 0.6320 against 0.6139, B rise 0.6409 against 0.6099",
+    ("ss_a10y", "NOR3x1_ASAP7_75t_R"): "B fall 1.2287 against 1.2083",
+}
+
+
+def off_grid_cases():
+    cases = []
+    for corner in CORNERS:
+        for cell in SAMPLE_CELLS:
+            figures = OFF_GRID_MISSES.get((corner, cell))
+            marks = [] if figures is None else [pytest.mark.xfail(
+                strict=True, reason=f"the written 90% part read linearly between 20 and 40 ps misses ngspice at "
+                f"28.28 ps by more than 1%: {figures} fF; the receiver model has no slew between the shipped grid's")]
+            cases.append(pytest.param(corner, cell, marks=marks))
+    return cases
+
+
+@pytest.mark.parametrize(("corner", "cell"), off_grid_cases())
+def test_receiver_model_off_the_grid(corner, cell, receiver_figures):
+    """At the centre of the slew interval below the middle slew, ngspice's largest value over the states against
+    the written values interpolated linearly between the interval's ends."""
+    misses = receiver_misses(receiver_figures(corner, cell), grid=False)
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_receiver_check_tells_the_edges_and_parts_apart(corner):
+    """A swapped edge or part must be caught: at some pin and slew the rise and fall first values differ by more
+    than twice the tolerance, and at some the second part differs from the first by as much."""
+    lib = library_ecsm(corner)
+    edges, parts = [], []
+    for cell in SAMPLE_CELLS:
+        for pin in group(lib, "cell", cell).all("pin"):
+            if pin.attribute("direction") != "input":
+                continue
+            models = receiver_models(pin)
+            index_1, rise = models["rise"]
+            assert models["fall"][0] == index_1, (cell, pin.args[0])
+            fall = models["fall"][1]
+            for position, slew in enumerate(index_1):
+                where = f"{cell}/{pin.args[0]} at {slew:g} ps"
+                first = (rise[RECEIVER_PARTS[0]][position], fall[RECEIVER_PARTS[0]][position])
+                if abs(first[0] - first[1]) > 2 * CAPACITANCE_TOLERANCE * max(first):
+                    edges.append(where)
+                if any(abs(model[RECEIVER_PARTS[1]][position] - model[RECEIVER_PARTS[0]][position])
+                       > 2 * CAPACITANCE_TOLERANCE * max(model[part][position] for part in RECEIVER_PARTS)
+                       for model in (rise, fall)):
+                    parts.append(where)
+    print(f"{corner}: {len(edges)} pin-slew entries with rise and fall apart, {len(parts)} with the parts apart")
+    assert len(edges) >= 3, edges
+    assert len(parts) >= 3, parts
+
+
 def test_chain_against_ngspice_meas(tmp_path):
     """The ngspice delay of the INVx1 chain at tt against a deck written here, timed by ngspice's own .meas."""
     rows = json.loads((BUILD / "chain" / "chain.json").read_text())
@@ -262,28 +535,64 @@ def ecsm_times(lib, cell, kind, slew, load):
     return fractions, times
 
 
+def reader_loads(lib, cell, edge, slew, load):
+    """What an ECSM reader takes for the INVx1 receiver at one point, by our own interpolation: the driver's
+    written transition at the load, the receiver's first value there, the make-up capacitor, and the upper
+    load where the make-up capacitor plus the second value at the transition it gives meets itself."""
+    transitions = written_table(lib, cell, "A", f"{edge}_transition")
+    index_1, rows = receiver_models(group(group(lib, "cell", cell), "pin", "A"))[edge]
+    transition = bilinear(*transitions, slew, load)
+    first = linear(index_1, rows[RECEIVER_PARTS[0]], transition)
+    makeup = load - first
+    upper = makeup + linear(index_1, rows[RECEIVER_PARTS[1]], transition)
+    for _ in range(50):
+        upper_transition = bilinear(*transitions, slew, upper)
+        second = linear(index_1, rows[RECEIVER_PARTS[1]], upper_transition)
+        if abs(makeup + second - upper) <= 1e-9 * upper:
+            break
+        upper = makeup + second
+    else:
+        raise AssertionError(f"the upper load did not settle at {slew} ps, {load} fF")
+    return {"transition": transition, "first": first, "makeup": makeup, "second": second, "upper": upper,
+            "upper_transition": upper_transition}
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_playback_against_ngspice_meas(edge, tmp_path):
-    """The three runs of one INVx1 playback point at tt, written here and timed by ngspice's own .meas."""
+    """The four runs of one INVx1 playback point at tt, written here and timed by ngspice's own .meas."""
     cell = "INVx1_ASAP7_75t_R"
     results = json.loads((BUILD / "playback" / "tt" / "R" / f"{cell}.json").read_text())
     found = next(entry for entry in results["groups"] if entry["edge"] == edge)
     point = next(row for row in found["points"] if row["point"] == "inner")
-    parts = {part: {figure["name"]: figure for figure in point[part]} for part in ("figures", "waveform", "receiver")}
+    parts = {part: {figure["name"]: figure for figure in point[part]}
+             for part in ("figures", "waveform", "receiver", "nldm")}
     slew, load = point["slew"], point["load"]
+
+    # the reader's loads against the written receiver model and transition table
+    ecsm = library_ecsm()
+    reader = reader_loads(ecsm, cell, edge, slew, load)
+    for name in ("transition", "first", "makeup"):
+        assert point["reader"][name] == pytest.approx(reader[name], rel=1e-6), (name, point["reader"])
+    # the playback settles its upper load to 0.1%
+    for name in ("second", "upper", "upper_transition"):
+        assert point["reader"][name] == pytest.approx(reader[name], rel=1e-3), (name, point["reader"])
 
     # the reference: the driver on the written driver waveform, input edge opposite to its output's
     lib = library()
-    receiver = group(group(lib, "cell", cell), "pin", "A")
-    receiver_capacitance = float(receiver.attribute(f"{edge}_capacitance"))
     receiver_load = liberty.numbers(group(lib, "lu_table_template", f"delay_{cell}").attribute("index_2"))[0]
+    nldm_capacitance = float(group(group(lib, "cell", cell), "pin", "A").attribute(f"{edge}_capacitance"))
     driven = "fall" if edge == "rise" else "rise"
     pairs = waveform(lib, slew)
     start = 20.0
     zero = start + next(a + (0.5 - p) / (q - p) * (b - a) for (a, p), (b, q) in zip(pairs, pairs[1:]) if p <= 0.5 < q)
 
-    # the playback: the ECSM waveform from the written file, run on at its end slopes to the rails
-    fractions, times = ecsm_times(library_ecsm(), cell, f"{edge}_transition", slew, load)
+    # the playback: up to 50% at the point's load, above it at the upper load shifted to join at 50%, run on at
+    # its end slopes to the rails
+    fractions, lower = ecsm_times(ecsm, cell, f"{edge}_transition", slew, load)
+    upper = ecsm_times(ecsm, cell, f"{edge}_transition", slew, reader["upper"])[1]
+    middle = next(position for position, fraction in enumerate(fractions) if math.isclose(fraction, 0.5))
+    shift = lower[middle] - upper[middle]
+    times = lower[:middle + 1] + [time + shift for time in upper[middle + 1:]]
     head = times[0] - fractions[0] * (times[1] - times[0]) / (fractions[1] - fractions[0])
     tail = times[-1] + (1 - fractions[-1]) * (times[-1] - times[-2]) / (fractions[-1] - fractions[-2])
     played = [(head, 0.0)] + list(zip(times, fractions)) + [(tail, 1.0)]
@@ -293,27 +602,37 @@ def test_playback_against_ngspice_meas(edge, tmp_path):
              f"XR1 vss vdd y ref_out {cell}", f"CR1 ref_out 0 {receiver_load}f",
              source, f"XR2 vss vdd play_in play_out {cell}", f"CR2 play_out 0 {receiver_load}f"]
 
-    # the capacitor run: a second driver into the point's whole load, copied onto a third receiver
-    lines += [f"X2 vss vdd a cap_drive {cell}", f"CC cap_drive 0 {load}f", "ECOPY cap_in 0 cap_drive 0 1",
-              f"XR3 vss vdd cap_in cap_out {cell}", f"CR3 cap_out 0 {receiver_load}f"]
-    other = "fall" if edge == "rise" else "rise"
+    # the capacitor run: a second driver into the make-up capacitor and the receiver model, the first value on
+    # the side of 50% that the edge leaves, copied onto a third receiver; each value is a capacitor to the node
+    # clamped at 50% from the other side, so that it draws current on its own side only
     half = VDD / 2
-    measures = "\n".join([
-        f"meas tran reference_delay trig v(y) val={half} {edge}=1 targ v(ref_out) val={half} {other}=1",
-        f"meas tran reference_arrival trig v(a) val={half} {driven}=1 targ v(ref_out) val={half} {other}=1",
-        f"meas tran playback_delay trig v(play_in) val={half} {edge}=1 targ v(play_out) val={half} {other}=1",
-        f"meas tran playback_arrival trig v(a) val={half} {driven}=1 targ v(play_out) val={half} {other}=1",
-        f"meas tran capacitor_delay trig v(cap_in) val={half} {edge}=1 targ v(cap_out) val={half} {other}=1",
-        f"meas tran capacitor_arrival trig v(a) val={half} {driven}=1 targ v(cap_out) val={half} {other}=1",
-    ])
+    first, second = reader["first"] * 1e-15, reader["second"] * 1e-15
+    below, above = (first, second) if edge == "rise" else (second, first)
+    lines += [f"X2 vss vdd a cap_drive {cell}", f"CC cap_drive 0 {reader['makeup']}f",
+              f"CLOW cap_drive cap_low {below!r}", f"BLOW cap_low 0 V=max(v(cap_drive), {half})",
+              f"CHIGH cap_drive cap_high {above!r}", f"BHIGH cap_high 0 V=min(v(cap_drive), {half})",
+              "ECOPY cap_in 0 cap_drive 0 1", f"XR3 vss vdd cap_in cap_out {cell}", f"CR3 cap_out 0 {receiver_load}f"]
+
+    # the NLDM run: a third driver into the make-up capacitor and the NLDM pin capacitance, copied onto a fourth
+    lines += [f"X3 vss vdd a nldm_drive {cell}", f"CN nldm_drive 0 {reader['makeup'] + nldm_capacitance}f",
+              "ENLDM nldm_in 0 nldm_drive 0 1", f"XR4 vss vdd nldm_in nldm_out {cell}",
+              f"CR4 nldm_out 0 {receiver_load}f"]
+    other = "fall" if edge == "rise" else "rise"
+    measures = []
+    for run_name, into, out in (("reference", "y", "ref_out"), ("playback", "play_in", "play_out"),
+                                ("capacitor", "cap_in", "cap_out"), ("nldm", "nldm_in", "nldm_out")):
+        measures += [f"meas tran {run_name}_delay trig v({into}) val={half} {edge}=1 targ v({out}) val={half} "
+                     f"{other}=1",
+                     f"meas tran {run_name}_arrival trig v(a) val={half} {driven}=1 targ v({out}) val={half} "
+                     f"{other}=1"]
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
     values = run(tmp_path, DECK.format(title=f"playback {cell} {edge}", card=KIT / "models/ngspice/7nm_TT.pm",
                                        netlist=netlist, vdd=VDD, temperature=TEMPERATURE, sources="\n".join(lines),
-                                       nodes="vss vdd a y", cell=cell, load=load - receiver_capacitance, stop=600,
-                                       measures=measures))
+                                       nodes="vss vdd a y", cell=cell, load=reader["makeup"], stop=600,
+                                       measures="\n".join(measures)))
     for name in ("delay", "arrival"):
         ours = {"reference": parts["figures"][name]["reference_ps"], "playback": parts["figures"][name]["playback_ps"],
-                "capacitor": parts["waveform"][name]["reference_ps"]}
+                "capacitor": parts["waveform"][name]["reference_ps"], "nldm": parts["nldm"][name]["playback_ps"]}
         for run_name, figure in ours.items():
             assert values[f"{run_name}_{name}"] * 1e12 == pytest.approx(figure, rel=0.005, abs=0.1), (run_name, name)
 

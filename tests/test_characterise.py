@@ -207,6 +207,7 @@ def receiver_plan(low, high):
     item.shipped = shipped
     item.index_1 = REFINED
     item.setting = SimpleNamespace(thresholds=RECEIVER_THRESHOLDS)
+    item.receiver_index = characterise.receiver_slews(item)
     item.receiver = {}
     for state, values in ((STATE_LOW, low), (STATE_HIGH, high), (STATE_B, FIRST_LARGER)):
         for slew in INDEX_1:
@@ -399,3 +400,105 @@ def test_second_round_point_joins_round_two_and_none_beyond(monkeypatch):
     assert item.index_1 == sorted(SLEWS + [FIRST[0], SECOND[0]])
     assert item.index_2 == sorted(LOADS + [FIRST[1], SECOND[1]])
     assert item.rounds == 2
+
+
+# the receiver model's own check slews and their refinement
+
+def curve(slew):
+    """A made-up second part that bends between 10 and 40 ps (fF): linear in between would read it wrong."""
+    return 0.5 + 0.4 * (1.0 - math.exp(-slew / 15.0))
+
+
+def measured_plan(index, checks, first=0.45, second=curve):
+    """A plan with pin A in one state, each part measured at every slew of `index` and `checks`."""
+    item = plan_with([STATE_LOW])
+    item.ports = SimpleNamespace(inputs=["A"])
+    item.key, item.netlist, item.references = "tt/R/XOR2xp5_ASAP7_75t_R", None, {}
+    item.setting = SimpleNamespace(thresholds=RECEIVER_THRESHOLDS)
+    item.receiver_index, item.receiver_checks = list(index), list(checks)
+    item.receiver = {(STATE_LOW, slew, INDEX_2[0]): {
+        receiver.RESULTS[edge]: [first * FEMTO, second(slew) * FEMTO] for edge in ("rise", "fall")}
+        for slew in set(index) | set(checks)}
+    return item
+
+
+def test_receiver_checks_by_hand():
+    # a second part of 0.90 and 1.10 fF at 10 and 40 ps reads 1.00 fF at 25 ps: just inside against 0.9901 fF
+    # simulated, just past against 0.9900
+    for simulated, passed in ((1.0 / 1.0099, True), (1.0 / 1.0101, False)):
+        values = {10.0: 0.90, 25.0: simulated, 40.0: 1.10}
+        item = measured_plan([10.0, 40.0], [25.0], second=lambda slew: values[slew])
+        found = [check for check in characterise.receiver_checks(item) if check["part"] == 1]
+        assert [(check["edge"], check["slew"]) for check in found] == [("rise", 25.0), ("fall", 25.0)]
+        for check in found:
+            assert check["written"] == pytest.approx(1.0)
+            assert check["error_pct"] == pytest.approx(100.0 * (1.0 - simulated) / simulated)
+            assert check["passed"] is passed
+        # the flat first part passes
+        assert all(check["passed"] and check["error_pct"] == pytest.approx(0.0)
+                   for check in characterise.receiver_checks(item) if check["part"] == 0)
+
+
+def test_receiver_check_on_a_node_is_not_judged():
+    item = measured_plan([10.0, 20.0, 40.0], [20.0])
+    assert characterise.receiver_checks(item) == []
+
+
+def test_receiver_index_is_refined_where_a_check_misses(monkeypatch):
+    asked = []
+
+    def job(name, setting, cell, netlist, ports, state, references, slews, load):
+        asked.append((name, list(slews)))
+        return SimpleNamespace(name=name, state=state, slews=slews, load=load)
+
+    def run_owned(owned, config, key, report, tally):
+        for item, found in owned:
+            for slew in found.slews:
+                yield item, SimpleNamespace(state=found.state, slew=slew, load=found.load), {
+                    receiver.RESULTS[edge]: [0.45 * FEMTO, curve(slew) * FEMTO] for edge in ("rise", "fall")}
+
+    monkeypatch.setattr(receiver, "job", job)
+    monkeypatch.setattr(characterise, "run_owned", run_owned)
+    item = measured_plan([], [])
+    item.receiver = {}
+    item.shipped = liberty.Cell("XOR2xp5_ASAP7_75t_R", 0.13122, ["A", "B"], {"Y": "A ^ B"}, {}, [
+        liberty.Arc("Y", "A", "non_unate", "combinational", None,
+                    {"cell_rise": liberty.Table([5.0, 20.0, 80.0], [1.0, 2.0], [[1, 2], [3, 4], [5, 6]])})])
+    lines = []
+    characterise.run_receiver([item], None, "key", lines.append, None)
+
+    # round 0 runs the shipped slews and the centres 10 and 40 ps, where the bend misses by more than 1%
+    assert asked[0] == (f"{item.key}/receiver/r0/s0", [5.0, 10.0, 20.0, 40.0, 80.0])
+    assert {5.0, 10.0, 20.0, 40.0, 80.0} <= set(item.receiver_index)
+    assert 1 <= item.receiver_rounds <= characterise.RECEIVER_ROUNDS
+    # each later round runs only the new centres
+    for name, slews in asked[1:]:
+        assert all(slew not in asked[0][1] for slew in slews), name
+    assert len(asked) == item.receiver_rounds + 1
+    assert lines and "refining its index" in lines[0]
+    # every check that is not a node is judged again, and within half of 1% once refined
+    checks = characterise.receiver_checks(item, characterise.RECEIVER_REFINE_PERCENT)
+    assert {check["slew"] for check in checks} == set(item.receiver_checks) - set(item.receiver_index)
+    assert all(check["passed"] for check in checks), [check for check in checks if not check["passed"]]
+    assert characterise.RECEIVER_REFINE_PERCENT == pytest.approx(0.5)
+
+
+def test_receiver_refinement_stops_after_its_rounds(monkeypatch):
+    # a part of 0.5 fF at the shipped slews and 0.8 fF at every other never interpolates within 1%
+    def jumpy(slew):
+        return 0.5 if slew in (5.0, 20.0, 80.0) else 0.8
+
+    monkeypatch.setattr(receiver, "job", lambda name, setting, cell, netlist, ports, state, references, slews, load:
+                        SimpleNamespace(name=name, state=state, slews=slews, load=load))
+    monkeypatch.setattr(characterise, "run_owned", lambda owned, config, key, report, tally: (
+        (item, SimpleNamespace(state=found.state, slew=slew, load=found.load),
+         {receiver.RESULTS[edge]: [0.45 * FEMTO, jumpy(slew) * FEMTO] for edge in ("rise", "fall")})
+        for item, found in owned for slew in found.slews))
+    item = measured_plan([], [])
+    item.receiver = {}
+    item.shipped = liberty.Cell("XOR2xp5_ASAP7_75t_R", 0.13122, ["A", "B"], {"Y": "A ^ B"}, {}, [
+        liberty.Arc("Y", "A", "non_unate", "combinational", None,
+                    {"cell_rise": liberty.Table([5.0, 20.0, 80.0], [1.0, 2.0], [[1, 2], [3, 4], [5, 6]])})])
+    characterise.run_receiver([item], None, "key", lambda line: None, None, rounds=1)
+    assert item.receiver_rounds == 1
+    assert not all(check["passed"] for check in characterise.receiver_checks(item))

@@ -51,11 +51,14 @@ def test_accuracy_rows_are_found():
         "baselinedrift-own:check:shift-proof": "x",
         "baselinedrift-own:check:chain:tt/R": "x",
         "baselinedrift-own:check:capacitance": "x",
+        "baselinedrift-own:check:receiver-model": "x",
+        "baselinedrift-own:unmet:nldm-receiver:tt": "x",
     }
     assert checks.accuracy_rows(rows) == [
         "baselinedrift:arcs:INVx1_ASAP7_75t_R/tt/delay/A-Y/fall", "baselinedrift:reference",
         "baselinedrift-own:check:check-points", "baselinedrift-own:check:mapped-path",
-        "baselinedrift-own:check:chain:tt/R", "baselinedrift-own:check:capacitance"]
+        "baselinedrift-own:check:chain:tt/R", "baselinedrift-own:check:capacitance",
+        "baselinedrift-own:check:receiver-model"]
 
 
 def test_guard_fails_on_an_accuracy_row(tmp_path, capsys):
@@ -135,7 +138,17 @@ def left_out_rows(cell):
             f"sample_ecsm:liberty:{cell}/tt/present"]
 
 
-def build(tmp_path, merged_text, missed=(), removed=(), rows=(), support=("INVx1",), tables=None):
+RECEIVER = {"rounds": 0, "passed": True, "checks": []}
+
+
+def receiver_check(error_pct, slew=28.28):
+    """One receiver model check of pin A, rising, second part, `error_pct` off its simulation."""
+    simulated = 0.75
+    return {"pin": "A", "edge": "rise", "part": 1, "slew": slew, "written": simulated * (1 + error_pct / 100),
+            "simulated": simulated, "error_pct": error_pct, "passed": abs(error_pct) <= 1.0}
+
+
+def build(tmp_path, merged_text, missed=(), removed=(), rows=(), support=("INVx1",), tables=None, receiver=RECEIVER):
     """A build of INVx1 and NOR3x1 at tt, whose merged library is a copy less the cells `removed`."""
     setting = config.parse({"library": {"cells": ["INVx1", "NOR3x1"], "flavours": ["R"], "corners": ["tt"],
                                         "support_cells": list(support)},
@@ -146,6 +159,8 @@ def build(tmp_path, merged_text, missed=(), removed=(), rows=(), support=("INVx1
         else:
             found = [entry(0.4)]
         summary = {"cell": cell, "passed": cell not in missed, "classes": {}, "tables": found}
+        if receiver is not None:
+            summary["receiver"] = receiver
         write(tmp_path / "build/checks/tt/R" / f"{cell}.json", json.dumps(summary))
     text = merged_text
     for cell in removed:
@@ -261,3 +276,32 @@ def test_check_points_missing_and_garbled_results(tmp_path, merged_text, capsys)
     results.write_text(json.dumps({"cell": "x", "passed": True}))
     assert checks.check_points(setting, pending) == 1
     assert "lack 'tables'" in capsys.readouterr().out
+
+
+# the receiver model's check slews
+
+@pytest.mark.parametrize("error, failures", [(0.99, 0), (-0.99, 0), (1.01, 2), (-1.01, 2)])
+def test_receiver_check_just_inside_and_past_one_percent(tmp_path, merged_text, capsys, error, failures):
+    found = {"rounds": 2, "passed": failures == 0, "checks": [receiver_check(0.2, 14.14), receiver_check(error)]}
+    assert checks.check_points(*build(tmp_path, merged_text, receiver=found)) == (1 if failures else 0)
+    out = capsys.readouterr().out
+    assert out.count("the receiver model misses a check slew after 2 rounds") == failures
+    # the worst over both cells and both checks, whichever order they come in
+    assert f"worst receiver model check: tt/R/{INV} pin A rise part 2 at 28.28 ps" in out
+    assert f"{error:+.2f}% (allowed 1%)" in out
+
+
+def test_receiver_worst_check_in_both_orders(tmp_path, merged_text, capsys):
+    for order in ([0.5, -0.7], [-0.7, 0.5]):
+        found = {"rounds": 0, "passed": True, "checks": [receiver_check(value, 10.0 * (1 + position))
+                                                         for position, value in enumerate(order)]}
+        assert checks.check_points(*build(tmp_path, merged_text, receiver=found)) == 0
+        assert "-0.70% (allowed 1%)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("found", [None, {"rounds": 0, "passed": True},
+                                   {"rounds": 0, "passed": True, "checks": [dict(receiver_check(1.5), passed=True)]}],
+                         ids=["no section", "no checks", "a verdict that disagrees"])
+def test_missing_or_garbled_receiver_checks_fail(tmp_path, merged_text, capsys, found):
+    assert checks.check_points(*build(tmp_path, merged_text, receiver=found)) == 1
+    assert "the check results hold no readable receiver model" in capsys.readouterr().out
