@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work (eleven findings, R1 to R11), and a second reading of the plan
 and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
 findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. The review of
-the measurement and playback repairs gave R19 to R27, all built. This table keeps each finding with the fix we built
+the measurement and playback repairs gave R19 to R27, all built. Of the cases the later reviews and probes gave
+(R28 to R46), the rows below answer those of ECSM's receiver model (R33, R35, R36, R38, R39) and of playback's
+first point (R44); the others stand in ``signoff/pending`` with the issues that build them. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -276,8 +278,8 @@ and the test or run in the project that covers it. A part that is not built yet 
    * - R25
      - The first-cell probe skipped the first load interval of four cells.
      - moderate
-     - The first gated point lies in the first load interval whose centre is above the receiver's pin
-       ``capacitance`` (``playback.points``).
+     - The first gated point lay in the first load interval whose centre is above the receiver's pin
+       ``capacitance`` (``playback.points``). R44 replaced that rule: the first interval is always played.
      - ``tests/test_playback.py``: the receiver at 0.437 fF and at 0.570 fF on a grid from 0.36 fF, and just
        below and above an interval's centre.
    * - R26
@@ -301,3 +303,78 @@ and the test or run in the project that covers it. A part that is not built yet 
        ``merge-ecsm`` (``playback.leave_out_missed``).
      - ``tests/test_makefile.py`` (``make -n`` after touching a writer module, a deck or a Tcl template);
        ``tests/test_samples.py``.
+   * - R33
+     - The whole library's playback missed through the receiver's part in nine groups at six corners, all slow
+       inputs into loads of 0.47 to 1.02 fF, because INVx1's pin capacitance is measured at a 1 ps input, before
+       its own output moves, while on a slow edge its Miller charge loads the driver.
+     - serious
+     - Every input pin of the ECSM files carries ECSM's receiver model, pin-level ``ecsm_capacitance`` groups by
+       input transition for each input edge (``receiver.py``, ``characterise.receiver_models``), and playback
+       reads its receiver through it. The model starts on the shipped slews and is checked at the centre of
+       every interval; where linear interpolation misses the direct simulation by more than half of 1%, that
+       slew joins the index, at most four times (``characterise.run_receiver``), and ``check-points`` fails a
+       model that still misses 1%. The NLDM capacitance does not change.
+     - ``tests/test_receiver.py``; ``tests/test_characterise.py``: ``test_receiver_model_takes_each_part_at_its_largest``
+       (both orders), ``test_receiver_checks_by_hand``, ``test_receiver_index_is_refined_where_a_check_misses``,
+       ``test_receiver_refinement_stops_after_its_rounds``; ``tests/test_checks.py``:
+       ``test_receiver_check_just_inside_and_past_one_percent``; ``tests/test_liberty.py``:
+       ``test_receivers_round_trip``, ``test_reader_refuses_garbled_receiver``, ``test_receivers_read_by_sta_and_yosys``;
+       ``tests/test_playback.py``: ``test_garbled_receiver_model_fails_naming_its_pin``,
+       ``test_receiver_parts_off_the_grid``; the nine groups played again (``doc/design.md``, Playback).
+   * - R35
+     - The receiver's Miller charge falls after its input's 50% crossing, so a model measured only up to that
+       crossing stays near its 1 ps value at every slew, and a make-up capacitor taken from the NLDM value moves
+       the reader's load off the chosen centre.
+     - serious
+     - Two values per edge: the charge from the start of the edge to the delay threshold and from there to the
+       upper slew threshold, each over its voltage change. Playback plays the waveform an ECSM reader builds:
+       below 50% at the point's load, above it at the make-up capacitor plus the second value, each at the
+       transition the driver's table gives there, joined at 50%, with the make-up capacitor the point's load
+       less the first value (``playback.reader_loads``, ``playback.join``). The capacitor run drives the model
+       itself, two capacitors to copies of the node clamped at the threshold.
+     - ``tests/test_playback.py``: ``test_reader_loads_by_hand``, ``test_reader_load_below_the_receivers_first_value_fails``,
+       ``test_join_by_hand``, ``test_cases_play_the_readers_waveform_by_hand``, ``test_deck_holds_the_receiver_model``,
+       ``test_behavioural_receiver_model_draws_the_charge_it_states``; ``sample_tests/test_second_simulation.py``:
+       ``test_playback_against_ngspice_meas``; the nine groups with one value and with two (``doc/design.md``).
+   * - R36
+     - With the receiver's part judged on the ECSM model, nothing would compare INVx1's NLDM capacitance with
+       what the real receiver draws, although flows use the NLDM library.
+     - moderate
+     - A fourth circuit of each playback point drives the make-up capacitor plus INVx1's NLDM pin capacitance.
+       Its part is reported per corner and flavour (``reports/ecsm.md``) and gates nothing, but a corner where
+       it lies outside its bound must stand on ``signoff/pending`` as
+       ``baselinedrift-own:unmet:nldm-receiver:<corner>`` (``playback.nldm_verdict``), a key the pending guard
+       does not count as an accuracy check.
+     - ``tests/test_playback.py``: ``test_split_against_a_hand_calculation``, ``test_nldm_part_outside_its_bound_charges_nothing``,
+       ``test_nldm_verdict_names_the_worst_of_each_corner_and_flavour``, ``test_nldm_miss_just_past_its_bound_needs_its_pending_row``,
+       ``test_nldm_figure_just_inside_its_bound_needs_no_row``, ``test_verdict_fails_on_an_nldm_miss_without_its_row``;
+       ``tests/test_checks.py::test_accuracy_rows_are_found``; ``tests/test_report.py``:
+       ``test_playback_report_names_the_worst_receiver_and_nldm_parts_per_corner_and_flavour``.
+   * - R38
+     - Playback read only INVx1's receiver model, whose rise and fall values nearly agree, so a model swapped
+       between edges or written against a reversed slew index would change no figure.
+     - moderate
+     - Every ``ecsm_capacitance`` entry of the CI sample, each edge and part, every slew of its index and the
+       centre of the interval below its middle slew, is compared with ngspice's own ``meas`` and ``integ`` in a
+       deck the test writes itself, within 1%, and the entries must tell the edges and the parts apart.
+     - ``sample_tests/test_second_simulation.py``: ``test_receiver_model_against_ngspice_integ``,
+       ``test_receiver_model_off_the_grid``, ``test_receiver_check_tells_the_edges_and_parts_apart``.
+   * - R39
+     - The full-library budget did not carry the receiver decks.
+     - moderate
+     - The receiver decks' CPU time is kept apart in each run's timing file and reported per library corner
+       against 2.5 CPU h for the full library (``reports/performance.md``).
+     - ``tests/test_bench.py``: ``test_performance_takes_each_kind_from_the_first_run_that_simulated_it`` and
+       ``test_performance_needs_a_simulated_run_of_the_receiver_decks``.
+   * - R44
+     - A receiver capacitance above the first load interval's centre moved the first playback point to the
+       second interval, so the interval that holds one receiver pin went unplayed.
+     - moderate
+     - The first load interval is always played, at the centre of its part above the receiver's first ECSM
+       value where its own centre lies at or below it, found again from the first value at the moved load;
+       state-change cells follow the same rule, and a moved first point that is also a state-change cell is
+       played once (``playback.playable_load``).
+     - ``tests/test_playback.py``: ``test_first_point_of_a_grid_from_0_36_ff``,
+       ``test_receiver_just_below_and_just_above_an_intervals_centre``, ``test_first_interval_below_the_receiver_fails``,
+       ``test_first_value_that_depends_on_the_load_settles``, ``test_moved_first_point_in_a_state_change_cell_is_played_once``;
+       ``reports/ecsm.md`` (the moved points counted).

@@ -417,50 +417,12 @@ def test_receiver_model_against_ngspice_integ(corner, cell, receiver_figures):
     assert not misses, "; ".join(misses)
 
 
-# In the CI sample's ECSM files characterised at 1ab5d41 the second part is far from linear in slew between the 20
-# and 40 ps grid slews, so the written values read linearly miss ngspice at 28.28 ps by up to 8.5%, while every
-# grid slew agrees within 0.4%. The figures are ngspice's largest over the states against the written values
-# interpolated, in fF.
-OFF_GRID_MISSES = {
-    ("tt", "NOR3x1_ASAP7_75t_R"): "B fall 1.4063 against 1.4294, A rise 1.4779 against 1.4573",
-    ("tt", "XOR2xp5_ASAP7_75t_R"): "A rise 1.0453 against 1.0313, B rise 1.1286 against 1.0587, B fall 0.9653 "
-                                   "against 0.9378",
-    ("tt", "INVx1_ASAP7_75t_R"): "A rise 0.7872 against 0.7542, A fall 0.7194 against 0.7047",
-    ("tt", "NAND2xp5_ASAP7_75t_R"): "A rise 0.6380 against 0.6199, A fall 0.5055 against 0.4987, B rise 0.6458 "
-                                    "against 0.6151, B fall 0.6115 against 0.5967",
-    ("ff", "NOR3x1_ASAP7_75t_R"): "C fall 1.7903 against 1.7660, B rise 1.4302 against 1.4000, B fall 1.7160 "
-                                  "against 1.6685, A rise 1.8155 against 1.7400, A fall 1.7894 against 1.6981",
-    ("ff", "XOR2xp5_ASAP7_75t_R"): "A rise 1.2029 against 1.1762, B rise 1.0746 against 1.1744, B fall 1.0574 "
-                                   "against 1.0436",
-    ("ff", "INVx1_ASAP7_75t_R"): "A rise 0.9057 against 0.8868, A fall 0.8784 against 0.8489",
-    ("ff", "NAND2xp5_ASAP7_75t_R"): "A rise 0.7084 against 0.6967, A fall 0.6110 against 0.5922, B rise 0.7814 "
-                                    "against 0.7498, B fall 0.7415 against 0.7172",
-    ("ff", "BUFx8_ASAP7_75t_R"): "A rise 0.9518 against 0.9408, A fall 0.8986 against 0.8889",
-    ("tt_a10y", "NOR3x1_ASAP7_75t_R"): "A rise 1.4479 against 1.4267",
-    ("tt_a10y", "XOR2xp5_ASAP7_75t_R"): "A rise 1.0264 against 1.0119, B rise 1.1263 against 1.0555, B fall 0.9104 "
-                                        "against 0.8996",
-    ("tt_a10y", "INVx1_ASAP7_75t_R"): "A rise 0.7795 against 0.7460",
-    ("tt_a10y", "NAND2xp5_ASAP7_75t_R"): "A rise 0.6320 against 0.6139, B rise 0.6409 against 0.6099",
-    ("ss_a10y", "NOR3x1_ASAP7_75t_R"): "B fall 1.2287 against 1.2083",
-}
-
-
-def off_grid_cases():
-    cases = []
-    for corner in CORNERS:
-        for cell in SAMPLE_CELLS:
-            figures = OFF_GRID_MISSES.get((corner, cell))
-            marks = [] if figures is None else [pytest.mark.xfail(
-                strict=True, reason=f"the written 90% part read linearly between 20 and 40 ps misses ngspice at "
-                f"28.28 ps by more than 1%: {figures} fF; the receiver model has no slew between the shipped grid's")]
-            cases.append(pytest.param(corner, cell, marks=marks))
-    return cases
-
-
-@pytest.mark.parametrize(("corner", "cell"), off_grid_cases())
+@pytest.mark.parametrize("cell", SAMPLE_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
 def test_receiver_model_off_the_grid(corner, cell, receiver_figures):
-    """At the centre of the slew interval below the middle slew, ngspice's largest value over the states against
-    the written values interpolated linearly between the interval's ends."""
+    """At the centre of the slew interval below the middle slew of the written index, one of the model's own check
+    slews, ngspice's largest value over the states against the written values interpolated linearly between the
+    interval's ends."""
     misses = receiver_misses(receiver_figures(corner, cell), grid=False)
     assert not misses, "; ".join(misses)
 
@@ -777,9 +739,11 @@ def split_line(group: dict) -> str:
 # A listed miss, which signoff/pending names in the group's left-out row. The grid is not refined here, because the
 # group of the state that sets the delay passes at the group's state-change cells. On the CI sample built with the
 # commit that added this case, it gave the receiver delay 30.00 ps against 25.78 ps (waveform part +4.55 ps,
-# receiver part -0.34 ps) and the arrival 5.33 ps late, as design review R21 found.
+# receiver part -0.34 ps) and the arrival 5.33 ps late, as design review R21 found. With the ECSM receiver model
+# (the CI sample built at 017bfa3) it gives 31.93 against 25.72 ps (waveform part +5.60 ps, receiver part +0.60 ps)
+# and the arrival 7.46 ps late.
 @pytest.mark.xfail(strict=True, reason="the played waveform is a blend of two states' shapes here: receiver delay "
-                   "30.00 against 25.78 ps, arrival 5.33 ps late; the group's ECSM set is left out")
+                   "31.93 against 25.72 ps, arrival 7.46 ps late; the group's ECSM set is left out")
 def test_xor2_pin_b_default_fall_where_its_slowest_state_changes(monkeypatch):
     monkeypatch.chdir(ROOT)
     config = configs.load("config/sample.toml")

@@ -58,7 +58,7 @@ The ECSM file of a cell holds the NLDM cell and, in each `rise_transition` and `
 
 Each time is taken on the output's final transition, the one that crosses half the swing first after the input leaves its rail. A fraction below one half takes its last crossing in the edge's direction before that 50% crossing, a fraction above one half its first crossing after it (`measure.fraction_times`). At the smallest slews the XOR2xp5 output first moves a few percent with its input, is then kicked past its other rail and only then switches, so the first crossing of the 2% level came up to 14 ps ahead of the 5% time and timed the kick, not the transition. The times of a waveform still rise with the fraction, because after the last crossing of a low level the output stays above it until it reaches half the swing. The 10%, 50% and 90% levels must still be crossed exactly once, as for the delay and transition.
 
-Each input pin of the ECSM file also carries ECSM's receiver model, which a reader uses in place of the pin capacitance: two `ecsm_capacitance (rise)` and two `ecsm_capacitance (fall)` groups at pin level, each with its `threshold_pct`, the input transitions in `index_1` and one capacitance per transition in `values`. The first part (`threshold_pct : 50`) is the charge the input source delivers from the start of the edge, where the input leaves its rail, to its 50% crossing, over that voltage change. The second (`threshold_pct : 90`) is the charge from the 50% crossing to the crossing that completes 90% of the swing (90% of vdd on a rising input, 10% on a falling one), over that voltage change (`receiver.parts`). The receiver decks are arc decks read for the source current, one per sensitising state, at every slew of the cell's shipped grid with the output at the smallest load of its grid, each edge from the operating point of its state, and each value is the largest over the pin's states at each slew (`characterise.receiver_models`). The grid's refinement does not reach them, so the index is always the shipped slew grid. The split at 50% is there because a receiver's output moves only after its input has passed its own threshold, so on a slow edge its Miller charge falls into the second part: INVx1_ASAP7_75t_R at tt, rising, draws 0.430 and 0.492 fF at 5 ps and 0.468 and 0.833 fF at 80 ps, where its NLDM pin capacitance is 0.437 fF. A header with receiver models declares the groups as ECSM libraries do (`define_group (ecsm_capacitance, pin)` and `define` lines for `threshold_pct`, `index_1` and `values`). OpenSTA 3.1.0 and Yosys read such a library without a warning and ignore the groups, so the NLDM library, which flows use, keeps its own pin capacitance and does not change.
+Each input pin of the ECSM file also carries ECSM's receiver model, which a reader uses in place of the pin capacitance: two `ecsm_capacitance (rise)` and two `ecsm_capacitance (fall)` groups at pin level, each with its `threshold_pct`, the input transitions in `index_1` and one capacitance per transition in `values`. The first part (`threshold_pct : 50`) is the charge the input source delivers from the start of the edge, where the input leaves its rail, to its 50% crossing, over that voltage change. The second (`threshold_pct : 90`) is the charge from the 50% crossing to the crossing that completes 90% of the swing (90% of vdd on a rising input, 10% on a falling one), over that voltage change (`receiver.parts`). The receiver decks are arc decks read for the source current, one per sensitising state, at every slew of the cell's shipped grid with the output at the smallest load of its grid, each edge from the operating point of its state, and each value is the largest over the pin's states at each slew (`characterise.receiver_models`). The tables' refinement does not reach them. The model has a slew index of its own, one per cell, which starts on the shipped slews and is checked at the geometric centre of every interval (`characterise.run_receiver`, `characterise.receiver_checks`). Where linear interpolation of any pin, edge or part misses the direct simulation there by more than 0.5%, that slew joins the index and the centres of the new intervals are checked in the next round, at most four rounds, and every earlier check slew that is not a node is judged again. The bound of the model is 1% (`limits.RECEIVER_PERCENT`), and the index is refined to half of it because a second simulation, which integrates on its own time steps, differed from ours by up to 0.4% at the grid slews of the CI sample. `check-points` fails a cell whose model misses 1% at a check slew. On the shipped slews alone the second part read linearly at the centre of 20 to 40 ps missed by up to 8.5% (XOR2xp5_ASAP7_75t_R pin B rising at ff), because it bends where the receiver's own output starts to move inside the input edge, and more where the largest state changes inside an interval. In the CI sample built at 017bfa3 the indices hold 12 to 21 slews after two to four rounds, and the worst check slew is 0.59% off. The split at 50% is there because a receiver's output moves only after its input has passed its own threshold, so on a slow edge its Miller charge falls into the second part: INVx1_ASAP7_75t_R at tt, rising, draws 0.430 and 0.492 fF at 5 ps and 0.468 and 0.833 fF at 80 ps, where its NLDM pin capacitance is 0.437 fF (the CI sample built at 017bfa3). A header with receiver models declares the groups as ECSM libraries do (`define_group (ecsm_capacitance, pin)` and `define` lines for `threshold_pct`, `index_1` and `values`). OpenSTA 3.1.0 and Yosys read such a library without a warning and ignore the groups, so the NLDM library, which flows use, keeps its own pin capacitance and does not change.
 
 `make` merges the ECSM files of the cells that passed into one library per flavour and corner after playback, leaving out the waveform sets of each group and edge that missed or that a `baselinedrift-own:left-out:playback:` row of `signoff/pending` names (`ecsm.leave_out`). The group keeps its NLDM tables.
 
