@@ -72,11 +72,27 @@ Both the receiver delay (its input's 50% to its output's 50%) and the receiver o
 
 The same transient holds two more circuits, each a further instance of the driver whose output an ideal voltage-controlled source (`ECOPY`, `ENLDM`) copies onto a further receiver with the same output load. The copy lets each run drive a receiver without loading the driver with it. The capacitor run drives the make-up capacitor and the receiver model itself: two capacitors of the first and the second value, each from the driver's node to a copy of that node clamped at the receiver's delay threshold (`max` or `min` of the node and the threshold in a B source), so that each draws current only on its own side of the threshold. Each error then splits into two parts that add up to it exactly (`playback.split`): the waveform's part is playback against the capacitor run, and the receiver's part is the capacitor run against the reference, that is, the real receiver against its ECSM receiver model. The model was first one capacitor given by its charge (`C ... Q='...'`), and then a B source of the charge's time derivative. On the CI sample the first crossed the threshold 0.12 ps early against a plain capacitor of the first value (XOR2xp5_ASAP7_75t_R pin B default falling at ss_a10y, 226.3 ps and 2.036 fF: 240.038 ps against 240.161 ps), where the two clamped capacitors give 240.179 ps, and under `.option klu` it once left the copied receiver's output at -4e15 V after gmin stepping. The second made the driver's output ring about the threshold, so that ten points of the sample failed, six as non-monotonic edges and four with "Timestep too small". The NLDM run drives the make-up capacitor plus INVx1's NLDM pin capacitance of the edge. Its figures against the reference are the NLDM part, the receiver part that the NLDM capacitance alone would give a reader. The NLDM part gates nothing, because the NLDM capacitance is gated on whole timed paths (design review R36), but where it lies outside its bound at a corner it is an unmet figure of the NLDM format, and `playback.nldm_verdict` fails unless the corner stands on `signoff/pending` as `baselinedrift-own:unmet:nldm-receiver:<corner>`.
 
+Before the receiver model was fixed at two values, the nine groups that the whole library's playback had charged to INVx1's pin capacitance were played again at the points where they had missed, with INVx1's receiver model of one value (the charge up to 50% in both parts) and of two (`scripts/receiver_trial.py`, on the library characterised at 017bfa3). The table gives each receiver part (receiver delay, then arrival, in ps), the NLDM part at the same point, and the whole error with two values. Every bound is 2 ps except the arrivals of OAI31xp33_ASAP7_75t_R (3.78 ps at ss, 3.24 to 3.37 ps at the aged ss corners).
+
+| group | point | one value | two values | NLDM part | whole error, two values |
+|---|---|---|---|---|---|
+| tt, L, AOI222xp33 A2 default falling | 226.3 ps, 0.5091 fF | -0.70, -0.80 | +0.51, +0.44 | -0.76, -1.37 | -0.42, -0.95 |
+| ss, R, OAI31xp33 B default rising | 246.8 ps, 0.4669 fF | -1.91, -2.02 | +1.78, +1.71 | -1.98, -2.97 | -0.93, -2.03 |
+| ss, SL, OAI31xp33 B default rising | 113.1 ps, 0.5091 fF | -0.53, -0.87 | +0.37, +0.05 | -0.57, -1.50 | -0.26, -0.96 |
+| ss_a10y, R, OAI31xp33 B default rising | 113.1 ps, 0.5091 fF | -1.37, -1.41 | +1.49, +1.50 | -1.42, -1.98 | -0.44, -1.42 |
+| ss_a1y, R, OAI31xp33 B default rising | 113.1 ps, 0.5091 fF | -1.34, -1.38 | +1.49, +1.49 | -1.39, -1.94 | -0.42, -1.36 |
+| ss_a1y, L, OAI31xp33 B default rising | 113.1 ps, 0.6054 fF | -0.85, -1.03 | +0.57, +0.42 | -0.89, -1.60 | -0.33, -1.05 |
+| ss_a1y, SL, OAI31xp33 B default rising | 113.1 ps, 0.5091 fF | -0.44, -0.84 | +0.36, -0.02 | -0.47, -1.55 | -0.17, -1.01 |
+| ff_a10y, L, AOI222xp33 A1 default falling | 226.3 ps, 1.018 fF | -0.74, -0.81 | +0.39, +0.33 | -0.79, -1.25 | -0.57, -1.21 |
+| ff_a1y, L, AOI222xp33 A1 default falling | 226.3 ps, 0.6145 fF | -0.81, -0.92 | +0.40, +0.31 | -0.86, -1.42 | -0.66, -1.06 |
+
+One value leaves the receiver parts of the same sign and nearly the size of the NLDM part, because the first value lies close to the 1 ps pin capacitance (0.426 against 0.403 fF for INVx1_ASAP7_75t_R rising at ss), and the worst, OAI31xp33_ASAP7_75t_R at ss, uses 95% of its bound. Two values change the sign of every receiver part and leave them all inside their bounds, the largest +1.78 ps at that same point (89% of 2 ps), and every whole figure passes. The model now loads the driver more than the real receiver does. At that point the real INVx1, driven by the real OAI31xp33 in the reference run, drew 0.431 fF up to its input's 50% crossing and 0.784 fF from there to 90%, both within 1% of the model's 0.426 and 0.789 fF, but not evenly: 0.549 fF from 50% to 60%, 0.680 from 60% to 70%, 1.106 from 70% to 80% and 0.800 from 80% to 90%, because the receiver's own output swings while its input passes from about 60% to 85% (reference run of the trial deck with a 0 V source in series with the receiver's input). The model draws 0.789 fF from 50% on, so it slows the driver's output in the part of the edge before the receiver switches, and the receiver's output crosses later than on the real receiver. A model with its second threshold nearer the receiver's switching point would place the charge better, but ECSM's two parts end at the library's delay and upper slew thresholds. In the CI sample built at 017bfa3 the receiver parts lie between -0.21 and +1.38 ps, where they lay between -0.01 and -1.58 ps with INVx1's pin capacitance, and the bias adds to the blend of two states in XOR2xp5's default arcs rising, five more of whose groups now miss at a state-change cell (`signoff/pending`).
+
 The plan charges to the receiver every miss whose waveform part lies inside the bound. On the CI sample built with INVx1's pin capacitance as the receiver, that charged 12 of the 14 groups that missed in the trial of the plan's refinement (below), while no receiver part used more than 66% of its bound: those points missed because two parts inside their bounds, of the same sign, added up to more than the bound. XOR2xp5 pin A's default, falling at tt (113.1 ps, 2.641 fF), was one: the waveform part -1.92 ps used 96% of its bound and the receiver part -0.38 ps 19%. So a point is charged to the receiver when its receiver part lies outside its own bound (design review R26, "a miss in the receiver's part"), whatever the whole error, and also when a figure misses with a receiver part that uses at least as much of its bound as the waveform part. Any other miss is charged to the waveform, and the group's ECSM set is left out. A receiver charge fails the check, written or not, because INVx1's receiver model can be neither left out nor mended by leaving out a waveform.
 
 A default arc of a pin with more than one state takes at each grid node the waveform of the state that is slowest there, so it is also played back at the centre of every grid cell whose four nodes do not all take their waveform from the same state (`playback.change_cells`; a state-change cell that is also a gated point is played once). A state-change cell in the first load interval whose centre lies below the receiver's own capacitance, as for AOI222xp33_ASAP7_75t_L at ff (0.509 fF against 0.530 fF), is played at the geometric centre of the part of that interval above the receiver, inside the same grid cell. The plan refines the grid where such a point misses, as for a table check point. A trial of that rule on the CI sample, built from scratch with this issue's code before the test below was added, rescued no group and cost more than the whole characterisation. Played on the grids as written, the XOR2xp5 A and B defaults falling missed at every sample corner, 10 groups, each only at state-change cells. With the refinement the plan names, their slews and loads became grid lines in two rounds, the grid of XOR2xp5 at ss grew to 28 by 17, and 22,472 more arc points took 5,016 s of ngspice CPU (1,353 s and 3,663 s in the two rounds), against 2,170 s for the whole characterisation. All 10 groups still missed afterwards, and the A and B defaults rising at tt_a10y and ss_a10y missed too, in new state-change cells of the finer grid. Playback with refinement took 16 minutes on 8 cores where the characterisation took 6. The reason is in the blend itself. Where the slowest state changes, the two states have equal delays but waveforms of different shape, so the interpolated waveform is halfway between them however small the grid cell, and the error does not shrink. So at each state-change cell where a default arc misses, `playback.own_states` plays the timing group of the state that sets the delay there at the same point. Where that group misses too, the grid is too coarse for the state itself, and the point's slew and load become grid lines as the plan says (at most twice, counted with the refinement by check points, after which every point is played again from the cache). Where it passes, the miss is the blend, and the group is left out as it stands. In the CI sample every one of the 44 state-change misses was of the second kind, so no grid was refined.
 
-A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: the receiver delay is 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and the group's row names it.
+A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: with INVx1's pin capacitance as the receiver it gave the receiver delay 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and with the receiver model it gives 31.93 ps against 25.72 ps, with a waveform part of +5.60 ps and a receiver part of +0.60 ps (the CI sample built at 017bfa3). The group's row names it.
 
 In the whole fresh library, played at a35e6d8 (`reports/ecsm.md`), 19 of the 1,674 timing groups and edges missed and are left out. Sixteen are XOR2xp5 defaults falling, the blend above. The other three are charged to INVx1's capacitance: AOI222xp33_ASAP7_75t_L pin A2 default falling at tt, and OAI31xp33 pin B default rising at ss in R and SL, all at slow inputs (113 to 293 ps) into loads of 0.42 to 0.51 fF, where the receiver is most of the load, with receiver parts of -1.35 to -2.21 ps. OAI31xp33_ASAP7_75t_R at ss is the one cell that playback refined (twice), because its state's own group missed there too. These three fail the whole library's playback check at tt and ss, which CI does not run, and since INVx1 may not be left out they stay open until INVx1's capacitance stands for what a receiver draws on a slow edge. Their pending rows say so.
 
