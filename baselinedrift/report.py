@@ -533,8 +533,10 @@ def chain_rows(label: str, path: Path) -> list[str]:
 
 
 def capacitance_figures(config: Config, kit: kits.Kit, corner: str, flavour: str) -> list[dict]:
-    """Per cell kind, pin and edge: the whole-edge charge, the charge between the thresholds and the kit's value."""
-    shipped = kits.shipped(kit, flavour, corner, config.cells)
+    """Per cell kind, pin and edge: the whole-edge charge, the charge between the thresholds and the kit's value.
+
+    An aged corner is set beside the kit's value of its process corner, as the kit ships no aged tables."""
+    shipped = kits.shipped(kit, flavour, configs.base_corner(corner), config.cells)
     rows = []
     for base in config.cells:
         cell = kits.full_name(base, flavour)

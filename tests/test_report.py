@@ -521,3 +521,61 @@ def test_playback_report_refuses_a_charge_its_figures_do_not_give():
     with pytest.raises(report.ReportError, match="garbled point row"):
         report.ecsm_section("CI sample", [played_cell("XOR2xp5", fall=[row, point_row("inner"), point_row("last")])],
                             "The run")
+
+
+# the capacitance report's receiver model and its aged corners
+
+SLEWS_5 = [5.0, 10.0, 20.0, 40.0, 80.0]
+
+
+def receiver_summary(seconds):
+    """A cell's check results whose pins A and B carry receiver models with the given second values at 20 ps."""
+    pins = {}
+    for pin, middle in seconds.items():
+        pins[pin] = {edge: {"thresholds": [50.0, 90.0], "slews": SLEWS_5,
+                            "values": [[0.40, 0.41, 0.42, 0.43, 0.44], [0.45, 0.55, middle, 0.80, 0.81]]}
+                     for edge in ("rise", "fall")}
+    return {"cell": "NAND2xp5_ASAP7_75t_R", "passed": True, "classes": {}, "receiver": {"pins": pins},
+            "tables": [{"arc": "A->Y", "table": "cell_rise", "class": "delay rise", "points": 1, "failed": 0,
+                        "error_ps": 0.1, "allowed_ps": 2.0, "slew": 7.0, "load": 1.0}]}
+
+
+def receiver_config(tmp_path, summary):
+    setting = config.parse({"library": {"cells": ["NAND2xp5"], "flavours": ["R"], "corners": ["tt"]},
+                            "run": {"build_dir": str(tmp_path)}}, "case")
+    write(tmp_path / "checks" / "tt" / "R" / "NAND2xp5_ASAP7_75t_R.json", summary)
+    return setting
+
+
+@pytest.mark.parametrize("seconds, chosen", [({"A": 0.70, "B": 0.65}, "A"), ({"A": 0.65, "B": 0.70}, "B")])
+def test_receiver_pin_of_the_largest_second_value_in_both_orders(tmp_path, seconds, chosen):
+    rows = report.receiver_pins(receiver_config(tmp_path, receiver_summary(seconds)), "tt", "R")
+    assert [(row["pin"], row["edge"]) for row in rows] == [(chosen, "rise"), (chosen, "fall")]
+    text = "\n".join(report.receiver_section(receiver_config(tmp_path, receiver_summary(seconds))))
+    assert "| cell | pin | edge | flavour | 5 ps | 10 ps | 20 ps | 40 ps | 80 ps |" in text
+    assert f"| NAND2xp5 | {chosen} | rise | R | 0.400 / 0.450 | 0.410 / 0.550 | 0.420 / 0.700 |" in text
+
+
+@pytest.mark.parametrize("garble", ["no receiver", "short row"])
+def test_missing_or_garbled_receiver_model_fails_the_report(tmp_path, garble):
+    summary = receiver_summary({"A": 0.70, "B": 0.65})
+    if garble == "no receiver":
+        del summary["receiver"]
+    else:
+        summary["receiver"]["pins"]["A"]["fall"]["values"][1] = [0.45, 0.55]
+    with pytest.raises(report.ReportError, match="NAND2xp5_ASAP7_75t_R at tt: "):
+        report.receiver_pins(receiver_config(tmp_path, summary), "tt", "R")
+
+
+def test_capacitance_of_an_aged_corner_stands_beside_its_process_corners_kit(tmp_path, monkeypatch):
+    asked = []
+
+    def shipped(kit, flavour, corner, cells):
+        asked.append(corner)
+        raise report.ReportError("stop after the kit's corner is named")
+
+    monkeypatch.setattr(report.kits, "shipped", shipped)
+    for corner, base in (("tt_a10y", "tt"), ("ss_a1y", "ss"), ("ff", "ff")):
+        with pytest.raises(report.ReportError, match="stop after"):
+            report.capacitance_figures(setting(tmp_path), None, corner, "R")
+        assert asked[-1] == base
