@@ -187,8 +187,10 @@ def labelled(entries: list[str], option: str) -> list[tuple[str, Path]]:
 def capacitance_report(arguments) -> int:
     config = configs.load(arguments.config)
     select_corners(config, arguments.corners)
+    receiver_corners = arguments.receiver_corners.split(",") if arguments.receiver_corners else None
     text = report.capacitance_report(config, kits.Kit.from_environment(), labelled(arguments.chain, "--chain"),
-                                     arguments.command, arguments.run_commit, labelled(arguments.sweep, "--sweep"))
+                                     arguments.command, arguments.run_commit, labelled(arguments.sweep, "--sweep"),
+                                     receiver_corners)
     Path(arguments.out).write_text(text)
     print(f"wrote {arguments.out}")
     return 0
@@ -382,6 +384,8 @@ def main(argv=None) -> int:
     command.add_argument("--corners", default="tt,ff,ss", help="the library corners that were run")
     command.add_argument("--chain", action="append", default=[], help="LABEL=PATH of a chain run's JSON")
     command.add_argument("--sweep", action="append", default=[], help="LABEL=PATH of scripts/capacitance_slew.py's JSON")
+    command.add_argument("--receiver-corners", help="the library corners of the receiver model's tables, "
+                                                    "comma-separated (default: --corners)")
     command.add_argument("--out", default="reports/capacitance.md")
     command.set_defaults(run=capacitance_report)
 

@@ -583,7 +583,8 @@ def ratio_extremes(rows: list[dict], key: str) -> tuple[dict, dict]:
 
 
 def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Path]], command: str,
-                       run_commit: str | None = None, sweeps: list[tuple[str, Path]] = ()) -> str:
+                       run_commit: str | None = None, sweeps: list[tuple[str, Path]] = (),
+                       receiver_corners: list[str] | None = None) -> str:
     lines = ["Each pin capacitance is the charge that the input source delivers between the input's 10% and 90% "
              "crossings over the voltage between them, for each input edge from the operating point of its "
              "sensitising state, at a 1 ps input slew and the smallest load of the cell's grid, the largest over the pin's "
@@ -637,7 +638,7 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
                 cells += [f"{row['thresholds'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
                           for row in ratio_extremes(rows, key)]
             lines.append(f"| {flavour} | " + " | ".join(cells) + " |")
-    lines += receiver_section(config)
+    lines += receiver_section(dataclasses.replace(config, corners=receiver_corners or config.corners))
     lines.append("")
     return "\n".join(heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
                              run_commit) + lines)
