@@ -144,8 +144,13 @@ def library_reports(arguments) -> int:
             for part in parts:
                 sections[name] += part(before, config, label, after)
 
-    kit_text = report.kit_accuracy(config, Path(arguments.signoff), arguments.command, arguments.run_commit)
-    arcs_text = report.arc_report(config, arguments.command, arguments.run_commit)
+    # the kit's tables, and so the kit accuracy and the arcs against them, are those of the fresh corners
+    fresh = dataclasses.replace(config, corners=[corner for corner in config.corners
+                                                 if configs.corner_age(corner) is None])
+    if not fresh.corners:
+        raise configs.ConfigError(f"--corners {arguments.corners} names no fresh corner for the kit accuracy")
+    kit_text = report.kit_accuracy(fresh, Path(arguments.signoff), arguments.command, arguments.run_commit)
+    arcs_text = report.arc_report(fresh, arguments.command, arguments.run_commit)
     rows = bench.grid_corners(config, kit, ["INVx1", "BUFx8", "XOR2xp5", "AOI222xp33"], "tt", "R")
     performance_text = report.performance(config, rows, config.cache_dir, arguments.command, arguments.note,
                                           arguments.run_commit, [Path(folder) for folder in arguments.timing])
