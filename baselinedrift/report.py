@@ -304,8 +304,10 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
         lines.append(f"| {row['cell']} | {row['state']} | {row['slew']:g} ps | {row['load']:g} fF | "
                      f"{row['cpu_per_point']:.3f} s |")
     lines += ["", "## Library corners", "",
-              "Each row is one `make library CORNER=<corner>` run. The CPU time covers every ngspice process of its "
-              "arc, check-point and capacitance decks, refinement included. Each input edge counts as a point.", "",
+              "Each row is the first characterisation of one library corner whose arc decks were simulated "
+              "(`make library CORNER=<corner>`, or `characterise --corners <corner>`). The CPU time covers every "
+              "ngspice process of its arc, check-point and capacitance decks, refinement included. Each input edge "
+              "counts as a point.", "",
               "| corner | transients simulated | ngspice CPU | CPU per point | wall time | workers |",
               "|---|---|---|---|---|---|"]
     folders = timings or [config.build_dir]
@@ -315,9 +317,10 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
                      f"{timing['arc_cpu_seconds'] / timing['arc_points_ran']:.3f} s | "
                      f"{timing['arc_wall_seconds'] / 60:.1f} min | {timing['workers']} |")
     lines += ["", "## Receiver decks", "",
-              "The decks of ECSM's receiver model, one per sensitising state, at every slew of the shipped grid and "
-              "the smallest load, each input edge a transient, in the same run as the arcs or in a later one where "
-              f"the arcs came from the cache. The budget is 2.5 CPU h for the full library, "
+              "The decks of ECSM's receiver model, one per sensitising state and refinement round, at the shipped "
+              "slews and the check slews of each round and the smallest load, each input edge a transient, in the "
+              "same run as the arcs or in a later one where the arcs came from the cache. The budget is 2.5 CPU h "
+              f"for the full library, "
               f"{RECEIVER_BUDGET_S:.0f} s a library corner.", "",
               "| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
               "|---|---|---|---|---|---|"]
