@@ -35,7 +35,7 @@ Two commands do everything on a fresh machine. Each one installs what it needs f
 
 The tools come with the machine image and are not installed by the project: ngspice 45 with the OSDI BSIM-CMG model of the kit, Yosys, OpenSTA (`sta`) and `signoff`. `PDK_ROOT` and `FLOW_HOME` must name the kit and the OpenROAD flow scripts. Python needs NumPy, pytest and matplotlib (for the findings' histograms), which `scripts/setup` installs from `requirements.txt` when they are missing.
 
-`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs, `findings-report` writes `reports/findings.md` from a finished library, and `ageing-report --config config/default.toml` writes `reports/ageing.md`.
+`python3 -m baselinedrift.cli ecsm-report` writes `reports/ecsm.md` from finished playback runs, with the receiver parts of INVx1's receiver model and of its NLDM pin capacitance per corner and flavour; `capacitance-report` writes `reports/capacitance.md`, with the receiver model of one pin of each cell kind against slew per flavour and corner; `scripts/receiver_trial.py` plays the nine groups that INVx1's pin capacitance had failed, with a receiver model of one value and of two (`doc/design.md`); `findings-report` writes `reports/findings.md` from a finished library, and `ageing-report --config config/default.toml` writes `reports/ageing.md`.
 
 `make library` runs playback with `--record`, which writes the results, refines a grid where a state-change cell asks for it, and leaves the verdict to the run without it that follows, so that Make can merge the libraries after it and the ECSM libraries without a group that missed. Playback reads the waveforms from the written ECSM files, so it proves what was written, and its decks go through the same runner and cache as the characterisation.
 
@@ -43,9 +43,9 @@ Runs are cached in `build/cache` by a key made of the deck, the files it include
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `signoff/baselinedrift.toml` signs off the sample's NLDM libraries with the planted faults, `signoff/ecsm.toml` the sample's ECSM libraries at the same five corners, so that every Liberty file that CI writes is read by OpenSTA and Yosys and simulated again, and `signoff/library.toml` and `signoff/library-ecsm.toml` the whole library's NLDM and ECSM libraries at all nine library corners, the aged ones with `unlike_kit` naming their shift. On the whole library built at a35e6d8 (fresh) and 6a9dc18 (aged), both ended in `SIGNOFF PASS` at c70bfb7, with 20,094 arc items simulated again in each. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+`signoff` is a tool the project needs. It re-simulates the written Liberty against the same netlists with ngspice and compares it with the kit's tables. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `signoff/baselinedrift.toml` signs off the sample's NLDM libraries with the planted faults, `signoff/ecsm.toml` the sample's ECSM libraries at the same five corners, so that every Liberty file that CI writes is read by OpenSTA and Yosys and simulated again, and `signoff/library.toml` and `signoff/library-ecsm.toml` the whole library's NLDM and ECSM libraries at all nine library corners, the aged ones with `unlike_kit` naming their shift. On the whole library built with the receiver model (every corner characterised with the code of 017bfa3 and played at 23a110f), both ended in `SIGNOFF PASS` at bbc3ca9, with 20,094 arc items simulated again in each. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
-Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.70 fF between the thresholds against 1.29 fF over the whole edge). Every sign-off configuration therefore declares our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%.
+Sign-off's rough comparison of pin capacitance takes the charge over the whole swing, which differs from ours by more than its factor of 1.35 on some pins (NOR3x1_ASAP7_75t_R pin A falling at tt: 0.70 fF between the thresholds against 1.29 fF over the whole edge). Every sign-off configuration therefore declares our definition with `[models] differs = {capacitance = ...}`, and capacitance is ours to prove: `sample_tests/test_second_simulation.py` compares every pin capacitance of the CI sample at tt, rise and fall, with ngspice's own `integ` of the source current between the two threshold crossings that ngspice's `meas` finds, within 1%. The same file compares every `ecsm_capacitance` entry of the CI sample's ECSM libraries, at all five corners, each edge and part, at every slew of its index and at one check slew between them, with ngspice's `meas` and `integ` in decks of its own, within 1%.
 
 `signoff/pending` lists every part of the design that is not built yet and every miss with its measured error. CI prints it, and CI fails when an accuracy check stands on it (`baselinedrift.cli pending-guard`).
 

@@ -94,10 +94,8 @@ A default arc of a pin with more than one state takes at each grid node the wave
 
 A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: with INVx1's pin capacitance as the receiver it gave the receiver delay 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and with the receiver model it gives 31.93 ps against 25.72 ps, with a waveform part of +5.60 ps and a receiver part of +0.60 ps (the CI sample built at 017bfa3). The group's row names it.
 
-In the whole fresh library, played at a35e6d8 (`reports/ecsm.md`), 19 of the 1,674 timing groups and edges missed and are left out. Sixteen are XOR2xp5 defaults falling, the blend above. The other three are charged to INVx1's capacitance: AOI222xp33_ASAP7_75t_L pin A2 default falling at tt, and OAI31xp33 pin B default rising at ss in R and SL, all at slow inputs (113 to 293 ps) into loads of 0.42 to 0.51 fF, where the receiver is most of the load, with receiver parts of -1.35 to -2.21 ps. OAI31xp33_ASAP7_75t_R at ss is the one cell that playback refined (twice), because its state's own group missed there too. These three fail the whole library's playback check at tt and ss, which CI does not run, and since INVx1 may not be left out they stay open until INVx1's capacitance stands for what a receiver draws on a slow edge. Their pending rows say so.
+With INVx1's pin capacitance as the receiver, the whole fresh library played at a35e6d8 left out 19 of its 1,674 timing groups and edges and the six aged corners played at 6a9dc18 43 of their 3,348. Nine of them were charged to INVx1's capacitance (AOI222xp33_ASAP7_75t_L pin A2 at tt and pin A1 at ff_a10y and ff_a1y, OAI31xp33 pin B at ss, ss_a10y and ss_a1y), which failed the whole library's playback check at six corners. With the receiver model, the whole library (every corner characterised with the code of 017bfa3, played at 23a110f, `reports/ecsm.md`) plays 5,022 timing groups and edges at 1,918 state-change cells besides their three points each, and leaves out 62: 52 XOR2xp5 defaults falling and 10 rising, in all three flavours and at all nine corners, each missing only at state-change cells where the group of the state that sets the delay passes, so each is the blend of two states' waveforms. No group is charged to the receiver, no cell was refined by playback, and the playback check passes at all nine corners. The largest receiver part is +1.99 ps against 2.00 ps, OAI31xp33_ASAP7_75t_R pin B default rising at ss_a1y (226.3 ps, 0.5091 fF), and the next ones are OAI31xp33_ASAP7_75t_R at ss_a10y, so the model's bias (above) brings a slow, weak driver into a single receiver pin close to the bound. Where a first point's load interval centres below INVx1's first value, the point moved into the part above it: 1,252 first points and 76 state-change cells (99 and 6 of them in R), because INVx1's first value grows with the transition that reaches it, from 0.39 fF (R at ss, 5 ps) to 0.77 fF (SL at ff_a10y, 320 ps) over the library. The NLDM part lies inside its bound at every point, between -2.86 and +0.71 ps, so no corner stands on `signoff/pending` as an unmet figure of the NLDM format.
 
-
-The six aged corners of the whole library, characterised and played at 6a9dc18 (ff_a10y played again at bc89a9c), left out 43 of their 3,348 timing groups and edges: 7 at tt_a10y, 7 at ss_a10y, 7 at ff_a10y, 8 at tt_a1y, 9 at ss_a1y and 5 at ff_a1y. Thirty-seven are the blend of two states' waveforms in a default arc, 35 of them XOR2xp5 defaults (one of them rising, XOR2xp5_ASAP7_75t_R pin B at tt_a1y) and 2 OAI31xp33_ASAP7_75t_R pin B default rising, at tt_a10y and tt_a1y. Six are charged to INVx1's capacitance, as at tt and ss fresh: OAI31xp33 pin B default rising at ss_a10y (R) and ss_a1y (R, L and SL), and AOI222xp33_ASAP7_75t_L pin A1 default falling at ff_a10y and ff_a1y. So the whole library's playback check passes at ff, tt_a10y and tt_a1y and fails at tt, ss, ss_a10y, ff_a10y, ss_a1y and ff_a1y, with every missed group on `signoff/pending`.
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound. Only the recording run of a build (`playback --record`) refines a grid; the verdict run judges what was built.
 
 ## The left-out rule
