@@ -245,22 +245,8 @@ RECEIVER_PARTS = (50.0, 90.0)
 LEAVE_SHARE = 1e-6
 EDGE_START = 10.0
 
-RECEIVER_DECK = """* second simulation {title}
-.include "{card}"
-.include "{netlist}"
-.temp {temperature}
-.option noinit
-VDD vdd 0 {vdd}
-VSS vss 0 0
-{sources}
-X1 {nodes} {cell}
-CL {output} 0 {load}f
-.control
-set num_threads=1
-{runs}
-.endc
-.end
-"""
+# the same deck with the cell's own output node loaded and a run of its own for each slew
+RECEIVER_DECK = DECK.replace("CL y 0", "CL {output} 0").replace("tran 0.05p {stop}p 0 0.05p\n{measures}", "{runs}")
 
 
 def receiver_models(pin):
