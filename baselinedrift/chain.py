@@ -1,4 +1,4 @@
-"""A chain of INVx1 timed by OpenSTA on our Liberty and by ngspice on the cell netlists."""
+"""Chains of one cell through one pin, timed by OpenSTA on our Liberty and by ngspice on the cell netlists."""
 
 import copy
 import json
@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import arcs, cache, characterise, decks, kit as kits, limits, measure, spice
+from . import arcs, cache, characterise, decks, kit as kits, liberty, limits, logic, measure, spice
 from .errors import BaselinedriftError
 from .spice import Job, Point, Unsettled
 
@@ -29,6 +29,103 @@ LINE = re.compile(r"^chain converged (?P<converged>[01]) rounds (?P<rounds>\d+)"
 
 class ChainError(BaselinedriftError):
     pass
+
+
+def label(cell: str, pin: str, ties: dict) -> str:
+    text = f"{cell} through {pin}"
+    if ties:
+        text += " with " + " ".join(f"{name}={value}" for name, value in ties.items())
+    return text
+
+
+@dataclass(frozen=True)
+class Chain:
+    """A cell by its base name, the pin the chain runs through, and each side input tied to 0 or 1."""
+    cell: str
+    pin: str
+    ties: tuple[tuple[str, int], ...] = ()
+
+    def __post_init__(self):
+        ties = dict(self.ties)
+        wrong = [f"{name}={value!r}" for name, value in ties.items() if type(value) is not int or value not in (0, 1)]
+        if wrong:
+            raise ChainError(f"{label(self.cell, self.pin, {})}: tie {', '.join(wrong)} is not 0 or 1")
+        if self.pin in ties:
+            raise ChainError(f"{label(self.cell, self.pin, {})}: pin {self.pin} is tied as well")
+        object.__setattr__(self, "ties", tuple(sorted(ties.items())))
+
+    @property
+    def name(self) -> str:
+        return "_".join([self.cell, self.pin] + [f"{name}={value}" for name, value in self.ties])
+
+    def label(self, cell: str | None = None) -> str:
+        return label(cell or self.cell, self.pin, dict(self.ties))
+
+
+# INVx1 comes first, because readers older than the other chains take a corner's first row as its chain
+STANDARD = (Chain(CELL, "A"), Chain("NAND2xp5", "B", (("A", 1),)), Chain("NOR3x1", "A", (("B", 0), ("C", 0))))
+
+
+def tie(text: str) -> tuple[str, int]:
+    """One --tie option, PIN=0 or PIN=1."""
+    match = re.fullmatch(r"([A-Za-z_]\w*)=([01])", text)
+    if match is None:
+        raise ChainError(f"--tie {text!r} is not PIN=0 or PIN=1")
+    return match.group(1), int(match.group(2))
+
+
+def selected(cell: str | None, pin: str | None, ties: list[str]) -> list[Chain]:
+    """The chain that --cell, --pin and --tie name, or the standard chains when none of them is given."""
+    if cell is None and pin is None and not ties:
+        return list(STANDARD)
+    if not cell or not pin:
+        raise ChainError("a chain of one's own needs both --cell and --pin, and a --tie for each side input")
+    pairs = [tie(text) for text in ties]
+    names = [name for name, _ in pairs]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ChainError(f"--tie names {', '.join(twice)} more than once")
+    return [Chain(cell, pin, tuple(pairs))]
+
+
+def check(chain: Chain, inputs: list[str], output: str, function: str, cell: str | None = None) -> None:
+    """Fails unless the ties leave the chain's pin the only free input and the cell inverts it there."""
+    where = chain.label(cell)
+    ties = dict(chain.ties)
+    if chain.pin not in inputs:
+        raise ChainError(f"{where}: the cell has no input {chain.pin} (its inputs are {', '.join(inputs)})")
+    unknown = [name for name in ties if name not in inputs]
+    if unknown:
+        raise ChainError(f"{where}: ties {', '.join(unknown)}, which the cell lacks (its inputs are "
+                         f"{', '.join(inputs)})")
+    untied = [name for name in inputs if name != chain.pin and name not in ties]
+    if untied:
+        raise ChainError(f"{where}: side input {', '.join(untied)} is not tied")
+
+    expression = liberty.expression(function)
+    strange = sorted(expression.variables() - set(inputs))
+    if strange:
+        raise ChainError(f"{where}: {output} = {function} names {', '.join(strange)}, not an input of the cell")
+    table = {vector: {output: int(expression.evaluate(dict(zip(inputs, map(bool, vector)))))}
+             for vector in logic.vectors(inputs)}
+    senses = [state.sense for state in logic.sensitising_states(inputs, output, table)
+              if state.pin == chain.pin and dict(state.side) == ties]
+    if not senses:
+        raise ChainError(f"{where}: {output} = {function} does not follow {chain.pin} in that state")
+    # the ngspice measurement and the edge names assume an odd chain of inverting stages
+    if senses != ["negative_unate"]:
+        raise ChainError(f"{where}: {output} = {function} follows {chain.pin} without inverting it")
+
+
+def free_pin(cell: str, inputs: list[str], ties) -> str:
+    """The one input that the ties leave free."""
+    ties = dict(ties)
+    unknown = [name for name in ties if name not in inputs]
+    free = [name for name in inputs if name not in ties]
+    if unknown or len(free) != 1:
+        raise ChainError(f"{cell}: ties {', '.join(f'{name}={value}' for name, value in ties.items()) or 'none'} "
+                         f"on inputs {', '.join(inputs)} leave {len(free)} of them free, not one")
+    return free[0]
 
 
 @dataclass(frozen=True)
@@ -64,15 +161,17 @@ def compare(edge: str, sta_ps: float, ngspice_ps: float, percent: float = limits
 
 # OpenSTA
 
-def verilog(cell: str, inputs: list[str], outputs: list[str]) -> str:
+def verilog(cell: str, inputs: list[str], outputs: list[str], ties=()) -> str:
     """The timed stages and the one that loads them, as a Verilog netlist of the library's cells."""
-    pin, out = inputs[0], outputs[0]
+    pin, out = free_pin(cell, inputs, ties), outputs[0]
+    constants = {name: f"1'b{value}" for name, value in dict(ties).items()}
     # the last timed stage drives the port out, so that OpenSTA ends the path there
     nets = ["in"] + [f"n{stage}" for stage in range(1, STAGES)] + ["out", "tail"]
     lines = ["// baselinedrift chain, written by baselinedrift/chain.py", "module chain (in, out, tail);",
              "  input in;", "  output out, tail;", f"  wire {', '.join(nets[1:STAGES])};"]
     for stage in range(1, STAGES + 2):
-        lines.append(f"  {cell} x{stage} (.{pin}({nets[stage - 1]}), .{out}({nets[stage]}));")
+        connections = [f".{name}({constants.get(name, nets[stage - 1])})" for name in inputs]
+        lines.append(f"  {cell} x{stage} ({', '.join(connections)}, .{out}({nets[stage]}));")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -96,16 +195,16 @@ def parse_sta(text: str) -> Timed:
     return timed
 
 
-def run_sta(library: Path, cell: str, inputs: list[str], outputs: list[str], work: Path) -> Timed:
+def run_sta(library: Path, cell: str, inputs: list[str], outputs: list[str], work: Path, ties=()) -> Timed:
     work.mkdir(parents=True, exist_ok=True)
     if not library.is_file():
         raise ChainError(f"{library}: no library to time the chain with")
     netlist = work / "chain.v"
-    netlist.write_text(verilog(cell, inputs, outputs))
+    netlist.write_text(verilog(cell, inputs, outputs, ties))
     script = work / "chain.tcl"
     script.write_text(decks.tcl_template("chain").substitute(
-        stages=STAGES, cell=cell, liberty=library.resolve(), verilog=netlist.resolve(), slew=START_SLEW_PS,
-        tolerance=TOLERANCE_PS, rounds=ROUNDS))
+        stages=STAGES, cell=cell, output=outputs[0], liberty=library.resolve(), verilog=netlist.resolve(),
+        slew=START_SLEW_PS, tolerance=TOLERANCE_PS, rounds=ROUNDS))
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                                 text=True, timeout=300)
@@ -134,6 +233,7 @@ class ChainJob(Job):
     inputs: list[str]
     outputs: list[str]
     window: float = WINDOW_PS
+    ties: tuple = ()
 
     def __post_init__(self):
         self.includes = [self.setting.model_card, self.netlist, self.setting.osdi]
@@ -157,10 +257,11 @@ class ChainJob(Job):
 
     def circuit(self) -> str:
         setting = self.setting
-        pin = self.inputs[0]
+        pin = free_pin(self.cell, self.inputs, self.ties)
+        rails = {name: "vdd" if value else "vss" for name, value in dict(self.ties).items()}
         stages = []
         for stage in range(-SHAPING + 1, STAGES + LOADING + 1):
-            nets = {"VSS": "vss", "VDD": "vdd", pin: node(stage - 1), self.outputs[0]: node(stage)}
+            nets = {"VSS": "vss", "VDD": "vdd", **rails, pin: node(stage - 1), self.outputs[0]: node(stage)}
             missing = [port for port in self.port_order if port not in nets]
             if missing:
                 raise ChainError(f"{self.cell}: port {missing[0]} is neither supply, input nor output")
@@ -223,37 +324,84 @@ def library_path(libs: Path, corner: str, flavour: str) -> Path:
     return libs / corner / f"baselinedrift_{flavour}_{corner}.lib"
 
 
-def run(config, kit: kits.Kit, libs: Path, report=print) -> list[dict]:
-    """The chain of every configured flavour and corner: ngspice through the runner, then OpenSTA."""
-    local = copy.copy(config)
-    local.cells = [CELL]
-    plans = characterise.plan(local, kit)
-    jobs = [ChainJob(f"chain/{item.key}", item.setting, item.cell, item.netlist, item.ports.order,
-                     item.ports.inputs, item.ports.outputs) for item in plans]
+def library_cell(library: Path, text: str, cell: str) -> liberty.Cell:
+    """The cell as the merged library writes it."""
+    body = liberty.cell_text(text, cell)
+    if body is None:
+        raise ChainError(f"{library}: no cell {cell} to time its chain with")
+    return liberty.cell(liberty.parse("library (cut) {\n" + body + "\n}\n", str(library)), cell, str(library))
+
+
+def digest(config, chain: Chain, plans) -> str:
+    """The measurement definition in the cache key, with the chain's cell, pin and ties."""
     definition = {"settle_tolerance": config.settle_tolerance,
-                  "thresholds": {item.key: vars(item.setting.thresholds) for item in plans}}
-    digest = cache.definition_digest(definition, [Path(__file__), Path(measure.__file__)])
-    results = spice.run_jobs(jobs, workers=config.worker_count(), cache_dir=config.cache_dir, digest=digest,
-                             keep_raw=config.keep_raw, settle_retries=config.settle_retries, report=report)
+                  "thresholds": {item.key: vars(item.setting.thresholds) for item in plans},
+                  "chain": {"cell": chain.cell, "pin": chain.pin, "ties": dict(chain.ties)}}
+    return cache.definition_digest(definition, [Path(__file__), Path(measure.__file__)])
+
+
+def result(chain: Chain, corner: str, flavour: str, cell: str, library: Path, timed: Timed,
+           simulated: dict) -> dict:
+    comparisons = [compare(edge, getattr(timed, f"{edge}_launched"), simulated[f"{edge}_launched"])
+                   for edge in EDGES]
+    return {"corner": corner, "flavour": flavour, "cell": cell, "pin": chain.pin, "ties": dict(chain.ties),
+            "library": str(library), "sta": asdict(timed), "ngspice": simulated,
+            "comparisons": [asdict(comparison) for comparison in comparisons],
+            "passed": all(comparison.passed for comparison in comparisons)}
+
+
+def run(config, kit: kits.Kit, libs: Path, chains=STANDARD, report=print) -> list[dict]:
+    """Each chain at every configured flavour and corner: ngspice through the runner, then OpenSTA."""
+    if not chains:
+        raise ChainError("no chain to time")
+    names = [chain.name for chain in chains]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ChainError(f"the chain {', '.join(twice)} is asked for twice")
+    local = copy.copy(config)
+    local.cells = list(dict.fromkeys(chain.cell for chain in chains))
+    plans = characterise.plan(local, kit)
+    chosen = {chain: [item for item in plans if item.cell == kits.full_name(chain.cell, item.setting.flavour)]
+              for chain in chains}
+
+    # every chain against the function its merged libraries write, before any run
+    texts = {}
+    for chain, items in chosen.items():
+        for item in items:
+            library = library_path(libs, item.setting.corner, item.setting.flavour)
+            if library not in texts:
+                if not library.is_file():
+                    raise ChainError(f"{library}: no library to time the chain with")
+                texts[library] = liberty.read_text(library)
+            model = library_cell(library, texts[library], item.cell)
+            if sorted(model.inputs) != sorted(item.ports.inputs) or list(model.outputs) != item.ports.outputs:
+                raise ChainError(f"{library}: {item.cell} has inputs {', '.join(model.inputs)} and outputs "
+                                 f"{', '.join(model.outputs)}, its netlist inputs {', '.join(item.ports.inputs)} "
+                                 f"and outputs {', '.join(item.ports.outputs)}")
+            output = item.ports.outputs[0]
+            check(chain, item.ports.inputs, output, model.outputs[output], item.key)
+
     rows = []
-    for item, job in zip(plans, jobs):
-        corner, flavour = item.setting.corner, item.setting.flavour
-        library = library_path(libs, corner, flavour)
-        timed = run_sta(library, item.cell, item.ports.inputs, item.ports.outputs,
-                        config.build_dir / "chain" / corner / flavour)
-        simulated = {name: value / arcs.PICO for name, value in results[job.name][0].items()}
-        comparisons = [compare(edge, getattr(timed, f"{edge}_launched"), simulated[f"{edge}_launched"])
-                       for edge in EDGES]
-        rows.append({"corner": corner, "flavour": flavour, "cell": item.cell, "library": str(library),
-                     "sta": asdict(timed), "ngspice": simulated,
-                     "comparisons": [asdict(comparison) for comparison in comparisons],
-                     "passed": all(comparison.passed for comparison in comparisons)})
-        report(line(rows[-1]))
+    for chain, items in chosen.items():
+        jobs = [ChainJob(f"chain/{item.setting.corner}/{item.setting.flavour}/{chain.name}", item.setting, item.cell,
+                         item.netlist, item.ports.order, item.ports.inputs, item.ports.outputs, ties=chain.ties)
+                for item in items]
+        results = spice.run_jobs(jobs, workers=config.worker_count(), cache_dir=config.cache_dir,
+                                 digest=digest(config, chain, items), keep_raw=config.keep_raw,
+                                 settle_retries=config.settle_retries, report=report)
+        for item, job in zip(items, jobs):
+            corner, flavour = item.setting.corner, item.setting.flavour
+            library = library_path(libs, corner, flavour)
+            timed = run_sta(library, item.cell, item.ports.inputs, item.ports.outputs,
+                            config.build_dir / "chain" / corner / flavour / chain.name, chain.ties)
+            simulated = {name: value / arcs.PICO for name, value in results[job.name][0].items()}
+            rows.append(result(chain, corner, flavour, item.cell, library, timed, simulated))
+            report(line(rows[-1]))
     return rows
 
 
 def line(row: dict) -> str:
-    parts = [f"{row['corner']} {row['flavour']} {row['cell']}:"]
+    parts = [f"{row['corner']} {row['flavour']} {label(row['cell'], row['pin'], row['ties'])}:"]
     for comparison in row["comparisons"]:
         parts.append(f"{comparison['edge']}-launched OpenSTA {comparison['sta_ps']:.2f} ps, ngspice "
                      f"{comparison['ngspice_ps']:.2f} ps, {comparison['error_pct']:+.2f}% "

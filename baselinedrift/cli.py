@@ -92,15 +92,18 @@ def play(arguments) -> int:
 
 
 def chain(arguments) -> int:
+    chosen = chains.selected(arguments.cell, arguments.pin, arguments.tie)
     config = configs.load(arguments.config)
     select_corners(config, arguments.corners)
     libs = Path(arguments.libs) if arguments.libs else config.build_dir / "lib"
-    rows = chains.run(config, kits.Kit.from_environment(), libs)
+    rows = chains.run(config, kits.Kit.from_environment(), libs, chosen)
     out = Path(arguments.out) if arguments.out else config.build_dir / "chain" / "chain.json"
     chains.write(rows, out)
     failed = [row for row in rows if not row["passed"]]
-    print(f"chain: {len(rows) - len(failed)} of {len(rows)} corners and flavours within "
-          f"{limits.PATH_PERCENT:g}% of ngspice; wrote {out}")
+    counts = ", ".join(f"{number} {noun}{'' if number == 1 else 's'}" for number, noun in (
+        (len(chosen), "chain"), (len(config.corners), "corner"), (len(config.flavours), "flavour")))
+    print(f"chain: {len(rows) - len(failed)} of {len(rows)} within {limits.PATH_PERCENT:g}% of ngspice "
+          f"({counts}); wrote {out}")
     return 1 if failed else 0
 
 
@@ -347,9 +350,15 @@ def main(argv=None) -> int:
     command.add_argument("--pending", default="signoff/pending")
     command.set_defaults(run=check_points)
 
-    command = commands.add_parser("chain", help="OpenSTA on a chain of INVx1 against ngspice at every corner")
+    command = commands.add_parser("chain", help="OpenSTA on 7-stage chains against ngspice at every corner: INVx1, "
+                                  "NAND2xp5 through B (A high) and NOR3x1 through A (B and C low), or the one chain "
+                                  "that --cell, --pin and --tie name")
     command.add_argument("--config", default="config/default.toml")
     command.add_argument("--corners", help="comma-separated subset of the configured corners")
+    command.add_argument("--cell", help="the cell of one chain, by its base name (for example NAND2xp5)")
+    command.add_argument("--pin", help="the input the chain runs through")
+    command.add_argument("--tie", action="append", default=[],
+                         help="PIN=0 or PIN=1, a side input tied low or high, once for each side input")
     command.add_argument("--libs", help="the folder of merged libraries by corner (default: the build's lib)")
     command.add_argument("--out", help="the results as JSON (default: chain/chain.json in the build)")
     command.set_defaults(run=chain)

@@ -1,10 +1,12 @@
-"""Tests of the INVx1 chain: the comparison, OpenSTA's script on hand-known tables, and its output checks."""
+"""Tests of the chains: the comparison, OpenSTA's script on hand-known tables, and its output checks."""
 
+import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from baselinedrift import chain, decks
+from baselinedrift import chain, cli, decks, report
 from baselinedrift.liberty import ArcModel, CellModel, PinModel, Table, header, read, write_library
 
 SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
@@ -34,6 +36,133 @@ def test_delay_that_is_not_positive_fails(ngspice):
         chain.compare("rise", 50.0, ngspice)
 
 
+# the chain's pin and ties
+
+FUNCTIONS = {"INVx1": (["A"], "!A"), "NAND2xp5": (["A", "B"], "!A + !B"), "NOR3x1": (["C", "B", "A"], "!(A + B + C)"),
+             "XOR2xp5": (["A", "B"], "(!A * B) + (A * !B)")}
+
+
+def check(one: chain.Chain, function: str | None = None) -> None:
+    inputs, written = FUNCTIONS[one.cell]
+    chain.check(one, inputs, "Y", function or written)
+
+
+@pytest.mark.parametrize("one", chain.STANDARD, ids=lambda one: one.name)
+def test_standard_chains_invert_through_their_pins(one):
+    check(one)
+
+
+def test_standard_chains():
+    assert [(one.cell, one.pin, dict(one.ties)) for one in chain.STANDARD] == [
+        ("INVx1", "A", {}), ("NAND2xp5", "B", {"A": 1}), ("NOR3x1", "A", {"B": 0, "C": 0})]
+
+
+def test_ties_are_kept_in_pin_order():
+    assert chain.Chain("NOR3x1", "A", {"C": 0, "B": 0}) == chain.STANDARD[2]
+    assert chain.STANDARD[2].name == "NOR3x1_A_B=0_C=0"
+    assert chain.STANDARD[2].label() == "NOR3x1 through A with B=0 C=0"
+
+
+def test_xor_inverts_with_the_side_input_high():
+    check(chain.Chain("XOR2xp5", "A", {"B": 1}))
+
+
+@pytest.mark.parametrize("one, message", [
+    (chain.Chain("NAND2xp5", "B", {"A": 0}), r"NAND2xp5 through B with A=0: Y = !A \+ !B does not follow B"),
+    (chain.Chain("NOR3x1", "A", {"B": 1, "C": 0}), "NOR3x1 through A with B=1 C=0: .* does not follow A"),
+    (chain.Chain("XOR2xp5", "A", {"B": 0}), "XOR2xp5 through A with B=0: .* follows A without inverting it"),
+])
+def test_tie_that_leaves_the_pin_insensitive_or_not_inverting_fails(one, message):
+    with pytest.raises(chain.ChainError, match=message):
+        check(one)
+
+
+def test_tie_on_a_pin_the_cell_lacks_fails():
+    with pytest.raises(chain.ChainError, match="NAND2xp5 through B with A=1 C=0: ties C, which the cell lacks"):
+        check(chain.Chain("NAND2xp5", "B", {"A": 1, "C": 0}))
+
+
+def test_untied_side_input_fails():
+    with pytest.raises(chain.ChainError, match="NOR3x1 through A with B=0: side input C is not tied"):
+        check(chain.Chain("NOR3x1", "A", {"B": 0}))
+    with pytest.raises(chain.ChainError, match="NAND2xp5 through B: side input A is not tied"):
+        check(chain.Chain("NAND2xp5", "B"))
+
+
+def test_pin_the_cell_lacks_fails():
+    with pytest.raises(chain.ChainError, match="INVx1 through B: the cell has no input B"):
+        check(chain.Chain("INVx1", "B"))
+
+
+def test_function_of_another_input_fails():
+    with pytest.raises(chain.ChainError, match="names D, not an input of the cell"):
+        check(chain.STANDARD[1], "!(A * D)")
+
+
+def test_message_names_the_full_cell():
+    with pytest.raises(chain.ChainError, match="tt/R/NAND2xp5_ASAP7_75t_R through B with A=0:"):
+        chain.check(chain.Chain("NAND2xp5", "B", {"A": 0}), ["A", "B"], "Y", "!A + !B", "tt/R/NAND2xp5_ASAP7_75t_R")
+
+
+@pytest.mark.parametrize("ties, message", [
+    ({"A": 2}, "tie A=2 is not 0 or 1"),
+    ({"A": "1"}, "tie A='1' is not 0 or 1"),
+    ({"A": True}, "tie A=True is not 0 or 1"),
+    ({"A": 1, "B": 0}, "pin B is tied as well"),
+])
+def test_garbled_tie_fails(ties, message):
+    with pytest.raises(chain.ChainError, match=message):
+        chain.Chain("NAND2xp5", "B", ties)
+
+
+# the command's choice of chains
+
+def test_no_option_selects_the_standard_chains():
+    assert chain.selected(None, None, []) == list(chain.STANDARD)
+
+
+def test_options_select_one_chain():
+    assert chain.selected("NOR3x1", "A", ["C=0", "B=0"]) == [chain.STANDARD[2]]
+
+
+@pytest.mark.parametrize("tie", ["A=2", "A", "=1", "A=1=0", "A:1", "A=", "A=01", "1A=1"])
+def test_garbled_tie_option_fails(tie, capsys):
+    assert cli.main(["chain", "--config", "nokit.toml", "--cell", "NAND2xp5", "--pin", "B", "--tie", tie]) == 1
+    assert f"error: --tie {tie!r} is not PIN=0 or PIN=1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--tie", "A=1", "--tie", "A=0"], "--tie names A more than once"),
+    (["--tie", "A=1", "--tie", "B=1"], "pin B is tied as well"),
+])
+def test_ties_that_contradict_fail(options, message, capsys):
+    assert cli.main(["chain", "--config", "nokit.toml", "--cell", "NAND2xp5", "--pin", "B"] + options) == 1
+    assert message in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options", [["--cell", "NAND2xp5"], ["--pin", "B"], ["--tie", "A=1"],
+                                     ["--pin", "B", "--tie", "A=1"]])
+def test_chain_without_cell_or_pin_fails(options, capsys):
+    assert cli.main(["chain", "--config", "nokit.toml"] + options) == 1
+    assert "needs both --cell and --pin" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("chains, message", [([], "no chain to time"),
+                                             ([chain.STANDARD[1], chain.Chain("NAND2xp5", "B", {"A": 1})],
+                                              "NAND2xp5_B_A=1 is asked for twice")])
+def test_no_chain_or_one_twice_fails(chains, message):
+    with pytest.raises(chain.ChainError, match=message):
+        chain.run(None, None, Path("nokit"), chains)
+
+
+def test_cache_digest_follows_the_chain():
+    config = SimpleNamespace(settle_tolerance=0.01)
+    digests = {one: chain.digest(config, one, []) for one in
+               chain.STANDARD + (chain.Chain("NAND2xp5", "A", {"B": 1}), chain.Chain("NOR3x1", "A", {"B": 0, "C": 1}))}
+    assert len(set(digests.values())) == len(digests)
+    assert chain.digest(config, chain.Chain("NOR3x1", "A", {"C": 0, "B": 0}), []) == digests[chain.STANDARD[2]]
+
+
 # OpenSTA on a library whose tables are known by hand
 
 def flat_cell(rise=10.0, fall=12.0, rise_transition=5.0, fall_transition=6.0, slope=0.0) -> CellModel:
@@ -49,9 +178,23 @@ def flat_cell(rise=10.0, fall=12.0, rise_transition=5.0, fall_transition=6.0, sl
                      "grid_2x2", SLEWS, LOADS)
 
 
-def library(tmp_path, model) -> Path:
+def flat_nand() -> CellModel:
+    """A NAND2 whose B arc is the flat inverter's and whose A arc is twice as slow."""
+    def table(value):
+        return Table(SLEWS, LOADS, [[value for _ in LOADS] for _ in SLEWS])
+
+    arcs = [ArcModel("Y", pin, "negative_unate", None,
+                     {"cell_rise": table(rise), "cell_fall": table(fall), "rise_transition": table(5.0),
+                      "fall_transition": table(6.0)})
+            for pin, rise, fall in (("A", 20.0, 24.0), ("B", 10.0, 12.0))]
+    pins = [PinModel(pin, "input", 0.5, 0.5, 0.45, max_transition=SLEWS[-1]) for pin in ("A", "B")]
+    pins.append(PinModel("Y", "output", function="!A + !B", max_capacitance=LOADS[-1]))
+    return CellModel("NAND2xp5_ASAP7_75t_R", 0.08748, pins, arcs, "grid_2x2", SLEWS, LOADS)
+
+
+def library(tmp_path, *models) -> Path:
     path = tmp_path / "flat.lib"
-    write_library(path, "flat", header(read(SMALL), str(SMALL)), [model], ["chain test"])
+    write_library(path, "flat", header(read(SMALL), str(SMALL)), list(models), ["chain test"])
     return path
 
 
@@ -64,6 +207,24 @@ def test_flat_tables_by_hand(tmp_path):
     assert (timed.output_rise, timed.output_fall) == pytest.approx((5.0, 6.0), abs=1e-4)
     assert (timed.input_rise, timed.input_fall) == pytest.approx((5.0, 6.0), abs=1e-4)
     assert timed.converged and timed.rounds == 2
+
+
+def test_tied_nand_times_through_its_free_pin(tmp_path):
+    # A is tied high, so the path runs through B's arc alone: 78 ps and 76 ps as for the flat inverter
+    timed = chain.run_sta(library(tmp_path, flat_nand()), "NAND2xp5_ASAP7_75t_R", ["A", "B"], ["Y"],
+                          tmp_path / "sta", (("A", 1),))
+    assert timed.rise_launched == pytest.approx(78.0, abs=1e-4)
+    assert timed.fall_launched == pytest.approx(76.0, abs=1e-4)
+    assert "NAND2xp5_ASAP7_75t_R x1 (.A(1'b1), .B(in), .Y(n1));" in (tmp_path / "sta" / "chain.v").read_text()
+
+
+def test_function_is_read_from_the_library(tmp_path):
+    path = library(tmp_path, flat_cell(), flat_nand())
+    text = path.read_text()
+    assert chain.library_cell(path, text, "NAND2xp5_ASAP7_75t_R").outputs == {"Y": "!A + !B"}
+    assert chain.library_cell(path, text, "INVx1_ASAP7_75t_R").inputs == ["A"]
+    with pytest.raises(chain.ChainError, match="no cell NOR3x1_ASAP7_75t_R"):
+        chain.library_cell(path, text, "NOR3x1_ASAP7_75t_R")
 
 
 def test_transition_that_does_not_settle_fails(tmp_path):
@@ -109,9 +270,10 @@ def test_missing_garbled_or_warned_output_fails(text, message):
 
 
 def test_tcl_template_fields_are_all_filled():
-    text = decks.tcl_template("chain").substitute(stages=7, cell="INV", liberty="a.lib", verilog="a.v", slew=20,
-                                                  tolerance=0.1, rounds=5)
+    text = decks.tcl_template("chain").substitute(stages=7, cell="INV", output="ZN", liberty="a.lib", verilog="a.v",
+                                                  slew=20, tolerance=0.1, rounds=5)
     assert "@" not in text
+    assert "set last [get_pins x7/ZN]" in text
     with pytest.raises(KeyError):
         decks.tcl_template("chain").substitute(stages=7)
 
@@ -124,9 +286,25 @@ def test_verilog_chain():
     assert text.count("INVx1_ASAP7_75t_R x") == 8
 
 
+def test_verilog_ties_side_inputs_to_constants():
+    text = chain.verilog("NAND2xp5_ASAP7_75t_R", ["A", "B"], ["Y"], (("A", 1),))
+    assert "NAND2xp5_ASAP7_75t_R x1 (.A(1'b1), .B(in), .Y(n1));" in text
+    assert "NAND2xp5_ASAP7_75t_R x8 (.A(1'b1), .B(out), .Y(tail));" in text
+    text = chain.verilog("NOR3x1_ASAP7_75t_R", ["C", "B", "A"], ["Y"], (("B", 0), ("C", 0)))
+    assert "NOR3x1_ASAP7_75t_R x1 (.C(1'b0), .B(1'b0), .A(in), .Y(n1));" in text
+    assert "NOR3x1_ASAP7_75t_R x7 (.C(1'b0), .B(1'b0), .A(n6), .Y(out));" in text
+    assert text.count("NOR3x1_ASAP7_75t_R x") == 8
+
+
+@pytest.mark.parametrize("ties", [(), (("A", 1), ("B", 1)), (("A", 1), ("C", 0))])
+def test_verilog_without_exactly_one_free_input_fails(ties):
+    with pytest.raises(chain.ChainError, match="not one"):
+        chain.verilog("NAND2xp5_ASAP7_75t_R", ["A", "B"], ["Y"], ties)
+
+
 # the ngspice deck
 
-def chain_job(tmp_path, order=("VSS", "VDD", "A", "Y")):
+def chain_job(tmp_path, order=("VSS", "VDD", "A", "Y"), inputs=("A",), ties=()):
     import os
     from baselinedrift import arcs, measure
     kit = Path(os.environ["PDK_ROOT"]) / "asap7"
@@ -138,7 +316,7 @@ def chain_job(tmp_path, order=("VSS", "VDD", "A", "Y")):
                            shape, measure.Thresholds.from_percent(values, 1.0), 0.01, 500)
     netlist = tmp_path / "INV.sp"
     netlist.write_text("* no cell\n")
-    return chain.ChainJob("case/chain", setting, "INV", netlist, list(order), ["A"], ["Y"])
+    return chain.ChainJob("case/chain", setting, "INV", netlist, list(order), list(inputs), ["Y"], ties=ties)
 
 
 def test_deck_wires_two_shaping_seven_timed_and_two_loading_stages(tmp_path):
@@ -159,3 +337,58 @@ def test_deck_follows_the_port_order(tmp_path):
 def test_port_of_no_known_kind_fails(tmp_path):
     with pytest.raises(chain.ChainError, match="port EN is neither supply, input nor output"):
         chain_job(tmp_path, ("VSS", "VDD", "A", "EN", "Y")).circuit()
+
+
+def test_deck_ties_nand_side_input_to_vdd(tmp_path):
+    text = chain_job(tmp_path, ("VSS", "VDD", "A", "B", "Y"), ("A", "B"), (("A", 1),)).circuit()
+    stages = [line for line in text.splitlines() if line.startswith("X")]
+    assert stages[0] == "Xm1 vss vdd vdd m2 m1 INV"
+    assert "Xn1 vss vdd vdd n0 n1 INV" in stages
+    assert stages[-1] == "Xn9 vss vdd vdd n8 n9 INV"
+    assert len(stages) == 11
+
+
+def test_deck_ties_nor_side_inputs_to_vss(tmp_path):
+    text = chain_job(tmp_path, ("VSS", "VDD", "C", "B", "A", "Y"), ("C", "B", "A"), (("B", 0), ("C", 0))).circuit()
+    stages = [line for line in text.splitlines() if line.startswith("X")]
+    assert stages[0] == "Xm1 vss vdd vss vss m2 m1 INV"
+    assert "Xn7 vss vdd vss vss n6 n7 INV" in stages
+    assert stages[-1] == "Xn9 vss vdd vss vss n8 n9 INV"
+
+
+def test_deck_with_an_untied_side_input_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="leave 2 of them free, not one"):
+        chain_job(tmp_path, ("VSS", "VDD", "A", "B", "Y"), ("A", "B")).circuit()
+
+
+# the rows
+
+def nand_row() -> dict:
+    simulated = {"rise_launched": 50.0, "fall_launched": 60.0, "input_rise": 8.0, "input_fall": 7.0,
+                 "output_rise": 8.0, "output_fall": 7.0}
+    return chain.result(chain.STANDARD[1], "tt", "R", "NAND2xp5_ASAP7_75t_R", Path("flat.lib"), chain.parse_sta(GOOD),
+                        simulated)
+
+
+def test_row_keeps_its_keys_and_adds_pin_and_ties():
+    row = nand_row()
+    assert set(row) == {"corner", "flavour", "cell", "library", "sta", "ngspice", "comparisons", "passed", "pin",
+                        "ties"}
+    assert (row["cell"], row["pin"], row["ties"]) == ("NAND2xp5_ASAP7_75t_R", "B", {"A": 1})
+    # 51.24 ps against 50 ps is +2.48%, 51.43 ps against 60 ps is -14.28%
+    assert [(comparison["edge"], comparison["passed"]) for comparison in row["comparisons"]] == [
+        ("rise", True), ("fall", False)]
+    assert row["passed"] is False
+
+
+def test_line_names_the_pin_and_ties():
+    row = json.loads(json.dumps(nand_row()))
+    assert chain.line(row).startswith("tt R NAND2xp5_ASAP7_75t_R through B with A=1: rise-launched OpenSTA 51.24 ps, "
+                                      "ngspice 50.00 ps, +2.48% (pass, bound 10%)")
+
+
+def test_report_reads_the_rows(tmp_path):
+    path = tmp_path / "chain.json"
+    chain.write([nand_row()], path)
+    assert report.chain_rows("case", path) == [
+        "| case | tt | R | 51.24 / 50.00 ps, +2.48% | 51.43 / 60.00 ps, -14.28% | FAIL |"]

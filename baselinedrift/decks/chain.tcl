@@ -4,7 +4,7 @@ read_verilog @{verilog}
 link_design chain
 set_load 0 [all_outputs]
 
-set last [get_pins x@{stages}/Y]
+set last [get_pins x@{stages}/@{output}]
 set input_rise @{slew}
 set input_fall @{slew}
 # the input transition follows the output's, edge by edge, as in a ring cut open at one net
