@@ -20,7 +20,7 @@ def test_shipped_configurations_load():
     assert sample.cells == ["NOR3x1", "XOR2xp5", "INVx1", "NAND2xp5", "BUFx8"]
     assert sample.build_dir == Path("build/sample")
     assert sample.netlist_dir == Path("build/netlist")
-    assert sample.support_cells == ["INVx1", "NAND2xp5"]
+    assert sample.support_cells == ["INVx1", "NAND2xp5", "NOR3x1"]
     assert sample.signoff == ["signoff/baselinedrift.toml", "signoff/ecsm.toml"]
     full = config.load(ROOT / "config" / "default.toml")
     assert len(full.cells) == 8 and full.flavours == ["R", "L", "SL"]
