@@ -1,5 +1,6 @@
 """Characterisation of the configured cells, flavours and corners."""
 
+import copy
 import dataclasses
 import json
 import math
@@ -9,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import (ageing, arcs, cache, capacitance, config as configs, ecsm, kit as kits, leftout, liberty, limits,
-               logic, measure, netlist, receiver, spice, tables)
+               logic, measure, netlist, pincap, receiver, spice, tables)
 from .config import Config
 from .errors import BaselinedriftError
 
@@ -55,6 +56,7 @@ class CellPlan:
     measured: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     receiver: dict = field(default_factory=dict)
+    pincap: dict = field(default_factory=dict)
     receiver_index: list = field(default_factory=list)
     receiver_checks: list = field(default_factory=list)
     receiver_rounds: int = 0
@@ -152,8 +154,8 @@ def write_netlists(config: Config, kit: kits.Kit) -> list[Path]:
 
 
 def digest(config: Config, plans: list[CellPlan], kind: str = "arcs") -> str:
-    """The measurement definition in the cache key: of the logic and arc decks, of the capacitance decks, or
-    of the receiver decks.
+    """The measurement definition in the cache key: of the logic and arc decks, of the capacitance decks, of
+    the receiver decks, or of the fan-out-one and capacitor sweep decks of the NLDM pin capacitance.
 
     The capacitance decks also hash capacitance.py, and the receiver decks capacitance.py and receiver.py, so
     that a change to a charge window reruns only the decks that read it.
@@ -166,7 +168,9 @@ def digest(config: Config, plans: list[CellPlan], kind: str = "arcs") -> str:
         "fractions": config.fractions,
     }
     sources = [Path(measure.__file__), Path(arcs.__file__), Path(logic.__file__)]
-    if kind == "capacitance":
+    if kind == "pincap":
+        sources.append(Path(pincap.__file__))
+    elif kind == "capacitance":
         sources.append(Path(capacitance.__file__))
     elif kind == "receiver":
         sources += [Path(capacitance.__file__), Path(receiver.__file__)]
@@ -244,6 +248,145 @@ def run_capacitance(plans, config, key, report, tally):
     # a rising and a falling point per state, each with the figures of its edge
     for item, sweep, value in run_owned(owned, config, key, report, tally):
         item.capacitance.setdefault((sweep.state, sweep.slew, sweep.load), {}).update(value)
+
+
+def driver_parts(config: Config, kit: kits.Kit, plans) -> dict[tuple[str, str], tuple[pincap.Part, liberty.Cell]]:
+    """The INVx1 that drives each pin in the pin capacitance decks, by corner and flavour, with its shipped cell."""
+    found = {}
+    drivers = [item for item in plans if item.cell == kits.full_name(pincap.DRIVER, item.setting.flavour)]
+    if len(drivers) < len({(item.setting.corner, item.setting.flavour) for item in plans}):
+        local = copy.copy(config)
+        local.cells = [pincap.DRIVER]
+        drivers = plan(local, kit)
+    for item in drivers:
+        part = pincap.Part(item.cell, item.netlist, item.ports.order, item.ports.inputs, item.ports.outputs)
+        found[(item.setting.corner, item.setting.flavour)] = (part, item.shipped)
+    return found
+
+
+def run_fanout(plans, drivers, config, key, report, tally) -> dict[tuple[str, str], dict[str, float]]:
+    """The input transition (ps) at which each corner and flavour's INVx1 gives the same output transition at
+    fan-out one, by edge, iterated from START_SLEW_PS until both edges agree within FANOUT_TOLERANCE_PS."""
+    settings = {(item.setting.corner, item.setting.flavour): item.setting for item in plans}
+    slews = {name: {edge: pincap.START_SLEW_PS for edge in measure.DIRECTIONS} for name in settings}
+    found = {}
+    for round_index in range(pincap.FANOUT_ROUNDS):
+        jobs = {}
+        for name, setting in settings.items():
+            if name in found:
+                continue
+            part, shipped = drivers[name]
+            largest = max(slews[name].values())
+            delay, transition = arcs.expected(shipped.arcs, largest, shipped_grid(shipped)[1][0])
+            jobs[name] = pincap.FanoutJob(f"{name[0]}/{name[1]}/fanout/r{round_index}", setting, part,
+                                          dict(slews[name]), arcs.window(setting.shape, largest, delay, transition))
+        if not jobs:
+            break
+        results = spice.run_jobs(list(jobs.values()), workers=config.worker_count(), cache_dir=config.cache_dir,
+                                 digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
+                                 report=report, tally=tally)
+        for name, job in jobs.items():
+            outputs = {}
+            for value in results[job.name].values():
+                outputs |= {edge: value[result] / arcs.PICO for edge, result in pincap.FANOUT.items()
+                            if result in value}
+            following, agreed = pincap.fanout_next(slews[name], outputs)
+            if agreed:
+                found[name] = dict(slews[name], rounds=round_index + 1)
+            slews[name] = following
+    missing = sorted(set(settings) - set(found))
+    if missing:
+        raise CharacteriseError(f"{pincap.DRIVER} at {missing[0][0]} {missing[0][1]}: the input and output "
+                                f"transitions at fan-out one did not agree within {pincap.FANOUT_TOLERANCE_PS} ps "
+                                f"in {pincap.FANOUT_ROUNDS} rounds")
+    return found
+
+
+def pincap_window(item, shipped_driver, state, slew, capacitors) -> float:
+    """One edge's window (ps): the driver at its largest capacitor, then the cell at a load twice the centre."""
+    setting = item.setting
+    delay, transition = arcs.expected(shipped_driver.arcs, slew, capacitors[-1] / arcs.FEMTO)
+    cell_delay, cell_transition = arcs.expected(item.references[state].arcs, max(transition, slew),
+                                                capacitors[-1] / arcs.FEMTO)
+    return arcs.window(setting.shape, slew, delay + cell_delay, transition + cell_transition)
+
+
+def run_pincap(plans, drivers, fanout, config, key, report, tally, rounds=pincap.MATCH_ROUNDS) -> None:
+    """The capacitor sweep of every pin, state and edge, around the pin's charge at a 1 ps input, and then
+    across the matched bracket while the match's interpolation error exceeds MATCH_PERCENT."""
+    sweeps = {}
+    for item in plans:
+        slew, load = capacitance_point(item)
+        for state in item.states:
+            measured = item.capacitance.get((state, slew, load), {})
+            for edge in measure.DIRECTIONS:
+                centre = measured.get(capacitance.CAPACITANCES[edge])
+                if not capacitance_value(centre):
+                    raise CharacteriseError(f"{item.cell}: pin {state.pin} state {state.label()} has no {edge} "
+                                            f"capacitance at {slew:g} ps to centre its sweep on")
+                sweeps[(item.key, state, edge)] = pincap.sweep(centre)
+
+    todo = {(item.key, state, edge): item for item in plans for state in item.states for edge in measure.DIRECTIONS}
+    for round_index in range(rounds):
+        owned = {}
+        for (name, state, edge), item in todo.items():
+            number = item.states.index(state)
+            part = pincap.Part(item.cell, item.netlist, item.ports.order, item.ports.inputs, item.ports.outputs)
+            driver, shipped_driver = drivers[(item.setting.corner, item.setting.flavour)]
+            # the driver's input falls while the pin rises
+            slew = fanout[(item.setting.corner, item.setting.flavour)][pincap.OTHER[edge]]
+            capacitors = sweeps[(name, state, edge)]
+            owned[(name, state, edge)] = pincap.MatchJob(
+                f"{name}/pincap/r{round_index}/s{number}/{edge}", item.setting, driver, part, state, edge, slew,
+                capacitors, pincap_window(item, shipped_driver, state, slew, capacitors))
+        results = spice.run_jobs(list(owned.values()), workers=config.worker_count(), cache_dir=config.cache_dir,
+                                 digest=key, keep_raw=config.keep_raw, settle_retries=config.settle_retries,
+                                 report=report, tally=tally)
+        again = {}
+        for index, job in owned.items():
+            item = todo[index]
+            value = results[job.name][0]
+            label = f"{item.key} pin {job.state.pin} {job.state.label()} {job.direction}"
+            try:
+                found = pincap.match(value["capacitors"], value["arrivals"], value["arrival"], label)
+            except pincap.MatchError as error:
+                raise CharacteriseError(str(error)) from None
+            item.pincap[(job.state, job.direction)] = {
+                "capacitance": found.capacitance, "error_percent": found.error_percent, "arrival": value["arrival"],
+                "slew": job.slew, "rounds": round_index + 1}
+            if found.error_percent > pincap.MATCH_PERCENT:
+                sweeps[index] = pincap.across(found.bracket)
+                again[index] = item
+        if not again:
+            return
+        todo = again
+    name, state, edge = next(iter(todo))
+    raise CharacteriseError(f"{name} pin {state.pin} {state.label()} {edge}: the matched capacitor's interpolation "
+                            f"error stayed above {pincap.MATCH_PERCENT}% after {rounds} sweeps")
+
+
+def matched_capacitances(item) -> dict[str, tuple[float, float]]:
+    """Rise and fall NLDM pin capacitance (fF) per pin, the largest matched capacitor over its sensitising states."""
+    result = {}
+    for pin in item.ports.inputs:
+        states = [state for state in item.states if state.pin == pin]
+        if not states:
+            raise CharacteriseError(f"{item.cell}: pin {pin} has no sensitising state to measure")
+        values = {}
+        for edge in measure.DIRECTIONS:
+            found = []
+            for state in states:
+                value = item.pincap.get((state, edge), {}).get("capacitance")
+                if value is None:
+                    raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has no {edge} matched "
+                                            "capacitance")
+                if not capacitance_value(value):
+                    raise CharacteriseError(f"{item.cell}: pin {pin} state {state.label()} has the {edge} matched "
+                                            f"capacitance {value!r}, not a positive capacitance")
+                found.append(value)
+            values[edge] = max(found) / arcs.FEMTO
+        result[pin] = (values["rise"], values["fall"])
+    return result
 
 
 def capacitance_value(value) -> bool:
@@ -655,11 +798,13 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
     plans = plan(config, kit)
     # the keys of the whole configuration, so that a narrowed run shares the cache
     key, capacitance_key = digest(config, plans), digest(config, plans, "capacitance")
-    receiver_key = digest(config, plans, "receiver")
+    receiver_key, pincap_key = digest(config, plans, "receiver"), digest(config, plans, "pincap")
     if cells is not None:
         missing = set(cells) - {item.key for item in plans}
         if missing:
             raise CharacteriseError(f"no configured cell {sorted(missing)[0]}")
+    drivers = driver_parts(config, kit, plans)
+    if cells is not None:
         plans = [item for item in plans if item.key in cells]
     run_logic(plans, config, key, report)
     tally = {}
@@ -673,12 +818,20 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
     receiver_tally = {}
     run_receiver(plans, config, receiver_key, report, receiver_tally)
     last = resource.getrusage(resource.RUSAGE_CHILDREN)
+    receiver_wall = time.monotonic() - started - arc_wall
+    pincap_tally = {}
+    fanout = run_fanout(plans, drivers, config, pincap_key, report, pincap_tally)
+    run_pincap(plans, drivers, fanout, config, pincap_key, report, pincap_tally)
+    final = resource.getrusage(resource.RUSAGE_CHILDREN)
     timing = {"arc_points_ran": tally.get("ran", 0), "arc_points_cached": tally.get("cached", 0),
               "arc_cpu_seconds": cpu_seconds(before, after), "arc_wall_seconds": round(arc_wall, 2),
               "receiver_points_ran": receiver_tally.get("ran", 0),
               "receiver_points_cached": receiver_tally.get("cached", 0),
               "receiver_cpu_seconds": cpu_seconds(after, last),
-              "receiver_wall_seconds": round(time.monotonic() - started - arc_wall, 2),
+              "receiver_wall_seconds": round(receiver_wall, 2),
+              "pincap_points_ran": pincap_tally.get("ran", 0), "pincap_points_cached": pincap_tally.get("cached", 0),
+              "pincap_cpu_seconds": cpu_seconds(last, final),
+              "pincap_wall_seconds": round(time.monotonic() - started - arc_wall - receiver_wall, 2),
               "workers": config.worker_count()}
     config.build_dir.mkdir(parents=True, exist_ok=True)
     if "liberty" in formats and cells is None:
@@ -688,6 +841,8 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
            f"{timing['workers']} workers")
     report(f"receiver points: {timing['receiver_points_ran']} ran, {timing['receiver_points_cached']} cached, "
            f"ngspice CPU {timing['receiver_cpu_seconds']} s, wall {timing['receiver_wall_seconds']} s")
+    report(f"pin capacitance points: {timing['pincap_points_ran']} ran, {timing['pincap_points_cached']} cached, "
+           f"ngspice CPU {timing['pincap_cpu_seconds']} s, wall {timing['pincap_wall_seconds']} s")
 
     summaries = []
     for item in plans:
@@ -696,8 +851,17 @@ def run(config: Config, kit: kits.Kit, report=print, formats=FORMATS, cells=None
         summary = summarise(item, checks)
         summary["grid"] = {"index_1": item.index_1, "index_2": item.index_2, "rounds": item.rounds}
         summary["kit"] = kit_errors(item, grids)
-        caps = capacitances(item, item.capacitance)
+        caps = matched_capacitances(item)
         summary["capacitance"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in caps.items()}
+        charge = capacitances(item, item.capacitance)
+        summary["capacitance_1ps"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in charge.items()}
+        summary["capacitance_match"] = {
+            pin: {edge: [{"state": state.label(), "capacitance": value["capacitance"] / arcs.FEMTO,
+                          "arrival": value["arrival"] / arcs.PICO, "error_percent": value["error_percent"],
+                          "rounds": value["rounds"]}
+                         for (state, direction), value in item.pincap.items() if state.pin == pin and direction == edge]
+                  for edge in measure.DIRECTIONS} for pin in item.ports.inputs}
+        summary["fanout_slew"] = {edge: fanout[(corner, flavour)][edge] for edge in measure.DIRECTIONS}
         whole = capacitances(item, item.capacitance, capacitance.WHOLE_EDGE)
         summary["capacitance_whole_edge"] = {pin: {"rise": rise, "fall": fall} for pin, (rise, fall) in whole.items()}
         slew, load = capacitance_point(item)
