@@ -278,10 +278,11 @@ def arc_report(config: Config, command: str, run_commit: str | None = None) -> s
 
 # the receiver model's share of the full library's budget, 2.5 CPU h over nine library corners
 RECEIVER_BUDGET_S = 2.5 * 3600 / 9
+PINCAP_BUDGET_S = 2.4 * 3600 / 9
 
 
 def corner_timing(config: Config, corner: str, folders: list[Path], kind: str) -> tuple[dict, Path]:
-    """The timing of the first run of a corner, in the folders given, whose `kind` decks (arc or receiver)
+    """The timing of the first run of a corner, in the folders given, whose `kind` decks (arc, receiver or pincap)
     were simulated and not all taken from the cache, and the file it came from."""
     for folder in folders:
         path = folder / characterise.timing_path(dataclasses.replace(config, corners=[corner])).name
@@ -332,6 +333,22 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
                      f"{timing['receiver_cpu_seconds'] / timing['receiver_points_ran']:.3f} s | "
                      f"{timing['receiver_cpu_seconds'] / RECEIVER_BUDGET_S:.0%} | `{path}` |")
     lines.append(f"| total | | {total:.0f} s | | {total / (RECEIVER_BUDGET_S * len(config.corners)):.0%} | |")
+    lines += ["", "## Pin capacitance decks", "",
+              "The fan-out-one decks of the INVx1 driver and the capacitor sweep decks of the NLDM pin capacitance, one "
+              "per pin, sensitising state, edge and sweep, in the same run as the arcs or in a later one where the arcs "
+              "came from the cache. A point is one transient, which in a sweep deck holds the pin's own circuit and "
+              f"nine capacitor copies. The budget is 2.4 CPU h for the full library, {PINCAP_BUDGET_S:.0f} s a library "
+              "corner.", "",
+              "| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
+              "|---|---|---|---|---|---|"]
+    total = 0.0
+    for corner in config.corners:
+        timing, path = corner_timing(config, corner, folders, "pincap")
+        total += timing["pincap_cpu_seconds"]
+        lines.append(f"| {corner} | {timing['pincap_points_ran']} | {timing['pincap_cpu_seconds']:.0f} s | "
+                     f"{timing['pincap_cpu_seconds'] / timing['pincap_points_ran']:.3f} s | "
+                     f"{timing['pincap_cpu_seconds'] / PINCAP_BUDGET_S:.0%} | `{path}` |")
+    lines.append(f"| total | | {total:.0f} s | | {total / (PINCAP_BUDGET_S * len(config.corners)):.0%} | |")
     size = sum(path.stat().st_size for path in cache_dir.rglob("*") if path.is_file())
     entries = sum(1 for _ in cache_dir.glob("??/*.json"))
     lines += ["", f"The cache in `{cache_dir}` holds {entries} entries in {size / 1e6:.1f} MB "
@@ -518,6 +535,15 @@ def proof_report(config: Config, command: str, run_commit: str | None = None) ->
     return "\n".join(heading("Shift proof", command, None, "proof-report", run_commit) + lines)
 
 
+def chain_name(row: dict) -> str:
+    """A chain row's cell kind, pin and ties, as `NAND2xp5 B (A=1)`; rows written before the pin was chosen are
+    INVx1 chains through A."""
+    base = row["cell"].split("_ASAP7")[0]
+    ties = row.get("ties", {})
+    tied = " (" + ", ".join(f"{name}={value}" for name, value in sorted(ties.items())) + ")" if ties else ""
+    return f"{base} {row.get('pin', 'A')}{tied}"
+
+
 def chain_rows(label: str, path: Path) -> list[str]:
     rows = read_json(path, "chain results")
     if not isinstance(rows, list) or not rows:
@@ -526,17 +552,18 @@ def chain_rows(label: str, path: Path) -> list[str]:
     for row in rows:
         try:
             errors = {comparison["edge"]: comparison for comparison in row["comparisons"]}
-            lines.append(f"| {label} | {row['corner']} | {row['flavour']} | "
+            lines.append(f"| {label} | {chain_name(row)} | {row['corner']} | {row['flavour']} | "
                          + " | ".join(f"{errors[edge]['sta_ps']:.2f} / {errors[edge]['ngspice_ps']:.2f} ps, "
                                       f"{errors[edge]['error_pct']:+.2f}%" for edge in ("rise", "fall"))
                          + f" | {'pass' if row['passed'] else 'FAIL'} |")
-        except (KeyError, TypeError) as error:
+        except (KeyError, TypeError, AttributeError) as error:
             raise ReportError(f"{path}: garbled chain row ({error})") from None
     return lines
 
 
 def capacitance_figures(config: Config, kit: kits.Kit, corner: str, flavour: str) -> list[dict]:
-    """Per cell kind, pin and edge: the whole-edge charge, the charge between the thresholds and the kit's value.
+    """Per cell kind, pin and edge: the matched capacitance that is written, the charge between the thresholds at
+    1 ps, the whole-edge charge and the kit's value.
 
     An aged corner is set beside the kit's value of its process corner, as the kit ships no aged tables."""
     shipped = kits.shipped(kit, flavour, configs.base_corner(corner), config.cells)
@@ -545,17 +572,55 @@ def capacitance_figures(config: Config, kit: kits.Kit, corner: str, flavour: str
         cell = kits.full_name(base, flavour)
         summary = checks.load_summary(config.build_dir / "checks" / corner / flavour / f"{cell}.json")
         try:
-            ours, whole = summary["capacitance"], summary["capacitance_whole_edge"]
+            ours, charge = summary["capacitance"], summary["capacitance_1ps"]
+            whole = summary["capacitance_whole_edge"]
         except KeyError as error:
             raise ReportError(f"{cell} at {corner}: the check results hold no {error}") from None
         kit_cell = shipped.cells[cell]
         for pin in kit_cell.inputs:
             for edge, kit_values in (("rise", kit_cell.rise_capacitance), ("fall", kit_cell.fall_capacitance)):
-                if pin not in kit_values or pin not in ours:
+                if pin not in kit_values or pin not in ours or pin not in charge:
                     raise ReportError(f"{cell} at {corner}: no {edge}_capacitance of pin {pin}")
-                rows.append({"cell": base, "pin": pin, "edge": edge, "whole_edge": whole[pin][edge],
-                             "thresholds": ours[pin][edge], "kit": kit_values[pin]})
+                rows.append({"cell": base, "pin": pin, "edge": edge, "matched": ours[pin][edge],
+                             "charge": charge[pin][edge], "whole_edge": whole[pin][edge], "kit": kit_values[pin]})
     return rows
+
+
+def fanout_rows(config: Config, corner: str) -> list[str]:
+    """The driver's fan-out-one transitions of each flavour, from its INVx1's check results."""
+    lines = []
+    for flavour in config.flavours:
+        cell = kits.full_name("INVx1", flavour)
+        summary = checks.load_summary(config.build_dir / "checks" / corner / flavour / f"{cell}.json")
+        try:
+            slews = summary["fanout_slew"]
+            matches = [row for pin in summary["capacitance_match"].values() for rows in pin.values() for row in rows]
+            lines.append(f"| {flavour} | {slews['rise']:.2f} | {slews['fall']:.2f} |")
+        except (KeyError, TypeError) as error:
+            raise ReportError(f"{cell} at {corner}: the check results hold no fan-out-one slews ({error})") from None
+        if not matches:
+            raise ReportError(f"{cell} at {corner}: no matched capacitance")
+    return lines
+
+
+def match_spread(config: Config, corner: str, flavour: str) -> tuple[float, int, int]:
+    """The largest interpolation error (%) of the matches at one corner and flavour, the sweeps that needed a
+    second round, and the number of sweeps."""
+    errors, again = [], 0
+    for base in config.cells:
+        cell = kits.full_name(base, flavour)
+        summary = checks.load_summary(config.build_dir / "checks" / corner / flavour / f"{cell}.json")
+        try:
+            for pin in summary["capacitance_match"].values():
+                for rows in pin.values():
+                    for row in rows:
+                        errors.append(float(row["error_percent"]))
+                        again += row["rounds"] > 1
+        except (KeyError, TypeError, AttributeError) as error:
+            raise ReportError(f"{cell} at {corner}: garbled matched capacitance ({error})") from None
+    if not errors:
+        raise ReportError(f"{corner} {flavour}: no matched capacitance")
+    return max(errors), again, len(errors)
 
 
 def slew_rows(path: Path) -> list[str]:
@@ -577,38 +642,43 @@ def slew_rows(path: Path) -> list[str]:
     return lines
 
 
-def ratio_extremes(rows: list[dict], key: str) -> tuple[dict, dict]:
-    """The rows with the least and the greatest ratio of our capacitance to the figure under `key`."""
+def ratio_extremes(rows: list[dict], key: str, ours: str = "matched") -> tuple[dict, dict]:
+    """The rows with the least and the greatest ratio of the figure under `ours` to the figure under `key`."""
     if not rows:
         raise ReportError("no capacitance rows to compare")
-    return (min(rows, key=lambda row: row["thresholds"] / row[key]),
-            max(rows, key=lambda row: row["thresholds"] / row[key]))
+    return (min(rows, key=lambda row: row[ours] / row[key]), max(rows, key=lambda row: row[ours] / row[key]))
 
 
 def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Path]], command: str,
                        run_commit: str | None = None, sweeps: list[tuple[str, Path]] = (),
                        receiver_corners: list[str] | None = None) -> str:
-    lines = ["Each pin capacitance is the charge that the input source delivers between the input's 10% and 90% "
-             "crossings over the voltage between them, for each input edge from the operating point of its "
-             "sensitising state, at a 1 ps input slew and the smallest load of the cell's grid, the largest over the pin's "
-             "states (design review R18). The whole-edge figure is the charge from the edge's start to the end "
-             "of the run over vdd, measured in the same decks: the definition written before this one, which "
-             "used the middle slew of the grid. The kit's figure is the shipped `rise_capacitance` or "
-             "`fall_capacitance` of the same flavour and corner.", "",
-             "## INVx1 chain", "",
+    lines = ["Each pin's `rise_capacitance` and `fall_capacitance` is the capacitor that gives the same arrival at "
+             "the receiving cell's output as the pin does at fan-out one (design review R41). An INVx1 of the same "
+             "flavour and corner drives the pin on the shipped driver waveform, at the transition it produces at "
+             "fan-out one. The cell sits in each sensitising state and drives one copy of the same pin. In the "
+             "same transient nine copies of the INVx1 drive plain capacitors, each copied by an ideal buffer onto a "
+             "copy of the cell, and the capacitor whose arrival (driver input 50% to cell output 50%) equals the "
+             "pin's own is interpolated from the sweep, the largest over the pin's states. The 1 ps figure is the "
+             "charge between the input's slew thresholds at a 1 ps input from each state's operating point, the "
+             "value written before, and still measured to centre the sweep. The whole-edge figure is the charge "
+             "over the whole edge in the same decks. The kit's figure is the shipped `rise_capacitance` or "
+             "`fall_capacitance` of the same flavour and process corner.", "",
+             "## Chains", "",
              "OpenSTA on the library against ngspice on the cell netlists, seven stages, the input transition set "
-             "to the output's (`python3 -m baselinedrift.cli chain`). Each entry is OpenSTA / ngspice and the "
-             "error, for a rising and a falling input; the bound is 10%.", "",
-             "| libraries | corner | flavour | rise-launched | fall-launched | verdict |", "|---|---|---|---|---|---|"]
+             "to the output's, side inputs tied (`python3 -m baselinedrift.cli chain`). Each entry is OpenSTA / "
+             "ngspice and the error, for a rising and a falling input; the bound is 10%.", "",
+             "| libraries | chain | corner | flavour | rise-launched | fall-launched | verdict |",
+             "|---|---|---|---|---|---|---|"]
     for label, path in chains:
         lines += chain_rows(label, path)
 
     if sweeps:
-        lines += ["", "## Input slew of the capacitance decks", "",
+        lines += ["", "## Input slew of the 1 ps decks", "",
                   "The charge between the thresholds grows with the input slew, as more of the cell's Miller charge "
                   "falls inside the window. Each entry is the INVx1 capacitance (rise/fall) measured at that slew and "
                   "the chain error (rising/falling input) when it replaces the library's own in a copy of the "
-                  "library (`scripts/capacitance_slew.py`). The capacitance decks use 1 ps.", ""]
+                  "library (`scripts/capacitance_slew.py`). No fixed slew serves every corner, which led to the "
+                  "matched value.", ""]
         for label, path in sweeps:
             lines += [f"{label}:", ""] + slew_rows(path) + [""]
 
@@ -617,33 +687,39 @@ def capacitance_report(config: Config, kit: kits.Kit, chains: list[tuple[str, Pa
         first = config.flavours[0]
         others = config.flavours[1:]
         lines += ["", f"## {corner}", "",
-                  f"In fF, {first} flavour; the last columns give the ratio of ours to the kit's in the other flavours.",
-                  "", "| cell | pin | edge | whole edge | ours | kit | ours / kit | ours / whole edge |"
-                  + "".join(f" {flavour} ours / kit |" for flavour in others),
-                  "|---|---|---|---|---|---|---|---|" + "---|" * len(others)]
+                  "The driver's transition at fan-out one (ps), by edge:", "",
+                  "| flavour | rise | fall |", "|---|---|---|"] + fanout_rows(config, corner)
+        lines += ["", f"In fF, {first} flavour; the last columns give the ratio of the matched value to the kit's in "
+                  "the other flavours.",
+                  "", "| cell | pin | edge | matched | 1 ps | whole edge | kit | matched / kit | matched / 1 ps |"
+                  + "".join(f" {flavour} matched / kit |" for flavour in others),
+                  "|---|---|---|---|---|---|---|---|---|" + "---|" * len(others)]
         for index, row in enumerate(figures[first]):
             ratios = []
             for flavour in others:
                 other = figures[flavour][index]
                 if (other["cell"], other["pin"], other["edge"]) != (row["cell"], row["pin"], row["edge"]):
                     raise ReportError(f"{corner}: the pins of flavour {flavour} differ from {first}")
-                ratios.append(f"{other['thresholds'] / other['kit']:.3f}")
-            lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['whole_edge']:.4f} | "
-                         f"{row['thresholds']:.4f} | {row['kit']:.4f} | {row['thresholds'] / row['kit']:.3f} | "
-                         f"{row['thresholds'] / row['whole_edge']:.3f} |" + "".join(f" {ratio} |" for ratio in ratios))
+                ratios.append(f"{other['matched'] / other['kit']:.3f}")
+            lines.append(f"| {row['cell']} | {row['pin']} | {row['edge']} | {row['matched']:.4f} | "
+                         f"{row['charge']:.4f} | {row['whole_edge']:.4f} | {row['kit']:.4f} | "
+                         f"{row['matched'] / row['kit']:.3f} | {row['matched'] / row['charge']:.3f} |"
+                         + "".join(f" {ratio} |" for ratio in ratios))
 
-        lines += ["", "| flavour | ours / kit, least | greatest | ours / whole edge, least | greatest |",
-                  "|---|---|---|---|---|"]
+        lines += ["", "| flavour | matched / kit, least | greatest | matched / 1 ps, least | greatest | "
+                  "largest interpolation error | second sweeps |", "|---|---|---|---|---|---|---|"]
         for flavour in config.flavours:
             rows = figures[flavour]
             cells = []
-            for key in ("kit", "whole_edge"):
-                cells += [f"{row['thresholds'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
+            for key in ("kit", "charge"):
+                cells += [f"{row['matched'] / row[key]:.3f} ({row['cell']} {row['pin']} {row['edge']})"
                           for row in ratio_extremes(rows, key)]
+            spread, again, count = match_spread(config, corner, flavour)
+            cells += [f"{spread:.3f}%", f"{again} of {count}"]
             lines.append(f"| {flavour} | " + " | ".join(cells) + " |")
     lines += receiver_section(dataclasses.replace(config, corners=receiver_corners or config.corners))
     lines.append("")
-    return "\n".join(heading("Input capacitance between the slew thresholds", command, None, "capacitance-report",
+    return "\n".join(heading("NLDM pin capacitance matched at fan-out one", command, None, "capacitance-report",
                              run_commit) + lines)
 
 

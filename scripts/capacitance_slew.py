@@ -43,8 +43,10 @@ def main() -> int:
     config.corners = arguments.corners.split(",")
     config.cells = [chain.CELL]
     slews = [float(value) for value in arguments.slews.split(",")]
+    # the INVx1 rows only, since a chain run times the NAND2xp5 and NOR3x1 chains too
     simulated = {(row["corner"], row["flavour"]): row["ngspice"]
-                 for row in json.loads(Path(arguments.chain).read_text())}
+                 for row in json.loads(Path(arguments.chain).read_text())
+                 if row["cell"].startswith(chain.CELL + "_") and row.get("pin", "A") == "A"}
 
     plans = characterise.plan(config, kits.Kit.from_environment())
     characterise.run_logic(plans, config, characterise.digest(config, plans), report=lambda line: None)

@@ -30,6 +30,7 @@ def test_performance_needs_a_timed_run_of_each_corner(tmp_path, monkeypatch):
 
 ARCS = '{"arc_points_ran": 1000, "arc_cpu_seconds": 250.0, "arc_wall_seconds": 600.0, "workers": 4'
 RECEIVERS = '"receiver_points_ran": 500, "receiver_cpu_seconds": 125.0'
+PINCAP = '"pincap_points_ran": 110, "pincap_cpu_seconds": 240.0'
 
 
 def timing_folder(tmp_path, name, text):
@@ -43,17 +44,26 @@ def test_performance_takes_each_kind_from_the_first_run_that_simulated_it(tmp_pa
     # a first run of the arcs alone, then one that took the arcs from the cache and ran the receiver decks
     first = timing_folder(tmp_path, "first", ARCS + "}")
     later = timing_folder(tmp_path, "later", '{"arc_points_ran": 0, "arc_cpu_seconds": 0.0, "arc_wall_seconds": 1.0, '
-                          '"workers": 4, ' + RECEIVERS + "}")
+                          '"workers": 4, ' + RECEIVERS + ", " + PINCAP + "}")
     (tmp_path / "cache").mkdir()
     text = report.performance(setting(tmp_path), [], tmp_path / "cache", "make library", run_commit="abc1234",
                               timings=[first, later])
     assert "| tt | 1000 | 250 s | 0.250 s | 10.0 min | 4 |" in text
     # 125 s of the 1000 s budget of a corner
     assert f"| tt | 500 | 125 s | 0.250 s | 12% | `{later / 'run-tt.json'}` |" in text
+    # 240 s of the 960 s pin capacitance budget of a corner, 2.182 s a transient
+    assert f"| tt | 110 | 240 s | 2.182 s | 25% | `{later / 'run-tt.json'}` |" in text
     # and in the other order the later run's cached arcs are passed over
     text = report.performance(setting(tmp_path), [], tmp_path / "cache", "make library", run_commit="abc1234",
                               timings=[later, first])
     assert "| tt | 1000 | 250 s |" in text
+
+
+def test_performance_needs_a_simulated_run_of_the_pincap_decks(tmp_path):
+    cached = timing_folder(tmp_path, "cached", ARCS + ", " + RECEIVERS + ', "pincap_points_ran": 0}')
+    (tmp_path / "cache").mkdir()
+    with pytest.raises(report.ReportError, match="no run of tt in .* simulated its pincap decks"):
+        report.performance(setting(tmp_path), [], tmp_path / "cache", "make library", timings=[cached])
 
 
 def test_performance_needs_a_simulated_run_of_the_receiver_decks(tmp_path):

@@ -220,17 +220,24 @@ def test_library_reports_need_their_inputs(tmp_path, monkeypatch):
         report.kit_accuracy(setting(tmp_path), signoff, "make library")
 
 
-def chain_row(corner="tt", rise=(43.39, 44.40), fall=(43.57, 44.47)):
+def chain_row(corner="tt", rise=(43.39, 44.40), fall=(43.57, 44.47), cell="INVx1_ASAP7_75t_R", **pin):
     comparisons = [{"edge": edge, "sta_ps": sta, "ngspice_ps": spice, "error_pct": 100 * (sta - spice) / spice}
                    for edge, (sta, spice) in (("rise", rise), ("fall", fall))]
-    return {"corner": corner, "flavour": "R", "comparisons": comparisons, "passed": True}
+    return {"corner": corner, "flavour": "R", "cell": cell, "comparisons": comparisons, "passed": True, **pin}
 
 
 def test_chain_rows_name_both_edges(tmp_path):
     path = tmp_path / "chain.json"
     path.write_text(json.dumps([chain_row()]))
     [line] = report.chain_rows("sample", path)
-    assert line == "| sample | tt | R | 43.39 / 44.40 ps, -2.27% | 43.57 / 44.47 ps, -2.02% | pass |"
+    assert line == "| sample | INVx1 A | tt | R | 43.39 / 44.40 ps, -2.27% | 43.57 / 44.47 ps, -2.02% | pass |"
+
+
+def test_chain_rows_name_the_pin_and_ties(tmp_path):
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps([chain_row(cell="NOR3x1_ASAP7_75t_R", pin="A", ties={"C": 0, "B": 0})]))
+    [line] = report.chain_rows("sample", path)
+    assert line.startswith("| sample | NOR3x1 A (B=0, C=0) | tt | R |")
 
 
 @pytest.mark.parametrize("content, message", [(None, "no chain results"), ("[", "garbled chain results"),
@@ -252,10 +259,42 @@ def test_labelled_options():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_capacitance_ratio_extremes_in_both_orders(order):
-    rows = [{"pin": "A", "thresholds": 0.5, "kit": 0.8}, {"pin": "B", "thresholds": 0.6, "kit": 0.7},
-            {"pin": "C", "thresholds": 0.4, "kit": 0.9}][::order]
+    rows = [{"pin": "A", "matched": 0.5, "kit": 0.8}, {"pin": "B", "matched": 0.6, "kit": 0.7},
+            {"pin": "C", "matched": 0.4, "kit": 0.9}][::order]
     least, greatest = report.ratio_extremes(rows, "kit")
     assert (least["pin"], greatest["pin"]) == ("C", "B")
+
+
+def match_summary(errors, rounds):
+    rows = [{"state": f"s{number}", "capacitance": 0.5, "arrival": 20.0, "error_percent": error, "rounds": count}
+            for number, (error, count) in enumerate(zip(errors, rounds))]
+    table = {"arc": "A->Y", "table": "cell_rise", "class": "delay rise", "points": 36, "failed": 0,
+             "error_ps": 0.1, "allowed_ps": 2.0, "slew": 7.0, "load": 1.0}
+    return {"cell": "INVx1_ASAP7_75t_R", "passed": True, "tables": [table], "classes": {},
+            "capacitance_match": {"A": {"rise": rows[:1], "fall": rows[1:]}}, "fanout_slew": {"rise": 8.5, "fall": 6.4}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_match_spread_takes_the_largest_error_in_both_orders(tmp_path, order):
+    summary = match_summary([0.02, 0.07, 0.05][::order], [1, 2, 1][::order])
+    write(tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json", summary)
+    assert report.match_spread(setting(tmp_path), "tt", "R") == (0.07, 1, 3)
+    assert report.fanout_rows(setting(tmp_path), "tt") == ["| R | 8.50 | 6.40 |"]
+
+
+@pytest.mark.parametrize("garble", ["no match", "no error", "no slews"])
+def test_missing_or_garbled_match_fails_the_report(tmp_path, garble):
+    summary = match_summary([0.02, 0.07], [1, 1])
+    if garble == "no match":
+        del summary["capacitance_match"]
+    elif garble == "no error":
+        del summary["capacitance_match"]["A"]["fall"][0]["error_percent"]
+    else:
+        del summary["fanout_slew"]
+    write(tmp_path / "build/checks/tt/R/INVx1_ASAP7_75t_R.json", summary)
+    check = report.fanout_rows if garble == "no slews" else report.match_spread
+    with pytest.raises(report.ReportError, match="INVx1_ASAP7_75t_R at tt"):
+        check(setting(tmp_path), "tt", *(["R"] if check is report.match_spread else []))
 
 
 def test_capacitance_ratio_extremes_need_rows():

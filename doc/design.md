@@ -15,7 +15,9 @@ A job is one deck. Its points are written into one `.control` block, where each 
 | arc-check | `arc.sp` | one state at the geometric centre of every grid cell, one point per input edge |
 | capacitance | `arc.sp` | one state at a 1 ps input slew and the smallest load of the grid, one point per input edge |
 | receiver | `arc.sp` | one state at every slew of the cell's shipped grid and the smallest load of the grid, one point per input edge (`receiver.py`) |
-| chain | `chain.sp` | 2 + 7 + 2 INVx1 stages driven by one rising and one falling edge (`chain.py`) |
+| fanout | `pincap.sp` | INVx1 driving INVx1, which drives a third, at one input slew per edge, one point per input edge (`pincap.py`) |
+| pincap | `pincap.sp` | one pin, state and edge: the INVx1 driver on the pin beside nine driver-and-capacitor copies, one point (`pincap.py`) |
+| chain | `chain.sp` | 2 + 7 + 2 stages of INVx1, NAND2xp5 through B or NOR3x1 through A, side inputs tied, driven by one rising and one falling edge (`chain.py`) |
 | playback | `playback.sp` | one timing group and output edge at its off-grid points: the real driver, the played waveform, the driver into the receiver model and the driver into the NLDM pin capacitance side by side (`playback.py`) |
 
 The arc decks hold one state each, so that the work spreads over the workers and an interrupted run loses only the states that were running. A point that an earlier deck has already simulated is not run again.
@@ -48,9 +50,15 @@ Every table is then interpolated as OpenSTA does (bilinear, extrapolating from t
 
 Where a check point misses, the grid is refined. The check point's slew and load, which are the geometric midpoints of its intervals, join the grid as a new row and a new column, so the point becomes a grid node. Every grid cell with a new interval gets a check point at its geometric centre, as in the first round, the new rows and columns are simulated for every state, and all tables are rebuilt on the new grid. Every earlier check point that is not a grid node is judged again with the new ones, so a miss can never be swapped for a point that passes. This repeats at most twice. All tables of a cell share its grid.
 
-Input capacitance is the charge the source delivers between the input's lower and upper slew thresholds, divided by the voltage between them, taken as the largest over the pin's sensitising states (`capacitance.between_thresholds`). The window opens and closes at the input's own crossings, found as the delay's crossings are, and a crossing that is missing or lies past the end of the run fails the point. The capacitance decks are arc decks read for the source current, so each input edge has its own point from the operating point of its state. In a run with both edges the internal nodes of a stack were still drifting when the second edge came: NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The input slew is 1 ps, a near-step, so that the cell's own output has hardly moved while its input crosses the thresholds. The charge grows with the slew, because more of the cell's Miller charge falls inside the window (INVx1_ASAP7_75t_R at tt: 0.44 fF at 1 ps, 0.46 at 5, 0.50 at 10, 0.57 at 20, 0.65 at 40), while a receiver draws that part only after its driver's output has crossed. At the grid's smallest slew (5 ps) OpenSTA timed the INVx1_ASAP7_75t_SL chain at ff 11% slower than ngspice, and at 1 ps every chain measured lies within 7% (`reports/capacitance.md`). The whole-edge charge, which was written before and is what sign-off's rough comparison takes, is still measured and only reported.
+The NLDM pin capacitance is the capacitor that gives the same arrival at the receiving cell's output as the pin does at fan-out one (`pincap.py`). A receiver's Miller charge flows after its input has passed 50%, once its own output moves, and it slows the upper half of its driver's edge, so the next stage sees a longer transition than any table gives at the charge drawn on a fast edge. We therefore match what a timed path sees. An INVx1 of the same flavour and corner drives the pin from the shipped driver waveform, at the transition INVx1 produces at fan-out one. That transition is found first, per corner and flavour, with INVx1 driving INVx1 (which drives a third), each edge's output transition fed back as the same edge's next input until both agree within 0.1 ps (`fanout` jobs, four to five rounds from 20 ps). The cell sits in one sensitising state and drives one copy of the same pin in the same state. In the same transient, nine more INVx1 copies drive plain capacitors, and a unit-gain VCVS copies each capacitor's node onto a copy of the cell with its own load copy, so that each cell copy switches on the capacitor's waveform while its input charge is the capacitor's. The arrival runs from the INVx1 input's 50% crossing to the cell output's 50% crossing, and the capacitor whose arrival equals the pin's own is interpolated linearly between the two that bracket it.
 
-`chain.py` checks what the pin capacitance does to a path. OpenSTA times seven INVx1 stages on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. Each launching edge's chain delay must agree within 10%.
+The nine capacitors run from half to twice the pin's charge between the slew thresholds at a 1 ps input (`capacitance.between_thresholds`, the value written before), evenly in ratio. A pin whose arrival lies outside that range fails with its name. The interpolation's own error is taken as the largest difference from a parabola through the bracket and either neighbour, and where it exceeds 0.1% a second sweep runs across the bracket, at most three sweeps in all. On the CI sample (the run at 5c243d7) the largest such error was 0.069% and no pin needed a second sweep. The time step is the arc decks' (a five-hundredth of the window): at ss R the matches of INVx1 A, NAND2xp5 B and NOR3x1 A at 500, 2,000 and 8,000 steps per window agreed within 0.06%. Each pin is written with the largest matched capacitor over its states, rise and fall apart, and `capacitance` is the larger.
+
+At ss R the matched values are INVx1 pin A 0.451 and 0.442 fF (rise and fall, against 0.403 and 0.401 fF at 1 ps), NAND2xp5 pin B 0.341 and 0.362 (0.287 and 0.310) and NOR3x1 pin A 0.966 and 0.775 (0.745 and 0.649), the figures of design review R41 to the third digit. The driver's fan-out-one transitions were 13.34 ps rising and 9.27 ps falling there. Over the CI sample the matched value lies 3.9% (NAND2xp5 pin A rising at ff) to 29.7% (NOR3x1 pin A rising at ss) above the 1 ps charge. The 1 ps charge is still measured, because it centres the sweep, and it is reported beside the matched value (`capacitance_1ps` in the check results). The whole-edge charge, which sign-off's rough comparison takes, is measured in the same decks and only reported.
+
+The 1 ps decks are arc decks read for the source current, so each input edge has its own point from the operating point of its state. In a run with both edges the internal nodes of a stack were still drifting when the second edge came: NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The charge between the thresholds grows with the slew (INVx1_ASAP7_75t_R at tt: 0.44 fF at 1 ps, 0.46 at 5, 0.50 at 10, 0.57 at 20, 0.65 at 40), and no fixed slew served every corner: at 5 ps OpenSTA timed the INVx1_ASAP7_75t_SL chain at ff 11% slow, and at 1 ps the chains through the pins next to the output ran up to 9.8% fast.
+
+`chain.py` checks what the pin capacitance does to a path. OpenSTA times seven stages of one cell through one pin on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. The side inputs are Verilog constants in OpenSTA and rail connections in ngspice, and the tied state must make the pin negative unate in the written function. CI times INVx1 through A, NAND2xp5 through B with A high, and NOR3x1 through A with B and C low. The INVx1 chain sits on the condition that defines INVx1's own value, so the other two are the independent checks (design review R42). Each launching edge's chain delay must agree within 10%.
 
 ## ECSM files
 
