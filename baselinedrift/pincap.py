@@ -41,9 +41,14 @@ class Match:
     bracket: tuple[float, float]
 
 
+def finite(value) -> bool:
+    """Whether a value is a finite number and not a bool."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def sweep(centre: float) -> list[float]:
     """Nine capacitors (F), spaced evenly in ratio from LOW to HIGH times `centre`."""
-    if not (isinstance(centre, (int, float)) and math.isfinite(centre) and centre > 0.0):
+    if not (finite(centre) and centre > 0.0):
         raise MatchError(f"sweep centre {centre!r} is not a positive capacitance")
     step = (HIGH / LOW) ** (1.0 / (SWEEP - 1))
     return [centre * LOW * step ** number for number in range(SWEEP)]
@@ -52,7 +57,7 @@ def sweep(centre: float) -> list[float]:
 def across(bracket: tuple[float, float]) -> list[float]:
     """Nine capacitors (F) spaced evenly across a bracket, both ends included."""
     low, high = bracket
-    if not 0.0 < low < high:
+    if not (finite(low) and finite(high) and 0.0 < low < high):
         raise MatchError(f"bracket {low!r} to {high!r} F is empty or not positive")
     return [low + (high - low) * number / (SWEEP - 1) for number in range(SWEEP)]
 
@@ -74,9 +79,7 @@ def match(capacitors, arrivals, target, name: str = "pin") -> Match:
     if len(capacitors) != len(arrivals) or len(capacitors) < 3:
         raise MatchError(f"{name}: {len(capacitors)} capacitors and {len(arrivals)} arrivals, need three or more "
                          "of each")
-    values = [*capacitors, *arrivals, target]
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-               for value in values):
+    if not all(finite(value) for value in [*capacitors, *arrivals, target]):
         raise MatchError(f"{name}: the sweep holds a value that is not a finite number")
     if any(high <= low for low, high in zip(capacitors, capacitors[1:])) or capacitors[0] <= 0.0:
         raise MatchError(f"{name}: the capacitors are not positive and rising")
@@ -216,7 +219,7 @@ def fanout_next(slews: dict[str, float], found: dict[str, float]) -> tuple[dict[
     """
     for direction in measure.DIRECTIONS:
         value = found.get(direction)
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0.0):
+        if not (finite(value) and value > 0.0):
             raise MatchError(f"fan-out-one {direction} transition {value!r} is not a positive number")
     agreed = all(abs(found[direction] - slews[direction]) <= FANOUT_TOLERANCE_PS for direction in slews)
     return {direction: found[direction] for direction in measure.DIRECTIONS}, agreed

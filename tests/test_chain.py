@@ -391,4 +391,4 @@ def test_report_reads_the_rows(tmp_path):
     path = tmp_path / "chain.json"
     chain.write([nand_row()], path)
     assert report.chain_rows("case", path) == [
-        "| case | tt | R | 51.24 / 50.00 ps, +2.48% | 51.43 / 60.00 ps, -14.28% | FAIL |"]
+        "| case | NAND2xp5 B (A=1) | tt | R | 51.24 / 50.00 ps, +2.48% | 51.43 / 60.00 ps, -14.28% | FAIL |"]

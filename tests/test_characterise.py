@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 from pathlib import Path
@@ -6,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from baselinedrift import (capacitance, characterise, config as configs, liberty, logic, measure, netlist, receiver,
-                           tables)
+from baselinedrift import (arcs, capacitance, characterise, config as configs, liberty, logic, measure, netlist,
+                           pincap, receiver, spice, tables)
 from baselinedrift.errors import BaselinedriftError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -502,3 +503,284 @@ def test_receiver_refinement_stops_after_its_rounds(monkeypatch):
     characterise.run_receiver([item], None, "key", lambda line: None, None, rounds=1)
     assert item.receiver_rounds == 1
     assert not all(check["passed"] for check in characterise.receiver_checks(item))
+
+
+# the delay-matched pin capacitance
+
+def matched_plan(low, high):
+    """Pin A matched in two states at (rise, fall) fF `low` and `high`, pin B in one state."""
+    item = plan_with([STATE_LOW, STATE_HIGH, STATE_B])
+    item.pincap = {}
+    for state, values in ((STATE_LOW, low), (STATE_HIGH, high), (STATE_B, (0.31, 0.29))):
+        for edge, value in zip(("rise", "fall"), values):
+            item.pincap[(state, edge)] = {"capacitance": value * FEMTO, "error_percent": 0.05}
+    return item
+
+
+@pytest.mark.parametrize("low, high", [((0.52, 0.71), (0.63, 0.48)), ((0.63, 0.48), (0.52, 0.71))])
+def test_matched_capacitance_is_the_largest_over_states(low, high):
+    found = characterise.matched_capacitances(matched_plan(low, high))
+    assert list(found) == ["A", "B"]
+    assert found["A"] == pytest.approx((0.63, 0.71), rel=1e-12)
+    assert found["B"] == pytest.approx((0.31, 0.29), rel=1e-12)
+
+
+@pytest.mark.parametrize("state, edge", [(STATE_HIGH, "fall"), (STATE_LOW, "rise"), (STATE_B, "rise")])
+@pytest.mark.parametrize("value", ["no entry", None, math.nan, -0.5e-15, 0.0, True, "0.5e-15"])
+def test_missing_or_garbled_matched_capacitance_fails_with_the_pin(state, edge, value):
+    item = matched_plan((0.52, 0.71), (0.63, 0.48))
+    if value == "no entry":
+        del item.pincap[(state, edge)]
+    else:
+        item.pincap[(state, edge)]["capacitance"] = value
+    message = re.escape(f"XOR2xp5_ASAP7_75t_R: pin {state.pin} state {state.label()} has ")
+    with pytest.raises(characterise.CharacteriseError, match=message + f"(no|the) {edge} matched capacitance"):
+        characterise.matched_capacitances(item)
+
+
+def test_pin_capacitance_decks_have_their_own_definition(monkeypatch, tmp_path):
+    config = configs.load(ROOT / "config" / "sample.toml")
+    kinds = ("arcs", "capacitance", "receiver", "pincap")
+    keys = {kind: characterise.digest(config, [], kind) for kind in kinds}
+    assert len(set(keys.values())) == len(kinds)
+
+    # a changed pincap.py reruns its own decks only
+    copy = tmp_path / "pincap.py"
+    copy.write_text(Path(pincap.__file__).read_text() + "\n# changed\n")
+    monkeypatch.setattr(pincap, "__file__", str(copy))
+    changed = {kind: characterise.digest(config, [], kind) for kind in kinds}
+    assert changed["pincap"] != keys["pincap"]
+    assert {kind: changed[kind] for kind in kinds[:3]} == {kind: keys[kind] for kind in kinds[:3]}
+
+
+KIT = Path(os.environ["PDK_ROOT"]) / "asap7"
+PS = 1e-12
+PINCAP_CONFIG = configs.Config(source="test", cells=["NAND2xp5"], flavours=["R"], corners=["tt"], workers=1)
+
+
+def pincap_setting():
+    shape = arcs.Shape((0.0, 0.5, 1.0), (0.0, 0.5, 1.0))
+    return arcs.Setting("tt", "R", 0.7, 25.0, KIT / "models/ngspice/7nm_TT.pm", KIT / "models/osdi/bsimcmg.osdi",
+                        shape, RECEIVER_THRESHOLDS, 0.01, 500)
+
+
+def shipped_inverter():
+    tables_of = {kind: table([[6.0, 9.0], [8.0, 11.0]]) for kind in characterise.TABLE_KINDS}
+    return liberty.Cell("INVx1_ASAP7_75t_R", 0.04374, ["A"], {"Y": "!A"}, {},
+                        [liberty.Arc("Y", "A", "negative_unate", "combinational", None, tables_of)])
+
+
+DRIVERS = {("tt", "R"): (pincap.Part("INVx1_ASAP7_75t_R", Path("INVx1_ASAP7_75t_R.sp"), ["VSS", "VDD", "A", "Y"],
+                                     ["A"], ["Y"]), shipped_inverter())}
+
+
+# the driver's transition at fan-out one
+
+def fanout_runs(monkeypatch, falling, rising):
+    """Made-up INVx1 output transitions (ps) as functions of the input transition; the slews of each round."""
+    rounds = []
+
+    def run_jobs(jobs, **options):
+        rounds.append([dict(job.slews) for job in jobs])
+        results = {}
+        for job in jobs:
+            results[job.name] = {}
+            for point in job.points:
+                slew = point.params["slew"] / PS
+                # a rising input gives a falling output
+                if point.params["toggle_a"] > 0:
+                    results[job.name][point.index] = {"fanout_fall": falling(slew) * PS, "delay": 5 * PS}
+                else:
+                    results[job.name][point.index] = {"fanout_rise": rising(slew) * PS, "delay": 6 * PS}
+        return results
+
+    monkeypatch.setattr(spice, "run_jobs", run_jobs)
+    return rounds
+
+
+def test_fanout_converges_with_each_edge_feeding_its_own(monkeypatch):
+    # falling output 8 + s/4 of a rising input s, rising output 10 + 0.3 s of a falling one
+    rounds = fanout_runs(monkeypatch, lambda slew: 8.0 + 0.25 * slew, lambda slew: 10.0 + 0.3 * slew)
+    plans = [SimpleNamespace(setting=pincap_setting()), SimpleNamespace(setting=pincap_setting())]
+    found = characterise.run_fanout(plans, DRIVERS, PINCAP_CONFIG, "key", None, None)
+
+    # one deck per corner and flavour a round; the fourth round agrees on the fall (0.075 ps) but not on the
+    # rise (0.1575 ps), the fifth on both (0.0394 and 0.0225 ps)
+    assert [len(jobs) for jobs in rounds] == [1] * 5
+    expected = [(20.0, 20.0), (16.0, 13.0), (13.9, 12.0), (13.6, 11.475), (13.4425, 11.4)]
+    assert [(jobs[0]["rise"], jobs[0]["fall"]) for jobs in rounds] == [pytest.approx(pair, rel=1e-12)
+                                                                      for pair in expected]
+    assert list(found) == [("tt", "R")]
+    assert found[("tt", "R")] == pytest.approx({"rise": 13.4425, "fall": 11.4, "rounds": 5}, rel=1e-12)
+
+
+@pytest.mark.parametrize("step, rounds_taken", [(0.099, 1), (0.101, None)])
+def test_fanout_just_inside_and_past_the_tolerance(monkeypatch, step, rounds_taken):
+    rounds = fanout_runs(monkeypatch, lambda slew: slew + step, lambda slew: slew + step)
+    plans = [SimpleNamespace(setting=pincap_setting())]
+    if rounds_taken is None:
+        message = ("INVx1 at tt R: the input and output transitions at fan-out one did not agree within 0.1 ps in "
+                   "8 rounds")
+        with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+            characterise.run_fanout(plans, DRIVERS, PINCAP_CONFIG, "key", None, None)
+        assert len(rounds) == pincap.FANOUT_ROUNDS
+    else:
+        found = characterise.run_fanout(plans, DRIVERS, PINCAP_CONFIG, "key", None, None)
+        assert found[("tt", "R")] == {"rise": 20.0, "fall": 20.0, "rounds": rounds_taken}
+        assert len(rounds) == rounds_taken
+
+
+# the capacitor sweeps
+
+FANOUT = {("tt", "R"): {"rise": 11.0, "fall": 13.0, "rounds": 4}}
+CENTRES = {"rise": 0.40, "fall": 0.36}
+
+
+def pincap_plan(centres=CENTRES):
+    """NAND2xp5 through pin B with A high, its sweeps centred on `centres` (fF) by edge."""
+    reference = logic.Reference(shipped_inverter().arcs, "made-up B->Y")
+    charge = {capacitance.CAPACITANCES[edge]: value * FEMTO for edge, value in centres.items()}
+    return SimpleNamespace(key="tt/R/NAND2xp5_ASAP7_75t_R", cell="NAND2xp5_ASAP7_75t_R", setting=pincap_setting(),
+                           netlist=Path("NAND2xp5_ASAP7_75t_R.sp"),
+                           ports=netlist.Ports(["VSS", "VDD", "A", "B", "Y"], ["A", "B"], ["Y"]), states=[STATE_B],
+                           references={STATE_B: reference}, index_2=INDEX_2,
+                           capacitance={(STATE_B, capacitance.SLEW_PS, INDEX_2[0]): charge}, pincap={})
+
+
+def pincap_runs(monkeypatch, sweep_of):
+    """`sweep_of(job)` gives the pin's own arrival and the sweep's arrivals (s); the jobs of each round by edge."""
+    rounds = []
+
+    def run_jobs(jobs, **options):
+        rounds.append({job.direction: job for job in jobs})
+        results = {}
+        for job in jobs:
+            arrival, arrivals = sweep_of(job)
+            results[job.name] = {0: {"arrival": arrival, "arrivals": arrivals, "capacitors": list(job.capacitors)}}
+        return results
+
+    monkeypatch.setattr(spice, "run_jobs", run_jobs)
+    return rounds
+
+
+def root_arrival(capacitor):
+    return 10 * PS + 20 * PS * math.sqrt(capacitor / FEMTO)
+
+
+def root_sweeps(targets):
+    """Arrivals that grow with the root of the capacitor, the pin's own that of targets[edge] (F).
+
+    The capacitor is then a parabola in the arrival, so the match's parabolas are exact and its error estimate
+    is the error of its linear value.
+    """
+    return lambda job: (root_arrival(targets[job.direction]), [root_arrival(value) for value in job.capacitors])
+
+
+def above_linear(low, high, target):
+    """How far (F) the linear value between `low` and `high` lies above `target` on root arrivals."""
+    # with a, b and s the roots in fF, the linear value is a^2 + (s - a)(a + b), and s^2 less than that
+    a, b, s = (math.sqrt(value / FEMTO) for value in (low, high, target))
+    return (s - a) * (b - s) * FEMTO
+
+
+def target_with_error(low, high, share):
+    """The capacitor (F) between `low` and `high` whose linear match lies `share` of itself above it."""
+    # u = s - a solves u (b - a - u) = share (a^2 + u (a + b))
+    a, b = math.sqrt(low / FEMTO), math.sqrt(high / FEMTO)
+    width = b - a - share * (a + b)
+    return (a + (width - math.sqrt(width ** 2 - 4 * share * a * a)) / 2) ** 2 * FEMTO
+
+
+def test_match_above_its_bound_is_swept_again_across_its_bracket(monkeypatch):
+    first = {edge: pincap.sweep(centre * FEMTO) for edge, centre in CENTRES.items()}
+    # in the fifth interval of each first sweep, the rise 0.101% off and the fall 0.099%
+    targets = {"rise": target_with_error(first["rise"][4], first["rise"][5], 0.00101),
+               "fall": target_with_error(first["fall"][4], first["fall"][5], 0.00099)}
+    rounds = pincap_runs(monkeypatch, root_sweeps(targets))
+    item = pincap_plan()
+    characterise.run_pincap([item], DRIVERS, FANOUT, PINCAP_CONFIG, "key", None, None)
+
+    assert [sorted(jobs) for jobs in rounds] == [["fall", "rise"], ["rise"]]
+    assert rounds[0]["rise"].capacitors == first["rise"]
+    assert rounds[0]["fall"].capacitors == first["fall"]
+    second = rounds[1]["rise"].capacitors
+    assert second == pincap.across((first["rise"][4], first["rise"][5]))
+    assert rounds[1]["rise"].name == "tt/R/NAND2xp5_ASAP7_75t_R/pincap/r1/s0/rise"
+
+    fall = item.pincap[(STATE_B, "fall")]
+    assert fall["rounds"] == 1
+    assert fall["error_percent"] == pytest.approx(0.099, rel=1e-6)
+    assert fall["capacitance"] == pytest.approx(
+        targets["fall"] + above_linear(first["fall"][4], first["fall"][5], targets["fall"]), rel=1e-12, abs=0)
+    rise = item.pincap[(STATE_B, "rise")]
+    assert rise["rounds"] == 2
+    low = max(number for number in range(8) if second[number] <= targets["rise"])
+    above = above_linear(second[low], second[low + 1], targets["rise"])
+    assert rise["capacitance"] == pytest.approx(targets["rise"] + above, rel=1e-12, abs=0)
+    assert rise["error_percent"] == pytest.approx(100.0 * above / (targets["rise"] + above), rel=1e-6)
+
+
+def test_driver_input_takes_the_fanout_transition_of_the_other_edge(monkeypatch):
+    # each pin's own arrival on the centre of its sweep
+    rounds = pincap_runs(monkeypatch, root_sweeps({edge: value * FEMTO for edge, value in CENTRES.items()}))
+    item = pincap_plan()
+    characterise.run_pincap([item], DRIVERS, FANOUT, PINCAP_CONFIG, "key", None, None)
+    assert len(rounds) == 1
+
+    # the pin rises while the driver's input falls, at the falling transition of fan-out one
+    rising, falling = rounds[0]["rise"].points[0], rounds[0]["fall"].points[0]
+    assert (rounds[0]["rise"].slew, rising.params["base_a"], rising.params["toggle_a"]) == (13.0, 1.0, -1.0)
+    assert rising.params["slew"] == pytest.approx(13.0 * PS, rel=1e-12, abs=0)
+    assert (rounds[0]["fall"].slew, falling.params["base_a"], falling.params["toggle_a"]) == (11.0, 0.0, 1.0)
+    assert falling.params["slew"] == pytest.approx(11.0 * PS, rel=1e-12, abs=0)
+    for edge in ("rise", "fall"):
+        assert item.pincap[(STATE_B, edge)]["slew"] == FANOUT[("tt", "R")][pincap.OTHER[edge]]
+        assert item.pincap[(STATE_B, edge)]["capacitance"] == pytest.approx(CENTRES[edge] * FEMTO, rel=1e-12, abs=0)
+
+
+def kinked(job):
+    # so bent that no bracket reaches 0.1%: the three rounds estimate about 119%, 12% and 1.5%
+    return 17.5 * PS, [value * PS for value in (1, 2, 3, 4, 5, 30, 31, 32, 33)]
+
+
+def test_match_above_its_bound_after_the_last_sweep_fails_with_the_pin(monkeypatch):
+    rounds = pincap_runs(monkeypatch, kinked)
+    message = ("tt/R/NAND2xp5_ASAP7_75t_R pin B B->Y when A rise: the matched capacitor's interpolation error "
+               "stayed above 0.1% after 3 sweeps")
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.run_pincap([pincap_plan()], DRIVERS, FANOUT, PINCAP_CONFIG, "key", None, None)
+    assert len(rounds) == pincap.MATCH_ROUNDS
+    # arrivals 5 and 30 ps bracket 17.5 ps in every round
+    for before, after in zip(rounds, rounds[1:]):
+        for edge, job in after.items():
+            assert job.capacitors == pincap.across((before[edge].capacitors[4], before[edge].capacitors[5]))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("end, shift", [(0, -0.001), (-1, 0.001)])
+def test_arrival_outside_the_sweep_fails_with_the_pin(monkeypatch, edge, end, shift):
+    def sweep_of(job):
+        arrivals = [root_arrival(value) for value in job.capacitors]
+        if job.direction == edge:
+            return arrivals[end] + shift * PS, arrivals
+        return arrivals[4], arrivals
+
+    pincap_runs(monkeypatch, sweep_of)
+    message = f"tt/R/NAND2xp5_ASAP7_75t_R pin B B->Y when A {edge}: its own arrival"
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message) + ".* lies outside the sweep"):
+        characterise.run_pincap([pincap_plan()], DRIVERS, FANOUT, PINCAP_CONFIG, "key", None, None)
+
+
+@pytest.mark.parametrize("value", ["no entry", None, math.nan, 0.0, True])
+def test_sweep_without_a_centre_fails_with_the_pin(monkeypatch, value):
+    rounds = pincap_runs(monkeypatch, kinked)
+    item = pincap_plan()
+    charge = item.capacitance[(STATE_B, capacitance.SLEW_PS, INDEX_2[0])]
+    if value == "no entry":
+        del charge["fall_capacitance"]
+    else:
+        charge["fall_capacitance"] = value
+    message = "NAND2xp5_ASAP7_75t_R: pin B state B->Y when A has no fall capacitance at 1 ps to centre its sweep on"
+    with pytest.raises(characterise.CharacteriseError, match=re.escape(message)):
+        characterise.run_pincap([item], DRIVERS, FANOUT, PINCAP_CONFIG, "key", None, None)
+    assert rounds == []
