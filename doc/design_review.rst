@@ -5,8 +5,9 @@ The plan was reviewed once before design work (eleven findings, R1 to R11), and 
 and the specification later added two cases (C1 and C2). The review of the plan for ECSM, the aged library,
 findings, rings and paths gave R12 to R17, and a probe of timed paths on the CI sample gave R18. The review of
 the measurement and playback repairs gave R19 to R27, all built. Of the cases the later reviews and probes gave
-(R28 to R46), the rows below answer those of ECSM's receiver model (R33, R35, R36, R38, R39) and of playback's
-first point (R44); the others stand in ``signoff/pending`` with the issues that build them. This table keeps each finding with the fix we built
+(R28 to R46), the rows below answer those of ECSM's receiver model (R33, R35, R36, R38, R39), of playback's
+first point (R44) and of the NLDM pin capacitance matched at fan-out one (R40 to R43, R45); the others stand in
+``signoff/pending`` with the issues that build them. This table keeps each finding with the fix we built
 and the test or run in the project that covers it. A part that is not built yet points at its row in
 ``signoff/pending``, which holds the rule the part must follow once it is built.
 
@@ -366,6 +367,59 @@ and the test or run in the project that covers it. A part that is not built yet 
        against 2.5 CPU h for the full library (``reports/performance.md``).
      - ``tests/test_bench.py``: ``test_performance_takes_each_kind_from_the_first_run_that_simulated_it`` and
        ``test_performance_needs_a_simulated_run_of_the_receiver_decks``.
+   * - R40
+     - The ring pins of R30 carry the largest share of the receiver's Miller charge, so with the 1 ps pin
+       capacitance the rings through them timed up to 9.4% fast, and a support cell of the sample would land
+       within a point of the 10% gate.
+     - serious
+     - The NLDM pin capacitance is matched on the receiving cell's arrival at fan-out one (R41), and CI gates
+       chains through those pins (R42). The ring pins stay as R30 chose them.
+     - The chains of ``reports/capacitance.md``: NAND2xp5 through B and NOR3x1 through A at every flavour and
+       library corner, before and after, and at the five sample corners in CI.
+   * - R41
+     - A capacitance matched at the driver's 50% crossing would come out within 2% of the 1 ps value and not
+       see the Miller charge, which slows the upper half of the edge.
+     - serious
+     - The capacitor that gives the pin's own arrival at the receiving cell's output, from the INVx1 driver's
+       input 50% crossing to the cell's output 50% crossing, the cell loaded by one copy of its own pin and, in
+       the capacitor runs, driven through an ideal copy of the capacitor's node (``pincap.MatchJob``,
+       ``characterise.run_pincap``). The driver runs at its own fan-out-one transition (``run_fanout``).
+     - ``tests/test_pincap.py``: ``test_match_of_a_linear_sweep_is_exact``, ``test_match_of_a_curved_sweep_by_hand``,
+       ``test_error_estimate_takes_the_larger_parabola``, ``test_arrival_just_outside_the_sweep_fails_with_the_pin``,
+       ``test_match_deck_wires_the_pin_and_nine_capacitor_runs``, ``test_matched_capacitor_gives_the_pins_own_arrival``;
+       ``tests/test_characterise.py``: ``test_matched_capacitance_is_the_largest_over_states``,
+       ``test_missing_or_garbled_matched_capacitance_fails_with_the_pin``,
+       ``test_fanout_converges_with_each_edge_feeding_its_own``,
+       ``test_driver_input_takes_the_fanout_transition_of_the_other_edge``;
+       ``sample_tests/test_second_simulation.py``: the INVx1_R value at tt against its 1 ps value.
+   * - R42
+     - The INVx1 chain, the only timed-path gate in CI, sits on the condition that defines INVx1's value, so no
+       independent check would see a wrong value on another pin.
+     - serious
+     - ``baselinedrift.cli chain`` takes a cell, a pin and tied side inputs (``--cell``, ``--pin``, ``--tie``), the
+       tied state must make the pin negative unate in the written function, and ``make checks`` times INVx1
+       through A, NAND2xp5 through B (A high) and NOR3x1 through A (B and C low) at the five sample corners, at 10%.
+       NOR3x1 is now a support cell of the sample, so it cannot be left out from under its chain.
+     - ``tests/test_chain.py`` (the ties in Verilog and in the ngspice stages, a tie that is not sensitising, an
+       untied input, a garbled ``--tie``); the three chains in CI and in ``reports/capacitance.md``.
+   * - R43
+     - The second simulation checked one state per pin at tt, reusing the characteriser's own crossing, and could
+       not tell a swapped edge or a wrong state.
+     - moderate
+     - Every pin, state and edge of the CI sample at all five corners, states taken from the written function, is
+       matched again in a deck the test writes itself (the INVx1 driver at its fan-out-one transition, which the
+       test proves, and its own capacitor sweep with ngspice's ``meas`` of the 50% crossings), within 1%, and at
+       least three pins must have rise and fall values that differ by more than 1%. The ``differs`` note of every
+       sign-off configuration states the new definition.
+     - ``sample_tests/test_second_simulation.py``.
+   * - R45
+     - The capacitor search had no line in the budget.
+     - moderate
+     - One deck per pin, state, edge and sweep, nine capacitor copies beside the pin's own circuit in one
+       transient; the fan-out-one and sweep decks' CPU time is kept apart in each run's timing file and
+       reported per library corner against 2.4 CPU h for the full library.
+     - ``tests/test_bench.py::test_performance_needs_a_simulated_run_of_the_pincap_decks``;
+       ``reports/performance.md``.
    * - R44
      - A receiver capacitance above the first load interval's centre moved the first playback point to the
        second interval, so the interval that holds one receiver pin went unplayed.

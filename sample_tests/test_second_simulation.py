@@ -6,6 +6,7 @@ import math
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -80,7 +81,7 @@ def supply(lib):
 
 
 def run(tmp_path, text):
-    (tmp_path / ".spiceinit").write_text(f"osdi {KIT / 'models/osdi/bsimcmg.osdi'}\n")
+    (tmp_path / ".spiceinit").write_text(f"osdi {KIT / 'models/osdi/bsimcmg.osdi'}\nset num_threads=1\n")
     deck = tmp_path / "deck.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
@@ -176,67 +177,6 @@ def sensitising(function, pins, pin):
         if expression.evaluate({**values, pin: False}) != expression.evaluate({**values, pin: True}):
             states.append(dict(zip(others, levels)))
     return states
-
-
-@pytest.mark.parametrize("cell", SAMPLE_CELLS)
-def test_pin_capacitance_against_ngspice_integ(cell, tmp_path):
-    """Each written pin capacitance against ngspice's own integ of the source current between the input's
-    threshold crossings, found by ngspice's own when, in every sensitising state; the largest is written.
-    Each edge starts from the operating point, as in the capacitance decks."""
-    lib = library()
-    written_cell = group(lib, "cell", cell)
-    pins = [pin for pin in written_cell.all("pin") if pin.attribute("direction") == "input"]
-    output = next(pin for pin in written_cell.all("pin") if pin.attribute("direction") == "output")
-    function = output.attribute("function").strip('"')
-    lower = float(lib.attribute("slew_lower_threshold_pct_rise")) / 100 * VDD
-    upper = float(lib.attribute("slew_upper_threshold_pct_rise")) / 100 * VDD
-    assert (lower, upper) == (float(lib.attribute("slew_lower_threshold_pct_fall")) / 100 * VDD,
-                              float(lib.attribute("slew_upper_threshold_pct_fall")) / 100 * VDD)
-    point = json.loads((BUILD / "checks" / "tt" / "R" / f"{cell}.json").read_text())["capacitance_point"]
-    netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
-    ports = subckt_ports(netlist, cell)
-    pairs = waveform(lib, point["slew"])
-    names = [pin.args[0] for pin in pins]
-
-    for pin in pins:
-        name = pin.args[0]
-        written = {"rise": float(pin.attribute("rise_capacitance")), "fall": float(pin.attribute("fall_capacitance"))}
-        node = name.lower()
-        measured = {"rise": [], "fall": []}
-        for number, state in enumerate(sensitising(function, names, name)):
-            # each edge from the operating point of its state: the input starts at the edge's first level
-            for edge, (first, second) in (("rise", (lower, upper)), ("fall", (upper, lower))):
-                sources = [pwl(name, node, edge, 10.0, pairs)]
-                sources += [pwl(other, other.lower(), None, 0, None, level=level) for other, level in state.items()]
-                measures = "\n".join([
-                    f"meas tran open when v({node})={first} {edge}=1",
-                    f"meas tran close when v({node})={second} {edge}=1",
-                    f"meas tran q integ i(v{node}) from=$&open to=$&close",
-                ])
-                folder = tmp_path / f"{name}{number}{edge}"
-                folder.mkdir()
-                values = run(folder, DECK.format(title=cell, card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist,
-                                                 vdd=VDD, temperature=TEMPERATURE, sources="\n".join(sources),
-                                                 nodes=" ".join(ports).lower(), cell=cell, load=point["load"],
-                                                 stop=300, measures=measures))
-                # ngspice counts source current from the + node through the source: a rising input reads negative
-                sign = -1.0 if edge == "rise" else 1.0
-                measured[edge].append(sign * values["q"] / (upper - lower) * 1e15)
-        for edge in ("rise", "fall"):
-            assert max(measured[edge]) == pytest.approx(written[edge], rel=CAPACITANCE_TOLERANCE), (name, edge)
-
-
-def test_capacitance_check_tells_the_edges_apart():
-    """A swapped rise and fall must be caught: some pins of the sample differ by more than twice the tolerance."""
-    lib = library()
-    apart = []
-    for cell in SAMPLE_CELLS:
-        for pin in group(lib, "cell", cell).all("pin"):
-            if pin.attribute("direction") == "input":
-                rise, fall = float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance"))
-                if abs(rise - fall) > 2 * CAPACITANCE_TOLERANCE * max(rise, fall):
-                    apart.append(f"{cell}/{pin.args[0]}")
-    assert len(apart) >= 3, apart
 
 
 CORNERS = ["tt", "ff", "ss", "tt_a10y", "ss_a10y"]
@@ -441,28 +381,297 @@ def test_receiver_check_tells_the_edges_and_parts_apart(corner):
     assert len(parts) >= 3, parts
 
 
-def test_chain_against_ngspice_meas(tmp_path):
-    """The ngspice delay of the INVx1 chain at tt against a deck written here, timed by ngspice's own .meas."""
+INVERTER = "INVx1_ASAP7_75t_R"
+OTHER = {"rise": "fall", "fall": "rise"}
+FANOUT_TOLERANCE_PS = 0.1
+SWEEP = (0.9, 0.95, 1.0, 1.05, 1.1)
+# one ngspice process per core, each on one thread
+SPICE_PROCESSES = len(os.sched_getaffinity(0))
+# run on after the driver waveform's end, past every output's 50% crossing
+ARRIVAL_WINDOW = 200.0
+
+# the same deck with its netlists and circuits written by each test
+MATCH_DECK = DECK.replace('.include "{netlist}"', "{includes}").replace("X1 {nodes} {cell}\nCL y 0 {load}f\n", "")
+
+
+def netlist_path(corner, cell):
+    """The cell's netlist where the sample configuration puts it, at an aged corner with its aged cards inside."""
+    return ROOT / configs.load(ROOT / "config" / "sample.toml").netlist_dir / corner / f"{cell}.sp"
+
+
+def includes(corner, cells):
+    return "\n".join(f'.include "{netlist_path(corner, cell)}"' for cell in dict.fromkeys(cells))
+
+
+def slew_levels(lib, edge, vdd):
+    """The slew thresholds (V) of one edge, in the order the edge crosses them."""
+    lower = float(lib.attribute(f"slew_lower_threshold_pct_{edge}")) / 100 * vdd
+    upper = float(lib.attribute(f"slew_upper_threshold_pct_{edge}")) / 100 * vdd
+    return (lower, upper) if edge == "rise" else (upper, lower)
+
+
+def fanout_slews(corner, cell):
+    found = json.loads((BUILD / "checks" / corner / "R" / f"{cell}.json").read_text())["fanout_slew"]
+    assert sorted(found) == ["fall", "rise"] and all(value > 0 for value in found.values()), (corner, cell, found)
+    return found
+
+
+def fanout_transition(folder, corner, edge, slew):
+    """ngspice's transition (ps) of INVx1's output edge `edge`, its input the other edge at `slew`, loaded by an
+    INVx1 loaded by an INVx1."""
+    lib = library(corner)
+    vdd, temperature = supply(lib)
+    first, second = slew_levels(lib, edge, vdd)
+    pairs = waveform(lib, slew)
+    lines = [pwl("IN", "in", OTHER[edge], EDGE_START, pairs, vdd=vdd)]
+    lines += [f"X{stage} vss vdd {into} {out} {INVERTER}"
+              for stage, (into, out) in enumerate((("in", "n1"), ("n1", "n2"), ("n2", "n3")), 1)]
+    measure = f"meas tran transition trig v(n1) val={first:.9g} {edge}=1 targ v(n1) val={second:.9g} {edge}=1"
+    folder.mkdir()
+    values = run(folder, MATCH_DECK.format(
+        title=f"fan-out one {INVERTER} {corner} {edge}", card=card(corner), includes=includes(corner, [INVERTER]),
+        temperature=temperature, vdd=vdd, sources="\n".join(lines), stop=EDGE_START + pairs[-1][0] + ARRIVAL_WINDOW,
+        measures=measure))
+    assert "transition" in values, f"{corner} {edge}: no output transition at {slew} ps"
+    return values["transition"] * 1e12 / float(lib.attribute("slew_derate_from_library"))
+
+
+def pin_arrivals(folder, lib, corner, cell, pin, state, edge, slew, capacitors):
+    """ngspice's arrivals (ps) from the INVx1 input's 50% crossing to the cell output's, one transient from the
+    operating point: first the pin itself at fan-out one, then the cell copied from each capacitor."""
+    vdd, temperature = supply(lib)
+    written_cell = group(lib, "cell", cell)
+    output = next(item for item in written_cell.all("pin") if item.attribute("direction") == "output")
+    expression = liberty.expression(output.attribute("function").strip('"'))
+    levels = {name: bool(level) for name, level in state.items()}
+    before = expression.evaluate({**levels, pin: edge == "fall"})
+    after = expression.evaluate({**levels, pin: edge == "rise"})
+    assert before != after, (cell, pin, state)
+    out_edge = "rise" if after else "fall"
+    ports = subckt_ports(netlist_path(corner, cell), cell)
+
+    def instance(name, into, out):
+        nets = {"VSS": "vss", "VDD": "vdd", pin.upper(): into, output.args[0].upper(): out}
+        nets.update({other.upper(): "vdd" if level else "vss" for other, level in state.items()})
+        missing = [port for port in ports if port.upper() not in nets]
+        assert not missing, f"{cell}: port {missing} is neither supply, pin, tied input nor output"
+        return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
+
+    # the INVx1 input edge is opposite to the pin's, each copy's own output left open
+    driven = OTHER[edge]
+    pairs = waveform(lib, slew)
+    lines = [pwl("IN", "in", driven, EDGE_START, pairs, vdd=vdd),
+             f"XD0 vss vdd in p0 {INVERTER}", instance("XC0", "p0", "o0"), instance("XF0", "o0", "f0")]
+    for number, capacitor in enumerate(capacitors, 1):
+        lines += [f"XD{number} vss vdd in d{number} {INVERTER}", f"C{number} d{number} 0 {capacitor:.9g}f",
+                  f"E{number} p{number} 0 d{number} 0 1", instance(f"XC{number}", f"p{number}", f"o{number}"),
+                  instance(f"XF{number}", f"o{number}", f"f{number}")]
+    half = vdd / 2
+    measures = [f"meas tran arrival{number} trig v(in) val={half:.9g} {driven}=1 targ v(o{number}) val={half:.9g} "
+                f"{out_edge}=1" for number in range(len(capacitors) + 1)]
+    folder.mkdir()
+    values = run(folder, MATCH_DECK.format(
+        title=f"pin capacitance {cell} {corner} {pin} {edge}", card=card(corner),
+        includes=includes(corner, [INVERTER, cell]), temperature=temperature, vdd=vdd, sources="\n".join(lines),
+        stop=EDGE_START + pairs[-1][0] + ARRIVAL_WINDOW, measures="\n".join(measures)))
+    missing = [number for number in range(len(capacitors) + 1) if f"arrival{number}" not in values]
+    assert not missing, f"{cell} {corner} {pin} {edge} {state}: no arrival in circuits {missing}"
+    arrivals = [values[f"arrival{number}"] * 1e12 for number in range(len(capacitors) + 1)]
+    return arrivals[0], arrivals[1:]
+
+
+def match(capacitors, arrivals, reference):
+    """The capacitor (fF) whose arrival is the reference, linear between neighbouring sweep points; -inf below
+    the sweep and +inf above it."""
+    assert all(b > a for a, b in zip(arrivals, arrivals[1:])), f"arrivals do not grow with the capacitor: {arrivals}"
+    if reference < arrivals[0]:
+        return -math.inf
+    if reference > arrivals[-1]:
+        return math.inf
+    k = max(k for k in range(len(arrivals) - 1) if arrivals[k] <= reference)
+    return capacitors[k] + (reference - arrivals[k]) * (capacitors[k + 1] - capacitors[k]) / (arrivals[k + 1]
+                                                                                              - arrivals[k])
+
+
+def test_match_by_hand():
+    capacitors = [0.9, 0.95, 1.0, 1.05, 1.1]
+    arrivals = [20.0, 20.4, 21.0, 21.2, 22.0]
+    # off the sweep's points, in the first and in the last interval, and on both ends
+    assert match(capacitors, arrivals, 20.1) == pytest.approx(0.9125)
+    assert match(capacitors, arrivals, 21.8) == pytest.approx(1.0875)
+    assert match(capacitors, arrivals, 20.0) == pytest.approx(0.9)
+    assert match(capacitors, arrivals, 22.0) == pytest.approx(1.1)
+    # just past each end
+    assert match(capacitors, arrivals, 19.999) == -math.inf
+    assert match(capacitors, arrivals, 22.001) == math.inf
+    # a sweep whose arrival does not grow
+    with pytest.raises(AssertionError):
+        match(capacitors, [20.0, 20.4, 20.4, 21.2, 22.0], 21.0)
+    # the largest over two states, in both orders, and a state below the sweep beside one inside it
+    assert max(match(capacitors, arrivals, 20.1), match(capacitors, arrivals, 21.8)) == pytest.approx(1.0875)
+    assert max(match(capacitors, arrivals, 21.8), match(capacitors, arrivals, 20.1)) == pytest.approx(1.0875)
+    assert max(match(capacitors, arrivals, 19.0), match(capacitors, arrivals, 20.1)) == pytest.approx(0.9125)
+    assert max(match(capacitors, arrivals, 20.1), match(capacitors, arrivals, 23.0)) == math.inf
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fanout_slews_are_fixed_points(corner, tmp_path):
+    """The written fan-out-one transitions, edge by edge as in a ring cut open: INVx1's input falling at the fall
+    transition gives its output the rise transition within 0.1 ps, and rising at the rise transition the fall
+    transition, INVx1 loaded by an INVx1 loaded by an INVx1, by ngspice's own meas."""
+    pairs = sorted({(found["rise"], found["fall"]) for found in (fanout_slews(corner, cell) for cell in SAMPLE_CELLS)})
+    cases = [(number, edge, dict(zip(("rise", "fall"), pair))) for number, pair in enumerate(pairs)
+             for edge in ("rise", "fall")]
+
+    def transition(case):
+        number, edge, slews = case
+        return fanout_transition(tmp_path / f"{edge}{number}", corner, edge, slews[OTHER[edge]])
+
+    with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
+        transitions = list(pool.map(transition, cases))
+    misses = []
+    for (_, edge, slews), transition in zip(cases, transitions):
+        line = (f"{corner}: input {OTHER[edge]} at {slews[OTHER[edge]]:.4f} ps, output {edge} {transition:.4f} ps "
+                f"against {slews[edge]:.4f} ps")
+        print(line)
+        if abs(transition - slews[edge]) > FANOUT_TOLERANCE_PS:
+            misses.append(line)
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.parametrize("cell", SAMPLE_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_capacitance_against_ngspice_meas(corner, cell, tmp_path):
+    """Each written rise and fall capacitance against the capacitor that gives the pin's own arrival at the cell's
+    output in ngspice, interpolated in a sweep around the written value, one deck per pin, state and edge, the
+    largest over the sensitising states of the written function."""
+    lib = library(corner)
+    slews = fanout_slews(corner, cell)
+    written_cell = group(lib, "cell", cell)
+    pins = [pin for pin in written_cell.all("pin") if pin.attribute("direction") == "input"]
+    output = next(pin for pin in written_cell.all("pin") if pin.attribute("direction") == "output")
+    function = output.attribute("function").strip('"')
+    names = [pin.args[0] for pin in pins]
+
+    jobs = []
+    for pin in pins:
+        name = pin.args[0]
+        written = {edge: float(pin.attribute(f"{edge}_capacitance")) for edge in ("rise", "fall")}
+        assert float(pin.attribute("capacitance")) == pytest.approx(max(written.values()), rel=1e-6), (cell, name)
+        states = sensitising(function, names, name)
+        assert states, (cell, name)
+        for edge in ("rise", "fall"):
+            capacitors = [share * written[edge] for share in SWEEP]
+            jobs += [(name, edge, written[edge], number, state, capacitors) for number, state in enumerate(states)]
+
+    # the pin's rising edge comes from INVx1's input falling, at the falling transition
+    def arrivals(job):
+        name, edge, _, number, state, capacitors = job
+        return pin_arrivals(tmp_path / f"{name}{number}{edge}", lib, corner, cell, name, state, edge,
+                            slews[OTHER[edge]], capacitors)
+
+    with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
+        results = list(pool.map(arrivals, jobs))
+
+    matched = {}
+    for (name, edge, written, _, state, capacitors), (reference, sweep) in zip(jobs, results):
+        value = match(capacitors, sweep, reference)
+        label = " ".join(f"{other}={level}" for other, level in state.items()) or "-"
+        print(f"{corner} {cell} {name} {edge} {label}: {value:.4f} fF, written {written:.4f} fF")
+        matched.setdefault((name, edge, written), []).append(value)
+    misses = []
+    for (name, edge, written), values in matched.items():
+        largest = max(values)
+        if not math.isfinite(largest):
+            misses.append(f"{name} {edge}: the pin's arrival lies {'above' if largest > 0 else 'below'} the sweep "
+                          f"from {SWEEP[0]:g} to {SWEEP[-1]:g} times the written {written:.4f} fF")
+        elif abs(largest / written - 1) > CAPACITANCE_TOLERANCE:
+            misses.append(f"{name} {edge}: ngspice {largest:.4f} fF, written {written:.4f} fF, "
+                          f"{100 * (largest / written - 1):+.2f}%")
+    assert not misses, f"{cell} {corner}: " + "; ".join(misses)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_capacitance_tells_the_edges_apart(corner):
+    """A swapped rise and fall must be caught: at least three pins of the sample differ by more than the
+    tolerance."""
+    lib = library(corner)
+    apart = []
+    for cell in SAMPLE_CELLS:
+        for pin in group(lib, "cell", cell).all("pin"):
+            if pin.attribute("direction") == "input":
+                rise, fall = float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance"))
+                if abs(rise - fall) > CAPACITANCE_TOLERANCE * max(rise, fall):
+                    apart.append(f"{cell}/{pin.args[0]}")
+    assert len(apart) >= 3, apart
+
+
+def test_inverter_capacitance_exceeds_its_1ps_charge(tmp_path):
+    """INVx1's written values at tt against its charge between the slew thresholds at a 1 ps input, which
+    ngspice's own integ of the source current gives and the check summary reports: the written values must be
+    larger by more than the tolerance."""
+    cell = INVERTER
+    lib = library()
+    vdd, temperature = supply(lib)
+    pin = group(group(lib, "cell", cell), "pin", "A")
+    reported = json.loads((BUILD / "checks" / "tt" / "R" / f"{cell}.json").read_text())["capacitance_1ps"]["A"]
+    netlist = netlist_path("tt", cell)
+    assert [port.lower() for port in subckt_ports(netlist, cell)] == ["vss", "vdd", "a", "y"]
+    load = smallest_load(lib, group(lib, "cell", cell))
+    for edge in ("rise", "fall"):
+        first, second = slew_levels(lib, edge, vdd)
+        measures = "\n".join([f"meas tran open when v(a)={first:.9g} {edge}=1",
+                              f"meas tran close when v(a)={second:.9g} {edge}=1",
+                              "meas tran q integ i(va) from=$&open to=$&close"])
+        folder = tmp_path / edge
+        folder.mkdir()
+        values = run(folder, DECK.format(title=f"{cell} 1 ps {edge}", card=card("tt"), netlist=netlist, vdd=vdd,
+                                         temperature=temperature, sources=pwl("A", "a", edge, EDGE_START,
+                                                                              waveform(lib, 1.0), vdd=vdd),
+                                         nodes="vss vdd a y", cell=cell, load=load, stop=100, measures=measures))
+        assert "q" in values, f"{edge}: no charge between the thresholds"
+        # ngspice counts source current from the + node through the source: a rising input reads negative
+        charge = (-1.0 if edge == "rise" else 1.0) * values["q"] / abs(second - first) * 1e15
+        written = float(pin.attribute(f"{edge}_capacitance"))
+        print(f"{edge}: 1 ps charge {charge:.4f} fF, reported {reported[edge]:.4f} fF, written {written:.4f} fF")
+        assert reported[edge] == pytest.approx(charge, rel=CAPACITANCE_TOLERANCE), edge
+        assert written > (1 + CAPACITANCE_TOLERANCE) * charge, (edge, written, charge)
+
+
+@pytest.mark.parametrize("base, pin, ties", [("INVx1", "A", {}), ("NAND2xp5", "B", {"A": 1}),
+                                             ("NOR3x1", "A", {"B": 0, "C": 0})])
+def test_chain_against_ngspice_meas(base, pin, ties, tmp_path):
+    """The ngspice delay of each chain at tt against a deck written here, timed by ngspice's own .meas."""
+    cell = f"{base}_ASAP7_75t_R"
     rows = json.loads((BUILD / "chain" / "chain.json").read_text())
-    row = next(row for row in rows if row["corner"] == "tt")
-    cell = "INVx1_ASAP7_75t_R"
+    [row] = [row for row in rows if row["corner"] == "tt" and row["cell"] == cell and row["pin"] == pin]
+    assert row["ties"] == ties
     netlist = ROOT / "build" / "netlist" / "tt" / f"{cell}.sp"
     lib = library()
     pairs = waveform(lib, 20.0)
     source = pwl("S", "m2", "rise", 10.0, pairs)
     fall = " ".join(f"{400 + time:.6f}p {(1 - fraction) * VDD:.6f}" for time, fraction in pairs)
     # two shaping stages, seven timed from n0 to n7, and two loading, the last of them the deck's X1
-    assert [port.lower() for port in subckt_ports(netlist, cell)] == ["vss", "vdd", "a", "y"]
+    ports = [port.lower() for port in subckt_ports(netlist, cell)]
+    output = ports[-1]
+    rails = {"vss": "vss", "vdd": "vdd"} | {name.lower(): "vdd" if bit else "vss" for name, bit in ties.items()}
+
+    def stage(name, driven, driving):
+        return f"X{name} " + " ".join(rails.get(port, driven if port == pin.lower() else driving)
+                                      for port in ports) + f" {cell}"
+
     nets = ["m2", "m1"] + [f"n{stage}" for stage in range(10)]
-    stages = [f"X{a} vss vdd {a} {b} {cell}" for a, b in zip(nets[:-2], nets[1:-1])]
+    stages = [stage(a, a, b) for a, b in zip(nets[:-2], nets[1:-1])]
+    assert all(port in rails or port in (pin.lower(), output) for port in ports)
     measures = "\n".join([
         f"meas tran rise_launched trig v(n0) val={VDD / 2} rise=1 targ v(n7) val={VDD / 2} fall=1",
         f"meas tran fall_launched trig v(n0) val={VDD / 2} fall=1 targ v(n7) val={VDD / 2} rise=1",
     ])
+    last = stage("1", "n8", "n9").split(" ", 1)[1].rsplit(" ", 1)[0]
     text = DECK.format(title="chain", card=KIT / "models/ngspice/7nm_TT.pm", netlist=netlist, vdd=VDD,
                        temperature=TEMPERATURE, sources=source[:-1] + " " + fall + ")\n" + "\n".join(stages),
-                       nodes="vss vdd n8 n9", cell=cell, load=0.0, stop=800, measures=measures)
-    values = run(tmp_path, text.replace("CL y 0 0.0f", ""))
+                       nodes=last, cell=cell, load=0.0, stop=800, measures=measures)
+    values = run(tmp_path, text.replace(f"CL {output} 0 0.0f", "").replace("CL y 0 0.0f", ""))
     for edge in ("rise", "fall"):
         assert values[f"{edge}_launched"] * 1e12 == pytest.approx(row["ngspice"][f"{edge}_launched"], rel=0.005)
 
