@@ -58,6 +58,8 @@ At ss R the matched values are INVx1 pin A 0.451 and 0.442 fF (rise and fall, ag
 
 The 1 ps decks are arc decks read for the source current, so each input edge has its own point from the operating point of its state. In a run with both edges the internal nodes of a stack were still drifting when the second edge came: NOR3x1_ASAP7_75t_R pin C at tt with a 5 ps input falls at 0.987 fF 61 ps after its rise, 0.999 fF after 243 ps and 1.028 fF from the operating point. The charge between the thresholds grows with the slew (INVx1_ASAP7_75t_R at tt: 0.44 fF at 1 ps, 0.46 at 5, 0.50 at 10, 0.57 at 20, 0.65 at 40), and no fixed slew served every corner: at 5 ps OpenSTA timed the INVx1_ASAP7_75t_SL chain at ff 11% slow, and at 1 ps the chains through the pins next to the output ran up to 9.8% fast.
 
+On the whole library (`make library CORNER=<corner>` at af1cfcf, `reports/capacitance.md`) no sweep missed its range, 2 of the 4,374 sweeps needed a second sweep, and the largest interpolation error of a match was 0.0997%. The matched value lies below the 1 ps charge on a few pins far from the output (OAI31xp33_ASAP7_75t_SL pin A3 falling at ff, 0.952 of it), where the cell's own output has not started to move when its input has crossed, and above it by up to 30% on the pins next to the output. The 81 chains ran from -1.90% to +6.39%, where on the library of 23a110f with the 1 ps charge they ran from -9.83% (NOR3x1_ASAP7_75t_R through A at ss) to +4.42%. The slowest is the INVx1_ASAP7_75t_SL chain at ff, whose stages take about 3.3 ps, so the tables' own error, which the 2 ps floor allows, shows in it (design review R41). The decks cost 3.9 CPU h for the full library against 2.4 CPU h in the design's budget (`reports/performance.md`).
+
 `chain.py` checks what the pin capacitance does to a path. OpenSTA times seven stages of one cell through one pin on the written library (`decks/chain.tcl`, whose fields are written `@{name}` because Tcl uses `$`), with the input transition set to the output's, edge by edge, until they agree within 0.1 ps in at most five rounds. ngspice simulates the same seven stages from the cell netlist, behind two stages that shape the input edge and ahead of two that load the last one. The side inputs are Verilog constants in OpenSTA and rail connections in ngspice, and the tied state must make the pin negative unate in the written function. CI times INVx1 through A, NAND2xp5 through B with A high, and NOR3x1 through A with B and C low. The INVx1 chain sits on the condition that defines INVx1's own value, so the other two are the independent checks (design review R42). Each launching edge's chain delay must agree within 10%.
 
 ## ECSM files
@@ -102,7 +104,7 @@ A default arc of a pin with more than one state takes at each grid node the wave
 
 A group that misses is left out under the left-out rule (below). The fixed case of design review R21 (XOR2xp5 pin B, default, falling at ss_a10y, 15.91 ps and 4.003 fF) is a listed miss in `sample_tests/`: with INVx1's pin capacitance as the receiver it gave the receiver delay 30.00 ps against 25.78 ps, with a waveform part of +4.55 ps, and with the receiver model it gives 31.93 ps against 25.72 ps, with a waveform part of +5.60 ps and a receiver part of +0.60 ps (the CI sample built at 017bfa3). The group's row names it.
 
-With INVx1's pin capacitance as the receiver, the whole fresh library played at a35e6d8 left out 19 of its 1,674 timing groups and edges and the six aged corners played at 6a9dc18 43 of their 3,348. Nine of them were charged to INVx1's capacitance (AOI222xp33_ASAP7_75t_L pin A2 at tt and pin A1 at ff_a10y and ff_a1y, OAI31xp33 pin B at ss, ss_a10y and ss_a1y), which failed the whole library's playback check at six corners. With the receiver model, the whole library (every corner characterised with the code of 017bfa3, played at 23a110f, `reports/ecsm.md`) plays 5,022 timing groups and edges at 1,918 state-change cells besides their three points each, and leaves out 62: 52 XOR2xp5 defaults falling and 10 rising, in all three flavours and at all nine corners, each missing only at state-change cells where the group of the state that sets the delay passes, so each is the blend of two states' waveforms. No group is charged to the receiver, no cell was refined by playback, and the playback check passes at all nine corners. The largest receiver part is +1.99 ps against 2.00 ps, OAI31xp33_ASAP7_75t_R pin B default rising at ss_a1y (226.3 ps, 0.5091 fF), and the next ones are OAI31xp33_ASAP7_75t_R at ss_a10y, so the model's bias (above) brings a slow, weak driver into a single receiver pin close to the bound. Where a first point's load interval centres below INVx1's first value, the point moved into the part above it: 1,252 first points and 76 state-change cells (99 and 6 of them in R), because INVx1's first value grows with the transition that reaches it, from 0.39 fF (R at ss, 5 ps) to 0.77 fF (SL at ff_a10y, 320 ps) over the library. The NLDM part lies inside its bound at every point, between -2.86 and +0.71 ps, so no corner stands on `signoff/pending` as an unmet figure of the NLDM format.
+With INVx1's pin capacitance as the receiver, the whole fresh library played at a35e6d8 left out 19 of its 1,674 timing groups and edges and the six aged corners played at 6a9dc18 43 of their 3,348. Nine of them were charged to INVx1's capacitance (AOI222xp33_ASAP7_75t_L pin A2 at tt and pin A1 at ff_a10y and ff_a1y, OAI31xp33 pin B at ss, ss_a10y and ss_a1y), which failed the whole library's playback check at six corners. With the receiver model, the whole library (every corner characterised with the code of 017bfa3, played at 23a110f, `reports/ecsm.md`) plays 5,022 timing groups and edges at 1,918 state-change cells besides their three points each, and leaves out 62: 52 XOR2xp5 defaults falling and 10 rising, in all three flavours and at all nine corners, each missing only at state-change cells where the group of the state that sets the delay passes, so each is the blend of two states' waveforms. No group is charged to the receiver, no cell was refined by playback, and the playback check passes at all nine corners. The largest receiver part is +1.99 ps against 2.00 ps, OAI31xp33_ASAP7_75t_R pin B default rising at ss_a1y (226.3 ps, 0.5091 fF), and the next ones are OAI31xp33_ASAP7_75t_R at ss_a10y, so the model's bias (above) brings a slow, weak driver into a single receiver pin close to the bound. Where a first point's load interval centres below INVx1's first value, the point moved into the part above it: 1,252 first points and 76 state-change cells (99 and 6 of them in R), because INVx1's first value grows with the transition that reaches it, from 0.39 fF (R at ss, 5 ps) to 0.77 fF (SL at ff_a10y, 320 ps) over the library. With the 1 ps pin capacitance the NLDM part lay inside its bound at every point, between -2.86 and +0.71 ps. With the matched pin capacitance (every playback deck run again at af1cfcf, `reports/ecsm.md`) it lies between -1.70 ps (OAI31xp33_ASAP7_75t_R pin B default rising at ss) and +0.67 ps, over 33,968 figures, the same 62 groups are left out, and no corner stands on `signoff/pending` as an unmet figure of the NLDM format.
 
 Playback reads the waveforms from the written ECSM files, so it proves what was written. The fourth planted fault, `ecsm_fractions_mislabelled`, writes each time under the label of the next fraction with the labels still rising, so that the files still load. Its build rewrites the tt ECSM files from the cache and playback at tt must report a figure outside its bound. Only the recording run of a build (`playback --record`) refines a grid; the verdict run judges what was built.
 
