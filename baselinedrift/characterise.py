@@ -303,7 +303,7 @@ def run_fanout(plans, drivers, config, key, report, tally) -> dict[tuple[str, st
 
 
 def pincap_window(item, shipped_driver, state, slew, capacitors) -> float:
-    """One edge's window (ps): the driver at its largest capacitor, then the cell at a load twice the centre."""
+    """One edge's window (ps): the driver, and then the cell, each at the sweep's largest capacitor."""
     setting = item.setting
     delay, transition = arcs.expected(shipped_driver.arcs, slew, capacitors[-1] / arcs.FEMTO)
     cell_delay, cell_transition = arcs.expected(item.references[state].arcs, max(transition, slew),
