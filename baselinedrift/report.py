@@ -294,6 +294,22 @@ def corner_timing(config: Config, corner: str, folders: list[Path], kind: str) -
                       "one took them from the cache or is missing")
 
 
+def deck_rows(config: Config, folders: list[Path], kind: str, budget: float) -> list[str]:
+    """The table of one kind of deck per library corner, each from its first run that simulated them, against a
+    budget in CPU seconds a corner."""
+    lines = ["| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
+             "|---|---|---|---|---|---|"]
+    total = 0.0
+    for corner in config.corners:
+        timing, path = corner_timing(config, corner, folders, kind)
+        seconds, points = timing[f"{kind}_cpu_seconds"], timing[f"{kind}_points_ran"]
+        total += seconds
+        lines.append(f"| {corner} | {points} | {seconds:.0f} s | {seconds / points:.3f} s | {seconds / budget:.0%} | "
+                     f"`{path}` |")
+    lines.append(f"| total | | {total:.0f} s | | {total / (budget * len(config.corners)):.0%} | |")
+    return lines
+
+
 def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command: str, note: str = "",
                 run_commit: str | None = None, timings: list[Path] | None = None) -> str:
     lines = ["## CPU time per point at the grid corners", "",
@@ -322,33 +338,13 @@ def performance(config: Config, bench_rows: list[dict], cache_dir: Path, command
               "slews and the check slews of each round and the smallest load, each input edge a transient, in the "
               "same run as the arcs or in a later one where the arcs came from the cache. The budget is 2.5 CPU h "
               f"for the full library, "
-              f"{RECEIVER_BUDGET_S:.0f} s a library corner.", "",
-              "| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
-              "|---|---|---|---|---|---|"]
-    total = 0.0
-    for corner in config.corners:
-        timing, path = corner_timing(config, corner, folders, "receiver")
-        total += timing["receiver_cpu_seconds"]
-        lines.append(f"| {corner} | {timing['receiver_points_ran']} | {timing['receiver_cpu_seconds']:.0f} s | "
-                     f"{timing['receiver_cpu_seconds'] / timing['receiver_points_ran']:.3f} s | "
-                     f"{timing['receiver_cpu_seconds'] / RECEIVER_BUDGET_S:.0%} | `{path}` |")
-    lines.append(f"| total | | {total:.0f} s | | {total / (RECEIVER_BUDGET_S * len(config.corners)):.0%} | |")
+              f"{RECEIVER_BUDGET_S:.0f} s a library corner.", ""] + deck_rows(config, folders, "receiver", RECEIVER_BUDGET_S)
     lines += ["", "## Pin capacitance decks", "",
               "The fan-out-one decks of the INVx1 driver and the capacitor sweep decks of the NLDM pin capacitance, one "
               "per pin, sensitising state, edge and sweep, in the same run as the arcs or in a later one where the arcs "
               "came from the cache. A point is one transient, which in a sweep deck holds the pin's own circuit and "
               f"nine capacitor copies. The budget is 2.4 CPU h for the full library, {PINCAP_BUDGET_S:.0f} s a library "
-              "corner.", "",
-              "| corner | transients simulated | ngspice CPU | CPU per point | budget used | timing file |",
-              "|---|---|---|---|---|---|"]
-    total = 0.0
-    for corner in config.corners:
-        timing, path = corner_timing(config, corner, folders, "pincap")
-        total += timing["pincap_cpu_seconds"]
-        lines.append(f"| {corner} | {timing['pincap_points_ran']} | {timing['pincap_cpu_seconds']:.0f} s | "
-                     f"{timing['pincap_cpu_seconds'] / timing['pincap_points_ran']:.3f} s | "
-                     f"{timing['pincap_cpu_seconds'] / PINCAP_BUDGET_S:.0%} | `{path}` |")
-    lines.append(f"| total | | {total:.0f} s | | {total / (PINCAP_BUDGET_S * len(config.corners)):.0%} | |")
+              "corner.", ""] + deck_rows(config, folders, "pincap", PINCAP_BUDGET_S)
     size = sum(path.stat().st_size for path in cache_dir.rglob("*") if path.is_file())
     entries = sum(1 for _ in cache_dir.glob("??/*.json"))
     lines += ["", f"The cache in `{cache_dir}` holds {entries} entries in {size / 1e6:.1f} MB "
