@@ -137,9 +137,9 @@ and the test or run in the project that covers it. A part that is not built yet 
      - Not built yet (rings). A short OpenSTA run on the sample XOR2xp5 at tt with B tied to 1 in Verilog gave
        36.061 ps (Y rise) and 28.258 ps (Y fall), the values of the ``when`` arc, with the variable at 1 and at
        0, where the ``non_unate`` default holds 45.217 ps and 32.548 ps. So with a Verilog constant OpenSTA
-       3.1.0 already took the matching ``when`` arc in this case. Unate defaults (MAJx2, AOI222xp33) were not
-       run. The ring Tcl will still set the variable to 0 and fail unless the reported arc's ``when`` matches
-       the tied inputs.
+       3.1.0 took the matching ``when`` arc's delay in this case, but merged the stage's output slew over the
+       disabled arcs (R28). Unate defaults (MAJx2, AOI222xp33) were not run. The ring Tcl will still set the
+       variable to 0 and fail unless the reported arc's ``when`` matches the tied inputs.
      - Pending row ``baselinedrift-own:unbuilt:rings``.
    * - R12
      - The mapped-path check would compare OpenSTA's default arcs, which hold the slowest state at each point,
@@ -147,7 +147,8 @@ and the test or run in the project that covers it. A part that is not built yet 
      - serious
      - The path is timed for one input vector with ``set_case_analysis`` on the other inputs and
        ``sta_cond_default_arcs_enabled`` at 0, the slowest sensitising vector is kept, and the check fails
-       unless every stage arc is the ``when`` arc of its state. Not built yet.
+       unless every stage arc is the ``when`` arc of its state. The variable at 0 leaves the stage's output
+       slew merged over the arcs that the constants disable (R28). Not built yet.
      - Pending row ``baselinedrift-own:unbuilt:mapped-path``.
    * - R13
      - The guard-band verdict breaks on negative and near-zero shipped delays (the SLVT TT NAND2xp5 pin A fall

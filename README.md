@@ -8,7 +8,7 @@ The flow for one cell at one corner is:
 2. One short transient per input vector, settled from zero initial conditions, gives the truth table. The function, the sensitising states of each input and the timing arcs (with `when` conditions and one default arc per pin) are derived from it and compared with the shipped cell.
 3. Transient decks sweep every arc over the cell's shipped slew and load grid, driven by the shipped `normalized_driver_waveform`. Each input edge is its own transient from the operating point of its state, because the internal nodes of a series stack keep the charge of an earlier edge for about 100 ns (NOR3x1_ASAP7_75t_R pin C, output rising at ss_a10y, was 2 ps fast with both edges in one transient). Delay and transition are measured at the header's thresholds.
 4. Each table is checked against direct simulation at the geometric centre of every grid cell. Where a check point misses the bound (5% or 2 ps, whichever is larger), its slew and load become grid lines, the new grid cells get check points at their centres, and the cell is run again, at most twice. The bounds of our checks are the specification's and live in `baselinedrift/limits.py`. A configuration may tighten the check-point bound, never loosen it. An output that crosses the 50%, 10% or 90% level more than once before it settles fails its point. A cell whose tables still miss is not written and stands on `signoff/pending` with its error, under its own left-out key and sign-off's `present` key of every sign-off configuration that lists it.
-5. Each input pin's `rise_capacitance` and `fall_capacitance` is the capacitor that gives the same arrival at the receiving cell's output as the pin does at fan-out one, the largest over the pin's sensitising states, with `capacitance` the larger of the two. An INVx1 of the same flavour and corner drives the pin on the shipped driver waveform, at the transition it produces itself at fan-out one (iterated until its input and output transitions agree within 0.1 ps). The cell sits in the state and drives one copy of the same pin. In the same transient, nine copies of the INVx1 drive plain capacitors from half to twice the pin's charge at a 1 ps input, each copied by an ideal buffer onto a copy of the cell, and the capacitor whose arrival (INVx1 input 50% to cell output 50%) equals the pin's own is interpolated from the sweep, with a second sweep across the bracket where the interpolation could be off by more than 0.1% (`baselinedrift/pincap.py`). A receiver's Miller charge flows after its input has passed 50%, so no charge measured on a fixed edge stands for it: the charge over the whole edge timed a 7-stage INVx1 chain 13 to 16% slow in OpenSTA, and the charge between the slew thresholds at a 1 ps input, written until now and still measured, left chains through the pins next to the output up to 9.8% fast (`reports/capacitance.md`). `baselinedrift.cli chain` times 7-stage chains of INVx1, of NAND2xp5 through pin B (A tied high) and of NOR3x1 through pin A (B and C tied low) with OpenSTA on each library and simulates them with ngspice from the cell netlists; each must agree within 10%, the specification's bound for whole timed paths. `--cell`, `--pin` and `--tie PIN=0|1` time one chain of one's own.
+5. Each input pin's `rise_capacitance` and `fall_capacitance` is the capacitor that gives the same arrival at the receiving cell's output as the pin does at fan-out one, the largest over the pin's sensitising states, with `capacitance` the larger of the two. An INVx1 of the same flavour and corner drives the pin on the shipped driver waveform, at the transition it produces itself at fan-out one (iterated until its input and output transitions agree within 0.1 ps). The cell sits in the state and drives one copy of the same pin. In the same transient, nine copies of the INVx1 drive plain capacitors from half to twice the pin's charge at a 1 ps input, each copied by an ideal buffer onto a copy of the cell, and the capacitor whose arrival (INVx1 input 50% to cell output 50%) equals the pin's own is interpolated from the sweep, with a second sweep across the bracket where the interpolation could be off by more than 0.1% (`baselinedrift/pincap.py`). A receiver's Miller charge flows after its input has passed 50%, so no charge measured on a fixed edge stands for it: the charge over the whole edge timed a 7-stage INVx1 chain 13 to 16% slow in OpenSTA, and the charge between the slew thresholds at a 1 ps input, written until now and still measured, left chains through the pins next to the output up to 9.8% fast (`reports/capacitance.md`). `baselinedrift.cli chain` times 7-stage chains of INVx1, of NAND2xp5 through pin B (A tied high) and of NOR3x1 through pin A (B and C tied low) with OpenSTA on each library and simulates them with ngspice from the cell netlists; each must agree within 10%, the specification's bound for whole timed paths. These pins have one sensitising state each. With a side input held by `set_case_analysis`, OpenSTA 3.1.0 merges each stage's output slew over the edges that the constant disables, so a path through XOR2xp5 (through A with B low) fails the 10% bound, slow. The matched value assumes a receiving cell that drives one copy of its own pin, and a path whose side branches drive nothing fails the bound, fast. `--cell`, `--pin` and `--tie PIN=0|1` time one chain of one's own.
 6. Each written cell also gets an ECSM file, `build/ecsm/<corner>/<flavour>/<cell>.lib`: the same cell with an `ecsm_waveform_set (ecsm_template_13)` in every `rise_transition` and `fall_transition`, holding for every grid point the output's crossing times at 13 fractions of its swing (0.02 to 0.98) from the input's 50% crossing, in ps. They come from the same runs as the tables, and a default arc takes at each point the waveform of the state that sets its delay there. Each time is taken on the output's final transition: a fraction below one half at its last crossing before the output's 50% crossing, one above at its first crossing after it, so that an output kicked past its rail before it switches (XOR2xp5 at the smallest slews) is timed on its transition. The times must rise with the fraction, and a waveform whose times do not is an error naming its point. OpenSTA and Yosys read these groups without a warning and ignore them. Every input pin of the ECSM file also carries ECSM's receiver model, `ecsm_capacitance (rise)` and `ecsm_capacitance (fall)` groups indexed by input transition on the cell's shipped slew grid, two per edge: the charge the input source delivers from the start of the edge to its 50% crossing over that voltage (`threshold_pct : 50`), and from there to 90% of the swing over that voltage (`threshold_pct : 90`). Each edge is driven by the shipped driver waveform from the operating point of each sensitising state, with the cell's output at the smallest load of its grid, and each value is the largest over the states (`baselinedrift/receiver.py`). The model is checked at the geometric centre of every interval of its slews, and where linear interpolation misses the direct simulation there by more than 0.5%, that slew joins the cell's index, at most four times; `check-points` fails a cell whose model still misses by more than 1%. A receiver's Miller charge flows after its input has passed 50%, so on a slow edge the second value is the larger (INVx1_ASAP7_75t_R at tt, rising: 0.430 and 0.492 fF at 5 ps, 0.468 and 0.833 fF at 80 ps, in the CI sample built at 017bfa3). The header declares the groups with the `define_group` and `define` lines that ECSM libraries carry, and the NLDM file does not change.
 7. `baselinedrift.cli playback` proves the waveforms. For each timing group and output edge it takes three off-grid points, each the geometric centre of its grid cell: in the first slew and load interval, in the grid cell below the middle node, and in the last grid cell, and for a default arc of several states also the centre of every grid cell whose nodes take their waveform from different states. A first or state-change point whose load centre lies at or below the receiver's first ECSM value moves to the centre of the part of its interval above that value. At each point the waveform an ECSM reader builds for an INVx1 receiver of the same flavour and corner drives that receiver as a PWL source: the make-up capacitor is the point's load less the receiver's first value, the fractions up to 50% are interpolated at the point's load and those above at the make-up capacitor plus the receiver's second value, each value at the transition the driver's table gives at its load, and the upper part is shifted to join the lower at 50%. Beside it the same receiver is driven by the real driver netlist with the make-up capacitor. The receiver delay and the receiver output arrival of the two must agree within 5% or 2 ps, whichever is larger. A third circuit drives the make-up capacitor and the receiver model itself (a behavioural capacitor of the first value up to the threshold and the second past it), whose copy drives a third receiver, and splits each error into the waveform's part and the receiver's part. A receiver part outside its bound fails the check as a miss of INVx1's receiver model. A fourth circuit drives the make-up capacitor plus INVx1's NLDM pin capacitance, which gives the NLDM capacitance's own receiver part; it gates nothing, and its worst per library corner where it lies outside the bound stands on `signoff/pending` as an unmet figure of the NLDM format (`baselinedrift-own:unmet:nldm-receiver:<corner>`). A group that misses loses its waveform sets in the merged ECSM library and must stand on `signoff/pending` under the left-out rule (`doc/design.md`). Where a default arc misses at a state-change cell and the group of the state that sets its delay there misses too, the recording run makes the point's slew and load grid lines and characterises the cell again.
 8. The per-cell files of the configured cells that passed are merged by Make into one NLDM library per flavour and corner, `build/lib/<corner>/baselinedrift_<flavour>_<corner>.lib`, and one ECSM library, `build/ecsm/<corner>/baselinedrift_<flavour>_<corner>_ecsm.lib`. Flows use the NLDM library.
